@@ -1,0 +1,67 @@
+# edgetherm_hv: build, views and sign-off.
+#
+#   make                 every cell and view that exists so far, under build/ (GDS, CDL, LEF, extracted netlists)
+#   make test            unit tests, the template check and every sign-off run (what CI runs)
+#   make gds             drawing, CDL and LEF only (the build of the layout faults: no extraction, DR9)
+#   make views           copy build/cdl and build/lef to views/ (by a developer; never part of make test, DR1)
+#   make template-check  the project's own template check on every built GDS
+#
+# Everything is written under build/. Python runs in .venv, made from pyproject.toml's pinned versions.
+
+PYTHON   ?= python3
+VENV     := .venv
+PY       := $(VENV)/bin/python
+BUILD    := build
+LIB      := edgetherm_hv
+# cells drawn so far; the rest of the release stands in signoff/pending
+CELLS    := inv_1 tap_1
+GDS      := $(foreach c,$(CELLS),$(BUILD)/gds/$(LIB)__$(c).gds)
+export OMP_NUM_THREADS := 1
+
+.PHONY: all gds extract views template-check unit signoff-central signoff-library pending test \
+        block frontend-mc datasheets clean
+
+all: gds extract
+
+$(VENV)/.stamp: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+gds: $(VENV)/.stamp
+	$(PY) -m edgetherm_hvgen gds --build $(BUILD) $(CELLS)
+
+# the flat extracted netlists that characterisation and benches read (signoff extract, section 7)
+extract: gds
+	signoff extract signoff/central.toml $(foreach c,$(CELLS),$(LIB)__$(c))
+
+views: gds
+	mkdir -p views/cdl views/lef
+	cp $(BUILD)/cdl/*.cdl views/cdl/
+	cp $(BUILD)/lef/*.lef views/lef/
+
+template-check: gds
+	$(PY) -m edgetherm_hvgen.checks.template $(GDS)
+
+unit: $(VENV)/.stamp
+	$(PY) -m pytest -q
+
+# central cells first (CI order, architecture section 12); the whole library only after it
+signoff-central: all
+	signoff run signoff/central.toml
+
+signoff-library: signoff-central
+	signoff run signoff/edgetherm_hv.toml
+
+pending:
+	@echo "---- signoff/pending: what is not met or not built yet ----"
+	@cat signoff/pending
+
+test: unit template-check signoff-library pending
+
+block frontend-mc datasheets:
+	@echo "make $@: not built yet; see signoff/pending" >&2
+	@exit 1
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,63 @@
+"""edgetherm_hvgen command line.
+
+    python -m edgetherm_hvgen gds   [--build build] [--rules FILE] [CELL ...]   GDS, CDL, site LEF and cell LEF
+    python -m edgetherm_hvgen cells                                               the cell names, one a line
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import full_name
+from .cells import registry
+from .rules import RuleError, load
+from .write.cdl import cdl_text
+from .write.lef import SITE, cell_lef, site_lef
+
+
+def cmd_gds(args) -> int:
+    r = load(args.rules)
+    reg = registry()
+    names = args.cells or sorted(reg)
+    build = Path(args.build)
+    (build / "gds").mkdir(parents=True, exist_ok=True)
+    (build / "cdl").mkdir(parents=True, exist_ok=True)
+    (build / "lef").mkdir(parents=True, exist_ok=True)
+    (build / "lef" / f"{SITE}.lef").write_text(site_lef(r))
+    for name in names:
+        if name not in reg:
+            print(f"edgetherm_hvgen: no cell {name!r}", file=sys.stderr)
+            return 2
+        circ, draw = reg[name]
+        c = draw(r, name)
+        c.write(str(build / "gds" / f"{full_name(name)}.gds"))
+        src = f"edgetherm_hvgen/cells/{draw.__module__.rsplit('.', 1)[-1]}.py"
+        (build / "cdl" / f"{full_name(name)}.cdl").write_text(cdl_text(r, circ, src))
+        gds = build / "gds" / f"{full_name(name)}.gds"
+        cell_lef(circ, gds, build / "lef" / f"{full_name(name)}.lef", build / "work" / "lef")
+    return 0
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="edgetherm_hvgen")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    g = sub.add_parser("gds")
+    g.add_argument("--build", default="build")
+    g.add_argument("--rules", default=None)
+    g.add_argument("cells", nargs="*")
+    sub.add_parser("cells")
+    args = ap.parse_args(argv)
+    try:
+        if args.cmd == "gds":
+            return cmd_gds(args)
+        for n in sorted(registry()):
+            print(n)
+        return 0
+    except RuleError as e:
+        print(f"edgetherm_hvgen: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

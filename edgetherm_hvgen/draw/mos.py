@@ -1,0 +1,94 @@
+"""Thick-oxide MOS finger rows (nfet_g5v0d10v5, pfet_g5v0d10v5): diffusion, gates and diffusion contacts.
+
+A row is a left-to-right sequence of 'c' (a contacted source/drain column) and 'g' (a gate); two gates next
+to each other share an uncontacted diffusion of poly.2 width (series devices). The n-row hangs from
+ndiff_top, the p-row stands on pdiff_bottom, so every gate contact row of the template lies between them.
+Implants, hvi and the tip implant come from the template's bands.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from .layout import CellLayout
+
+
+@dataclass
+class Row:
+    kind: str                     # "n" or "p"
+    y0: int                       # diffusion bottom, nm
+    y1: int                       # diffusion top, nm
+    x0: int                       # diffusion left, nm
+    x1: int = 0                   # diffusion right, nm
+    contacts: list[int] = field(default_factory=list)             # x centre of each contacted column
+    contact_ys: list[tuple[int, int]] = field(default_factory=list)  # (bottom, top) of each licon in a column
+    gates: list[tuple[int, int]] = field(default_factory=list)    # (left, right) of each gate
+
+
+def row_length(c: CellLayout, seq: str, l_nm: int) -> int:
+    """Diffusion length of a row sequence such as 'cgc' or 'cggc'."""
+    r = c.r
+    ct, lg, enc = r.nm("licon_size"), r.nm("licon_to_gate"), r.nm("licon_diff_enc_dir")
+    x = 0
+    for i, s in enumerate(seq):
+        if s == "g":
+            x += l_nm
+            if i + 1 < len(seq) and seq[i + 1] == "g":
+                x += r.nm("poly_space")
+        elif s == "c":
+            x += (enc if i == 0 else lg) + ct + (enc if i == len(seq) - 1 else lg)
+        else:
+            raise ValueError(f"row sequence {seq!r}: '{s}' is neither c nor g")
+    if seq[0] != "c" or seq[-1] != "c":
+        raise ValueError(f"row sequence {seq!r} must start and end on a contact")
+    return x
+
+
+def contact_ys(c: CellLayout, y0: int, y1: int) -> list[tuple[int, int]]:
+    """As many licon as fit along a column of a diffusion from y0 to y1, centred on the 5 nm grid."""
+    r = c.r
+    ct, sp, enc = r.nm("licon_size"), r.nm("licon_space"), r.nm("licon_diff_enc")
+    n = (y1 - y0 - 2 * enc - ct) // (ct + sp) + 1
+    if n < 1:
+        raise ValueError(f"{c.name}: diffusion {y1 - y0} nm too narrow for a contact")
+    span = n * ct + (n - 1) * sp
+    start = y0 + (y1 - y0 - span) // 2
+    start -= start % c.grid
+    return [(start + i * (ct + sp), start + i * (ct + sp) + ct) for i in range(n)]
+
+
+def draw_row(c: CellLayout, kind: str, seq: str, x0: int, w_nm: int, l_nm: int) -> Row:
+    r = c.r
+    if kind == "n":
+        y1 = r.nm("ndiff_top")
+        y0 = y1 - w_nm
+        if y0 < r.nm("ndiff_bottom"):
+            raise ValueError(f"{c.name}: n finger of {w_nm} nm does not fit the template")
+    elif kind == "p":
+        y0 = r.nm("pdiff_bottom")
+        y1 = y0 + w_nm
+        if y1 > r.nm("pdiff_top"):
+            raise ValueError(f"{c.name}: p finger of {w_nm} nm does not fit the template")
+    else:
+        raise ValueError(kind)
+    if w_nm < r.nm("diff_width_mv") or l_nm < r.nm("gate_length_min"):
+        raise ValueError(f"{c.name}: W {w_nm} nm or L {l_nm} nm under the kit's minimum")
+    ct, lg, enc = r.nm("licon_size"), r.nm("licon_to_gate"), r.nm("licon_diff_enc_dir")
+    row = Row(kind, y0, y1, x0)
+    ys = contact_ys(c, y0, y1)
+    row.contact_ys = ys
+    x = x0
+    for i, s in enumerate(seq):
+        if s == "g":
+            row.gates.append((x, x + l_nm))
+            x += l_nm
+            if i + 1 < len(seq) and seq[i + 1] == "g":
+                x += r.nm("poly_space")
+        else:
+            x += enc if i == 0 else lg
+            for (cy0, cy1) in ys:
+                c.box("licon1", x, cy0, x + ct, cy1)
+            row.contacts.append(x + ct // 2)
+            x += ct + (enc if i == len(seq) - 1 else lg)
+    row.x1 = x
+    c.box("diff", x0, y0, x, y1)
+    return row
