@@ -1,0 +1,31 @@
+"""The Makefile's structure: `make gds` runs no extraction (DR9); `make test` never writes views/ (DR1)."""
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def dry(target: str) -> str:
+    assert shutil.which("make"), "make is needed and missing"
+    p = subprocess.run(["make", "-n", "-B", target], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert p.returncode == 0, p.stderr
+    return p.stdout
+
+
+def test_make_gds_builds_no_extraction():
+    out = dry("gds")
+    assert "edgetherm_hvgen gds" in out
+    assert "signoff extract" not in out and "signoff run" not in out
+
+
+def test_make_test_never_writes_views():
+    out = dry("test")
+    assert "signoff run signoff/central.toml" in out
+    assert out.index("signoff run signoff/central.toml") < out.index("signoff run signoff/edgetherm_hv.toml")
+    assert "views/" not in out
+
+
+def test_make_views_copies_build_to_views():
+    out = dry("views")
+    assert "cp build/cdl/*.cdl views/cdl/" in out and "cp build/lef/*.lef views/lef/" in out

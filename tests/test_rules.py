@@ -1,0 +1,91 @@
+"""The rule table loader: the clean table loads; a missing, misspelt or garbled key stops with its name."""
+import re
+from pathlib import Path
+
+import pytest
+
+from edgetherm_hvgen.rules import DEFAULT, RuleError, load
+
+TEXT = DEFAULT.read_text()
+
+
+def write(tmp_path: Path, text: str) -> Path:
+    p = tmp_path / "rules.toml"
+    p.write_text(text)
+    return p
+
+
+def test_clean_table_loads():
+    r = load()
+    assert r.nm("row_height") == 4070
+    assert r.nm("site_width") == 480
+    assert r.layer("hvi") == (75, 20)
+    assert r.device("nfet") == "sky130_fd_pr__nfet_g5v0d10v5"
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(RuleError, match="not found"):
+        load(tmp_path / "none.toml")
+
+
+def test_garbled_file_fails(tmp_path):
+    with pytest.raises(RuleError, match="not a readable TOML"):
+        load(write(tmp_path, TEXT.replace("[kit]", "[kit", 1)))
+
+
+def test_binary_file_fails(tmp_path):
+    p = tmp_path / "rules.toml"
+    p.write_bytes(bytes(range(256)))
+    with pytest.raises(RuleError):
+        load(p)
+
+
+def test_missing_key_named(tmp_path):
+    text = re.sub(r"^licon_size .*\n", "", TEXT, flags=re.M)
+    with pytest.raises(RuleError, match="missing key 'licon_size'"):
+        load(write(tmp_path, text))
+
+
+def test_misspelt_key_named(tmp_path):
+    text = TEXT.replace("licon_space ", "licon_spase ", 1)
+    with pytest.raises(RuleError, match="unknown key 'licon_spase'"):
+        load(write(tmp_path, text))
+
+
+def test_unknown_section_named(tmp_path):
+    with pytest.raises(RuleError, match=r"unknown section \[extra\]"):
+        load(write(tmp_path, TEXT + "\n[extra]\nx = 1\n"))
+
+
+def test_value_of_wrong_type_fails(tmp_path):
+    text = TEXT.replace('row_height           = { um = 4.07,', 'row_height           = { um = "4.07",', 1)
+    with pytest.raises(RuleError, match="row_height"):
+        load(write(tmp_path, text))
+
+
+def test_entry_without_source_fails(tmp_path):
+    text = TEXT.replace('licon_size           = { um = 0.17,   rule = "licon.1" }', 'licon_size = { um = 0.17 }', 1)
+    with pytest.raises(RuleError, match="licon_size names no source"):
+        load(write(tmp_path, text))
+
+
+@pytest.mark.parametrize("value", ["0.172", "0.168"])
+def test_off_grid_value_fails_both_sides(tmp_path, value):
+    text = TEXT.replace("licon_size           = { um = 0.17,", f"licon_size           = {{ um = {value},", 1)
+    with pytest.raises(RuleError, match="off the 0.005 um grid"):
+        load(write(tmp_path, text))
+
+
+def test_bad_gds_pair_fails(tmp_path):
+    with pytest.raises(RuleError, match="li1"):
+        load(write(tmp_path, TEXT.replace("li1          = [67, 20]", "li1          = [67]", 1)))
+
+
+def test_wrong_kit_library_name_fails(tmp_path):
+    with pytest.raises(RuleError, match="library"):
+        load(write(tmp_path, TEXT.replace('library = "edgetherm_hv"', 'library = "nokit"', 1)))
+
+
+def test_unknown_rule_lookup_fails():
+    with pytest.raises(RuleError, match="no rule 'nokit_width'"):
+        load().nm("nokit_width")

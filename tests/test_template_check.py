@@ -1,0 +1,73 @@
+"""Tests of the template check (architecture section 10): the clean cells pass; a layout just past each limit,
+on both sides where both are meaningful, fails on that limit's item; an input the check cannot judge fails.
+The layouts come from tests/cases/template_cases.py and are written into pytest's tmp_path."""
+from __future__ import annotations
+
+import random
+import re
+
+import pytest
+
+from cases.template_cases import CASES, draw, move_edge, write
+from edgetherm_hvgen.checks.template import check_cell, main
+from edgetherm_hvgen.rules import DEFAULT, load
+
+
+@pytest.fixture(scope="module")
+def rules():
+    return load()
+
+
+@pytest.mark.parametrize("case", CASES, ids=[c.name for c in CASES])
+def test_case(rules, case, tmp_path):
+    fails = check_cell(rules, case.make(rules, tmp_path))
+    if case.fails is None:
+        assert fails == []
+    else:
+        assert any(f.startswith(f"{case.fails}: ") for f in fails), fails
+
+
+def _clean(rules, tmp_path):
+    return [write(draw(rules, cell), tmp_path) for cell in ("inv_1", "tap_1")]
+
+
+def test_command_passes_clean_cells(rules, tmp_path, capsys):
+    assert main([str(p) for p in _clean(rules, tmp_path)]) == 0
+    assert capsys.readouterr().out.splitlines() == [
+        "PASS edgetherm_hv__inv_1", "PASS edgetherm_hv__tap_1", "template-check: 2 cells, 0 failed"]
+
+
+def test_command_fails_one_faulty_cell(rules, tmp_path, capsys):
+    tap = write(draw(rules, "tap_1"), tmp_path)
+    c = draw(rules, "inv_1")
+    move_edge(c, "nwell", "bottom", -c.grid)
+    bad = write(c, tmp_path)
+    assert main([str(bad), str(tap)]) == 1
+    out = capsys.readouterr().out.splitlines()
+    assert out[0].startswith("FAIL edgetherm_hv__inv_1: nwell: ")
+    assert out[-2:] == ["PASS edgetherm_hv__tap_1", "template-check: 2 cells, 1 failed"]
+
+
+def test_command_fails_missing_gds(tmp_path, capsys):
+    assert main([str(tmp_path / "edgetherm_hv__inv_1.gds")]) == 1
+    out = capsys.readouterr().out.splitlines()
+    assert out[0].startswith("FAIL edgetherm_hv__inv_1: gds: ")
+    assert out[-1] == "template-check: 1 cells, 1 failed"
+
+
+@pytest.mark.parametrize("table", ["missing", "random bytes", "garbled key"])
+def test_command_fails_bad_rule_table(rules, tmp_path, capsys, table):
+    gds = _clean(rules, tmp_path)
+    path = tmp_path / "sky130_hv.toml"
+    if table == "random bytes":
+        path.write_bytes(random.Random(30).randbytes(2048))
+    elif table == "garbled key":
+        text, n = re.subn(r"^(row_height\s*=\s*\{\s*um\s*=\s*)([0-9.]+)", r'\1"\2"', DEFAULT.read_text(),
+                          flags=re.M)
+        assert n == 1
+        path.write_text(text)
+    assert main(["--rules", str(path)] + [str(p) for p in gds]) == 1
+    out = capsys.readouterr().out.splitlines()
+    assert [line.split(": ")[0:2] for line in out[:-1]] == [
+        ["FAIL edgetherm_hv__inv_1", "rules"], ["FAIL edgetherm_hv__tap_1", "rules"]]
+    assert out[-1] == "template-check: 2 cells, 2 failed"
