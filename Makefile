@@ -17,6 +17,8 @@ LIB      := edgetherm_hv
 CELLS    := inv_1 tap_1
 GDS      := $(foreach c,$(CELLS),$(BUILD)/gds/$(LIB)__$(c).gds)
 export OMP_NUM_THREADS := 1
+# each recipe prints its start time, for docs/ci-times.md
+STAMP     = @echo "[$@ start $$(date -u +%T)]"
 
 .PHONY: all gds extract views template-check unit signoff-central signoff-library pending test \
         block frontend-mc datasheets clean
@@ -24,15 +26,18 @@ export OMP_NUM_THREADS := 1
 all: gds extract
 
 $(VENV)/.stamp: pyproject.toml
+	$(STAMP)
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
 gds: $(VENV)/.stamp
+	$(STAMP)
 	$(PY) -m edgetherm_hvgen gds --build $(BUILD) $(CELLS)
 
 # the flat extracted netlists that characterisation and benches read (signoff extract, section 7)
 extract: gds
+	$(STAMP)
 	signoff extract signoff/central.toml $(foreach c,$(CELLS),$(LIB)__$(c))
 
 views: gds
@@ -41,23 +46,29 @@ views: gds
 	cp $(BUILD)/lef/*.lef views/lef/
 
 template-check: gds
+	$(STAMP)
 	$(PY) -m edgetherm_hvgen.checks.template $(GDS)
 
 unit: $(VENV)/.stamp
+	$(STAMP)
 	$(PY) -m pytest -q
 
 # central cells first (CI order, architecture section 12); the whole library only after it
 signoff-central: all
+	$(STAMP)
 	signoff run signoff/central.toml
 
 signoff-library: signoff-central
+	$(STAMP)
 	signoff run signoff/edgetherm_hv.toml
 
 pending:
+	$(STAMP)
 	@echo "---- signoff/pending: what is not met or not built yet ----"
 	@cat signoff/pending
 
 test: unit template-check signoff-library pending
+	@echo "[$@ end $$(date -u +%T)]"
 
 block frontend-mc datasheets:
 	@echo "make $@: not built yet; see signoff/pending" >&2

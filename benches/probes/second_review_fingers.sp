@@ -13,7 +13,7 @@
 *   ss16 trim: T_est = 27 + (V4 - V16(27 C))/TC16  (ss16 TC and ss16 offset)
 *
 * Run (from the repository root; $PDK_ROOT is replaced by sed, the kit's spinit sets ngbehavior=hsa):
-*   RUN=/tmp/second-review-probe; mkdir -p $RUN
+*   RUN=build/probes/second-review-probe; mkdir -p $RUN
 *   cp $PDK_ROOT/sky130A/libs.tech/combined/spinit $RUN/.spiceinit
 *   sed "s|\$PDK_ROOT|$PDK_ROOT|" benches/probes/second_review_fingers.sp > $RUN/fingers.sp
 *   (cd $RUN && OMP_NUM_THREADS=1 ngspice -b fingers.sp > fingers.log 2>&1)

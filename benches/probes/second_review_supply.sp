@@ -11,7 +11,7 @@
 * 3.3 V: T_est = 27 + (V - V27_3v3)/TC. The errors at 3.0 V and 3.6 V use that trim, not a new one.
 *
 * Run (from the repository root; $PDK_ROOT is replaced by sed, the kit's spinit sets ngbehavior=hsa):
-*   RUN=/tmp/second-review-probe; mkdir -p $RUN
+*   RUN=build/probes/second-review-probe; mkdir -p $RUN
 *   cp $PDK_ROOT/sky130A/libs.tech/combined/spinit $RUN/.spiceinit
 *   sed "s|\$PDK_ROOT|$PDK_ROOT|" benches/probes/second_review_supply.sp > $RUN/supply.sp
 *   (cd $RUN && OMP_NUM_THREADS=1 ngspice -b supply.sp > supply.log 2>&1)

@@ -1,7 +1,8 @@
 # Second review probe: supply shift and finger count of the frontend
 
-Written from probe run `second-review-probe` (2026-12-19, 19:40 UTC; scratch folder /tmp/second-review-probe,
-not committed). Every figure below is copied from that run's `supply.log`, `supply.csv`, `fingers.log` and
+Written from probe run `second-review-probe` (2026-12-19, 19:40 UTC, in a scratch folder outside the
+repository; repeated at 19:44 UTC with the commands below in build/probes/second-review-probe, not committed,
+which gave the same RESULT lines and byte-equal CSV files). Every figure below is copied from that run's `supply.log`, `supply.csv`, `fingers.log` and
 `fingers.csv`. Decks: benches/probes/second_review_supply.sp (case 1) and
 benches/probes/second_review_fingers.sp (case 2).
 
@@ -27,7 +28,7 @@ benches/probes/second_review_fingers.sp (case 2).
 Commands, from the repository root:
 
 ```sh
-RUN=/tmp/second-review-probe; mkdir -p $RUN
+RUN=build/probes/second-review-probe; mkdir -p $RUN
 cp $PDK_ROOT/sky130A/libs.tech/combined/spinit $RUN/.spiceinit
 sed "s|\$PDK_ROOT|$PDK_ROOT|" benches/probes/second_review_supply.sp > $RUN/supply.sp
 (cd $RUN && OMP_NUM_THREADS=1 ngspice -b supply.sp > supply.log 2>&1)
