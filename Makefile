@@ -1,9 +1,10 @@
-# edgetherm_hv: build, views and sign-off.
+# edgetherm_hv build and sign-off
 #
 #   make                 every cell and view that exists so far, under build/ (GDS, CDL, LEF, extracted netlists)
 #   make test            unit tests, the template check and every sign-off run (what CI runs)
-#   make gds             drawing, CDL and LEF only (the build of the layout faults: no extraction, DR9)
-#   make views           copy build/cdl and build/lef to views/ (by a developer; never part of make test, DR1)
+#   make gds             drawing, CDL and LEF only, with no extraction, so a layout fault's copy still builds
+#   make views           copy build/cdl and build/lef to views/, for a commit; never part of make test, so
+#                        signoff's rebuilt check compares the committed views with fresh ones
 #   make template-check  the project's own template check on every built GDS
 #
 # Everything is written under build/. Python runs in .venv, made from pyproject.toml's pinned versions.
@@ -17,7 +18,7 @@ LIB      := edgetherm_hv
 CELLS    := inv_1 tap_1
 GDS      := $(foreach c,$(CELLS),$(BUILD)/gds/$(LIB)__$(c).gds)
 export OMP_NUM_THREADS := 1
-# each recipe prints its start time, for docs/ci-times.md
+# print each recipe's start time, for doc/ci-times.md
 STAMP     = @echo "[$@ start $$(date -u +%T)]"
 
 .PHONY: all gds extract views template-check unit signoff-central signoff-library pending test \
@@ -35,7 +36,7 @@ gds: $(VENV)/.stamp
 	$(STAMP)
 	$(PY) -m edgetherm_hvgen gds --build $(BUILD) $(CELLS)
 
-# the flat extracted netlists that characterisation and benches read (signoff extract, section 7)
+# extract the flat netlists that characterisation and benches read
 extract: gds
 	$(STAMP)
 	signoff extract signoff/central.toml $(foreach c,$(CELLS),$(LIB)__$(c))
@@ -53,7 +54,7 @@ unit: $(VENV)/.stamp
 	$(STAMP)
 	$(PY) -m pytest -q
 
-# central cells first (CI order, architecture section 12); the whole library only after it
+# sign off the central cells first and the whole library only after them
 signoff-central: all
 	$(STAMP)
 	signoff run signoff/central.toml

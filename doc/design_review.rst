@@ -1,16 +1,208 @@
-=====================
-Design review cases
-=====================
+=============
+Design review
+=============
 
-Written from probe run ``second-review-probe`` (2026-12-19, 19:40 UTC; ngspice-45, models
-``sky130.lib.spice`` section tt only, schematic fixture of architecture section 6, no extracted cell).
-Decks: ``benches/probes/second_review_supply.sp`` and ``benches/probes/second_review_fingers.sp``.
-Commands, tables and what was not run: ``docs/studies/second-review-probe.md``.
+This page is the project's review table. It lists every finding of the first design review (DR1 to DR10)
+and of the template change (TR1 to TR5), with its fix, the test or run that shows the fix holds, and its
+state. It also records the two cases of the second review and the probe that decided each. A run named in
+a table is ``make test`` in CI on a clean clone, and ``doc/ci-times.md`` gives its times. Sign-off run A is
+``signoff run signoff/central.toml`` in the CI run of the new template that ``doc/ci-times.md`` lists first.
+
+First review
+============
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 25 30 20
+
+   * - id
+     - finding
+     - fix
+     - shown by
+     - state
+   * - DR1
+     - [[rebuilt]] compared a view with itself.
+     - Views are written under build/. ``make views`` alone copies them to views/, and [[rebuilt]] pairs
+       views/cdl and views/lef with build/.
+     - tests/test_make.py (``make test`` names no views/ path, and ``make views`` copies build/ to views/).
+       In ``signoff run signoff/central.toml`` the check rebuilt passes on the two pairs.
+     - Holds for CDL and LEF. The Liberty and Verilog pairs come with characterisation.
+   * - DR2
+     - A frontend's own taps would short VPB to VPWR.
+     - tap_1 has the ports VPWR and VGND only. Frontends have the ports SEL, V_SENSOR, VPWR and VGND.
+     - tests/test_views.py::test_tap_1_cdl_has_two_ports_and_no_device. In
+       ``signoff run signoff/central.toml`` lvs reports "0 devices and 2 ports match" for tap_1.
+     - Holds for tap_1. The frontend cells are not drawn yet.
+   * - DR3
+     - The first block needed cells not yet drawn, and gaps between cells break HV rules.
+     - The central block uses central cells only. tap_1, one site wide, fills gaps.
+     - tap_1 is one site (tests/test_generator.py, signoff lef size 0.48 by 4.07 um). Abutment of tap_1
+       with itself and with inv_1 passes in every flip.
+     - Holds for tap_1. The central block is not built yet.
+   * - DR4
+     - ``yosys write_spice`` cannot give the block schematic.
+     - The project's own writer connects by pin name.
+     - none yet
+     - Not built yet. The block schematic writer and the full block do not exist.
+   * - DR5
+     - The coupling comparison measured selection switching.
+     - The coupling error is taken against a copy with its coupling grounded, on equal frontends only.
+     - none yet
+     - Not built yet. The block coupling bench does not exist.
+   * - DR6
+     - The deselected-leakage row was a lone max on a negative figure.
+     - The bench prints the signed current, bounded on both sides.
+     - none yet
+     - Not built yet. The frontend bench does not exist.
+   * - DR7
+     - The ff corner seemed to need an ff Liberty.
+     - Liberty is made at tt and ss. The ff corner carries the logic check and the benches.
+     - The limits file lists ff_n40C_3v60 with no lib. signoff's logic check lists ff items for each cell.
+     - Holds. The note in the datasheets waits for the datasheets.
+   * - DR8
+     - The t_sample fault's bench cost grew with t_sample.
+     - The maximum step is t_sample / 1000, checked once by halving.
+     - none yet
+     - Not built yet. The frontend bench does not exist.
+   * - DR9
+     - Faults rebuilt everything, and the LVS fault's build could not succeed.
+     - ``make gds`` builds the drawing, CDL and LEF only.
+     - tests/test_make.py::test_make_gds_builds_no_extraction
+     - Holds.
+   * - DR10
+     - Each ngspice process loads the models for about 7 s.
+     - One process runs one cell at one corner.
+     - none yet
+     - Not built yet. Characterisation does not exist.
+
+Template change
+===============
+
+The first template drew inv_1 in 5 sites (9.768 um2), because n-diffusion kept 0.535 um from both side
+edges to stay clear of tap_1's p-tap. The new template puts the taps on the rail lines and lets
+n-diffusion come to 0.15 um of the side edges, so that inv_1 fits in 3 sites. The change rests on the way
+Magic regenerates the MV N+ tip implant (hvntm), which the comment above ``[template]`` in
+``rules/sky130_hv.toml`` describes.
+
+With the new template inv_1 is 3 sites wide (1.44 by 4.07 um, 5.8608 um2) and tap_1 stays one site
+(1.9536 um2), as sign-off run A measured them. The abutment array of that run, which signoff writes to
+``build/signoff/central/abutment/placed.gds``, held these placements, and its KLayout and Magic DRC found
+no violation.
+
+- tap_1 between two inv_1, in a row flipped about VPWR against a row of inv_1 and about VGND against a
+  row of tap_1.
+- inv_1 beside inv_1 in the three pairings of mirrored and unmirrored cells.
+- tap_1 beside tap_1, and tap_1 at both ends of every row.
+- inv_1 over inv_1 across a shared VPWR rail and across a shared VGND rail.
+
+The findings below come from Magic DRC probes of the new template, style drc(full), on synthetic 3-site
+cells without contacts. The probes placed a lone tap_1, ``cell|tap|cell``, rows flipped about VGND and
+about VPWR, and a four-row stack. The KLayout deck was not run in that probe. TR5 was found by reasoning.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 15 30 25 15 10
+
+   * - id
+     - finding
+     - failing case
+     - fix
+     - shown by
+     - state
+   * - TR1
+     - hvi stopped at the cell edge.
+     - Magic reads each cell alone, so the half of a rail-line p-tap below y 0 lies outside hvi and reads
+       as a low-voltage tap. diff/tap.1, licon.1, licon.7 and diff/tap.3 fail at a lone tap_1 and in
+       ``cell|tap|cell``. Rows flipped about VGND show overlap and LU.2 errors.
+     - Every cell draws hvi from y -0.085 um or lower to 4.485 um or higher.
+     - Sign-off run A: drc and abutment pass for tap_1 and inv_1. Template check item hvi, case "hvi
+       bottom one step high".
+     - holds
+   * - TR2
+     - The n-well top at 4.40 um does not enclose the n-tap strip.
+     - The strip top is at 4.155 um, so the enclosure is 0.245 um, less than difftap.19 0.33 um. This fails
+       in the top and bottom rows of a block and at a lone tap_1.
+     - The n-well top is at 4.485 um or higher in every cell. The n-well and hvi of tap_1 reach 0.33 um
+       past its sides.
+     - Sign-off run A: drc and abutment pass for tap_1 and inv_1, in the top and bottom rows of the
+       abutment array. Template check item nwell, case "nwell top one step low".
+     - holds
+   * - TR3
+     - p-diffusion 0.15 um from a side edge breaks difftap.17.
+     - Where the n-well band ends at the cell edge, the enclosure is 0.15 um, less than 0.33 um. A row end,
+       a gap or a neighbour without n-well leaves it so.
+     - Logic cells draw n-well and hvi past their side edges, by 0.33 um in the rule table. A 0.33 um
+       p-diffusion inset instead would not fit inv_1 in 3 sites.
+     - Template check items nwell and hvi, cases of the n-well and hvi overhang one step short on either
+       side. Note that sign-off run A puts tap_1 at every row end, so no sign-off run shows inv_1 beside
+       a cell without n-well.
+     - holds
+   * - TR4
+     - A 0.21 um tap strip is too short.
+     - A strip of 0.21 by 0.17 um fails psd.10b and nsd.10b (0.07011 um2) and licon.7. Two abutting tap_1
+       leave 0.07 um between their strips, which fails diff/tap.3.
+     - Strips run the whole site, x 0 to 0.48 um (0.0816 um2), and merge with a neighbouring tap_1. A strip
+       must not be taller than 0.17 um, because the p-tap's cut of the regenerated tip implant would then
+       reach the n-diffusion implant.
+     - Sign-off run A: drc and abutment pass, with tap_1 beside tap_1 in the array. Template check item
+       taps, cases of each strip edge one step in and out.
+     - holds
+   * - TR5
+     - The implant split leaves both implants on a tap strip.
+     - Found by reasoning and flagged by neither deck. In rows flipped about VGND, half of the other row's
+       tap strip lies under the logic cell's nsdm. A tap_1 psdm kept inside its outline is 0.21 um tall at
+       a block edge, less than psdm.2 0.38 um.
+     - Every cell draws full-width edge bands, psdm from -0.21 to 0.21 um and nsdm from 3.86 to 4.28 um.
+       The body is nsdm from 0.21 to 1.85 um and psdm from 1.85 to 3.86 um.
+     - Sign-off run A: drc and abutment pass. Template check item implant, cases of each edge-band edge
+       one step low and high.
+     - holds
+
+Values that must hold
+---------------------
+
+Each cell must keep the values below. The keys name where ``rules/sky130_hv.toml`` states each one, with
+the rule it rests on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - value
+     - must hold
+     - key in rules/sky130_hv.toml
+   * - n-diffusion bottom
+     - 0.535 um or higher, so that rows flipped about VGND keep hvntm.2 between their tip implants.
+       In Magic 0.53 um fails and 0.535 um passes.
+     - ``[template] ndiff_floor``
+   * - p-diffusion top
+     - 3.715 um or lower, for diff/tap.3 to the n-tap strip.
+     - ``[template] pdiff_ceiling``
+   * - tap strips
+     - p-tap from y -0.085 to 0.085 um and n-tap from 3.985 to 4.155 um, both across x 0 to 0.48 um.
+     - ``[template] ptap_bottom``, ``ptap_top``, ``ntap_bottom``, ``ntap_top``
+   * - n-diffusion to p-tap
+     - 0.45 um, at least difftap.15b 0.37 um.
+     - ``[kit] ndiff_to_ptap_mv`` and the reason of ``[template] ndiff_floor``
+   * - tap_1 spacing
+     - tap_1 at most every 62 sites, start to start (29.76 um), for LU.2 and LU.3. The tap licons then lie
+       29.59 um apart, so every diffusion lies within 14.8 um of one, inside the 15 um that Magic grows
+       from a tap licon. The review's Magic probe found 61 sites clean and 64 failing.
+     - ``[template] tap_pitch_max``, ``[kit] tap_distance``
+
+Second review
+=============
+
+The two cases were decided by probe run ``second-review-probe`` (2026-12-19, 19:40 UTC). The run used
+ngspice-45 and the tt section of ``sky130.lib.spice`` only. Because no frontend cell is drawn yet, it ran
+on a schematic fixture of the frontend and on no extracted cell. The decks are
+``benches/probes/second_review_supply.sp`` and ``benches/probes/second_review_fingers.sp``. The commands,
+the full tables and what was not run are in ``doc/studies/second-review-probe.md``.
 
 Both cases held. In both, the probe's figures are larger than the review's.
 
 Case 1: supply shift after a 3.3 V trim
-=======================================
+---------------------------------------
 
 :Case: P1's body is on VPWR, so V_SENSOR at t_sample follows VPWR. A frontend trimmed at 27 C and
    VPWR 3.3 V and then read at 3.0 V or 3.6 V carries that shift as a temperature error.
@@ -28,7 +220,7 @@ Case 1: supply shift after a 3.3 V trim
    worst error at 3.3 V (trim residual)              0.19 C
    ===============================================  ======================
 
-:Verdict: holds. The error is 20.2 C, not 13 C; the slope is 0.136 V/V, not 0.09 V/V.
+:Verdict: holds. The error is 20.2 C, not 13 C, and the slope is 0.136 V/V, not 0.09 V/V.
 :Rule: the frontend bench has a spec row that trims each frontend at 27 C and VPWR 3.3 V with the stored
    TC, then reads it at VPWR 3.0 V and 3.6 V without a new trim, and prints the worst residual in C. Its
    limit is not set by this probe.
@@ -36,7 +228,7 @@ Case 1: supply shift after a 3.3 V trim
    ``plan:spec:residual_supply_c`` in ``signoff/pending``.
 
 Case 2: one TC for frontend_ss16 and frontend_ss4
-=================================================
+-------------------------------------------------
 
 :Case: frontend_ss4 has a quarter of ss16's P1 width. Its V_SENSOR at t_sample sits higher and its TC is
    smaller in magnitude, so the ss16 TC, or the ss16 offset, misreads ss4.
@@ -57,7 +249,7 @@ Case 2: one TC for frontend_ss16 and frontend_ss4
    ss4, own TC and own 27 C trim, worst              0.22 C
    ===============================================  ======================
 
-:Verdict: holds. The offset is 45.8 mV, not 36 mV; the errors are 5.0 C and 22.1 to 27.1 C, not 4.2 C
+:Verdict: holds. The offset is 45.8 mV, not 36 mV. The errors are 5.0 C and 22.1 to 27.1 C, not 4.2 C
    and 17 C.
 :Rule: the rule table stores one TC per frontend type (frontend_ss16, frontend_ss4). Each instance is
    trimmed at 27 C with its own type's TC. The frontend bench and its spec rows run on both frontend_ss16

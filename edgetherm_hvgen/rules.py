@@ -1,8 +1,4 @@
-"""Load and validate the rule table (rules/sky130_hv.toml).
-
-A missing, misspelt (unknown) or garbled key stops with a RuleError that names it. The drawing reads
-every kit value through Rules.nm(); no other module holds a rule value.
-"""
+"""Rule table loader."""
 from __future__ import annotations
 
 import math
@@ -38,10 +34,11 @@ SCHEMA: dict[str, dict[str, str]] = {
         **{k: "um" for k in (
             "row_height", "site_width", "m1_pitch", "m1_offset", "vtrack_pitch", "vtrack_offset",
             "rail_width", "rail_li1_width", "rail_mcon_pitch", "nwell_bottom", "nwell_top",
-            "hvi_bottom", "hvi_top", "implant_split", "hvntm_bottom", "hvntm_top", "ndiff_bottom",
-            "ndiff_top", "pdiff_bottom", "pdiff_top", "ndiff_edge_keepout", "pdiff_edge_keepout",
-            "gate_contact_bottom", "gate_contact_top", "tap_x0", "tap_x1", "ptap_bottom", "ptap_top",
-            "ptap_psdm_top", "ntap_bottom", "ntap_top", "ntap_nsdm_bottom", "tap_well_overhang")},
+            "well_side_overhang", "hvi_bottom", "hvi_top", "ptap_bottom", "ptap_top", "ntap_bottom",
+            "ntap_top", "edge_psdm_bottom", "edge_psdm_top", "edge_nsdm_bottom", "edge_nsdm_top",
+            "implant_split", "tap_implant_overhang", "hvntm_bottom", "hvntm_top", "ndiff_floor",
+            "ndiff_top", "pdiff_bottom", "pdiff_ceiling", "diff_side_inset", "gate_contact_bottom",
+            "gate_contact_top", "tap_pitch_max")},
         "rail_layer": "layer", "pin_layer": "layer"},
     "policy": {"taps": "str", "tap_cell": "str"},
 }
@@ -120,6 +117,10 @@ def _check(data: dict, path: Path) -> None:
                 steps = e["um"] / grid
                 if abs(steps - round(steps)) > 1e-6:
                     raise RuleError(f"{path}: [{section}] {key} = {e['um']} um is off the {grid} um grid")
+    tmpl = data["template"]
+    sites = tmpl["tap_pitch_max"]["um"] / tmpl["site_width"]["um"]
+    if abs(sites - round(sites)) > 1e-6:
+        raise RuleError(f"{path}: [template] tap_pitch_max is not a whole number of sites")
     for key in ("rail_layer", "pin_layer"):
         if data["template"][key]["layer"] not in KNOWN_ROUTING_LAYERS:
             raise RuleError(f"{path}: [template] {key} names no routing layer of the kit")
@@ -156,8 +157,11 @@ def _check_entry(path: Path, section: str, key: str, kind: str, value) -> None:
                 raise RuleError(f"{where}: '{c}' must be a non-empty string")
         if kind in ("um", "um2"):
             v = value[kind]
-            if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or v < 0:
-                raise RuleError(f"{where}: {kind} must be a finite number >= 0")
+            if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+                raise RuleError(f"{where}: {kind} must be a finite number")
+            # allow negative template y values, which lie below the VGND edge
+            if v < 0 and section != "template":
+                raise RuleError(f"{where}: {kind} must be >= 0")
         if kind == "layer" and not isinstance(value["layer"], str):
             raise RuleError(f"{where}: layer must be a layer name")
 

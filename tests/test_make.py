@@ -1,4 +1,4 @@
-"""The Makefile's structure: `make gds` runs no extraction (DR9); `make test` never writes views/ (DR1)."""
+"""Makefile structure tests."""
 import shutil
 import subprocess
 from pathlib import Path

@@ -1,4 +1,4 @@
-"""The rule table loader: the clean table loads; a missing, misspelt or garbled key stops with its name."""
+"""Rule table loader tests."""
 import re
 from pathlib import Path
 
@@ -57,23 +57,28 @@ def test_unknown_section_named(tmp_path):
         load(write(tmp_path, TEXT + "\n[extra]\nx = 1\n"))
 
 
-def test_value_of_wrong_type_fails(tmp_path):
-    text = TEXT.replace('row_height           = { um = 4.07,', 'row_height           = { um = "4.07",', 1)
-    with pytest.raises(RuleError, match="row_height"):
+def edited_fails(tmp_path: Path, old: str, new: str, match: str) -> None:
+    """Replace OLD by NEW in the clean table and expect the loader to stop with MATCH."""
+    text = TEXT.replace(old, new, 1)
+    assert text != TEXT, f"{old!r} is not in the table"
+    with pytest.raises(RuleError, match=match):
         load(write(tmp_path, text))
+
+
+def test_value_of_wrong_type_fails(tmp_path):
+    edited_fails(tmp_path, 'row_height           = { um = 4.07,', 'row_height           = { um = "4.07",',
+                 "row_height")
 
 
 def test_entry_without_source_fails(tmp_path):
-    text = TEXT.replace('licon_size           = { um = 0.17,   rule = "licon.1" }', 'licon_size = { um = 0.17 }', 1)
-    with pytest.raises(RuleError, match="licon_size names no source"):
-        load(write(tmp_path, text))
+    edited_fails(tmp_path, 'licon_size           = { um = 0.17,   rule = "licon.1" }', 'licon_size = { um = 0.17 }',
+                 "licon_size names no source")
 
 
 @pytest.mark.parametrize("value", ["0.172", "0.168"])
 def test_off_grid_value_fails_both_sides(tmp_path, value):
-    text = TEXT.replace("licon_size           = { um = 0.17,", f"licon_size           = {{ um = {value},", 1)
-    with pytest.raises(RuleError, match="off the 0.005 um grid"):
-        load(write(tmp_path, text))
+    edited_fails(tmp_path, "licon_size           = { um = 0.17,", f"licon_size           = {{ um = {value},",
+                 "off the 0.005 um grid")
 
 
 def test_bad_gds_pair_fails(tmp_path):
@@ -89,3 +94,18 @@ def test_wrong_kit_library_name_fails(tmp_path):
 def test_unknown_rule_lookup_fails():
     with pytest.raises(RuleError, match="no rule 'nokit_width'"):
         load().nm("nokit_width")
+
+
+def test_negative_template_y_loads():
+    assert load().nm("hvi_bottom") == -85
+
+
+def test_negative_kit_rule_fails(tmp_path):
+    edited_fails(tmp_path, "licon_size           = { um = 0.17,", "licon_size           = { um = -0.17,",
+                 "licon_size: um must be >= 0")
+
+
+@pytest.mark.parametrize("value", ["29.755", "29.765"])
+def test_tap_pitch_off_whole_sites_fails_both_sides(tmp_path, value):
+    edited_fails(tmp_path, "tap_pitch_max        = { um = 29.76,", f"tap_pitch_max        = {{ um = {value},",
+                 "tap_pitch_max is not a whole number of sites")

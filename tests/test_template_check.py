@@ -1,6 +1,4 @@
-"""Tests of the template check (architecture section 10): the clean cells pass; a layout just past each limit,
-on both sides where both are meaningful, fails on that limit's item; an input the check cannot judge fails.
-The layouts come from tests/cases/template_cases.py and are written into pytest's tmp_path."""
+"""Template check tests."""
 from __future__ import annotations
 
 import random
@@ -9,6 +7,7 @@ import re
 import pytest
 
 from cases.template_cases import CASES, draw, move_edge, write
+from edgetherm_hvgen.checks import template
 from edgetherm_hvgen.checks.template import check_cell, main
 from edgetherm_hvgen.rules import DEFAULT, load
 
@@ -21,6 +20,9 @@ def rules():
 @pytest.mark.parametrize("case", CASES, ids=[c.name for c in CASES])
 def test_case(rules, case, tmp_path):
     fails = check_cell(rules, case.make(rules, tmp_path))
+    print(f"{case.name}: expect {case.fails or 'pass'}")
+    for f in fails:
+        print(f"  {f}")
     if case.fails is None:
         assert fails == []
     else:
@@ -71,3 +73,32 @@ def test_command_fails_bad_rule_table(rules, tmp_path, capsys, table):
     assert [line.split(": ")[0:2] for line in out[:-1]] == [
         ["FAIL edgetherm_hv__inv_1", "rules"], ["FAIL edgetherm_hv__tap_1", "rules"]]
     assert out[-1] == "template-check: 2 cells, 2 failed"
+
+
+def test_command_fails_empty_band(rules, tmp_path, capsys):
+    gds = _clean(rules, tmp_path)
+    path = tmp_path / "sky130_hv.toml"
+    bottom = rules.data["template"]["hvntm_bottom"]["um"]
+    top = rules.data["template"]["hvntm_top"]["um"]
+    text, n = re.subn(r"^(hvntm_bottom\s*=\s*\{\s*um\s*=\s*)([-0-9.]+)", rf"\g<1>{round(top + bottom, 3)}",
+                      DEFAULT.read_text(), flags=re.M)
+    assert n == 1
+    path.write_text(text)
+    assert main(["--rules", str(path)] + [str(p) for p in gds]) == 1
+    out = capsys.readouterr().out.splitlines()
+    print("\n".join(out))
+    assert any(line.startswith("FAIL edgetherm_hv__inv_1: rules: hvntm_bottom, hvntm_top give an empty box")
+               for line in out)
+    assert out[-1] == "template-check: 2 cells, 2 failed"
+
+
+def test_command_fails_crash(rules, tmp_path, capsys, monkeypatch):
+    def crash(c, out):
+        raise RuntimeError("crash")
+    monkeypatch.setattr(template, "ITEMS", template.ITEMS + (crash,))
+    assert main([str(p) for p in _clean(rules, tmp_path)]) == 1
+    out = capsys.readouterr().out.splitlines()
+    print("\n".join(out))
+    assert out == ["FAIL edgetherm_hv__inv_1: check: could not run: RuntimeError: crash",
+                   "FAIL edgetherm_hv__tap_1: check: could not run: RuntimeError: crash",
+                   "template-check: 2 cells, 2 failed"]

@@ -1,5 +1,5 @@
-* second_review_fingers.sp: second design-review probe, case 2 (frontend_ss4 against frontend_ss16), corner tt.
-* Two independent fixtures of architecture section 6 in one netlist, VPWR 3.3 V, sharing only the supplies
+* Second review probe, case 2, frontend_ss4 against frontend_ss16 at tt
+* Two independent frontend fixtures in one netlist, VPWR 3.3 V, sharing only the supplies
 * and the gate drives: P1 = sky130_fd_pr__pfet_g5v0d10v5 (w 0.84 um, l 0.5 um, m 16 on vs16 and m 4 on
 * vs4; source V_SENSOR, drain VGND, body VPWR), each with its own P2 = pfet_g5v0d10v5 (w 0.84 um,
 * l 0.5 um) from VPWR to its V_SENSOR and its own C_sample = 1 pF to ground. No extracted cell: neither

@@ -1,5 +1,5 @@
-* second_review_supply.sp: second design-review probe, case 1 (supply shift), corner tt.
-* Fixture of architecture section 6: frontend_ss16 (P1 = sky130_fd_pr__pfet_g5v0d10v5, w 0.84 um,
+* Second review probe, case 1, supply shift at tt
+* Frontend fixture of frontend_ss16 (P1 = sky130_fd_pr__pfet_g5v0d10v5, w 0.84 um,
 * l 0.5 um, m 16; source V_SENSOR, drain VGND, body VPWR), P2 = pfet_g5v0d10v5 (w 0.84 um, l 0.5 um)
 * from VPWR to V_SENSOR, C_sample = 1 pF from V_SENSOR to ground. No extracted cell: frontend_ss16 is
 * not built yet.

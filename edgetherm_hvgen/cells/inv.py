@@ -1,16 +1,19 @@
-"""Inverter family: Y = !A. Drive grows by fingers (inv_2 and inv_4 come with the rest of the release)."""
+"""Inverter family."""
 from __future__ import annotations
 
 from .. import full_name
 from ..draw.layout import CellLayout
 from ..draw.mos import draw_row, row_length
-from ..draw.route import gate_contact, on_track, strap_column
+from ..draw.route import gate_contact, reach_track, strap_column
 from ..draw.template import draw_template
 from ..rules import Rules
 from . import Circuit, Device
 
 # One declaration of sizes, read by CIRCUIT and by draw(). W and L in um.
 SIZES = {"inv_1": {"wn": 0.75, "wp": 1.50, "l": 0.50}}
+
+# Widest cell tried past the narrowest one that the diffusion fits
+EXTRA_SITES = 2
 
 
 def _circuit(cell: str) -> Circuit:
@@ -31,47 +34,73 @@ def _circuit(cell: str) -> Circuit:
 CIRCUITS = {name: _circuit(name) for name in SIZES}
 
 
+def _plan(r: Rules, width: int, length: int) -> tuple[int, tuple[int, int], tuple[int, int]] | None:
+    """Place the diffusion in a cell WIDTH nm wide: (left edge, A pad x span, Y strap x span), or None.
+
+    The source column sits left, the drain column right and the gate contact between. Each pin must hold
+    an mcon on a vertical track, and li1 other than the rails keeps half of li.3 from the side edges, so
+    that abutting cells keep li.3 between their wiring. The placement nearest the centre wins.
+    """
+    inset, grid = r.nm("diff_side_inset"), round(r.grid / r.dbu)
+    half_li, space = r.nm("li_width") // 2, r.nm("li_space")
+    ct, enc = r.nm("licon_size"), r.nm("licon_diff_enc_dir")
+    best = None
+    for x0 in range(inset, width - inset - length + 1, grid):
+        source = x0 + enc + ct // 2
+        drain = x0 + length - enc - ct // 2
+        y_span = reach_track(r, drain - half_li, drain + half_li, "vtrack_pitch", "vtrack_offset")
+        a_lo, a_hi = source + half_li + space, y_span[0] - space
+        if y_span[1] > width - space // 2 or a_hi <= a_lo:
+            continue
+        a_span = reach_track(r, a_lo, a_hi, "vtrack_pitch", "vtrack_offset")
+        if a_span != (a_lo, a_hi):
+            continue
+        score = abs(2 * x0 + length - width)
+        if best is None or score < best[0]:
+            best = (score, x0, a_span, y_span)
+    return None if best is None else best[1:]
+
+
 def draw(r: Rules, cell: str) -> CellLayout:
     s = SIZES[cell]
     wn, wp, l = (round(s[k] / r.dbu) for k in ("wn", "wp", "l"))
-    # width: the diffusion plus the n-diffusion keep-out from both side edges, in whole sites
-    probe = CellLayout(r, full_name(cell), 1)
-    length = row_length(probe, "cgc", l)
-    keep = r.nm("ndiff_edge_keepout")
     site = r.nm("site_width")
-    sites = -(-(length + 2 * keep) // site)
+
+    # find the narrowest width in whole sites that holds the rows and both pins
+    length = row_length(r, "cgc", l)
+    narrowest = -(-(length + 2 * r.nm("diff_side_inset")) // site)
+    for sites in range(narrowest, narrowest + EXTRA_SITES + 1):
+        plan = _plan(r, sites * site, length)
+        if plan:
+            break
+    else:
+        raise ValueError(f"{cell}: no placement up to {narrowest + EXTRA_SITES} sites holds both pins")
+    x0, (a_lo, a_hi), (y_lo, y_hi) = plan
     c = CellLayout(r, full_name(cell), sites)
-    # place the diffusion so the output (drain, right column) lies on a vertical track
-    lo, hi = keep, c.width - keep - length
-    drain_off = length - r.nm("licon_diff_enc_dir") - r.nm("licon_size") // 2
-    best = None
-    for t in on_track(c, lo + drain_off, hi + drain_off, "vtrack_pitch", "vtrack_offset"):
-        x0 = t - drain_off
-        score = abs(2 * x0 + length - c.width)
-        if best is None or score < best[0]:
-            best = (score, x0)
-    if best is None:
-        raise ValueError(f"{cell}: no placement puts the output on a vertical track")
-    x0 = best[1]
     draw_template(c, "logic")
+
+    # draw the finger rows and one gate poly across both (poly.8)
     nrow = draw_row(c, "n", "cgc", x0, wn, l)
     prow = draw_row(c, "p", "cgc", x0, wp, l)
-    # one gate poly from below the n finger to above the p finger (poly.8)
     gx0, gx1 = nrow.gates[0]
     ext = r.nm("poly_ext_gate")
     c.box("poly", gx0, nrow.y0 - ext, gx1, prow.y1 + ext)
-    # sources to the rails, drains joined by the output strap
-    sn = strap_column(c, nrow, 0, 0, 0)
-    sp = strap_column(c, prow, 0, c.height, c.height)
-    y = strap_column(c, nrow, 1, nrow.contact_ys[0][0], prow.contact_ys[-1][1] + r.nm("li_enc_licon_dir"))
-    # gate contact and input pad between the straps, li.3 from each
-    sp_ = r.nm("li_space")
-    pad_x0, pad_x1 = max(sn[2], sp[2]) + sp_, y[0] - sp_
-    pc = gate_contact(c, (gx0 + gx1) // 2)
-    if pc[0] < pad_x0 or pc[2] > pad_x1 or pc[0] - gx0 < r.nm("licon_poly_enc") or gx1 - pc[2] < r.nm("licon_poly_enc"):
-        raise ValueError(f"{cell}: gate contact does not fit between the straps")
+
+    # strap the sources to the rails
+    strap_column(c, nrow, 0, 0, 0)
+    strap_column(c, prow, 0, c.height, c.height)
+
+    # join the drains by the output strap, widened to its vertical track
     e = r.nm("li_enc_licon_dir")
-    c.box("li1", pad_x0, pc[1] - e, pad_x1, pc[3] + e)
-    c.pin("li1", "A", pad_x0, pc[1] - e, pad_x1, pc[3] + e)
-    c.pin("li1", "Y", *y)
+    y0, y1 = nrow.contact_ys[0][0] - e, prow.contact_ys[-1][1] + e
+    c.box("li1", y_lo, y0, y_hi, y1)
+    c.pin("li1", "Y", y_lo, y0, y_hi, y1)
+
+    # contact the gate and widen its pad to a met1 track
+    pc = gate_contact(c, (gx0 + gx1) // 2)
+    if pc[0] < a_lo or pc[2] > a_hi or min(pc[0] - gx0, gx1 - pc[2]) < r.nm("licon_poly_enc"):
+        raise ValueError(f"{cell}: the gate contact does not fit between the straps")
+    p0, p1 = reach_track(r, pc[1] - e, pc[3] + e, "m1_pitch", "m1_offset")
+    c.box("li1", a_lo, p0, a_hi, p1)
+    c.pin("li1", "A", a_lo, p0, a_hi, p1)
     return c

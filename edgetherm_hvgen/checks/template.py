@@ -1,35 +1,4 @@
-"""The project's own template check (architecture R1, R3, section 5).
-
-    python3 -m edgetherm_hvgen.checks.template [--rules FILE] GDS [GDS ...]
-
-Reads each built cell GDS (one top cell, named edgetherm_hv__<cell>), finds the cell's kind ("logic" or
-"tap") in edgetherm_hvgen.cells.registry() and judges the drawing against the rule table's [template]
-values. Every length is read from the table (rules/sky130_hv.toml); the check types in none.
-
-| item     | holds when                                                                               |
-|----------|------------------------------------------------------------------------------------------|
-| outline  | prboundary is one box from (0, 0), height row_height, width a whole number of site_width  |
-| rail     | rail_layer (met1) covers x 0..W, y +-rail_width/2 about 0 (VGND) and row_height (VPWR);    |
-|          | li1 under it, +-rail_li1_width/2; a met1 pin text VGND / VPWR on each                      |
-| nwell    | covers x 0..W, y nwell_bottom..nwell_top; none below nwell_bottom or above nwell_top      |
-|          | between the side edges                                                                   |
-| hvi      | covers x 0..W, y hvi_bottom..hvi_top, the outline and every n-well shape                 |
-| hvntm    | covers x 0..W, y hvntm_bottom..hvntm_top, none outside it between the side edges; every   |
-|          | n-diffusion (diff under nsdm) lies within the band                                       |
-| implant  | logic: nsdm is x 0..W, y 0..implant_split, psdm implant_split..row_height, exactly;      |
-|          | tap: psdm 0..ptap_psdm_top, nsdm ..implant_split, psdm ..ntap_nsdm_bottom, nsdm ..row_height |
-| keepout  | n-diffusion ndiff_edge_keepout, p-diffusion pdiff_edge_keepout from both side edges      |
-| taps     | logic: no tap shapes, VPB on nwell_pin and VNB on pwell_pin; tap: taps, no VPB or VNB     |
-| pin      | every pin_layer (li1) pin shape has its text and is crossed by a met1 track              |
-|          | (y = m1_offset + k m1_pitch) and a vertical track (x = vtrack_offset + k vtrack_pitch);  |
-|          | a track centre line on the shape's edge counts                                           |
-| V_SENSOR | with a met2 pin text V_SENSOR: its met2 is one box over the full row height; no other    |
-|          | met2 inside the cell closer than vtrack_pitch to it; no via from it lands in a rail's y   |
-|          | band and no met1 it reaches touches one. Always: no V_SENSOR text on li1 or met1.        |
-
-A check that cannot run fails: a missing or unreadable GDS, none or two top cells, a cell outside the
-registry, a missing or garbled rule table (RuleError), a layer the check needs with no shapes.
-"""
+"""Row template check."""
 from __future__ import annotations
 
 import argparse
@@ -46,11 +15,11 @@ BODY_PORTS = ("VPB", "VNB")
 
 
 class CannotCheck(Exception):
-    """The input cannot be judged; the cell fails with this reason."""
+    """The input cannot be judged, and the cell fails with this reason."""
 
 
 class _Cell:
-    """One read cell: its top cell, kind, outline and the rule table's lengths in database units."""
+    """One cell read from its GDS, with its kind, its outline width and the rule table."""
 
     def __init__(self, r: Rules, path: Path):
         self.r = r
@@ -66,19 +35,19 @@ class _Cell:
             raise CannotCheck(f"gds: database unit {self.ly.dbu} um, the rule table's dbu_um is {r.dbu} um")
         tops = list(self.ly.top_cells())
         if len(tops) != 1:
-            raise CannotCheck(f"gds: {len(tops)} top cells ({', '.join(c.name for c in tops) or 'none'}); "
+            raise CannotCheck(f"gds: {len(tops)} top cells ({', '.join(c.name for c in tops) or 'none'}), "
                               "a cell GDS holds exactly one")
         self.top = tops[0]
         self.name = self.top.name
         prefix = f"{r.data['meta']['library']}__"
         short = self.name[len(prefix):] if self.name.startswith(prefix) else None
-        reg = registry()
-        if short not in reg:
+        cells = registry()
+        if short not in cells:
             raise CannotCheck(f"cell: {self.name} is not {prefix}<cell> for a cell of the registry")
-        self.kind = reg[short][0].kind
+        self.kind = cells[short][0].kind
         if self.kind not in ("logic", "tap"):
             raise CannotCheck(f"cell: registry kind {self.kind!r} is neither logic nor tap")
-        self.W = max(0, self.raw("prboundary").bbox().width())   # cell width from the outline, nm
+        self.W = max(0, self.raw("prboundary").bbox().width())
 
     # layers ------------------------------------------------------------------------------------
     def index(self, name: str):
@@ -100,10 +69,12 @@ class _Cell:
         li = self.index(name)
         return [] if li is None else list(kdb.Texts(self.top.begin_shapes_rec(li)).each())
 
-    def column(self) -> kdb.Region:
-        """Everything between the side edges x 0..W, at any y: 'inside the cell' for the bands."""
+    def column(self, y0: int | None = None, y1: int | None = None) -> kdb.Region:
+        """The strip between the side edges, x 0..W, from Y0 to Y1. None takes the layout's own extent."""
         b = self.top.bbox()
-        return kdb.Region(kdb.Box(0, b.bottom, self.W, b.top))
+        y0 = b.bottom if y0 is None else y0
+        y1 = b.top if y1 is None else y1
+        return kdb.Region() if y1 <= y0 else kdb.Region(kdb.Box(0, y0, self.W, y1))
 
     # numbers -----------------------------------------------------------------------------------
     def nm(self, key: str) -> int:
@@ -115,9 +86,17 @@ class _Cell:
     def span(self, b: kdb.Box) -> str:
         return f"x {self.um(b.left)}..{self.um(b.right)}, y {self.um(b.bottom)}..{self.um(b.top)} um"
 
+    def want(self, x0: int, y0: int, x1: int, y1: int, keys: str) -> kdb.Box:
+        """The box a rule table's values ask for. Values out of order would give a box the check cannot
+        judge against, so they stop the check instead of turning the box over."""
+        if x1 <= x0 or y1 <= y0:
+            raise CannotCheck(f"rules: {keys} give an empty box x {self.um(x0)}..{self.um(x1)}, "
+                              f"y {self.um(y0)}..{self.um(y1)} um")
+        return kdb.Box(x0, y0, x1, y1)
+
 
 def _uncovered(c: _Cell, have: kdb.Region, want: kdb.Box | kdb.Region) -> str | None:
-    """None when HAVE covers WANT; else the bounding box of what is missing."""
+    """The bounding box of what HAVE leaves of WANT, or None when it covers all of it."""
     miss = kdb.Region(want) - have if isinstance(want, kdb.Box) else want - have
     return None if miss.is_empty() else c.span(miss.bbox())
 
@@ -147,15 +126,15 @@ def _rails(c: _Cell, out: list[str]) -> None:
     labels = c.texts(f"{metal}_pin")
     pins = c.raw(f"{metal}_pin")
     for net, y in (("VGND", 0), ("VPWR", H)):
-        band = kdb.Box(0, y - hw, W, y + hw)
+        band = c.want(0, y - hw, W, y + hw, "rail_width")
         miss = _uncovered(c, m, band)
         if miss:
             out.append(f"rail: {net} {metal} does not cover x 0.000..{c.um(W)}, y {c.um(y - hw)}.."
-                       f"{c.um(y + hw)} um (rail_width {c.um(2 * hw)} um); missing {miss}")
-        miss = _uncovered(c, li, kdb.Box(0, y - hl, W, y + hl))
+                       f"{c.um(y + hw)} um (rail_width {c.um(2 * hw)} um), missing {miss}")
+        miss = _uncovered(c, li, c.want(0, y - hl, W, y + hl, "rail_li1_width"))
         if miss:
             out.append(f"rail: {net} li1 does not cover x 0.000..{c.um(W)}, y {c.um(y - hl)}.."
-                       f"{c.um(y + hl)} um (rail_li1_width {c.um(2 * hl)} um); missing {miss}")
+                       f"{c.um(y + hl)} um (rail_li1_width {c.um(2 * hl)} um), missing {miss}")
         on = [t for t in labels if t.string == net and band.contains(kdb.Point(t.x, t.y))
               and not pins.interacting(kdb.Region(kdb.Box(t.x, t.y, t.x + 1, t.y + 1))).is_empty()]
         if not on:
@@ -164,114 +143,146 @@ def _rails(c: _Cell, out: list[str]) -> None:
 
 
 def _nwell(c: _Cell, out: list[str]) -> None:
-    W = c.W
+    W, side = c.W, c.nm("well_side_overhang")
     nb, nt = c.nm("nwell_bottom"), c.nm("nwell_top")
     nw = c.region("nwell")
-    miss = _uncovered(c, nw, kdb.Box(0, nb, W, nt))
+    want = c.want(-side, nb, W + side, nt, "well_side_overhang, nwell_bottom, nwell_top")
+    miss = _uncovered(c, nw, want)
     if miss:
-        out.append(f"nwell: does not cover x 0.000..{c.um(W)}, y {c.um(nb)}..{c.um(nt)} um "
-                   f"(nwell_bottom, nwell_top); missing {miss}")
-    column = nw & c.column()
-    below = column & kdb.Region(kdb.Box(0, c.top.bbox().bottom, W, nb))
-    above = column & kdb.Region(kdb.Box(0, nt, W, c.top.bbox().top))
+        out.append(f"nwell: does not cover {c.span(want)} (well_side_overhang, nwell_bottom, nwell_top), "
+                   f"missing {miss}")
+
+    # allow more n-well above nwell_top, none below nwell_bottom
+    below = nw & c.column(None, nb)
     if not below.is_empty():
-        out.append(f"nwell: n-well below nwell_bottom {c.um(nb)} um inside the cell: {c.span(below.bbox())}")
-    if not above.is_empty():
-        out.append(f"nwell: n-well above nwell_top {c.um(nt)} um inside the cell: {c.span(above.bbox())}")
+        out.append(f"nwell: n-well below nwell_bottom {c.um(nb)} um inside the cell at "
+                   f"{c.span(below.bbox())}")
 
 
 def _hvi(c: _Cell, out: list[str]) -> None:
-    W, H = c.W, c.nm("row_height")
+    W, side = c.W, c.nm("well_side_overhang")
     hb, ht = c.nm("hvi_bottom"), c.nm("hvi_top")
     hvi = c.region("hvi")
-    miss = _uncovered(c, hvi, kdb.Box(0, hb, W, ht))
+    want = c.want(-side, hb, W + side, ht, "well_side_overhang, hvi_bottom, hvi_top")
+    miss = _uncovered(c, hvi, want)
     if miss:
-        out.append(f"hvi: does not cover x 0.000..{c.um(W)}, y {c.um(hb)}..{c.um(ht)} um "
-                   f"(hvi_bottom, hvi_top); missing {miss}")
-    miss = _uncovered(c, hvi, kdb.Box(0, 0, W, H))
-    if miss:
-        out.append(f"hvi: does not cover the outline x 0.000..{c.um(W)}, y 0.000..{c.um(H)} um; missing {miss}")
+        out.append(f"hvi: does not cover {c.span(want)} (well_side_overhang, hvi_bottom, hvi_top), "
+                   f"missing {miss}")
     miss = _uncovered(c, hvi, c.region("nwell"))
     if miss:
-        out.append(f"hvi: does not cover every n-well shape (a HV well lies inside hvi); missing {miss}")
+        out.append(f"hvi: does not cover every n-well shape, missing {miss}")
 
 
 def _hvntm(c: _Cell, out: list[str]) -> None:
     W = c.W
     hb, ht = c.nm("hvntm_bottom"), c.nm("hvntm_top")
-    band = kdb.Box(0, hb, W, ht)
+    band = c.want(0, hb, W, ht, "hvntm_bottom, hvntm_top")
     tm = c.region("hvntm")
     miss = _uncovered(c, tm, band)
     if miss:
-        out.append(f"hvntm: does not cover x 0.000..{c.um(W)}, y {c.um(hb)}..{c.um(ht)} um "
-                   f"(hvntm_bottom, hvntm_top); missing {miss}")
+        out.append(f"hvntm: does not cover {c.span(band)} (hvntm_bottom, hvntm_top), missing {miss}")
     extra = (tm & c.column()) - kdb.Region(band)
     if not extra.is_empty():
-        out.append(f"hvntm: hvntm outside the band y {c.um(hb)}..{c.um(ht)} um inside the cell: "
+        out.append(f"hvntm: hvntm outside the band y {c.um(hb)}..{c.um(ht)} um inside the cell at "
                    f"{c.span(extra.bbox())}")
     ndiff = c.region("diff") & c.region("nsdm")
     outside = ndiff - kdb.Region(band)
     if not outside.is_empty():
-        out.append(f"hvntm: n-diffusion outside the band y {c.um(hb)}..{c.um(ht)} um: {c.span(outside.bbox())}")
+        out.append(f"hvntm: n-diffusion outside the band y {c.um(hb)}..{c.um(ht)} um at "
+                   f"{c.span(outside.bbox())}")
 
 
-def _tap_bands(c: _Cell) -> tuple[list[tuple[int, int]], list[tuple[int, int]]]:
-    """The tap cell's implant pattern (draw/template.py draw_tap_implants): psdm and nsdm y spans."""
-    s, H = c.nm("implant_split"), c.nm("row_height")
-    pt, nb = c.nm("ptap_psdm_top"), c.nm("ntap_nsdm_bottom")
-    return [(0, pt), (s, nb)], [(pt, s), (nb, H)]
+def _implant_bands(c: _Cell) -> dict[str, list[tuple[kdb.Box, str]]]:
+    """The psdm and nsdm bands of the cell's kind, each with the keys that place it."""
+    e = c.nm("tap_implant_overhang") if c.kind == "tap" else 0
+    rows = (("psdm", -e, "edge_psdm_bottom", "edge_psdm_top"),
+            ("nsdm", 0, "edge_psdm_top", "implant_split"),
+            ("psdm", 0, "implant_split", "edge_nsdm_bottom"),
+            ("nsdm", -e, "edge_nsdm_bottom", "edge_nsdm_top"))
+    bands: dict[str, list[tuple[kdb.Box, str]]] = {"psdm": [], "nsdm": []}
+    for layer, x0, bottom, top in rows:
+        keys = f"{bottom}..{top}" + (", tap_implant_overhang" if x0 else "")
+        bands[layer].append((c.want(x0, c.nm(bottom), c.W - x0, c.nm(top), keys), keys))
+    return bands
 
 
 def _implants(c: _Cell, out: list[str]) -> None:
-    W, H, s = c.W, c.nm("row_height"), c.nm("implant_split")
-    if c.kind == "logic":
-        psdm, nsdm = [(s, H)], [(0, s)]
-        how = f"implant_split {c.um(s)} um"
-    else:
-        psdm, nsdm = _tap_bands(c)
-        how = "draw_tap_implants: ptap_psdm_top, implant_split, ntap_nsdm_bottom"
-    for layer, spans in (("nsdm", nsdm), ("psdm", psdm)):
+    for layer, bands in _implant_bands(c).items():
         want = kdb.Region()
-        for (y0, y1) in spans:
-            want.insert(kdb.Box(0, y0, W, y1))
+        for box, _ in bands:
+            want.insert(box)
         diff = c.region(layer) ^ want.merged()
         if not diff.is_empty():
-            bands = ", ".join(f"{c.um(a)}..{c.um(b)}" for a, b in spans)
-            out.append(f"implant: {layer} is not exactly x 0.000..{c.um(W)}, y {bands} um ({how}); "
-                       f"differs over {c.span(diff.bbox())}")
-
-
-def _keepout(c: _Cell, out: list[str]) -> None:
-    W = c.W
-    diff = c.region("diff")
-    for kind, implant, key in (("n", "nsdm", "ndiff_edge_keepout"), ("p", "psdm", "pdiff_edge_keepout")):
-        keep = c.nm(key)
-        for p in (diff & c.region(implant)).each():
-            b = p.bbox()
-            for side, gap in (("left", b.left), ("right", W - b.right)):
-                if gap < keep:
-                    out.append(f"keepout: {kind}-diffusion {c.span(b)} lies {c.um(gap)} um from the {side} "
-                               f"edge, {key} is {c.um(keep)} um")
+            spans = " and ".join(f"{c.span(box)} ({keys})" for box, keys in bands)
+            out.append(f"implant: {c.kind} cell {layer} is not exactly {spans}, differs over "
+                       f"{c.span(diff.bbox())}")
 
 
 def _taps(c: _Cell, out: list[str]) -> None:
     tap = c.region("tap")
     if c.kind == "logic":
         if not tap.is_empty():
-            out.append(f"taps: a logic cell carries tap shapes (separate-tap policy): {c.span(tap.bbox())}")
+            out.append(f"taps: a logic cell carries tap shapes at {c.span(tap.bbox())}, tap_1 holds the taps")
         for port, layer in (("VPB", "nwell_pin"), ("VNB", "pwell_pin")):
             a, b = c.r.layer(layer)
             if not any(t.string == port for t in c.texts(layer)):
-                out.append(f"taps: no {port} port text on {layer} {a}/{b} (separate-tap policy)")
-    else:
-        if tap.is_empty():
-            out.append("taps: a tap cell with no tap shapes")
-        for li in c.ly.layer_indexes():
-            for t in kdb.Texts(c.top.begin_shapes_rec(li)).each():
-                if t.string in BODY_PORTS:
-                    info = c.ly.get_info(li)
-                    out.append(f"taps: a tap cell carries {t.string} text on {info.layer}/{info.datatype} "
-                               f"at ({c.um(t.x)}, {c.um(t.y)}) um")
+                out.append(f"taps: no {port} port text on {layer} {a}/{b}, which a logic cell carries")
+        return
+
+    # match each strip exactly, with its implant and a licon
+    W = c.W
+    shapes = list(tap.each())
+    licon = c.region("licon1")
+    strips = (("p-tap", c.want(0, c.nm("ptap_bottom"), W, c.nm("ptap_top"), "ptap_bottom, ptap_top"),
+               "ptap_bottom, ptap_top", "psdm"),
+              ("n-tap", c.want(0, c.nm("ntap_bottom"), W, c.nm("ntap_top"), "ntap_bottom, ntap_top"),
+               "ntap_bottom, ntap_top", "nsdm"))
+    for label, box, keys, implant in strips:
+        near = [p for p in shapes if p.bbox().touches(box)]
+        if not any(p.is_box() and p.bbox() == box for p in near):
+            drawn = ", ".join(c.span(p.bbox()) for p in near) or "no tap"
+            out.append(f"taps: the {label} strip is not {c.span(box)} (x 0..W, {keys}), drawn {drawn}")
+            continue
+        miss = _uncovered(c, c.region(implant), box)
+        if miss:
+            out.append(f"taps: the {label} strip {c.span(box)} is not under {implant}, missing {miss}")
+        if licon.inside(kdb.Region(box)).is_empty():
+            out.append(f"taps: the {label} strip {c.span(box)} holds no licon1")
+
+    # refuse any third tap shape
+    for p in shapes:
+        if not any(p.bbox().touches(box) for _, box, _, _ in strips):
+            out.append(f"taps: tap shape {c.span(p.bbox())} is neither tap strip, a tap cell has exactly two")
+
+    # refuse body port texts
+    for li in c.ly.layer_indexes():
+        for t in kdb.Texts(c.top.begin_shapes_rec(li)).each():
+            if t.string in BODY_PORTS:
+                info = c.ly.get_info(li)
+                out.append(f"taps: a tap cell carries {t.string} text on {info.layer}/{info.datatype} "
+                           f"at ({c.um(t.x)}, {c.um(t.y)}) um")
+
+
+def _diffusion(c: _Cell, out: list[str]) -> None:
+    W = c.W
+    floor, ceiling, inset = c.nm("ndiff_floor"), c.nm("pdiff_ceiling"), c.nm("diff_side_inset")
+    diff = c.region("diff")
+    for p in (diff & c.region("nsdm")).each():
+        b = p.bbox()
+        if b.bottom < floor:
+            out.append(f"diffusion: n-diffusion {c.span(b)} starts at y {c.um(b.bottom)} um, "
+                       f"under ndiff_floor {c.um(floor)} um")
+    for p in (diff & c.region("psdm")).each():
+        b = p.bbox()
+        if b.top > ceiling:
+            out.append(f"diffusion: p-diffusion {c.span(b)} ends at y {c.um(b.top)} um, "
+                       f"over pdiff_ceiling {c.um(ceiling)} um")
+    for p in diff.each():
+        b = p.bbox()
+        for side, gap in (("left", b.left), ("right", W - b.right)):
+            if gap < inset:
+                out.append(f"diffusion: diffusion {c.span(b)} lies {c.um(gap)} um from the {side} edge, "
+                           f"diff_side_inset is {c.um(inset)} um")
 
 
 def _tracks(lo: int, hi: int, pitch: int, offset: int) -> list[int]:
@@ -311,7 +322,8 @@ def _v_sensor(c: _Cell, out: list[str]) -> None:
     for layer in ("li1", "li1_label", "li1_pin", "met1", "met1_label", "met1_pin"):
         for t in c.texts(layer):
             if t.string == V_SENSOR:
-                out.append(f"V_SENSOR: text on {layer} at ({c.um(t.x)}, {c.um(t.y)}) um; V_SENSOR enters on met2 only")
+                out.append(f"V_SENSOR: text on {layer} at ({c.um(t.x)}, {c.um(t.y)}) um, "
+                           "V_SENSOR enters on met2 only")
     labels = [t for t in c.texts("met2_pin") if t.string == V_SENSOR]
     if not labels:
         return
@@ -330,7 +342,8 @@ def _v_sensor(c: _Cell, out: list[str]) -> None:
     strip = strips[0]
     s = strip.bbox()
     if not strip.is_box():
-        out.append(f"V_SENSOR: met2 is not one strip: a shape of {strip.num_points()} corners over {c.span(s)}")
+        out.append(f"V_SENSOR: met2 is not one strip but a shape of {strip.num_points()} corners "
+                   f"over {c.span(s)}")
     if s.bottom > 0 or s.top < H:
         out.append(f"V_SENSOR: met2 strip {c.span(s)} does not cover the full height 0.000..{c.um(H)} um")
     pitch = c.nm("vtrack_pitch")
@@ -346,26 +359,27 @@ def _v_sensor(c: _Cell, out: list[str]) -> None:
         band = kdb.Region(kdb.Box(0, y - hw, W, y + hw))
         on = vias.interacting(band)
         if not on.is_empty():
-            out.append(f"V_SENSOR: via from the strip in the {net} rail band y {c.um(y - hw)}..{c.um(y + hw)} um "
-                       f"at {c.span(on.bbox())}: V_SENSOR merged onto a rail")
+            out.append(f"V_SENSOR: via from the strip in the {net} rail band y {c.um(y - hw)}.."
+                       f"{c.um(y + hw)} um at {c.span(on.bbox())} merges V_SENSOR onto a rail")
         touch = reached.interacting(band)
         if not touch.is_empty():
             out.append(f"V_SENSOR: met1 reached from the strip touches the {net} rail band "
-                       f"y {c.um(y - hw)}..{c.um(y + hw)} um at {c.span(touch.bbox())}: V_SENSOR merged onto a rail")
+                       f"y {c.um(y - hw)}..{c.um(y + hw)} um at {c.span(touch.bbox())} "
+                       "and merges V_SENSOR onto a rail")
 
 
-ITEMS = (_outline, _rails, _nwell, _hvi, _hvntm, _implants, _keepout, _taps, _pins, _v_sensor)
+ITEMS = (_outline, _rails, _nwell, _hvi, _hvntm, _implants, _taps, _diffusion, _pins, _v_sensor)
 
 
 def _needed(r: Rules, kind: str) -> tuple[str, ...]:
     rail = r.choice("rail_layer")
     base = ("prboundary", rail, f"{rail}_pin", "li1", "nwell", "hvi", "hvntm", "nsdm", "psdm")
-    return base + (("tap",) if kind == "tap" else ())
+    return base + (("tap", "licon1") if kind == "tap" else ("diff",))
 
 
 # ---------------------------------------------------------------------------------------------- API
 def check_file(r: Rules, gds_path: str | Path) -> tuple[str, list[str]]:
-    """(cell name, failures). Each failure reads '<item>: <what, with um values>'; none means PASS.
+    """The cell's name and its failures, each reading '<item>: <what, with um values>'. No failure is a pass.
     The name is the top cell's, or the file's stem when the file cannot be read."""
     path = Path(gds_path)
     try:
@@ -377,19 +391,22 @@ def check_file(r: Rules, gds_path: str | Path) -> tuple[str, list[str]]:
         return c.name, [f"layers: missing layer {n} {'/'.join(map(str, r.layer(n)))}, "
                         "which the check needs" for n in missing]
     out: list[str] = []
-    for item in ITEMS:
-        item(c, out)
+    try:
+        for item in ITEMS:
+            item(c, out)
+    except CannotCheck as e:
+        out.append(str(e))
     return c.name, out
 
 
 def check_cell(r: Rules, gds_path: str | Path) -> list[str]:
-    """The failures of one cell GDS against the rule table R; an empty list is a pass."""
+    """The failures of one cell GDS against the rule table R. An empty list is a pass."""
     return check_file(r, gds_path)[1]
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m edgetherm_hvgen.checks.template",
-                                 description="The row-template check of edgetherm_hv cells (R1, R3).")
+                                 description="Row template check of edgetherm_hv cells.")
     ap.add_argument("--rules", default=None, help="rule table (default rules/sky130_hv.toml)")
     ap.add_argument("gds", nargs="+", help="built cell GDS, one top cell each")
     args = ap.parse_args(argv)
@@ -402,9 +419,10 @@ def main(argv=None) -> int:
         print(f"template-check: {len(args.gds)} cells, {len(args.gds)} failed")
         return 1
     for g in args.gds:
+        # fail a check that cannot run
         try:
             name, fails = check_file(r, g)
-        except Exception as e:  # a check that cannot run fails, never passes
+        except Exception as e:
             name, fails = Path(g).stem or g, [f"check: could not run: {type(e).__name__}: {e}"]
         if fails:
             failed += 1

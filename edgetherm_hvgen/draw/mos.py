@@ -1,15 +1,16 @@
-"""Thick-oxide MOS finger rows (nfet_g5v0d10v5, pfet_g5v0d10v5): diffusion, gates and diffusion contacts.
-
-A row is a left-to-right sequence of 'c' (a contacted source/drain column) and 'g' (a gate); two gates next
-to each other share an uncontacted diffusion of poly.2 width (series devices). The n-row hangs from
-ndiff_top, the p-row stands on pdiff_bottom, so every gate contact row of the template lies between them.
-Implants, hvi and the tip implant come from the template's bands.
-"""
+"""Thick-oxide MOS finger rows."""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
 
+from ..rules import Rules
 from .layout import CellLayout
+
+
+# A row is a left-to-right sequence of 'c' (a contacted source or drain column) and 'g' (a gate). Two gates
+# side by side share an uncontacted diffusion of poly.2 width, which makes series devices. The n-row hangs
+# from ndiff_top and the p-row stands on pdiff_bottom, so the gate contact row lies between them. Implants,
+# hvi and the tip implant come from the template's bands.
 
 
 @dataclass
@@ -24,9 +25,8 @@ class Row:
     gates: list[tuple[int, int]] = field(default_factory=list)    # (left, right) of each gate
 
 
-def row_length(c: CellLayout, seq: str, l_nm: int) -> int:
+def row_length(r: Rules, seq: str, l_nm: int) -> int:
     """Diffusion length of a row sequence such as 'cgc' or 'cggc'."""
-    r = c.r
     ct, lg, enc = r.nm("licon_size"), r.nm("licon_to_gate"), r.nm("licon_diff_enc_dir")
     x = 0
     for i, s in enumerate(seq):
@@ -61,12 +61,12 @@ def draw_row(c: CellLayout, kind: str, seq: str, x0: int, w_nm: int, l_nm: int) 
     if kind == "n":
         y1 = r.nm("ndiff_top")
         y0 = y1 - w_nm
-        if y0 < r.nm("ndiff_bottom"):
+        if y0 < r.nm("ndiff_floor"):
             raise ValueError(f"{c.name}: n finger of {w_nm} nm does not fit the template")
     elif kind == "p":
         y0 = r.nm("pdiff_bottom")
         y1 = y0 + w_nm
-        if y1 > r.nm("pdiff_top"):
+        if y1 > r.nm("pdiff_ceiling"):
             raise ValueError(f"{c.name}: p finger of {w_nm} nm does not fit the template")
     else:
         raise ValueError(kind)

@@ -1,8 +1,9 @@
-"""li1 and met1 wiring inside a cell: contact straps, gate contacts and pins."""
+"""Wiring inside a cell."""
 from __future__ import annotations
 
 from .layout import CellLayout
 from .mos import Row
+from ..rules import Rules
 
 
 def strap_column(c: CellLayout, row: Row, i: int, y_from: int, y_to: int) -> tuple[int, int, int, int]:
@@ -42,3 +43,20 @@ def on_track(c: CellLayout, lo: int, hi: int, pitch_key: str, offset_key: str) -
         out.append(t)
         t += p
     return out
+
+
+def reach_track(r: Rules, lo: int, hi: int, pitch_key: str, offset_key: str) -> tuple[int, int]:
+    """Widen the span LO..HI (nm) by the least amount so that it holds an mcon centred on a track.
+
+    A pin that holds a whole mcon landing on a track gives the router an access point without an offset.
+    """
+    half = r.nm("mcon_size") // 2
+    p, o = r.nm(pitch_key), r.nm(offset_key)
+    best = None
+    k = (lo - o) // p
+    for t in (o + (k - 1) * p, o + k * p, o + (k + 1) * p, o + (k + 2) * p):
+        span = (min(lo, t - half), max(hi, t + half))
+        grow = span[1] - span[0] - (hi - lo)
+        if best is None or grow < best[0]:
+            best = (grow, span)
+    return best[1]

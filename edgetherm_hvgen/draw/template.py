@@ -1,8 +1,4 @@
-"""The row template: outline, rails, n-well, hvi, implant bands and the MV N+ tip-implant band.
-
-Every cell puts these at the same y values (rules/sky130_hv.toml [template]), so cells abut in a row and
-rows flip about either rail. Layers run the full cell width, edge to edge, so abutting cells merge them.
-"""
+"""Row template drawing."""
 from __future__ import annotations
 
 from .layout import CellLayout
@@ -25,44 +21,34 @@ def draw_rails(c: CellLayout) -> None:
         c.pin("met1", net, 0, y - hw, W, y + hw)
 
 
-def draw_wells(c: CellLayout, overhang: int = 0) -> None:
-    """Outline, n-well, hvi and the tip-implant band. OVERHANG (the tap cell's) widens n-well and hvi
-    past both side edges."""
+def draw_wells(c: CellLayout) -> None:
+    """Outline, n-well, hvi and the drawn MV N+ tip-implant band."""
     r = c.r
     W = c.width
+    side = r.nm("well_side_overhang")
     c.box("prboundary", 0, 0, W, c.height)
-    c.box("nwell", -overhang, r.nm("nwell_bottom"), W + overhang, r.nm("nwell_top"))
-    c.box("hvi", -overhang, r.nm("hvi_bottom"), W + overhang, r.nm("hvi_top"))
+    c.box("nwell", -side, r.nm("nwell_bottom"), W + side, r.nm("nwell_top"))
+    c.box("hvi", -side, r.nm("hvi_bottom"), W + side, r.nm("hvi_top"))
     c.box("hvntm", 0, r.nm("hvntm_bottom"), W, r.nm("hvntm_top"))
 
 
-def draw_logic_implants(c: CellLayout) -> None:
-    """nsdm under the n-devices, psdm over the p-devices, meeting at implant_split."""
-    r = c.r
-    s = r.nm("implant_split")
-    c.box("nsdm", 0, 0, c.width, s)
-    c.box("psdm", 0, s, c.width, c.height)
+def draw_implants(c: CellLayout, edge_overhang: int) -> None:
+    """Edge bands on the rail lines and body bands between them, full width.
 
-
-def draw_tap_implants(c: CellLayout) -> None:
-    """The tap cell: psdm over its p-tap and nsdm over its n-tap, the bands elsewhere.
-
-    Each patch spans the full width and is at least implant_width tall; each of the cell's band pieces is too,
-    so nsdm and psdm keep nsdm.1/psdm.1 spacing to the neighbours' bands of their own type.
+    EDGE_OVERHANG widens the two edge bands past both side edges; the tap cell uses it so that its tap
+    strips stay enclosed at a row end.
     """
     r = c.r
-    W, H = c.width, c.height
-    s = r.nm("implant_split")
-    pt = r.nm("ptap_psdm_top")
-    nb = r.nm("ntap_nsdm_bottom")
-    c.box("psdm", 0, 0, W, pt)
-    c.box("nsdm", 0, pt, W, s)
-    c.box("psdm", 0, s, W, nb)
-    c.box("nsdm", 0, nb, W, H)
+    W, e = c.width, edge_overhang
+    split = r.nm("implant_split")
+    c.box("psdm", -e, r.nm("edge_psdm_bottom"), W + e, r.nm("edge_psdm_top"))
+    c.box("nsdm", 0, r.nm("edge_psdm_top"), W, split)
+    c.box("psdm", 0, split, W, r.nm("edge_nsdm_bottom"))
+    c.box("nsdm", -e, r.nm("edge_nsdm_bottom"), W + e, r.nm("edge_nsdm_top"))
 
 
 def draw_body_ports(c: CellLayout) -> None:
-    """VPB on the n-well and VNB on the substrate, as port labels (logic cells: separate-tap policy)."""
+    """VPB on the n-well and VNB on the substrate, as port labels of a logic cell."""
     r = c.r
     W = c.width
     nb = r.nm("nwell_bottom")
@@ -77,10 +63,8 @@ def draw_body_ports(c: CellLayout) -> None:
 def draw_template(c: CellLayout, kind: str) -> None:
     if kind not in ("logic", "tap"):
         raise ValueError(f"template kind {kind!r}")
-    draw_wells(c, 0 if kind == "logic" else c.r.nm("tap_well_overhang"))
+    draw_wells(c)
     draw_rails(c)
+    draw_implants(c, c.r.nm("tap_implant_overhang") if kind == "tap" else 0)
     if kind == "logic":
-        draw_logic_implants(c)
         draw_body_ports(c)
-    else:
-        draw_tap_implants(c)

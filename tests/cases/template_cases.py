@@ -1,10 +1,4 @@
-"""Test layouts for the template check (architecture section 10): the real cells, each moved just past one limit.
-
-A case draws a cell with the registry's draw(), edits the copy by one grid step ([meta] grid_um, 0.005 um)
-or adds one deliberate fault, and writes the GDS into the test's folder (pytest's tmp_path). No GDS is
-committed. Every length is read from the rule table: a [template] or [kit] key, or the cell's own shapes.
-`fails` names the check item that must fail; None means the case must pass.
-"""
+"""Template check cases."""
 from __future__ import annotations
 
 import random
@@ -23,7 +17,7 @@ from edgetherm_hvgen.rules import Rules
 class Case:
     name: str
     make: Callable[[Rules, Path], Path]   # writes the input into a folder, returns the GDS path
-    fails: str | None                     # the failing item ("nwell", "pin", ...), None: passes
+    fails: str | None                     # the failing item ("nwell", "pin", ...), None when it passes
 
 
 # ---------------------------------------------------------------------------------------------- drawing
@@ -76,13 +70,19 @@ def move_edge(c: CellLayout, layer: str, side: str, d: int, pick=any_box) -> Non
 
 
 def edge(layer: str, side: str, steps: int, pick=any_box):
-    """An edit: move one edge of the picked LAYER boxes by STEPS grid steps ([meta] grid_um 0.005 um)."""
+    """An edit that moves one edge of the picked LAYER boxes by STEPS grid steps."""
     return lambda c: move_edge(c, layer, side, steps * c.grid, pick)
 
 
 def edge_at(layer: str, side: str, where, steps: int = 0, pick=any_box):
-    """An edit: put one edge of the picked LAYER boxes at WHERE(c) nm plus STEPS grid steps."""
+    """An edit that puts one edge of the picked LAYER boxes at WHERE(c) nm plus STEPS grid steps."""
     return lambda c: set_edge(c, layer, side, lambda b: where(c) + steps * c.grid, pick)
+
+
+def boundary(y_key: str, below: str, above: str, steps: int):
+    """An edit that moves the boundary at Y_KEY between a BELOW band and an ABOVE band by STEPS grid steps,
+    so the two layers still meet without a gap or an overlap."""
+    return both(edge(below, "top", steps, to_y(y_key)), edge(above, "bottom", steps, from_y(y_key)))
 
 
 def both(*edits):
@@ -99,6 +99,35 @@ def drop(c: CellLayout, layer: str, text: str | None = None) -> None:
         sh.erase(s)
 
 
+def drop_boxes(layer: str, pick):
+    """An edit that deletes the picked LAYER boxes."""
+    def edit(c):
+        sh = c.top.shapes(c.li(layer))
+        for s in boxes(c, layer, pick):
+            sh.erase(s)
+    return edit
+
+
+def swap_implants(c: CellLayout) -> None:
+    """Draw every nsdm box on psdm and every psdm box on nsdm."""
+    n, p = [s.box for s in boxes(c, "nsdm")], [s.box for s in boxes(c, "psdm")]
+    drop(c, "nsdm")
+    drop(c, "psdm")
+    for layer, shapes in (("psdm", n), ("nsdm", p)):
+        for b in shapes:
+            c.box(layer, b.left, b.bottom, b.right, b.top)
+
+
+def strip_box(bottom_key: str, top_key: str, dy=lambda c: 0):
+    """An edit that adds a tap box x 0..W from BOTTOM_KEY to TOP_KEY, raised by DY(c) nm."""
+    return lambda c: c.box("tap", 0, nm(c, bottom_key) + dy(c), c.width, nm(c, top_key) + dy(c))
+
+
+def mid_row(c: CellLayout) -> int:
+    y = c.height // 2
+    return y - y % c.grid
+
+
 def pin_shape(c: CellLayout, net: str) -> kdb.Shape:
     """The pin_layer (li1) pin box that holds the text NET."""
     layer = f"{c.r.choice('pin_layer')}_pin"
@@ -106,25 +135,30 @@ def pin_shape(c: CellLayout, net: str) -> kdb.Shape:
     return boxes(c, layer, lambda c, b: b.contains(at.text_pos))[0]
 
 
-def shift_pin(c: CellLayout, net: str, dx: int, dy: int) -> None:
-    """Move a pin shape and its texts by (dx, dy) nm, leaving the li1 under it where it is."""
-    metal = c.r.choice("pin_layer")
-    moved = [pin_shape(c, net)] + [s for layer in (f"{metal}_pin", f"{metal}_label")
-                                   for s in c.top.shapes(c.li(layer)).each()
-                                   if s.is_text() and s.text_string == net]
-    for s in moved:
-        s.transform(kdb.Trans(dx, dy))
-
-
 def pin_to_track(net: str, side: str, steps: int):
-    """An edit: move pin NET so its bottom (or left) edge lies STEPS grid steps past the next met1 track
-    (m1_offset + k m1_pitch) or vertical track (vtrack_offset + k vtrack_pitch)."""
+    """An edit that puts the bottom (or left) edge of pin NET STEPS grid steps past the last met1 track
+    (m1_offset + k m1_pitch) or vertical track (vtrack_offset + k vtrack_pitch) that crosses it. The pin's
+    texts move to the new shape's centre, and the li1 under it stays where it is.
+
+    Moving one edge rather than the whole pin matters because a pin as tall as m1_pitch holds a track
+    wherever it moves."""
     def edit(c):
-        b = pin_shape(c, net).box
-        pitch, offset, v = ((nm(c, "m1_pitch"), nm(c, "m1_offset"), b.bottom) if side == "bottom"
-                            else (nm(c, "vtrack_pitch"), nm(c, "vtrack_offset"), b.left))
-        d = offset + -(-(v - offset) // pitch) * pitch - v + steps * c.grid
-        shift_pin(c, net, 0, d) if side == "bottom" else shift_pin(c, net, d, 0)
+        shape = pin_shape(c, net)
+        b = shape.box
+        pitch, offset, lo, hi = ((nm(c, "m1_pitch"), nm(c, "m1_offset"), b.bottom, b.top) if side == "bottom"
+                                 else (nm(c, "vtrack_pitch"), nm(c, "vtrack_offset"), b.left, b.right))
+        last = offset + (hi - offset) // pitch * pitch
+        if last < lo:
+            raise LookupError(f"{c.name}: no track crosses pin {net}")
+        at = last + steps * c.grid
+        shape.box = (kdb.Box(b.left, at, b.right, b.top) if side == "bottom"
+                     else kdb.Box(at, b.bottom, b.right, b.top))
+        centre = shape.box.center()
+        metal = c.r.choice("pin_layer")
+        for layer in (f"{metal}_pin", f"{metal}_label"):
+            for t in c.top.shapes(c.li(layer)).each():
+                if t.is_text() and t.text_string == net:
+                    t.text_trans = kdb.Trans(centre.x, centre.y)
     return edit
 
 
@@ -138,16 +172,18 @@ def pdiff(c, b):
 
 
 def vgnd(c, b):
+    """Boxes reaching below the VGND edge (the VGND rail, the p-tap strip and its licon)."""
     return b.bottom < 0
 
 
 def vpwr(c, b):
+    """Boxes reaching above the VPWR edge (the VPWR rail, the n-tap strip and its licon)."""
     return b.top > c.height
 
 
-def from_y(y_key: str | None):
-    """Boxes whose bottom lies at the [template] key Y_KEY (None: at the cell's bottom edge, y 0)."""
-    return lambda c, b: b.bottom == (nm(c, y_key) if y_key else 0)
+def from_y(y_key: str):
+    """Boxes whose bottom lies at the [template] key Y_KEY."""
+    return lambda c, b: b.bottom == nm(c, y_key)
 
 
 def to_y(y_key: str):
@@ -163,10 +199,18 @@ def right_less(name: str):
     return lambda c: c.width - nm(c, name)
 
 
+def past_left(name: str):
+    return lambda c: -nm(c, name)
+
+
+def past_right(name: str):
+    return lambda c: c.width + nm(c, name)
+
+
 # ---------------------------------------------------------------------------------------------- V_SENSOR
 def strip(c: CellLayout) -> kdb.Box:
-    """A V_SENSOR strip: met2 on the first vertical track (vtrack_offset), 0 to row_height, as wide as m1.1
-    m1_width 0.14 um (the kit's met2 minimum width, m2.1, is the same)."""
+    """A V_SENSOR strip, met2 on the first vertical track (vtrack_offset) from 0 to row_height. It is as wide
+    as m1.1 m1_width 0.14 um, which the kit's met2 minimum width m2.1 matches."""
     x, hw = nm(c, "vtrack_offset"), nm(c, "m1_width") // 2
     return kdb.Box(x - hw, 0, x + hw, c.height)
 
@@ -183,8 +227,7 @@ def v_sensor_gap(steps: int):
     def edit(c):
         s = add_v_sensor(c)
         gap = nm(c, "vtrack_pitch") + steps * c.grid
-        y = c.height // 2
-        y -= y % c.grid
+        y = mid_row(c)
         c.box("met2", s.right + gap, y, s.right + gap + s.width(), y + s.width())
     return edit
 
@@ -198,8 +241,7 @@ def v_sensor_via_on_rail(c):
 def v_sensor_met1_to_rail(c):
     """A via under the strip at mid-row and met1 from it up to the VPWR rail."""
     s = add_v_sensor(c)
-    y = c.height // 2
-    y -= y % c.grid
+    y = mid_row(c)
     c.box("via", s.left, y, s.right, y + s.width())
     c.box("met1", s.left, y, s.right, c.height)
 
@@ -245,15 +287,63 @@ def not_in_registry(r, folder):
 # ---------------------------------------------------------------------------------------------- cases
 L, T = "inv_1", "tap_1"
 SPLIT = "implant_split"
+OVER = "tap_implant_overhang"
+BOTH = ((L, ""), (T, "tap_1 "))
+SIDES = (("left", 1), ("right", -1))          # a side edge and the step that moves it inwards
+EDGE_BANDS = (("psdm", from_y("edge_psdm_bottom")), ("nsdm", to_y("edge_nsdm_top")))
+
+
+def _well_overhangs(layer: str) -> list[tuple]:
+    """LAYER one step short of well_side_overhang on each side, for both cells."""
+    return [(f"{prefix}{layer} overhang one step short on the {side}", cell, edge(layer, side, inward), layer)
+            for cell, prefix in BOTH for side, inward in SIDES]
+
+
+def _edge_bands() -> list[tuple]:
+    """Each edge of the two edge bands one grid step each way, for both cells."""
+    moves = (("edge psdm bottom", lambda s: edge("psdm", "bottom", s, from_y("edge_psdm_bottom"))),
+             ("edge psdm top", lambda s: boundary("edge_psdm_top", "psdm", "nsdm", s)),
+             ("edge nsdm bottom", lambda s: boundary("edge_nsdm_bottom", "psdm", "nsdm", s)),
+             ("edge nsdm top", lambda s: edge("nsdm", "top", s, to_y("edge_nsdm_top"))))
+    return [(f"{prefix}{name} one step {way}", cell, move(steps), "implant")
+            for cell, prefix in BOTH for name, move in moves for way, steps in (("low", -1), ("high", 1))]
+
+
+def _band_overhangs() -> list[tuple]:
+    """tap_1's edge bands one step short of and one step past tap_implant_overhang on each side."""
+    return [(f"tap_1 {layer} overhang one step {way} on the {side}", T,
+             edge(layer, side, inward if way == "short" else -inward, pick), "implant")
+            for layer, pick in EDGE_BANDS for side, inward in SIDES for way in ("short", "long")]
+
+
+def _tap_strips() -> list[tuple]:
+    """Each edge of both tap strips one grid step in and one out."""
+    out = {"left": -1, "bottom": -1, "right": 1, "top": 1}
+    return [(f"{name} strip {side} one step {way}", T,
+             edge("tap", side, out[side] * (1 if way == "out" else -1), pick), "taps")
+            for name, pick in (("p-tap", vgnd), ("n-tap", vpwr)) for side in out for way in ("out", "in")]
+
+
+def _side_insets() -> list[tuple]:
+    """Each diffusion row one step inside diff_side_inset and at it, on both sides."""
+    cases = []
+    for name, pick in (("n-diffusion", ndiff), ("p-diffusion", pdiff)):
+        for side, where, inward in (("left", key("diff_side_inset"), -1),
+                                    ("right", right_less("diff_side_inset"), 1)):
+            cases += [(f"{name} one step inside the {side} inset", L,
+                       edge_at("diff", side, where, inward, pick), "diffusion"),
+                      (f"{name} at the {side} inset", L, edge_at("diff", side, where, 0, pick), None)]
+    return cases
 
 
 def _edited(name, cell, edit, fails):
     return Case(name, edited(cell, edit), fails)
 
 
-CASES = [_edited(*a) for a in (
+CASES = [_edited(*a) for a in [
     ("clean inv_1", L, None, None),
     ("clean tap_1", T, None, None),
+
     # outline: row_height, site_width
     ("outline one step wider than whole sites", L, edge("prboundary", "right", 1), "outline"),
     ("outline one step narrower than whole sites", L, edge("prboundary", "right", -1), "outline"),
@@ -262,6 +352,7 @@ CASES = [_edited(*a) for a in (
     ("outline one step off the origin", L, both(edge("prboundary", "left", 1), edge("prboundary", "right", 1)),
      "outline"),
     ("outline in two boxes", L, lambda c: c.box("prboundary", 0, 0, c.width, c.height), "outline"),
+
     # rails: rail_width, rail_li1_width, met1 pin texts
     ("VGND met1 rail one step narrow", L, edge("met1", "top", -1, vgnd), "rail"),
     ("VPWR met1 rail one step narrow", L, edge("met1", "bottom", 1, vpwr), "rail"),
@@ -269,18 +360,24 @@ CASES = [_edited(*a) for a in (
     ("VPWR li1 rail one step narrow", L, edge("li1", "bottom", 1, vpwr), "rail"),
     ("tap_1 VGND li1 rail one step narrow", T, edge("li1", "bottom", 1, vgnd), "rail"),
     ("VGND rail without its pin text", L, lambda c: drop(c, "met1_pin", "VGND"), "rail"),
-    # n-well: nwell_bottom, nwell_top, full width
+
+    # n-well: nwell_bottom exactly, nwell_top and well_side_overhang at least
     ("nwell bottom one step low", L, edge("nwell", "bottom", -1), "nwell"),
     ("nwell bottom one step high", L, edge("nwell", "bottom", 1), "nwell"),
-    ("nwell top one step low", L, edge("nwell", "top", -1), "nwell"),
-    ("nwell top one step high", L, edge("nwell", "top", 1), "nwell"),
-    ("nwell one step short of the right edge", L, edge("nwell", "right", -1), "nwell"),
     ("tap_1 nwell bottom one step low", T, edge("nwell", "bottom", -1), "nwell"),
-    # hvi: hvi_bottom, hvi_top, the outline, every n-well shape
-    ("hvi one step short of the outline's right edge", L, edge("hvi", "right", -1), "hvi"),
-    ("hvi bottom one step above the outline", L, edge("hvi", "bottom", 1), "hvi"),
-    ("tap_1 hvi top one step under the n-well top", T, edge("hvi", "top", -1), "hvi"),
-    ("tap_1 hvi one step short of the n-well overhang", T, edge("hvi", "right", -1), "hvi"),
+    ("nwell top one step low", L, edge("nwell", "top", -1), "nwell"),
+    # raise hvi with the n-well, since hvi must cover every n-well shape
+    ("nwell top one step high", L, both(edge("nwell", "top", 1), edge("hvi", "top", 1)), None),
+    *_well_overhangs("nwell"),
+
+    # hvi: hvi_bottom at most, hvi_top and well_side_overhang at least, every n-well shape
+    ("hvi bottom one step high", L, edge("hvi", "bottom", 1), "hvi"),
+    ("hvi bottom one step low", L, edge("hvi", "bottom", -1), None),
+    ("hvi top one step low", L, edge("hvi", "top", -1), "hvi"),
+    ("hvi top one step high", L, edge("hvi", "top", 1), None),
+    *_well_overhangs("hvi"),
+    ("nwell one step past the hvi", L, edge("nwell", "left", -1), "hvi"),
+
     # hvntm: hvntm_bottom, hvntm_top, every n-diffusion inside
     ("hvntm bottom one step high", L, edge("hvntm", "bottom", 1), "hvntm"),
     ("hvntm bottom one step low", L, edge("hvntm", "bottom", -1), "hvntm"),
@@ -288,51 +385,53 @@ CASES = [_edited(*a) for a in (
     ("hvntm top one step high", L, edge("hvntm", "top", 1), "hvntm"),
     ("n-diffusion one step below hvntm_bottom", L,
      edge_at("diff", "bottom", key("hvntm_bottom"), -1, ndiff), "hvntm"),
-    ("n-diffusion at hvntm_bottom", L, edge_at("diff", "bottom", key("hvntm_bottom"), 0, ndiff), None),
-    # implants: implant_split; the tap pattern of draw_tap_implants (ptap_psdm_top, ntap_nsdm_bottom)
-    ("implant split one step up", L, both(edge("nsdm", "top", 1), edge("psdm", "bottom", 1)), "implant"),
-    ("implant split one step down", L, both(edge("nsdm", "top", -1), edge("psdm", "bottom", -1)), "implant"),
-    ("nsdm one step short of the right edge", L, edge("nsdm", "right", -1), "implant"),
-    ("tap_1 ptap_psdm_top one step up", T,
-     both(edge("psdm", "top", 1, from_y(None)), edge("nsdm", "bottom", 1, to_y(SPLIT))), "implant"),
-    ("tap_1 ptap_psdm_top one step down", T,
-     both(edge("psdm", "top", -1, from_y(None)), edge("nsdm", "bottom", -1, to_y(SPLIT))), "implant"),
-    ("tap_1 ntap_nsdm_bottom one step up", T,
-     both(edge("psdm", "top", 1, from_y(SPLIT)), edge("nsdm", "bottom", 1, to_y("row_height"))), "implant"),
-    ("tap_1 ntap_nsdm_bottom one step down", T,
-     both(edge("psdm", "top", -1, from_y(SPLIT)), edge("nsdm", "bottom", -1, to_y("row_height"))), "implant"),
-    ("tap_1 drawn with the logic implants", T, both(
-        lambda c: (drop(c, "nsdm"), drop(c, "psdm")),
-        lambda c: c.box("nsdm", 0, 0, c.width, nm(c, SPLIT)),
-        lambda c: c.box("psdm", 0, nm(c, SPLIT), c.width, c.height)), "implant"),
-    # keep-outs from the side edges: ndiff_edge_keepout, pdiff_edge_keepout
-    ("n-diffusion one step inside the left keep-out", L,
-     edge_at("diff", "left", key("ndiff_edge_keepout"), -1, ndiff), "keepout"),
-    ("n-diffusion at the left keep-out", L, edge_at("diff", "left", key("ndiff_edge_keepout"), 0, ndiff), None),
-    ("n-diffusion one step inside the right keep-out", L,
-     edge_at("diff", "right", right_less("ndiff_edge_keepout"), 1, ndiff), "keepout"),
-    ("n-diffusion at the right keep-out", L,
-     edge_at("diff", "right", right_less("ndiff_edge_keepout"), 0, ndiff), None),
-    ("p-diffusion one step inside the left keep-out", L,
-     edge_at("diff", "left", key("pdiff_edge_keepout"), -1, pdiff), "keepout"),
-    ("p-diffusion at the left keep-out", L, edge_at("diff", "left", key("pdiff_edge_keepout"), 0, pdiff), None),
-    ("p-diffusion one step inside the right keep-out", L,
-     edge_at("diff", "right", right_less("pdiff_edge_keepout"), 1, pdiff), "keepout"),
-    ("p-diffusion at the right keep-out", L,
-     edge_at("diff", "right", right_less("pdiff_edge_keepout"), 0, pdiff), None),
-    # separate-tap policy
-    ("tap shape in a logic cell", L, lambda c: c.box(
-        "tap", nm(c, "tap_x0"), nm(c, "ptap_bottom"), nm(c, "tap_x1"), nm(c, "ptap_top")), "taps"),
+    ("n-diffusion one step above hvntm_top", L, edge_at("diff", "top", key("hvntm_top"), 1, ndiff), "hvntm"),
+
+    # implants: body bands at implant_split, edge bands, tap_1's edge-band overhang
+    ("implant split one step up", L, boundary(SPLIT, "nsdm", "psdm", 1), "implant"),
+    ("implant split one step down", L, boundary(SPLIT, "nsdm", "psdm", -1), "implant"),
+    ("body nsdm one step short of the right edge", L, edge("nsdm", "right", -1, to_y(SPLIT)), "implant"),
+    *_edge_bands(),
+    *_band_overhangs(),
+    ("psdm overhang in a logic cell", L, both(
+        edge_at("psdm", "left", past_left(OVER), 0, EDGE_BANDS[0][1]),
+        edge_at("psdm", "right", past_right(OVER), 0, EDGE_BANDS[0][1])), "implant"),
+    ("nsdm overhang in a logic cell", L, both(
+        edge_at("nsdm", "left", past_left(OVER), 0, EDGE_BANDS[1][1]),
+        edge_at("nsdm", "right", past_right(OVER), 0, EDGE_BANDS[1][1])), "implant"),
+    ("tap_1 body psdm overhang", T, edge_at("psdm", "right", past_right(OVER), 0, from_y(SPLIT)), "implant"),
+
+    # taps: logic cells carry VPB and VNB, tap_1 exactly two strips with their implant and licon
+    ("logic cell with a p-tap strip", L, strip_box("ptap_bottom", "ptap_top"), "taps"),
     ("logic cell without its VPB text", L, lambda c: drop(c, "nwell_pin", "VPB"), "taps"),
     ("logic cell without its VNB text", L, lambda c: drop(c, "pwell_pin", "VNB"), "taps"),
+    *_tap_strips(),
+    ("p-tap strip without its licon", T, drop_boxes("licon1", vgnd), "taps"),
+    ("n-tap strip without its licon", T, drop_boxes("licon1", vpwr), "taps"),
+    ("tap_1 with a third tap strip", T,
+     strip_box("ptap_bottom", "ptap_top", lambda c: mid_row(c) - nm(c, "ptap_bottom")), "taps"),
+    ("tap_1 with its implants swapped", T, swap_implants, "taps"),
     ("tap_1 with a VPB text", T, lambda c: c.text("nwell_pin", "VPB", c.width // 2, c.height // 2), "taps"),
     ("tap_1 without taps", T, lambda c: drop(c, "tap"), "layers"),
+    ("tap_1 without licon", T, lambda c: drop(c, "licon1"), "layers"),
+
+    # diffusion: ndiff_floor, pdiff_ceiling, diff_side_inset
+    ("n-diffusion one step under ndiff_floor", L, edge_at("diff", "bottom", key("ndiff_floor"), -1, ndiff),
+     "diffusion"),
+    ("n-diffusion at ndiff_floor", L, edge_at("diff", "bottom", key("ndiff_floor"), 0, ndiff), None),
+    ("p-diffusion one step over pdiff_ceiling", L, edge_at("diff", "top", key("pdiff_ceiling"), 1, pdiff),
+     "diffusion"),
+    ("p-diffusion at pdiff_ceiling", L, edge_at("diff", "top", key("pdiff_ceiling"), 0, pdiff), None),
+    *_side_insets(),
+    ("logic cell without diffusion", L, lambda c: drop(c, "diff"), "layers"),
+
     # pins: met1 tracks (m1_offset, m1_pitch) and vertical tracks (vtrack_offset, vtrack_pitch)
     ("pin A one step above its met1 track", L, pin_to_track("A", "bottom", 1), "pin"),
     ("pin A with its bottom edge on its met1 track", L, pin_to_track("A", "bottom", 0), None),
     ("pin Y one step right of its vertical track", L, pin_to_track("Y", "left", 1), "pin"),
     ("pin Y with its left edge on its vertical track", L, pin_to_track("Y", "left", 0), None),
     ("pin shape without its text", L, lambda c: drop(c, "li1_pin", "A"), "pin"),
+
     # V_SENSOR: one full-height met2 strip, alone within vtrack_pitch, never on a rail
     ("V_SENSOR strip", L, add_v_sensor, None),
     ("V_SENSOR strip one step short of the top", L, both(add_v_sensor, edge("met2", "top", -1)), "V_SENSOR"),
@@ -343,8 +442,8 @@ CASES = [_edited(*a) for a in (
     ("second met2 one track from V_SENSOR", L, v_sensor_gap(0), None),
     ("V_SENSOR text on met1", L, lambda c: c.text("met1_label", "V_SENSOR", 0, 0), "V_SENSOR"),
     ("missing hvi layer", L, lambda c: drop(c, "hvi"), "layers"),
-)] + [
-    # inputs the check cannot judge: each fails
+]] + [
+    # inputs the check cannot judge, each of which fails
     Case("missing GDS", missing_gds, "gds"),
     Case("garbled GDS", garbled_gds, "gds"),
     Case("GDS with two top cells", two_top_cells, "gds"),

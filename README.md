@@ -1,85 +1,97 @@
 # edgetherm_hv
 
-A SKY130 library of 3.3 V thick-oxide standard cells (`sky130_fd_pr__nfet_g5v0d10v5`,
-`sky130_fd_pr__pfet_g5v0d10v5`, L >= 0.5 um) whose headline cells are thermal-sensor frontends that place
-like standard cells in a digital block: the direct threshold-voltage-sampling frontend of "A Sub-50 um2,
-Voltage-Scalable, Digital-Standard-Cell-Compatible Thermal Sensor Frontend for On-Chip Thermal Monitoring"
-(section 2.1), with the cells that select and buffer them.
+edgetherm_hv is a SKY130 library of 3.3 V thick-oxide standard cells (`sky130_fd_pr__nfet_g5v0d10v5`,
+`sky130_fd_pr__pfet_g5v0d10v5`, L >= 0.5 um). Its headline cells are thermal-sensor frontends that place
+like standard cells in a digital block. They follow the direct threshold-voltage-sampling frontend of "A
+Sub-50 um2, Voltage-Scalable, Digital-Standard-Cell-Compatible Thermal Sensor Frontend for On-Chip Thermal
+Monitoring" (section 2.1), and the library adds the cells that select and buffer them.
 
-One Python generator, `edgetherm_hvgen`, draws every cell with klayout.db from one rule table
-(`rules/sky130_hv.toml`) and writes every view. The plan is the project's architecture document; what is not
-built yet stands in `signoff/pending`.
+One Python generator, `edgetherm_hvgen`, draws every cell with klayout.db from one rule table,
+`rules/sky130_hv.toml`, and writes every view. Everything that is not built yet is listed in
+`signoff/pending`.
 
 ## Row template
 
-| item | value | source |
+Every cell is drawn on one row template, so that cells abut in any order and rows flip about either rail.
+The table gives each value with the key in `rules/sky130_hv.toml` that states it, and the rule table gives
+the reason beside each key. A y value is measured from the VGND edge of the cell, and a negative y lies
+below that edge.
+
+| item | value | key |
 |---|---|---|
-| row height | 4.07 um | rules/sky130_hv.toml `row_height` |
+| row height | 4.07 um | `row_height` |
 | site | `edgetherm_hv_site`, 0.48 um | `site_width` |
 | horizontal met1 tracks | pitch 0.37 um, offset 0.185 um | `m1_pitch`, `m1_offset` |
 | vertical tracks | pitch 0.48 um, offset 0.24 um | `vtrack_pitch`, `vtrack_offset` |
-| rails | VGND (bottom), VPWR (top) on met1 over li1, 0.48 um, centred on the edge | `rail_width` |
+| rails | VGND (bottom) and VPWR (top) on met1 over li1, 0.48 um wide, centred on the cell edge | `rail_layer`, `rail_width`, `rail_li1_width` |
 | pins | li1, each crossed by a met1 track and a vertical track | `pin_layer` |
-| n-well | y 1.85 um to 4.40 um, full width (difftap.9, difftap.19) | `nwell_bottom`, `nwell_top` |
-| hvi | whole cell and the n-well overhang (nwell.9, hvi.2a) | `hvi_bottom`, `hvi_top` |
-| nsdm / psdm | meet at y 1.85 um, full width | `implant_split` |
-| hvntm (MV N+ tip implant) | y 0.545 um to 1.695 um, full width | `hvntm_bottom`, `hvntm_top` |
-| taps | separate: logic cells have none and keep VPB and VNB as ports; `tap_1` ties them | `[policy]` |
+| tap strips | on the rail lines across the whole site, p-tap at y -0.085 to 0.085 um and n-tap at 3.985 to 4.155 um | `ptap_bottom`, `ptap_top`, `ntap_bottom`, `ntap_top` |
+| edge implant bands | psdm at y -0.21 to 0.21 um and nsdm at 3.86 to 4.28 um, full width in every cell, 0.125 um past the side edges in `tap_1` | `edge_psdm_bottom`, `edge_psdm_top`, `edge_nsdm_bottom`, `edge_nsdm_top`, `tap_implant_overhang` |
+| body implants | nsdm at y 0.21 to 1.85 um and psdm at 1.85 to 3.86 um, full width | `implant_split` |
+| n-well | y 1.85 to 4.485 um, 0.33 um past both side edges | `nwell_bottom`, `nwell_top`, `well_side_overhang` |
+| hvi | y -0.085 to 4.485 um, 0.33 um past both side edges | `hvi_bottom`, `hvi_top`, `well_side_overhang` |
+| hvntm (MV N+ tip implant) | y 0.35 to 1.695 um, full width | `hvntm_bottom`, `hvntm_top` |
+| n-diffusion | y 0.535 to 1.51 um, at least 0.15 um from the side edges | `ndiff_floor`, `ndiff_top`, `diff_side_inset` |
+| p-diffusion | y 2.18 to 3.715 um, at least 0.15 um from the side edges | `pdiff_bottom`, `pdiff_ceiling`, `diff_side_inset` |
+| taps | separate, so logic cells have no taps and keep VPB and VNB as ports, and `tap_1` ties them | `[policy]` |
+| tap spacing | at most 62 sites (29.76 um) between `tap_1` cells, for LU.2 and LU.3 | `tap_pitch_max` |
+
+`doc/design_review.rst` gives the review findings TR1 to TR5 that set the taps, bands and wells above.
 
 ## Cells
 
 | cell | function | sites | area | state |
 |---|---|---|---|---|
-| `edgetherm_hv__inv_1` | Y = !A (nfet W 0.75 um, pfet W 1.5 um, L 0.5 um) | 5 | 9.768 um2 | drawn; drc, abutment, lvs, pex, lef, original pass (run: `signoff run signoff/central.toml`, 2026-12-19) |
-| `edgetherm_hv__tap_1` | n-well to VPWR, substrate to VGND; ports VPWR VGND | 1 | 1.9536 um2 | drawn; same checks pass (same run) |
-| the other ten release cells | see `signoff/pending` | | | not drawn yet |
+| `edgetherm_hv__inv_1` | Y = !A (nfet W 0.75 um, pfet W 1.5 um, L 0.5 um) | 3 | 5.8608 um2 | drawn |
+| `edgetherm_hv__tap_1` | n-well to VPWR, substrate to VGND, ports VPWR and VGND | 1 | 1.9536 um2 | drawn |
+| the other ten release cells | listed in `signoff/pending` | | | not drawn yet |
 
-Areas are the `CELL.area_um2` figures of that run.
+The area is the number of sites times the 0.48 um site and the 4.07 um row.
 
 ## Commands
 
-Set-up is two commands, from the repository root (PDK_ROOT must point at the kit, with `sky130A` in it):
+You build and test from the repository root. PDK_ROOT must point at the kit, with `sky130A` in it.
 
 ```sh
 make        # builds every cell and view that exists under build/: GDS, CDL, LEF, extracted netlists
 make test   # unit tests, the template check and every sign-off run; prints signoff/pending
 ```
 
-Other targets: `make gds` (drawing, CDL and LEF only), `make views` (copies build/cdl and build/lef to
-views/, for a commit), `make template-check` (the project's own template check on build/gds).
+Other targets are `make gds` (drawing, CDL and LEF only), `make views` (copies build/cdl and build/lef to
+views/ for a commit) and `make template-check` (the project's own template check on build/gds).
 `make block`, `make frontend-mc` and `make datasheets` are not built yet and fail with that message.
-Python runs in `.venv`, made by the Makefile from `pyproject.toml`'s pinned versions.
+Python runs in `.venv`, which the Makefile makes from the pinned versions in `pyproject.toml`.
 
 ## Tools the project needs
 
 | tool | used for |
 |---|---|
 | `signoff` | the project's sign-off (`signoff run signoff/central.toml`, `signoff run signoff/edgetherm_hv.toml`, `signoff extract`) |
-| Magic | `lef write` from the GDS (edgetherm_hvgen/write/lef_write.tcl); signoff's drc, lvs and extraction |
-| KLayout (klayout.db from PyPI, pinned) | drawing every cell; the template check |
+| Magic | `lef write` from the GDS (edgetherm_hvgen/write/lef_write.tcl), and signoff's drc, lvs and extraction |
+| KLayout (klayout.db from PyPI, pinned) | drawing every cell, and the template check |
 | ngspice, netgen | run by signoff |
 | make, python3 with venv | the build |
 
-Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
-`signoff/pending`; it is not a sign-off. The release is cut only when `signoff/pending` is empty.
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands
+in `signoff/pending`, and it is not a sign-off. The release is cut only when `signoff/pending` is empty.
 
 ## Reading signoff/pending
 
-One row an item: a key and its reason. `central:CHECK:ITEM` and `edgetherm_hv:CHECK:ITEM` are signoff's
-items of the two configurations (for example `central:drc:edgetherm_hv__buf_2`: that cell is not drawn yet).
-Rows under `plan:` are the project's own, for parts of the architecture that no signoff item covers yet
-(benches, spec rows, the block, the four faults, the later ring-oscillator pair). A reason that starts
-with `tool:` would say what signoff was seen doing wrong; there is none.
+Each row is one item, a key followed by its reason. The keys `central:CHECK:ITEM` and
+`edgetherm_hv:CHECK:ITEM` name signoff's items in the two configurations. For example,
+`central:drc:edgetherm_hv__buf_2` stands there because that cell is not drawn yet. Keys under `plan:` are
+the project's own, for parts of the library that no signoff item covers yet (benches, spec rows, the block,
+the four faults and the later ring-oscillator pair). A reason that starts with `tool:` would say what
+signoff was seen doing wrong. There is none.
 
 ## Layout
 
 | path | what |
 |---|---|
-| `rules/sky130_hv.toml` | the rule table: every kit rule the drawing uses (with its rule name) and the template decisions |
-| `edgetherm_hvgen/` | the generator: `rules.py`, `draw/` (template, MOS rows, wiring), `cells/` (CIRCUIT and draw() a family), `write/` (CDL, LEF), `checks/template.py` |
+| `rules/sky130_hv.toml` | the rule table, with every kit rule the drawing uses (and its rule name) and the template decisions |
+| `edgetherm_hvgen/` | the generator, with `rules.py`, `draw/` (template, MOS rows, wiring), `cells/` (CIRCUIT and draw() of a family), `write/` (CDL, LEF), `checks/template.py` |
 | `signoff/` | `edgetherm_hv.limits.toml`, `central.toml`, `edgetherm_hv.toml`, `pending` |
 | `views/cdl`, `views/lef` | committed views, copies of build/ made by `make views` |
-| `tests/` | pytest; `tests/cases/` (inputs written here) |
-| `docs/` | `review.md` (design-review findings and the tests that hold them), `ci-times.md`, `studies/` |
-| `doc/design_review.rst` | cases from the second review of the plan, with the probe that decided each |
+| `tests/` | pytest, with the inputs written here in `tests/cases/` |
+| `doc/` | `design_review.rst` (review findings and cases, with the test or run that shows each fix holds), `frontend.md` (rules for the frontend cells), `ci-times.md`, `studies/` |
 | `benches/probes/` | plain ngspice decks of the second review probe |

@@ -1,7 +1,8 @@
 # CI times
 
-Measured with `bash .ci/run` on a clean clone of main, CI=true, an empty HOME. Times are wall-clock, from
-the start stamps that each `make` recipe prints (`[TARGET start HH:MM:SS]`).
+The times below were measured with `bash .ci/run` on a clean clone of main, with CI=true and an empty
+HOME. They are wall-clock times, taken from the start stamps that each `make` recipe prints
+(`[TARGET start HH:MM:SS]`).
 
 ## Run of 2026-12-19, 19:45 UTC, 2 cores (`taskset -c 0,1`, nproc 2), commit "Probe run folder under build/"
 
@@ -23,5 +24,5 @@ the start stamps that each `make` recipe prints (`[TARGET start HH:MM:SS]`).
 |---|---|
 | whole .ci/run | 67 |
 
-No ngspice process runs in CI yet: characterisation (central cells II) and the frontend bench (central cells
-III) add the first. Budget (architecture section 12): 60 minutes on 2 cores.
+No ngspice process runs in CI yet. Characterisation and the frontend bench will add the first ones. The
+whole CI run must stay within 60 minutes on 2 cores.

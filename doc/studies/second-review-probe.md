@@ -1,9 +1,10 @@
 # Second review probe: supply shift and finger count of the frontend
 
-Written from probe run `second-review-probe` (2026-12-19, 19:40 UTC, in a scratch folder outside the
-repository; repeated at 19:44 UTC with the commands below in build/probes/second-review-probe, not committed,
-which gave the same RESULT lines and byte-equal CSV files). Every figure below is copied from that run's `supply.log`, `supply.csv`, `fingers.log` and
-`fingers.csv`. Decks: benches/probes/second_review_supply.sp (case 1) and
+This page records probe run `second-review-probe` (2026-12-19, 19:40 UTC), made in a scratch folder
+outside the repository. The run was repeated at 19:44 UTC with the commands below in
+build/probes/second-review-probe, which is not committed, and gave the same RESULT lines and byte-equal CSV
+files. Every figure below is copied from that run's `supply.log`, `supply.csv`, `fingers.log` and
+`fingers.csv`. The decks are benches/probes/second_review_supply.sp (case 1) and
 benches/probes/second_review_fingers.sp (case 2).
 
 ## What was run
@@ -25,7 +26,7 @@ benches/probes/second_review_fingers.sp (case 2).
 | transients | 36 (case 1), 12 (case 2, both fixtures in one netlist) |
 | wall time | 6.1 s a deck |
 
-Commands, from the repository root:
+You repeat the run with these commands from the repository root.
 
 ```sh
 RUN=build/probes/second-review-probe; mkdir -p $RUN
@@ -39,18 +40,19 @@ grep RESULT $RUN/supply.log $RUN/fingers.log
 
 ## What was not run
 
-- Corners ss and ff, and every other kit corner: tt only.
-- Extracted netlists: frontend_ss16 and frontend_ss4 are not built; the decks use the schematic fixture.
+- Corners ss and ff, and every other kit corner. Only tt was run.
+- Extracted netlists. frontend_ss16 and frontend_ss4 are not built, so the decks use the schematic fixture.
 - Mismatch (Monte Carlo), C_sample spread, wire capacitance on V_SENSOR, deselected frontends on V_SENSOR.
-- The local inverter that drives G: ideal gate sources stand in.
-- The DR8 check (halving the 10 ns maximum step), other t_sample values, supply steps during t_sample.
-- `signoff sim` or `signoff run`: no bench or configuration row exists yet.
+- The local inverter that drives G. Ideal gate sources stand in for it.
+- The check of review finding DR8 (halving the 10 ns maximum step), other t_sample values, and supply steps
+  during t_sample.
+- `signoff sim` or `signoff run`, because no bench or configuration row exists yet.
 
 ## Case 1: supply shift without a new trim (frontend_ss16 fixture, run supply.log)
 
-| figure | review (or plan) | probe | unit |
+| figure | review (or first probe) | probe | unit |
 |---|---|---|---|
-| TC at 3.3 V, 0..100 C | -2.07 (plan: first probe, architecture section 6) | -2.071 | mV/C |
+| TC at 3.3 V, 0..100 C | -2.07 (first probe) | -2.071 | mV/C |
 | R2 at 3.3 V | | 0.999993 | |
 | nonlinearity at 3.3 V | | 0.146 | C |
 | V_SENSOR(27 C, 3.3 V) | | 1.0123 | V |
@@ -80,21 +82,22 @@ Per temperature (supply.csv; error = T_est - T, trim at 27 C and 3.3 V, TC -2.07
 | 90 | 0.84013 | 0.88204 | 0.92245 | +20.13 | -0.10 | -19.61 |
 | 100 | 0.81953 | 0.86150 | 0.90198 | +20.08 | -0.19 | -19.73 |
 
-Verdict: the case holds, and the probe's figures are larger than the review's. dV_SENSOR/dVPWR is 0.136 V/V,
-not 0.09 V/V; 0.3 V of VPWR moves V_SENSOR by 40 to 42 mV, not 27 mV; the error without a new trim is
-up to 20.2 C, not 13 C. The shift is an offset: the TC changes by 0.012 mV/C between 3.0 V and 3.6 V.
+Verdict: the case holds, and the probe's figures are larger than the review's. dV_SENSOR/dVPWR is
+0.136 V/V, not 0.09 V/V. A step of 0.3 V on VPWR moves V_SENSOR by 40 to 42 mV, not 27 mV, and the error
+without a new trim is up to 20.2 C, not 13 C. The shift is an offset, because the TC changes by only
+0.012 mV/C between 3.0 V and 3.6 V.
 P1's body is on VPWR (A Sub-50 um2, Voltage-Scalable, Digital-Standard-Cell-Compatible Thermal Sensor
 Frontend for On-Chip Thermal Monitoring, section 2.4), so VPWR sets its source-body bias.
 
 ## Case 2: frontend_ss4 against frontend_ss16 (VPWR 3.3 V, run fingers.log)
 
-| figure | review (or plan) | probe | unit |
+| figure | review (or first probe) | probe | unit |
 |---|---|---|---|
 | V_SENSOR(27 C), ss16 | | 1.0123 | V |
 | V_SENSOR(27 C), ss4 | | 1.0581 | V |
 | V(ss4) - V(ss16) at 27 C | 36 | 45.8 | mV |
 | (kT/q) ln 4 at 27 C (computed in the deck) | 36 | 35.9 | mV |
-| TC ss16, 0..100 C | -2.07 (plan: first probe, architecture section 6) | -2.071 | mV/C |
+| TC ss16, 0..100 C | -2.07 (first probe) | -2.071 | mV/C |
 | TC ss4, 0..100 C | | -1.934 | mV/C |
 | TC ss4 - TC ss16 | 0.12 | 0.137 | mV/C |
 | R2 ss16 / ss4 | | 0.999993 / 0.999991 | |
@@ -122,11 +125,12 @@ Per temperature (fingers.csv; error = T_est - T, TC -2.071 mV/C of ss16 unless n
 | 90 | 0.88204 | 0.93647 | -4.28 | -26.38 | -0.12 |
 | 100 | 0.86150 | 0.91730 | -5.02 | -27.13 | -0.21 |
 
-Verdict: the case holds, and the probe's figures are larger than the review's. ss4 reads 45.8 mV above ss16
-at 27 C (1.28 times (kT/q) ln 4, not 1.0 times); the TCs differ by 0.137 mV/C; the ss16 TC with ss4's own
-trim errs by 5.0 C at 100 C, and the ss16 TC with the ss16 trim errs by 22.1 C at 27 C and 27.1 C at 100 C.
+Verdict: the case holds, and the probe's figures are larger than the review's. ss4 reads 45.8 mV above
+ss16 at 27 C, 1.28 times (kT/q) ln 4 rather than 1.0 times, and the TCs differ by 0.137 mV/C. The ss16 TC
+with ss4's own trim errs by 5.0 C at 100 C. The ss16 TC with the ss16 trim errs by 22.1 C at 27 C and
+27.1 C at 100 C.
 With its own TC and trim, ss4 errs by at most 0.22 C.
 
-The ss16 figures of both decks agree (1.01232 V at 27 C, -2.071 mV/C): the same fixture, two runs.
-These TCs are probe figures, not the stored TCs: the rule table states those from the frontend bench's first
-recorded run on the extracted cells (architecture section 8).
+The ss16 figures of both decks agree (1.01232 V at 27 C, -2.071 mV/C), because both runs use the same
+fixture. These TCs are probe figures, not the stored TCs. The rule table will state the stored TCs from the
+frontend bench's first recorded run on the extracted cells.
