@@ -6,7 +6,8 @@ This page is the project's review table. It lists every finding of the first des
 and of the template change (TR1 to TR5), with its fix, the test or run that shows the fix holds, and its
 state. It also records the two cases of the second review and the probe that decided each. A run named in
 a table is ``make test`` in CI on a clean clone, and ``doc/ci-times.md`` gives its times. Sign-off run A is
-``signoff run signoff/central.toml`` in the CI run of the new template that ``doc/ci-times.md`` lists first.
+``signoff run signoff/central.toml`` in the 8-core CI run of commit 8f2b3bc that ``doc/ci-times.md``
+lists.
 
 First review
 ============

@@ -24,7 +24,7 @@ below that edge.
 | horizontal met1 tracks | pitch 0.37 um, offset 0.185 um | `m1_pitch`, `m1_offset` |
 | vertical tracks | pitch 0.48 um, offset 0.24 um | `vtrack_pitch`, `vtrack_offset` |
 | rails | VGND (bottom) and VPWR (top) on met1 over li1, 0.48 um wide, centred on the cell edge | `rail_layer`, `rail_width`, `rail_li1_width` |
-| pins | li1, each crossed by a met1 track and a vertical track | `pin_layer` |
+| pins | li1, each crossed by a met1 track and a vertical track, and widened by the generator to hold an mcon where two tracks cross | `pin_layer` |
 | tap strips | on the rail lines across the whole site, p-tap at y -0.085 to 0.085 um and n-tap at 3.985 to 4.155 um | `ptap_bottom`, `ptap_top`, `ntap_bottom`, `ntap_top` |
 | edge implant bands | psdm at y -0.21 to 0.21 um and nsdm at 3.86 to 4.28 um, full width in every cell, 0.125 um past the side edges in `tap_1` | `edge_psdm_bottom`, `edge_psdm_top`, `edge_nsdm_bottom`, `edge_nsdm_top`, `tap_implant_overhang` |
 | body implants | nsdm at y 0.21 to 1.85 um and psdm at 1.85 to 3.86 um, full width | `implant_split` |
@@ -42,11 +42,13 @@ below that edge.
 
 | cell | function | sites | area | state |
 |---|---|---|---|---|
-| `edgetherm_hv__inv_1` | Y = !A (nfet W 0.75 um, pfet W 1.5 um, L 0.5 um) | 3 | 5.8608 um2 | drawn |
-| `edgetherm_hv__tap_1` | n-well to VPWR, substrate to VGND, ports VPWR and VGND | 1 | 1.9536 um2 | drawn |
+| `edgetherm_hv__inv_1` | Y = !A (nfet W 0.75 um, pfet W 1.5 um, L 0.5 um) | 3 | 5.8608 um2 | drawn, passes drc, abutment, lvs, pex, lef and original |
+| `edgetherm_hv__tap_1` | n-well to VPWR, substrate to VGND, ports VPWR and VGND | 1 | 1.9536 um2 | drawn, passes drc, abutment, lvs, pex and lef |
 | the other ten release cells | listed in `signoff/pending` | | | not drawn yet |
 
-The area is the number of sites times the 0.48 um site and the 4.07 um row.
+The areas and the checks that pass are those of `signoff run signoff/central.toml` in the CI run of
+commit 8f2b3bc on 8 cores (`doc/ci-times.md`). signoff compares no cell without devices with the kit's
+cells, so tap_1 has no original item.
 
 ## Commands
 
