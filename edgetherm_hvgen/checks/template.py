@@ -142,17 +142,23 @@ def _rails(c: _Cell, out: list[str]) -> None:
                        f"y {c.um(y - hw)}..{c.um(y + hw)} um")
 
 
-def _nwell(c: _Cell, out: list[str]) -> None:
-    W, side = c.W, c.nm("well_side_overhang")
-    nb, nt = c.nm("nwell_bottom"), c.nm("nwell_top")
-    nw = c.region("nwell")
-    want = c.want(-side, nb, W + side, nt, "well_side_overhang, nwell_bottom, nwell_top")
-    miss = _uncovered(c, nw, want)
+def _well_band(c: _Cell, out: list[str], layer: str, bottom_key: str, top_key: str) -> kdb.Region:
+    """Judge that LAYER covers the row from BOTTOM_KEY to TOP_KEY and well_side_overhang past both sides."""
+    side = c.nm("well_side_overhang")
+    keys = f"well_side_overhang, {bottom_key}, {top_key}"
+    have = c.region(layer)
+    want = c.want(-side, c.nm(bottom_key), c.W + side, c.nm(top_key), keys)
+    miss = _uncovered(c, have, want)
     if miss:
-        out.append(f"nwell: does not cover {c.span(want)} (well_side_overhang, nwell_bottom, nwell_top), "
-                   f"missing {miss}")
+        out.append(f"{layer}: does not cover {c.span(want)} ({keys}), missing {miss}")
+    return have
+
+
+def _nwell(c: _Cell, out: list[str]) -> None:
+    nw = _well_band(c, out, "nwell", "nwell_bottom", "nwell_top")
 
     # allow more n-well above nwell_top, none below nwell_bottom
+    nb = c.nm("nwell_bottom")
     below = nw & c.column(None, nb)
     if not below.is_empty():
         out.append(f"nwell: n-well below nwell_bottom {c.um(nb)} um inside the cell at "
@@ -160,14 +166,7 @@ def _nwell(c: _Cell, out: list[str]) -> None:
 
 
 def _hvi(c: _Cell, out: list[str]) -> None:
-    W, side = c.W, c.nm("well_side_overhang")
-    hb, ht = c.nm("hvi_bottom"), c.nm("hvi_top")
-    hvi = c.region("hvi")
-    want = c.want(-side, hb, W + side, ht, "well_side_overhang, hvi_bottom, hvi_top")
-    miss = _uncovered(c, hvi, want)
-    if miss:
-        out.append(f"hvi: does not cover {c.span(want)} (well_side_overhang, hvi_bottom, hvi_top), "
-                   f"missing {miss}")
+    hvi = _well_band(c, out, "hvi", "hvi_bottom", "hvi_top")
     miss = _uncovered(c, hvi, c.region("nwell"))
     if miss:
         out.append(f"hvi: does not cover every n-well shape, missing {miss}")
