@@ -19,7 +19,7 @@ from pathlib import Path
 
 from edgetherm_hvgen import full_name
 from edgetherm_hvgen.cells import registry
-from edgetherm_hvgen.checks.libread import Group, LibertyError, read
+from edgetherm_hvgen.libread import Group, LibertyError, read
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "edgetherm_hv.limits.toml"

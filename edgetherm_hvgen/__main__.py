@@ -14,7 +14,7 @@ from pathlib import Path
 from . import LIBRARY, full_name
 from .cells import registry
 from .rules import RuleError, load
-from .checks.libread import LibertyError, read
+from .libread import LibertyError, read
 from .write.cdl import cdl_text
 from .write.lef import SITE, cell_lef, site_lef
 from .write.liberty import liberty_text

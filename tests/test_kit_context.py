@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from edgetherm_hvgen.checks.libread import parse
+from edgetherm_hvgen.libread import parse
 
 ROOT = Path(__file__).resolve().parent.parent
 spec = importlib.util.spec_from_file_location("kit_context", ROOT / "benches" / "kit_context.py")

@@ -5,7 +5,7 @@ import pytest
 
 from edgetherm_hvgen.cells import Circuit, registry
 from edgetherm_hvgen.checks import specify
-from edgetherm_hvgen.checks.libread import LibertyError, parse, read
+from edgetherm_hvgen.libread import LibertyError, parse, read
 from edgetherm_hvgen.write.liberty import liberty_text
 from edgetherm_hvgen.write.verilog import SPECIFY_POINT, verilog_text
 

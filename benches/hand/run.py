@@ -15,7 +15,7 @@ from pathlib import Path
 
 from edgetherm_hvgen.checks.hand import (FIGURES, HandError, check_levels, compare, liberty_figures, load_liberty,
                                          read_results, subckt_ports, table_point)
-from edgetherm_hvgen.checks.libread import LibertyError
+from edgetherm_hvgen.libread import LibertyError
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from inv_1_pin_cap import hand_pin_cap  # noqa: E402

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..write.verilog import SPECIFY_POINT
-from .libread import Group, LibertyError, read
+from ..libread import Group, LibertyError, read
 
 # Bounds of the Liberty against the hand figures. Each one is tight enough that a value twice or half as
 # large, or the other edge's value, fails.

@@ -8,7 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-from .libread import Group, LibertyError, read
+from ..libread import Group, LibertyError, read
 
 MODULE = re.compile(r"^\s*module\s+(\w+)", re.M)
 POINT = re.compile(r"index_1\[(\d+)\]\s*=\s*(\S+)\s*ns.*?index_2\[(\d+)\]\s*=\s*(\S+)\s*pF", re.S)

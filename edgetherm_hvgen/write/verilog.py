@@ -4,7 +4,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from .. import full_name
-from ..checks.libread import Group
+from ..libread import Group
 from .liberty import num
 
 # Table point of every specify delay, counted from 0: row 3 of index_1 (input slew) and column 3 of index_2

@@ -6,8 +6,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 # A Liberty file is a tree of groups, name (args) { ... }, holding simple attributes, name : value ;
-# and complex attributes, name (args) ;. This reader keeps exactly that tree, so the own checks and the
-# kit-context table read our Liberty and the kit's with one parser. Any text it cannot place is an error.
+# and complex attributes, name (args) ;. This reader keeps exactly that tree, so the Verilog writer, the own
+# checks and the kit-context table read our Liberty and the kit's with one parser. Any text it cannot place
+# is an error. It sits beside rules.py, so that write/ and checks/ both import it and neither imports the other.
 
 TOKEN = re.compile(r'\s+|/\*.*?\*/|//[^\n]*|\\\n|"(?:[^"\\]|\\.)*"|[{}();:,]|[^\s{}();:,"]+', re.S)
 

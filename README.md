@@ -141,7 +141,7 @@ signoff was seen doing wrong. There is none.
 | path | what |
 |---|---|
 | `rules/sky130_hv.toml` | the rule table, with every kit rule the drawing uses (and its rule name) and the template decisions |
-| `edgetherm_hvgen/` | the generator, with `rules.py`, `draw/` (template, MOS rows, placement, wiring), `cells/` (CIRCUIT and draw() of a family), `characterise/` (ngspice characterisation), `analysis/` (the frontend's straight fit and one-point calibration), `write/` (CDL, LEF, Liberty, Verilog) and `checks/` (template, specify and hand checks, Liberty reader) |
+| `edgetherm_hvgen/` | the generator, with `rules.py`, `libread.py` (the Liberty reader that the views and the checks share), `draw/` (template, MOS rows, placement, wiring), `cells/` (CIRCUIT and draw() of a family), `characterise/` (ngspice characterisation), `analysis/` (the frontend's straight fit and one-point calibration), `write/` (CDL, LEF, Liberty, Verilog) and `checks/` (template, specify and hand checks) |
 | `signoff/` | `edgetherm_hv.limits.toml`, `central.toml`, `edgetherm_hv.toml`, `pending` |
 | `views/cdl`, `views/lef`, `views/lib`, `views/verilog` | committed views, copies of build/ made by `make views` |
 | `tests/` | pytest, with the inputs written here in `tests/cases/` |
