@@ -40,7 +40,7 @@ def cmd_gds(args) -> int:
         src = f"edgetherm_hvgen/cells/{draw.__module__.rsplit('.', 1)[-1]}.py"
         (build / "cdl" / f"{full_name(name)}.cdl").write_text(cdl_text(r, circ, src))
         gds = build / "gds" / f"{full_name(name)}.gds"
-        cell_lef(circ, gds, build / "lef" / f"{full_name(name)}.lef", build / "work" / "lef")
+        cell_lef(circ, gds, build / "lef" / f"{full_name(name)}.lef", build / "work" / "lef", r)
     return 0
 
 

@@ -42,7 +42,7 @@ SCHEMA: dict[str, dict[str, str]] = {
             "implant_split", "tap_implant_overhang", "hvntm_bottom", "hvntm_top", "ndiff_floor",
             "ndiff_top", "pdiff_bottom", "pdiff_ceiling", "diff_side_inset", "gate_contact_bottom",
             "gate_contact_top", "tap_pitch_max", "v_sensor_x")},
-        "rail_layer": "layer", "pin_layer": "layer"},
+        "rail_layer": "layer", "pin_layer": "layer", "v_sensor_layer": "layer"},
     "frontend": {"tc_mv_per_c": "mv_per_c", "t_sample_us": "us", "c_sample_pf": "pf", "p2_w_um": "um",
                  "p2_l_um": "um"},
     "policy": {"taps": "str", "tap_cell": "str"},
@@ -138,7 +138,7 @@ def _check(data: dict, path: Path) -> None:
     tracks = (tmpl["v_sensor_x"]["um"] - tmpl["vtrack_offset"]["um"]) / tmpl["vtrack_pitch"]["um"]
     if tracks < 0 or abs(tracks - round(tracks)) > 1e-6:
         raise RuleError(f"{path}: [template] v_sensor_x lies on no vertical track")
-    for key in ("rail_layer", "pin_layer"):
+    for key in ("rail_layer", "pin_layer", "v_sensor_layer"):
         if data["template"][key]["layer"] not in KNOWN_ROUTING_LAYERS:
             raise RuleError(f"{path}: [template] {key} names no routing layer of the kit")
     if data["meta"]["library"] != "edgetherm_hv":

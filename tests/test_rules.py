@@ -147,3 +147,9 @@ def test_frontend_constant_in_another_unit_fails(tmp_path):
 def test_v_sensor_off_a_vertical_track_fails(tmp_path, value):
     edited_fails(tmp_path, "v_sensor_x           = { um = 0.72,", f"v_sensor_x           = {{ um = {value},",
                  "v_sensor_x lies on no vertical track")
+
+
+@pytest.mark.parametrize("key", ["rail_layer", "pin_layer", "v_sensor_layer"])
+def test_layer_choice_off_the_routing_layers_fails(tmp_path, key):
+    old = re.search(rf'^{key} +=\s*{{ layer = "\w+"', TEXT, re.M).group(0)
+    edited_fails(tmp_path, old, old.rsplit('"', 2)[0] + '"met9"', f"{key} names no routing layer")

@@ -1,16 +1,20 @@
 """CDL from CIRCUIT, the site LEF and the Magic LEF writer."""
 import shutil
 from dataclasses import replace
+from pathlib import Path
 
 import pytest
 
 from edgetherm_hvgen.cells import Device, registry
 from edgetherm_hvgen.rules import load
 from edgetherm_hvgen.write.cdl import cdl_text
-from edgetherm_hvgen.write.lef import cell_lef, site_lef
+from edgetherm_hvgen.write.lef import LefError, cell_lef, check_pin_layer, keep_pin_layer, pin_layers, site_lef
 
 R = load()
 REG = registry()
+ROOT = Path(__file__).resolve().parent.parent
+FRONTEND = "edgetherm_hv__frontend_ss16"
+MAGIC_LEF = ROOT / "tests" / "cases" / "lef" / "frontend_ss16_magic.lef"
 
 
 def test_inv_1_cdl_lines():
@@ -76,7 +80,7 @@ def test_lef_writer_fails_on_a_missing_gds(tmp_path):
     assert shutil.which("magic"), "Magic is needed and missing"
     circ, _ = REG["inv_1"]
     with pytest.raises(RuntimeError, match="lef write failed|lacks|no MACRO"):
-        cell_lef(circ, tmp_path / "none.gds", tmp_path / "out.lef", tmp_path / "work")
+        cell_lef(circ, tmp_path / "none.gds", tmp_path / "out.lef", tmp_path / "work", R)
 
 
 def test_failed_lef_write_is_an_error_line_not_a_traceback(tmp_path, monkeypatch, capsys):
@@ -88,3 +92,67 @@ def test_failed_lef_write_is_an_error_line_not_a_traceback(tmp_path, monkeypatch
     monkeypatch.setattr(cli, "cell_lef", refuse)
     assert cli.main(["gds", "--build", str(tmp_path), "inv_1"]) == 2
     assert "edgetherm_hvgen: edgetherm_hv__inv_1: Magic lef write failed" in capsys.readouterr().err
+
+
+def block(text: str, start: str, end: str) -> str:
+    lines = text.splitlines()
+    i = lines.index(start)
+    return "\n".join(lines[i:lines.index(end, i) + 1])
+
+
+def test_magic_lists_v_sensor_on_three_layers():
+    print("lef: the case holds Magic's V_SENSOR PORT on li1, met1 and met2")
+    assert pin_layers(MAGIC_LEF.read_text(), FRONTEND, "V_SENSOR") == {"li1", "met1", "met2"}
+
+
+@pytest.mark.parametrize("layers", [("li1", "met2"), ("met1", "met2"), ("li1",), ("met1",)])
+def test_pin_check_fails_on_v_sensor_off_met2(layers):
+    print(f"lef: V_SENSOR PORT on {' and '.join(layers)} must fail")
+    rect = "        RECT 0.590 0.000 0.850 4.070 ;"
+    port = "\n".join(f"      LAYER {layer} ;\n{rect}" for layer in layers)
+    text = f"  PIN V_SENSOR\n    PORT\n{port}\n    END\n  END V_SENSOR\n"
+    with pytest.raises(LefError, match="V_SENSOR lies on .*not on met2 alone"):
+        check_pin_layer(text, FRONTEND, "V_SENSOR", "met2")
+
+
+def test_rewrite_keeps_v_sensor_on_met2_and_moves_the_rest_to_obs():
+    print("lef: rewrite of Magic's frontend LEF")
+    before = MAGIC_LEF.read_text()
+    after = keep_pin_layer(before, FRONTEND, "V_SENSOR", "met2")
+    check_pin_layer(after, FRONTEND, "V_SENSOR", "met2")
+    obs = block(after, "  OBS", "  END")
+    assert "        RECT 0.505 2.645 13.275 2.905 ;" in obs.split("      LAYER met1 ;")[1]
+    assert obs.count("RECT") == before.split("  OBS")[1].count("RECT") + 10
+    for pin in ("SEL", "VGND", "VPWR"):
+        assert block(after, f"  PIN {pin}", f"  END {pin}") == block(before, f"  PIN {pin}", f"  END {pin}")
+    assert before.count("RECT") == after.count("RECT")
+
+
+def test_rewrite_adds_an_obs_and_drops_an_emptied_port():
+    print("lef: a pin of two PORTs, one of them li1 alone, in a macro with no OBS")
+    text = ("MACRO m\n  PIN V_SENSOR\n    PORT\n      LAYER li1 ;\n        RECT 0 0 1 1 ;\n    END\n"
+            "    PORT\n      LAYER met2 ;\n        RECT 0 0 1 4 ;\n    END\n  END V_SENSOR\nEND m\nEND LIBRARY\n")
+    after = keep_pin_layer(text, "m", "V_SENSOR", "met2")
+    assert after.count("    PORT") == 1
+    assert "  OBS\n      LAYER li1 ;\n        RECT 0 0 1 1 ;\n  END\nEND m\n" in after
+
+
+@pytest.mark.parametrize("case, text, message", [
+    ("no met2 shape", "  PIN V_SENSOR\n    PORT\n      LAYER li1 ;\n        RECT 0 0 1 1 ;\n    END\n"
+                      "  END V_SENSOR\nEND m\n", "no shape on met2"),
+    ("no pin", "  PIN SEL\n  END SEL\nEND m\n", "no 'PIN V_SENSOR' line"),
+    ("no PORT", "  PIN V_SENSOR\n  END V_SENSOR\nEND m\n", "no PORT"),
+    ("unread line", "  PIN V_SENSOR\n    PORT\n      LAYER met2 ;\n        RECT 0 0 1 ;x\n    END\n"
+                    "  END V_SENSOR\nEND m\n", "unread line"),
+    ("unclosed pin", "  PIN V_SENSOR\n    PORT\n      LAYER met2 ;\n", "has no 'END V_SENSOR'"),
+])
+def test_rewrite_fails_on_a_garbled_lef(case, text, message):
+    print(f"lef: garbled case {case}")
+    with pytest.raises(LefError, match=message):
+        keep_pin_layer(text, "m", "V_SENSOR", "met2")
+
+
+def test_committed_frontend_lef_has_v_sensor_on_met2_alone():
+    print("lef: views/lef frontend_ss16 V_SENSOR")
+    text = (ROOT / "views" / "lef" / f"{FRONTEND}.lef").read_text()
+    check_pin_layer(text, FRONTEND, "V_SENSOR", R.choice("v_sensor_layer"))

@@ -144,6 +144,9 @@ def _v_sensor(c: CellLayout, sensor: Row, xs: list[int]) -> None:
     half = via + r.nm("m2_enc_via")
     if 2 * half < r.nm("m2_width") or x - half < r.nm("m2_space") // 2:
         raise ValueError(f"{c.name}: the V_SENSOR strip breaks m2.1, or m2.2 to a mirrored neighbour")
+    strip = r.choice("v_sensor_layer")
+    if strip != "met2":
+        raise ValueError(f"{c.name}: the V_SENSOR via joins met1 to met2, so v_sensor_layer must be met2")
     c.box("via", x - via, y - via, x + via, y + via)
-    c.box("met2", x - half, 0, x + half, c.height)
-    c.pin("met2", "V_SENSOR", x - half, 0, x + half, c.height)
+    c.box(strip, x - half, 0, x + half, c.height)
+    c.pin(strip, "V_SENSOR", x - half, 0, x + half, c.height)

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -11,6 +12,10 @@ from ..rules import Rules
 
 SITE = f"{LIBRARY}_site"
 TCL = Path(__file__).with_name("lef_write.tcl")
+
+
+class LefError(RuntimeError):
+    """A LEF that Magic wrote cannot be read, or an analog pin lies on a layer other than its own."""
 
 
 def site_lef(r: Rules) -> str:
@@ -26,8 +31,114 @@ def magic_rc() -> Path:
     return kit_path("libs.tech", "magic", "sky130A.magicrc")
 
 
-def cell_lef(circ: Circuit, gds: Path, out: Path, workdir: Path) -> None:
-    """Run Magic on the GDS; fail unless it wrote a LEF with a MACRO of the cell and every port."""
+def _block(lines: list[str], start: str, end: str, name: str) -> tuple[int, int]:
+    """Line numbers of START and of its closing END line, or LefError."""
+    if start not in lines:
+        raise LefError(f"{name}: no '{start.strip()}' line")
+    i = lines.index(start)
+    if end not in lines[i:]:
+        raise LefError(f"{name}: '{start.strip()}' has no '{end.strip()}' line")
+    return i, lines.index(end, i)
+
+
+def _groups(body: list[str], name: str) -> list[tuple[str, list[str]]]:
+    """The LAYER groups of a PORT or OBS body: (layer, geometry lines)."""
+    groups: list[tuple[str, list[str]]] = []
+    for line in body:
+        layer = re.fullmatch(r"\s*LAYER (\S+) ;", line)
+        if layer:
+            groups.append((layer.group(1), []))
+        elif groups and re.fullmatch(r"\s*(RECT|POLYGON)\s[-\d. ]+;", line):
+            groups[-1][1].append(line)
+        else:
+            raise LefError(f"{name}: unread line {line.strip()!r}")
+    return groups
+
+
+def _port_bodies(lines: list[str], pin: int, end: int, name: str) -> list[tuple[int, int]]:
+    """(first, last) line numbers of each PORT body inside the PIN block that spans PIN to END."""
+    bodies = []
+    i = pin
+    while "    PORT" in lines[i:end]:
+        i = lines.index("    PORT", i, end)
+        if "    END" not in lines[i:end]:
+            raise LefError(f"{name}: a PORT has no END line")
+        j = lines.index("    END", i, end)
+        bodies.append((i + 1, j))
+        i = j
+    if not bodies:
+        raise LefError(f"{name}: no PORT")
+    return bodies
+
+
+def pin_layers(text: str, macro: str, port: str) -> set[str]:
+    """Every layer under the PORTs of PORT in MACRO."""
+    lines = text.splitlines()
+    name = f"{macro} PIN {port}"
+    pin, end = _block(lines, f"  PIN {port}", f"  END {port}", name)
+    layers = set()
+    for first, last in _port_bodies(lines, pin, end, name):
+        layers |= {layer for layer, _ in _groups(lines[first:last], name)}
+    return layers
+
+
+def check_pin_layer(text: str, macro: str, port: str, layer: str) -> None:
+    """LefError unless every shape under the PORTs of PORT lies on LAYER."""
+    found = pin_layers(text, macro, port)
+    if found != {layer}:
+        raise LefError(f"{macro}: PIN {port} lies on {', '.join(sorted(found))}, not on {layer} alone")
+
+
+def keep_pin_layer(text: str, macro: str, port: str, layer: str) -> str:
+    """Move every shape of PORT that is not on LAYER from its PORT into the macro's OBS.
+
+    Magic lists every shape of a port's net under the PORT, so a router could join V_SENSOR on the li1
+    straps or the met1 bar. Its -pinonly option would also split the rails at the cell edge.
+    """
+    lines = text.splitlines()
+    name = f"{macro} PIN {port}"
+    pin, end = _block(lines, f"  PIN {port}", f"  END {port}", name)
+    moved: list[tuple[str, list[str]]] = []
+    kept_any = False
+    for first, last in reversed(_port_bodies(lines, pin, end, name)):
+        groups = _groups(lines[first:last], name)
+        kept = [g for g in groups if g[0] == layer]
+        moved = [g for g in groups if g[0] != layer] + moved
+        kept_any = kept_any or bool(kept)
+        body = [line for lay, geometry in kept for line in [f"      LAYER {lay} ;"] + geometry]
+        if body:
+            lines[first:last] = body
+        else:
+            del lines[first - 1:last + 1]
+    if not kept_any:
+        raise LefError(f"{name}: no shape on {layer}")
+    if not moved:
+        return "\n".join(lines) + "\n"
+
+    # append the moved shapes to the OBS groups of their layers, in Magic's layer order
+    macro_end = f"END {macro}"
+    if macro_end not in lines:
+        raise LefError(f"{macro}: no '{macro_end}' line")
+    if "  OBS" not in lines:
+        at = lines.index(macro_end)
+        lines[at:at] = ["  OBS", "  END"]
+    first, last = _block(lines, "  OBS", "  END", f"{macro} OBS")
+    obs = dict((lay, list(geometry)) for lay, geometry in _groups(lines[first + 1:last], f"{macro} OBS"))
+    order = list(obs)
+    for lay, geometry in moved:
+        if lay not in obs:
+            obs[lay] = []
+            order.append(lay)
+        obs[lay] += geometry
+    lines[first + 1:last] = [line for lay in order for line in [f"      LAYER {lay} ;"] + obs[lay]]
+    return "\n".join(lines) + "\n"
+
+
+def cell_lef(circ: Circuit, gds: Path, out: Path, workdir: Path, r: Rules) -> None:
+    """Run Magic on the GDS; fail unless it wrote a LEF with a MACRO of the cell and every port.
+
+    An analog port keeps only its strip's layer under its PORT, and the rest of its net becomes OBS.
+    """
     name = full_name(circ.cell)
     cls = "CORE WELLTAP" if circ.kind == "tap" else "CORE"
     pins = " ".join(f"{p}:{d}:{u}" for p in circ.ports for d, u in [circ.pin_use(p)])
@@ -49,5 +160,11 @@ def cell_lef(circ: Circuit, gds: Path, out: Path, workdir: Path) -> None:
     for port in circ.ports:
         if f"PIN {port}\n" not in text:
             raise RuntimeError(f"{name}: {out} lacks PIN {port}")
+
+    # keep each analog pin on its own layer
+    layer = r.choice("v_sensor_layer")
+    for port in circ.analog:
+        text = keep_pin_layer(text, name, port, layer)
+        check_pin_layer(text, name, port, layer)
     head = f"# {name}: generated by edgetherm_hvgen (edgetherm_hvgen/write/lef.py, Magic lef write from the GDS)\n"
     out.write_text(head + text)

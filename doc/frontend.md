@@ -50,6 +50,12 @@ frontend_ss16 is 31 sites wide (14.88 by 4.07 um, 60.5616 um2) on the row templa
 Frontends stacked in one column join their V_SENSOR strips by abutment, so every frontend puts its strip
 at `v_sensor_x`. The template check enforces the strip and the taps (`doc/template-check.md`).
 
+The LEF lists V_SENSOR's PORT on the met2 strip alone, on the layer that `v_sensor_layer` names. Magic's
+`lef write` puts every shape of the net under the PORT, so `edgetherm_hvgen/write/lef.py` moves V_SENSOR's li1
+straps and met1 bar into OBS and stops the build when any other layer is left under the PORT. A router
+therefore reaches V_SENSOR only on its own met2 track. Note that Magic's `-pinonly` option is not used,
+because it also splits the rails' li1 and the wells at the cell edge into PIN and OBS halves.
+
 ## Bench
 
 `benches/frontend.py` is the signoff bench `frontend` of `signoff/central.toml` and
