@@ -13,8 +13,9 @@
 #                        on the extracted frontend_ss16
 #   make kit-context     our characteriser on the kit's nearest sky130_fd_sc_hd cells, for information only;
 #                        writes doc/kit-context.md and is never part of make test
-#   make block           the central select block through the OpenROAD flow in $FLOW_HOME, into build/block/central;
-#                        SHIELD=0 leaves the tracks beside V_SENSOR to the router
+#   make block           the central select block through the OpenROAD flow in $FLOW_HOME, into build/block/central,
+#                        with the flow's output in flow.log there; SHIELD=0 leaves the tracks beside V_SENSOR
+#                        to the router
 #   make block-picture   doc/central-select.png from the routed block
 #
 # Everything is written under build/. Python runs in .venv, made from pyproject.toml's pinned versions.
@@ -119,7 +120,9 @@ pending:
 test: unit template-check specify-check hand-check frontend-hand block signoff-library pending
 	@echo "[$@ end $$(date -u +%T)]"
 
-# run the flow on the central select block, with V_SENSOR shielded; each step's time is in its log
+# run the flow on the central select block, with V_SENSOR shielded. The flow's output goes to
+# build/block/central/flow.log, and the runner prints one line a step with its time, or the log's last
+# 40 lines when the flow fails.
 # The cores are counted without OMP_NUM_THREADS, which nproc obeys and which is 1 here for ngspice.
 BLOCK_DIR   := $(abspath $(BUILD)/block/central)
 BLOCK_CORES := $(shell env -u OMP_NUM_THREADS nproc)
@@ -133,9 +136,7 @@ FLOW_MAKE    = $(MAKE) --no-print-directory --file=$(FLOW_HOME)/Makefile
 
 block: lib
 	$(STAMP)
-	rm -rf $(BLOCK_DIR)
-	$(FLOW_MAKE) $(ORFS_ARGS) finish
-	$(FLOW_MAKE) $(ORFS_ARGS) elapsed
+	$(PY) flow/run_flow.py --dir $(BLOCK_DIR) -- $(FLOW_MAKE) $(ORFS_ARGS) finish
 
 # draw the routed block with its V_SENSOR column into doc/central-select.png
 block-picture: $(VENV)/.stamp

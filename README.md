@@ -152,3 +152,4 @@ signoff was seen doing wrong. There is none.
 | `benches/frontend.py` | the frontend bench that signoff runs (`doc/frontend.md`), with `benches/plot_frontend.py` to plot its tables |
 | `flow/platform/edgetherm_hv/` | the OpenROAD-flow-scripts platform for `edgetherm_hv_site` (`doc/central-select.md`) |
 | `flow/central_select/` | the central select block, its hand netlist, testbench, flow set-up and picture script |
+| `flow/run_flow.py` | runs the flow with its output in a log, and prints one line a step |

@@ -55,6 +55,11 @@ signoff run signoff/central.toml --only routed
 the logs and the reports lie where `signoff/central.toml` names them. `make test` runs it before the
 sign-off runs.
 
+The flow's own output goes to `build/block/central/flow.log`, and each step's log to the `logs/` folder
+beside it. `flow/run_flow.py` runs the flow and prints one line a step with the time from the step's log.
+When the flow fails, or a step log holds no time, it prints the last 40 lines of `flow.log` and exits
+with an error.
+
 ## Platform
 
 `flow/platform/edgetherm_hv` is the flow's `PLATFORM_DIR`. Each file states its sources in its opening
@@ -107,8 +112,8 @@ each) are special wires. Note that OpenSTA warns that each frontend's SEL pin "i
 because the frontend's Liberty cell has no timing check, but it still times the max-delay paths to those
 pins and reports them as internal path endpoints.
 
-The flow's steps took 6 s in all in that run, by the flow's `elapsed` table, and the whole `make block`
-step took 44 s, most of it the flow's make overhead and the GDS merge.
+The flow's steps took 6 s in all in that run, by the step logs, and the whole `make block` step took
+44 s, most of it the flow's make overhead and the GDS merge.
 
 ## Workarounds
 
