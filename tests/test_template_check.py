@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from cases.template_cases import CASES, draw, move_edge, write
+from cases.template_cases import CASES, draw, move_edge, pin_edge_at_landing, write
 from edgetherm_hvgen.checks import template
 from edgetherm_hvgen.checks.template import check_cell, main
 from edgetherm_hvgen.rules import DEFAULT, load
@@ -27,6 +27,21 @@ def test_case(rules, case, tmp_path):
         assert fails == []
     else:
         assert any(f.startswith(f"{case.fails}: ") for f in fails), fails
+
+
+def test_pin_message_names_pin_and_shortfall(rules, tmp_path):
+    c = draw(rules, "inv_1")
+    pin_edge_at_landing("A", "top", 1)(c)
+    fails = [f for f in check_cell(rules, write(c, tmp_path)) if f.startswith("pin: ")]
+    print("\n".join(fails))
+    assert len(fails) == 1 and fails[0].startswith("pin: A ")
+    assert f"mcon_size {rules.nm('mcon_size') * rules.dbu:.3f} um mcon" in fails[0]
+
+    # expect the uncovered part of the landing to be one grid step tall and one mcon wide
+    gap = re.search(r"lies off the pin over x ([-0-9.]+)\.\.([-0-9.]+), y ([-0-9.]+)\.\.([-0-9.]+) um$", fails[0])
+    x0, x1, y0, y1 = map(float, gap.groups())
+    assert round(y1 - y0, 3) == rules.grid
+    assert round(x1 - x0, 3) == round(rules.nm("mcon_size") * rules.dbu, 3)
 
 
 def _clean(rules, tmp_path):

@@ -292,32 +292,58 @@ def _tracks(lo: int, hi: int, pitch: int, offset: int) -> list[int]:
     return [offset + i * pitch for i in range(k, (hi - offset) // pitch + 1)]
 
 
+def _landing(c: _Cell, x: int, y: int) -> kdb.Box:
+    """The mcon_size mcon centred on the crossing (X, Y), as reach_track centres it on a track."""
+    size = c.nm("mcon_size")
+    x0, y0 = x - size // 2, y - size // 2
+    return kdb.Box(x0, y0, x0 + size, y0 + size)
+
+
+def _nearest_landing(c: _Cell, pin: kdb.Polygon) -> tuple[int, int, kdb.Box] | None:
+    """The crossing whose landing PIN covers most, with the part of the landing that it leaves uncovered,
+    or None when PIN covers a whole landing. Ties go to the crossing nearest the pin's centre."""
+    b = pin.bbox()
+    hp, vp = c.nm("m1_pitch"), c.nm("vtrack_pitch")
+    one = kdb.Region(pin)
+    best = None
+
+    # search one pitch past the pin, so that a nearest crossing always exists
+    for x in _tracks(b.left - vp, b.right + vp, vp, c.nm("vtrack_offset")):
+        for y in _tracks(b.bottom - hp, b.top + hp, hp, c.nm("m1_offset")):
+            miss = kdb.Region(_landing(c, x, y)) - one
+            if miss.is_empty():
+                return None
+            rank = (miss.area(), abs(2 * x - b.left - b.right) + abs(2 * y - b.bottom - b.top))
+            if best is None or rank < best[0]:
+                best = (rank, x, y, miss.bbox())
+    return best[1:]
+
+
 def _pins(c: _Cell, out: list[str]) -> None:
     layer = f"{c.r.choice('pin_layer')}_pin"
-    shapes = list(c.raw(layer).each())
+    pins = list(c.region(layer).each())
     texts = c.texts(layer)
     for t in texts:
-        if not any(p.inside(kdb.Point(t.x, t.y)) for p in shapes):
+        if not any(p.inside(kdb.Point(t.x, t.y)) for p in pins):
             out.append(f"pin: text {t.string} at ({c.um(t.x)}, {c.um(t.y)}) um lies on no {layer} shape")
     hp, ho = c.nm("m1_pitch"), c.nm("m1_offset")
     vp, vo = c.nm("vtrack_pitch"), c.nm("vtrack_offset")
-    for p in shapes:
+    size = c.nm("mcon_size")
+
+    # judge each merged pin, since a landing may straddle two of its boxes
+    for p in pins:
         b = p.bbox()
         names = sorted({t.string for t in texts if p.inside(kdb.Point(t.x, t.y))})
         if not names:
             out.append(f"pin: {layer} shape {c.span(b)} has no text")
         who = "/".join(names) or "unnamed"
-        one = kdb.Region(p)
-        h = [y for y in _tracks(b.bottom, b.top, hp, ho)
-             if not one.interacting(kdb.Edges([kdb.Edge(b.left, y, b.right, y)])).is_empty()]
-        v = [x for x in _tracks(b.left, b.right, vp, vo)
-             if not one.interacting(kdb.Edges([kdb.Edge(x, b.bottom, x, b.top)])).is_empty()]
-        if not h:
-            out.append(f"pin: {who} {c.span(b)} is crossed by no met1 track "
-                       f"(y = m1_offset {c.um(ho)} + k x m1_pitch {c.um(hp)} um)")
-        if not v:
-            out.append(f"pin: {who} {c.span(b)} is crossed by no vertical track "
-                       f"(x = vtrack_offset {c.um(vo)} + k x vtrack_pitch {c.um(vp)} um)")
+        near = _nearest_landing(c, p)
+        if near is not None:
+            x, y, gap = near
+            out.append(f"pin: {who} {c.span(b)} holds no mcon_size {c.um(size)} um mcon where a met1 track "
+                       f"(y = m1_offset {c.um(ho)} + k x m1_pitch {c.um(hp)} um) crosses a vertical track "
+                       f"(x = vtrack_offset {c.um(vo)} + k x vtrack_pitch {c.um(vp)} um), the nearest "
+                       f"landing at ({c.um(x)}, {c.um(y)}) um lies off the pin over {c.span(gap)}")
 
 
 def _v_sensor(c: _Cell, out: list[str]) -> None:

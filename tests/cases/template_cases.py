@@ -135,6 +135,24 @@ def pin_shape(c: CellLayout, net: str) -> kdb.Shape:
     return boxes(c, layer, lambda c, b: b.contains(at.text_pos))[0]
 
 
+def move_pin_texts(c: CellLayout, net: str, at: kdb.Point) -> None:
+    """Move the pin texts NET of the pin_layer to AT."""
+    metal = c.r.choice("pin_layer")
+    for layer in (f"{metal}_pin", f"{metal}_label"):
+        for t in c.top.shapes(c.li(layer)).each():
+            if t.is_text() and t.text_string == net:
+                t.text_trans = kdb.Trans(at.x, at.y)
+
+
+def set_pin(c: CellLayout, net: str, shapes: list[kdb.Box]) -> None:
+    """Redraw pin NET as SHAPES, with its texts at the centre of the first. The li1 under it stays."""
+    layer = f"{c.r.choice('pin_layer')}_pin"
+    c.top.shapes(c.li(layer)).erase(pin_shape(c, net))
+    for b in shapes:
+        c.box(layer, b.left, b.bottom, b.right, b.top)
+    move_pin_texts(c, net, shapes[0].center())
+
+
 def pin_to_track(net: str, side: str, steps: int):
     """An edit that puts the bottom (or left) edge of pin NET STEPS grid steps past the last met1 track
     (m1_offset + k m1_pitch) or vertical track (vtrack_offset + k vtrack_pitch) that crosses it. The pin's
@@ -143,22 +161,75 @@ def pin_to_track(net: str, side: str, steps: int):
     Moving one edge rather than the whole pin matters because a pin as tall as m1_pitch holds a track
     wherever it moves."""
     def edit(c):
-        shape = pin_shape(c, net)
-        b = shape.box
+        b = pin_shape(c, net).box
         pitch, offset, lo, hi = ((nm(c, "m1_pitch"), nm(c, "m1_offset"), b.bottom, b.top) if side == "bottom"
                                  else (nm(c, "vtrack_pitch"), nm(c, "vtrack_offset"), b.left, b.right))
         last = offset + (hi - offset) // pitch * pitch
         if last < lo:
             raise LookupError(f"{c.name}: no track crosses pin {net}")
         at = last + steps * c.grid
-        shape.box = (kdb.Box(b.left, at, b.right, b.top) if side == "bottom"
-                     else kdb.Box(at, b.bottom, b.right, b.top))
-        centre = shape.box.center()
-        metal = c.r.choice("pin_layer")
-        for layer in (f"{metal}_pin", f"{metal}_label"):
-            for t in c.top.shapes(c.li(layer)).each():
-                if t.is_text() and t.text_string == net:
-                    t.text_trans = kdb.Trans(centre.x, centre.y)
+        set_pin(c, net, [kdb.Box(b.left, at, b.right, b.top) if side == "bottom"
+                         else kdb.Box(at, b.bottom, b.right, b.top)])
+    return edit
+
+
+def landing(c: CellLayout, x: int, y: int) -> kdb.Box:
+    """The mcon_size mcon centred on the track crossing (X, Y)."""
+    size = nm(c, "mcon_size")
+    return kdb.Box(x - size // 2, y - size // 2, x - size // 2 + size, y - size // 2 + size)
+
+
+def held_crossing(c: CellLayout, net: str) -> tuple[int, int]:
+    """The lowest and leftmost track crossing whose landing the box of pin NET holds."""
+    b = pin_shape(c, net).box
+    size = nm(c, "mcon_size")
+
+    def held(lo, hi, pitch_key, offset_key):
+        pitch, offset = nm(c, pitch_key), nm(c, offset_key)
+        first = offset + (lo - offset) // pitch * pitch
+        return [t for t in range(first, hi + 1, pitch) if lo <= t - size // 2 and t - size // 2 + size <= hi]
+
+    xs = held(b.left, b.right, "vtrack_pitch", "vtrack_offset")
+    ys = held(b.bottom, b.top, "m1_pitch", "m1_offset")
+    if not xs or not ys:
+        raise LookupError(f"{c.name}: pin {net} holds no landing")
+    return xs[0], ys[0]
+
+
+def pin_edge_at_landing(net: str, side: str, short: int):
+    """An edit that puts one edge (left, right, bottom, top) of pin NET SHORT grid steps inside the edge of
+    the landing it holds. At 0 the pin just holds the landing."""
+    def edit(c):
+        b = pin_shape(c, net).box
+        land = landing(c, *held_crossing(c, net))
+        inward = short * c.grid
+        e = {"left": b.left, "bottom": b.bottom, "right": b.right, "top": b.top}
+        e[side] = {"left": land.left + inward, "bottom": land.bottom + inward,
+                   "right": land.right - inward, "top": land.top - inward}[side]
+        set_pin(c, net, [kdb.Box(e["left"], e["bottom"], e["right"], e["top"])])
+    return edit
+
+
+def pin_split_at_landing(net: str):
+    """An edit that redraws pin NET as two boxes that meet on the vertical track of its landing, so that
+    only their merged shape holds the landing."""
+    def edit(c):
+        b = pin_shape(c, net).box
+        x, _ = held_crossing(c, net)
+        set_pin(c, net, [kdb.Box(b.left, b.bottom, x, b.top), kdb.Box(x, b.bottom, b.right, b.top)])
+    return edit
+
+
+def pin_l_off_crossing(net: str):
+    """An edit that redraws pin NET as an L around the crossing of its landing, one arm above the landing
+    and one right of it. Each arm holds a whole landing's width across its own track, but the two tracks
+    meet off the pin."""
+    def edit(c):
+        land = landing(c, *held_crossing(c, net))
+        size, g = nm(c, "mcon_size"), c.grid
+        right = kdb.Box(land.right, land.bottom, land.right + size, land.top + size + g)
+        up = kdb.Box(land.left, land.top + g, land.right, land.top + size + g)
+        set_pin(c, net, [right, up])
     return edit
 
 
@@ -363,6 +434,15 @@ def _side_insets() -> list[tuple]:
     return cases
 
 
+def _pin_landings() -> list[tuple]:
+    """Pin A's bottom and top edges and pin Y's left and right edges one step inside the landing that the
+    pin holds, and at it. Each of these pins holds one track crossing, so no other landing hides a fault."""
+    return [(f"pin {net} {side} edge {'one step inside' if short else 'at'} its landing", L,
+             pin_edge_at_landing(net, side, short), "pin" if short else None)
+            for net, side in (("A", "bottom"), ("A", "top"), ("Y", "left"), ("Y", "right"))
+            for short in (1, 0)]
+
+
 def _edited(name, cell, edit, fails):
     return Case(name, edited(cell, edit), fails)
 
@@ -452,11 +532,15 @@ CASES = [_edited(*a) for a in [
     *_side_insets(),
     ("logic cell without diffusion", L, lambda c: drop(c, "diff"), "layers"),
 
-    # pins: met1 tracks (m1_offset, m1_pitch) and vertical tracks (vtrack_offset, vtrack_pitch)
+    # pins: an mcon_size landing where a met1 track (m1_offset, m1_pitch) crosses a vertical track
+    # (vtrack_offset, vtrack_pitch)
     ("pin A one step above its met1 track", L, pin_to_track("A", "bottom", 1), "pin"),
-    ("pin A with its bottom edge on its met1 track", L, pin_to_track("A", "bottom", 0), None),
+    ("pin A with its bottom edge on its met1 track", L, pin_to_track("A", "bottom", 0), "pin"),
     ("pin Y one step right of its vertical track", L, pin_to_track("Y", "left", 1), "pin"),
-    ("pin Y with its left edge on its vertical track", L, pin_to_track("Y", "left", 0), None),
+    ("pin Y with its left edge on its vertical track", L, pin_to_track("Y", "left", 0), "pin"),
+    *_pin_landings(),
+    ("pin A in two boxes that meet under its landing", L, pin_split_at_landing("A"), None),
+    ("pin A as an L whose tracks cross off the pin", L, pin_l_off_crossing("A"), "pin"),
     ("pin shape without its text", L, lambda c: drop(c, "li1_pin", "A"), "pin"),
 
     # V_SENSOR: one full-height met2 strip, alone within vtrack_pitch, never on a rail

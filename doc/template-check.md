@@ -35,8 +35,14 @@ x 0 to W at any y.
 | implant | psdm is exactly `edge_psdm_bottom` to `edge_psdm_top` and `implant_split` to `edge_nsdm_bottom`, and nsdm is exactly `edge_psdm_top` to `implant_split` and `edge_nsdm_bottom` to `edge_nsdm_top`, all x 0 to W. In a tap cell or a frontend, the two edge bands, and only those, reach `tap_implant_overhang` past both side edges. |
 | taps | A logic cell has no tap shapes and carries VPB on nwell_pin and VNB on pwell_pin. A tap cell or a frontend has exactly two tap strips, the p-tap at x 0 to W, y `ptap_bottom` to `ptap_top` under psdm, and the n-tap at x 0 to W, y `ntap_bottom` to `ntap_top` under nsdm. Each strip holds a licon, and the cell carries no VPB or VNB text. |
 | diffusion | Every n-diffusion starts at or above `ndiff_floor`, every p-diffusion ends at or below `pdiff_ceiling`, and every diffusion keeps `diff_side_inset` from both side edges. |
-| pin | Every li1 pin shape has its text and is crossed by a met1 track (y = `m1_offset` + k `m1_pitch`) and by a vertical track (x = `vtrack_offset` + k `vtrack_pitch`). A track centre line on the shape's edge counts. |
+| pin | Every li1 pin shape has its text and holds a whole mcon of `mcon_size`, centred where a met1 track (y = `m1_offset` + k `m1_pitch`) crosses a vertical track (x = `vtrack_offset` + k `vtrack_pitch`). |
 | V_SENSOR | A frontend must carry a met2 pin text V_SENSOR, and any other cell may. The text's met2 is one box over the full row height, centred on `v_sensor_x` at mid-row, and it spreads no wider inside a rail's band. No other met2 in the cell lies closer than `vtrack_pitch` to it, no via from it lands in a rail's band, and no met1 that it reaches touches a rail. No V_SENSOR text may sit on li1 or met1. |
+
+The pin item judges each pin after merging its boxes, because a landing may straddle two boxes of one pin.
+Note that a pin with a track on its edge fails, since half of the landing lies off it, and so does a pin
+whose two tracks meet off the pin. The rule table gives no li1 enclosure of mcon, and the landing is the
+mcon itself, as the generator's `reach_track` draws it. A failing pin is named by its text. The message gives
+the nearest landing and the part of it that lies off the pin, which shows how far you must widen the pin.
 
 The reason for each value stands beside its key in the rule table. The rule table's loader refuses a
 `v_sensor_x` that lies on no vertical track.
