@@ -2,10 +2,10 @@
 Design review
 =============
 
-This page is the project's review table. It lists every finding of the first design review (DR1 to DR10)
-and of the template change (TR1 to TR5), with its fix, the test or run that shows the fix holds, and its
-state. It also records the two cases of the second review and the probe that decided each. A run named in
-a table is ``make test`` in CI on a clean clone, and ``doc/ci-times.md`` gives its times. The sign-off
+This page is the project's review table. It lists every finding of the first design review (DR1 to DR10),
+of the template change (TR1 to TR5), of the second review (cases 1 and 2, with the probe that decided
+each) and of the frontend layout review (FL1 and FL2). A run named in a table is ``make test`` in CI on a
+clean clone, and ``doc/ci-times.md`` gives its times. The sign-off
 runs named below are ``signoff run signoff/central.toml`` in the 8-core CI runs of these commits.
 
 ============  ========  ==================================================
@@ -17,89 +17,120 @@ C             32b3cbc   frontend_ss16, its bench and its three faults
 D             9cc7788   the routed central select block, SIGNOFF PASS
 ============  ========  ==================================================
 
+Each review below is one table. A row gives the failing case that the review found, its severity, the
+fix or the reason for none, and the test or run that covers the fix. The severity is one of three, judged
+by what the failing case does to the library.
+
+======================  ======================================================================================
+severity                meaning
+======================  ======================================================================================
+blocks the design       A cell, a block or a sign-off run cannot pass, or CI cannot finish within its budget.
+costs area or margin    The design passes, but a cell is larger or a figure is worse than it need be.
+cosmetic                Nothing fails and no figure changes. The fix is in the words only.
+======================  ======================================================================================
+
 First review
 ============
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 20 25 30 20
+   :widths: 5 30 10 25 30
 
    * - id
-     - finding
+     - failing case
+     - severity
      - fix
-     - shown by
-     - state
+     - covered by
    * - DR1
-     - [[rebuilt]] compared a view with itself.
+     - ``make test`` rebuilt views/ in place, so [[rebuilt]] compared a stale committed LEF with itself
+       after overwriting it. CDL had no built file of its own, so its comparison could not run.
+     - blocks the design
      - Views are written under build/. ``make views`` alone copies them to views/, and [[rebuilt]] pairs
        views/cdl, views/lef, views/lib and views/verilog with build/.
      - tests/test_make.py (``make test`` names no views/ path, and ``make views`` copies build/ to views/).
        In sign-off run B the check rebuilt passes 15 of 15 items on the four pairs.
-     - Holds.
    * - DR2
-     - A frontend's own taps would short VPB to VPWR.
-     - tap_1 has the ports VPWR and VGND only. Frontends have the ports SEL, V_SENSOR, VPWR and VGND.
+     - A frontend's own taps short VPB to VPWR and VNB to VGND, so the clean frontend_ss16 fails LVS with
+       two schematic ports on one extracted net, and the body fault has no passing item to turn.
+     - blocks the design
+     - tap_1 has the ports VPWR and VGND only. Frontends have the ports SEL, V_SENSOR, VPWR and VGND, with
+       their bodies on VPWR and VGND in the schematic.
      - tests/test_views.py::test_tap_1_cdl_has_two_ports_and_no_device, and
        tests/test_generator.py::test_cell_draws_on_whole_sites_with_its_ports for frontend_ss16's port
        texts. In sign-off run C lvs reports "3 devices and 4 ports match" for frontend_ss16 and "0 devices
-       and 2 ports match" for tap_1, and the fault body_on_vsensor is caught by lvs.
-     - Holds for tap_1 and frontend_ss16. frontend_ss4 is not drawn yet.
+       and 2 ports match" for tap_1, and the fault body_on_vsensor is caught by lvs. frontend_ss4 is not
+       drawn yet.
    * - DR3
-     - The first block needed cells not yet drawn, and gaps between cells break HV rules.
+     - The first block named cells that were not drawn, so the flow could not link. A gap of 1 to 4 sites
+       between HV wells breaks nwell.8 (2.0 um) and hvi.2a (0.7 um).
+     - blocks the design
      - The central block uses central cells only. tap_1, one site wide, fills gaps.
      - In sign-off run D the routed check passes. The block uses inv_1, buf_2, a21oi_1, tap_1 (24 taps and
        198 fillers) and frontend_ss16 as now drawn, and Magic's and KLayout's DRC find no violation.
        tests/test_central_select.py simulates the decoder over all 16 inputs.
-     - Holds.
    * - DR4
-     - ``yosys write_spice`` cannot give the block schematic.
+     - ``yosys write_spice`` connects by the Verilog port order, which differs from the CDL order, and adds
+       no supplies, so the block schematic cannot pass LVS.
+     - blocks the design
      - The project's own writer, edgetherm_hvgen/write/block_spice.py, connects by pin name against each CDL
        .subckt line and ties every supply. It never reads the layout.
      - tests/test_block_spice.py::test_pins_out_of_cdl_order_connect_by_name, and the cases in
        tests/test_block_spice.py::test_broken_netlists_fail (a missing cell, an unconnected or unknown pin,
-       a positional connection and a constant tie fail).
-     - Holds for the writer. The block study that uses it is not built yet.
+       a positional connection and a constant tie fail). The block study that uses it is not built yet.
    * - DR5
-     - The coupling comparison measured selection switching.
-     - The coupling error is taken against a copy with its coupling grounded, on equal frontends only.
-     - none yet
-     - Not built yet. The block coupling bench does not exist.
+     - Stepping the address swings P1 gates and mixes frontend sizes, a term equal in both routings, so the
+       coupling comparison could pass a useless shield or fail a working one. The second routing's run
+       also emptied the first's report folder.
+     - blocks the design
+     - The coupling error is taken against a copy with its V_SENSOR coupling grounded, with toggling only
+       through equal frontends, and each routing runs under a name of its own.
+     - None yet. The block coupling bench is not built (``plan:bench:block_coupling`` in signoff/pending).
    * - DR6
-     - The deselected-leakage row was a lone max on a negative figure.
-     - The bench prints the signed current, bounded on both sides.
+     - The deselected-leakage row was a lone max on a figure that is negative in a clean frontend, and
+       signoff fails a lone max that is met only by being negative. The gate-undriven fault then had no
+       passing row to turn.
+     - blocks the design
+     - The bench prints the signed current into V_SENSOR, and its row is bounded on both sides.
      - The row deselected_current_pa holds -2.96 to +2.96 pA. In sign-off run C it passes with +0.186 pA at
        every corner, and the fault gate_undriven is caught by it with -8311 to -9031 pA.
        tests/test_frontend_bench.py checks the worst current in both orders and of both signs.
-     - Holds.
    * - DR7
-     - The ff corner seemed to need an ff Liberty.
-     - Liberty is made at tt and ss. The ff corner carries the logic check and the benches.
+     - An ff corner seemed to demand an ff Liberty of every cell.
+     - cosmetic
+     - None needed, because signoff notes a corner with no Liberty, judges the Liberty and the arcs at tt
+       and ss, and still runs the logic check and the benches at ff. The README says that ff has no
+       Liberty.
      - In sign-off run B the liberty check notes "corners with no lib: ff_n40C_3v60", and the logic check
-       passes an ff_n40C_3v60 item for each of inv_1, buf_2 and a21oi_1. The README's corner table says
-       that ff has no Liberty.
-     - Holds. The note in the datasheets waits for the datasheets.
+       passes an ff_n40C_3v60 item for each of inv_1, buf_2 and a21oi_1. The note in the datasheets waits
+       for the datasheets.
    * - DR8
-     - The t_sample fault's bench cost grew with t_sample.
-     - The maximum step is t_sample / 1000, checked once by halving.
+     - A fixed 10 ns maximum step costs 15 to 50 minutes of one core for each run of the t_sample fault at
+       3 to 10 ms, and about 58 minutes on 2 cores for the window sweep.
+     - blocks the design
+     - The maximum step is t_sample / 1000, a count, checked once by halving it at 10 us.
      - ``make frontend-hand`` in the CI run of commit 32b3cbc moved V_SENSOR at 27 C by 33 to 41 uV (under
-       0.02 C of reading) when the step was halved, within its bound of 0.05 C.
-     - Holds. The t_sample fault waits for the linear window study.
+       0.02 C of reading) when the step was halved, within its bound of 0.05 C. The t_sample fault waits
+       for the linear window study.
    * - DR9
-     - Faults rebuilt everything, and the LVS fault's build could not succeed.
+     - ``make`` in a fault's copy runs ``signoff extract``, which stops when layout and schematic differ, so
+       the LVS fault's build could not succeed. Each fault also characterised every cell again, about
+       11 minutes a fault on 2 cores.
+     - blocks the design
      - ``make gds`` builds the drawing, CDL and LEF only. Characterisation is stamped per cell on its
        extracted netlist, so a fault's copy characterises at most the cell it changes.
      - tests/test_make.py::test_make_gds_builds_no_extraction,
        tests/test_characterise.py::test_stamp_follows_netlist_source_and_corner and
-       tests/test_characterise.py::test_result_with_the_same_stamp_is_up_to_date.
-     - Holds. No [[fault]] exists yet to exercise it in a sign-off run.
+       tests/test_characterise.py::test_result_with_the_same_stamp_is_up_to_date. The three faults of
+       sign-off run C build with ``make gds``.
    * - DR10
-     - Each ngspice process loads the models for about 7 s.
+     - Each ngspice process loads the models for about 7 s, so one process per table point would cost
+       about 980 processes and 57 minutes on 2 cores.
+     - blocks the design
      - One process runs one cell at one corner, with every arc, slew and load in a loop of ``alter``
        commands.
      - The characterise step of the CI run of commit 16836f2 ran 6 jobs in 8 ngspice processes (one a job
        and one a corner to time the model load, 6.6 s at tt and 7.9 s at ss). ``doc/ci-times.md`` gives
        both CI runs.
-     - Holds.
 
 Template change
 ===============
@@ -127,62 +158,57 @@ about VPWR, and a four-row stack. The KLayout deck was not run in that probe. TR
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 15 30 25 15 10
+   :widths: 5 30 10 25 30
 
    * - id
-     - finding
      - failing case
+     - severity
      - fix
-     - shown by
-     - state
+     - covered by
    * - TR1
-     - hvi stopped at the cell edge.
-     - Magic reads each cell alone, so the half of a rail-line p-tap below y 0 lies outside hvi and reads
-       as a low-voltage tap. diff/tap.1, licon.1, licon.7 and diff/tap.3 fail at a lone tap_1 and in
-       ``cell|tap|cell``. Rows flipped about VGND show overlap and LU.2 errors.
+     - hvi stopped at the cell edge. Magic reads each cell alone, so the half of a rail-line p-tap below
+       y 0 lies outside hvi and reads as a low-voltage tap. diff/tap.1, licon.1, licon.7 and diff/tap.3
+       fail at a lone tap_1 and in ``cell|tap|cell``. Rows flipped about VGND show overlap and LU.2 errors.
+     - blocks the design
      - Every cell draws hvi from y -0.085 um or lower to 4.485 um or higher.
      - Sign-off run A: drc and abutment pass for tap_1 and inv_1. Template check item hvi, case "hvi
        bottom one step high".
-     - holds
    * - TR2
-     - The n-well top at 4.40 um does not enclose the n-tap strip.
-     - The strip top is at 4.155 um, so the enclosure is 0.245 um, less than difftap.19 0.33 um. This fails
-       in the top and bottom rows of a block and at a lone tap_1.
+     - The n-well top at 4.40 um encloses the n-tap strip (top 4.155 um) by 0.245 um, less than difftap.19
+       0.33 um. This fails in the top and bottom rows of a block and at a lone tap_1.
+     - blocks the design
      - The n-well top is at 4.485 um or higher in every cell. The n-well and hvi of tap_1 reach 0.33 um
        past its sides.
      - Sign-off run A: drc and abutment pass for tap_1 and inv_1, in the top and bottom rows of the
        abutment array. Template check item nwell, case "nwell top one step low".
-     - holds
    * - TR3
-     - p-diffusion 0.15 um from a side edge breaks difftap.17.
-     - Where the n-well band ends at the cell edge, the enclosure is 0.15 um, less than 0.33 um. A row end,
-       a gap or a neighbour without n-well leaves it so.
+     - p-diffusion 0.15 um from a side edge breaks difftap.17 where the n-well band ends at the cell edge,
+       because the enclosure is then 0.15 um, less than 0.33 um. A row end, a gap or a neighbour without
+       n-well leaves it so.
+     - blocks the design
      - Logic cells draw n-well and hvi past their side edges, by 0.33 um in the rule table. A 0.33 um
        p-diffusion inset instead would not fit inv_1 in 3 sites.
      - Template check items nwell and hvi, cases of the n-well and hvi overhang one step short on either
        side. Note that sign-off run A puts tap_1 at every row end, so no sign-off run shows inv_1 beside
        a cell without n-well.
-     - holds
    * - TR4
-     - A 0.21 um tap strip is too short.
      - A strip of 0.21 by 0.17 um fails psd.10b and nsd.10b (0.07011 um2) and licon.7. Two abutting tap_1
        leave 0.07 um between their strips, which fails diff/tap.3.
+     - blocks the design
      - Strips run the whole site, x 0 to 0.48 um (0.0816 um2), and merge with a neighbouring tap_1. A strip
        must not be taller than 0.17 um, because the p-tap's cut of the regenerated tip implant would then
        reach the n-diffusion implant.
      - Sign-off run A: drc and abutment pass, with tap_1 beside tap_1 in the array. Template check item
        taps, cases of each strip edge one step in and out.
-     - holds
    * - TR5
-     - The implant split leaves both implants on a tap strip.
      - Found by reasoning and flagged by neither deck. In rows flipped about VGND, half of the other row's
        tap strip lies under the logic cell's nsdm. A tap_1 psdm kept inside its outline is 0.21 um tall at
        a block edge, less than psdm.2 0.38 um.
+     - blocks the design
      - Every cell draws full-width edge bands, psdm from -0.21 to 0.21 um and nsdm from 3.86 to 4.28 um.
        The body is nsdm from 0.21 to 1.85 um and psdm from 1.85 to 3.86 um.
      - Sign-off run A: drc and abutment pass. Template check item implant, cases of each edge-band edge
        one step low and high.
-     - holds
 
 Values that must hold
 ---------------------
@@ -227,6 +253,29 @@ the full tables and what was not run are in ``doc/studies/second-review-probe.md
 
 Both cases held. In both, the probe's figures are larger than the review's.
 
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - case 1
+     - A frontend trimmed at 27 C and VPWR 3.3 V and read at 3.0 V or 3.6 V carries the shift of V_SENSOR
+       with VPWR as a temperature error, 20.2 C at worst in the probe.
+     - costs area or margin
+     - A spec row trims at 27 C and 3.3 V and reads at 3.0 V and 3.6 V with no new trim. Its limit is not
+       set by the probe.
+     - None yet. The row is not built (``plan:spec:residual_supply_c`` in signoff/pending).
+   * - case 2
+     - One stored TC and trim for frontend_ss16 and frontend_ss4 misreads ss4 by 5.0 C with its own trim
+       and by up to 27.1 C with the ss16 trim.
+     - costs area or margin
+     - The rule table stores one TC per frontend type, and the bench and its rows run on both types.
+     - None yet. frontend_ss4 is not drawn (``plan:spec:per_type_tc`` in signoff/pending).
+
 Case 1: supply shift after a 3.3 V trim
 ---------------------------------------
 
@@ -250,7 +299,7 @@ Case 1: supply shift after a 3.3 V trim
 :Rule: the frontend bench has a spec row that trims each frontend at 27 C and VPWR 3.3 V with the stored
    TC, then reads it at VPWR 3.0 V and 3.6 V without a new trim, and prints the worst residual in C. Its
    limit is not set by this probe.
-:Status: not built yet. The frontend cells, the bench and the row do not exist. Pending row:
+:Status: not built yet. The frontend bench runs at VPWR 3.3 V only and has no such row. Pending row:
    ``plan:spec:residual_supply_c`` in ``signoff/pending``.
 
 Case 2: one TC for frontend_ss16 and frontend_ss4
@@ -282,3 +331,38 @@ Case 2: one TC for frontend_ss16 and frontend_ss4
    and frontend_ss4.
 :Status: not built yet. frontend_ss4, the stored TCs and the bench rows on frontend_ss4 do not exist.
    Pending row: ``plan:spec:per_type_tc`` in ``signoff/pending``.
+
+Frontend layout review
+======================
+
+This review judged a folded frontend_ss16, with P1 as 8 gates that cross two stacked p-diffusion stripes
+inside an n-well island below the logic cells' n-well, by Magic drc(full) probes of synthetic frontends.
+The drawn frontend_ss16 still has P1 in the p-row as one diffusion of 31 sites, so neither case arises in
+it yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - FL1
+     - Every second pair of frontends in a column faces across a VGND line. Islands with their bottoms at
+       y 0.52 um lie 1.04 um apart and fail nwell.2a (1.27 um) and nwell.8 (2.0 um). A bottom at 0.995 um
+       still fails nwell.8 (1.99 um).
+     - blocks the design
+     - The island's bottom lies at y 1.0 um or higher. No gate contact then fits above the upper stripe
+       (li.3 to the VPWR rail's li1), so the gates are joined on poly and contacted below or beside the
+       stripes.
+     - None yet. The folded frontend is not drawn.
+   * - FL2
+     - Two frontends side by side leave a notch between their islands of the cell width less the island
+       width, 1.93 um for ss16 at 19 sites and 1.81 um for ss4 at 9 sites. Magic flags nwell.8, and the
+       KLayout deck does not.
+     - blocks the design
+     - The cell width is at least the island width plus 2.0 um, stated in the rule table and held by the
+       template check, so ss16 takes 20 sites and ss4 10 sites.
+     - None yet. The folded frontend is not drawn.
