@@ -40,8 +40,8 @@ x 0 to W at any y.
 
 The pin item judges each pin after merging its boxes, because a landing may straddle two boxes of one pin.
 Note that a pin with a track on its edge fails, since half of the landing lies off it, and so does a pin
-whose two tracks meet off the pin. The rule table gives no li1 enclosure of mcon, and the landing is the
-mcon itself, as the generator's `reach_track` draws it. A failing pin is named by its text. The message gives
+whose two tracks meet off the pin. The kit asks only that li1 covers an mcon (ct.4), with no enclosure
+beyond it, so the landing is the mcon itself, as the generator's `reach_track` draws it. A failing pin is named by its text. The message gives
 the nearest landing and the part of it that lies off the pin, which shows how far you must widen the pin.
 
 The reason for each value stands beside its key in the rule table. The rule table's loader refuses a
