@@ -8,7 +8,8 @@
 #   make template-check  the project's own template check on every built GDS
 #   make characterise    characterise the logic and frontend cells at the Liberty corners, into build/char/
 #   make specify-check   the project's own check that each Verilog specify delay is its Liberty entry
-#   make hand-check      inv_1's Liberty against the hand calculations and second simulations in benches/hand
+#   make hand-check      inv_1's Liberty, and frontend_ss16's V_SENSOR capacitance and leakage, against the
+#                        hand calculations and second simulations in benches/hand
 #   make frontend-hand   the frontend bench against its second simulations and hand calculation, at every corner,
 #                        on the extracted frontend_ss16
 #   make kit-context     our characteriser on the kit's nearest sky130_fd_sc_hd cells, for information only;
@@ -85,10 +86,12 @@ specify-check: verilog
 	$(PY) -m edgetherm_hvgen.checks.specify $(BUILD)/lib/$(LIB)__$(firstword $(CORNERS)).lib \
 	  $(foreach c,$(CELLS),$(BUILD)/verilog/$(LIB)__$(c).v)
 
-# compare inv_1's Liberty at the first corner with benches/hand
+# compare inv_1's Liberty, then frontend_ss16's V_SENSOR capacitance and leakage, at the first corner with
+# benches/hand
 hand-check: lib extract
 	$(STAMP)
 	$(PY) benches/hand/run.py --build $(BUILD) --corner $(firstword $(CORNERS))
+	$(PY) benches/hand/frontend_liberty_run.py --build $(BUILD) --corner $(firstword $(CORNERS))
 
 # compare the frontend bench with benches/hand at every corner of the limits file
 frontend-hand: extract
