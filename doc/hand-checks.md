@@ -162,3 +162,99 @@ The bounds have these reasons.
   the current hardly changes over the hold's 0.1 mV to 3 mV. The bench parts P2 from V_SENSOR once the
   sample is taken, so P2's off-current (about 2 pA at 100 C) moves neither figure.
 - The CSV holds residuals to 1e-6 C.
+
+## frontend_ss16 Liberty
+
+The frontend Liberty check pins the V_SENSOR capacitances and the two leakage states of
+`edgetherm_hv__frontend_ss16` in the tt Liberty with two hand-written decks that share no code with the
+characteriser. signoff does not simulate these figures again, because the frontend bench stands in for the
+cell's arcs.
+
+### Files
+
+| file | what |
+|---|---|
+| `benches/hand/frontend_vsensor_cap.sp` | deck: C(V) of V_SENSOR by small-signal AC at 33 levels from 0 V to vdd, on the extracted netlist |
+| `benches/hand/frontend_leakage.sp` | deck: leakage with SEL low and with SEL high, on the cell's CDL |
+| `benches/hand/frontend_liberty_run.py` | runs both decks, integrates C(V), reads the Liberty and prints one line a figure |
+| `edgetherm_hvgen/checks/frontend_liberty.py` | the bounds, the integral and the comparison, tested by `tests/test_frontend_liberty.py` without ngspice |
+
+### Running the check
+
+`make hand-check` runs the check after inv_1's, as
+`.venv/bin/python benches/hand/frontend_liberty_run.py --build build --corner tt_025C_3v30`. The runner reads
+`build/lib/`, `build/extracted/` and `build/cdl/`, and it needs `PDK_ROOT` and ngspice. It empties its run
+folder `build/hand/frontend_liberty/tt_025C_3v30/` and writes into it the kit's spinit as `.spiceinit`,
+`point.sp` (models, temperature, vdd and the number of intervals), `extracted.sp` and `schematic.sp`. Each
+deck runs in its own ngspice process with one thread.
+
+The runner prints the information lines of the decks, C(V) at both ends and the middle of the swing, and
+then one line a figure with the hand value, the Liberty value, the ratio or difference, the bound and `ok` or
+`FAIL`. The exit code is 0 when every line passes, 1 when a figure fails and 2 when something cannot run. A
+missing Liberty, cell, V_SENSOR pin, capacitance or leakage `when`, a missing netlist or one whose ports
+stand in another order, an ngspice error or aborted operating point, a garbled or missing `RESULT` line and
+a gate node G that is not at its rail all count as cannot run. So does a hand value that is not positive.
+
+### What is compared
+
+| figure | Liberty entry | hand source | bound |
+|---|---|---|---|
+| v_sensor_rise_capacitance, v_sensor_fall_capacitance | pin V_SENSOR, `rise_capacitance` and `fall_capacitance` | the integral of C(V) from 0 V to vdd, divided by vdd | 1 % |
+| leakage_sel0, leakage_sel1 | `leakage_power` when `!SEL` and when `SEL` | `frontend_leakage.sp` | 5 % |
+
+The runner also checks that the two hand leakage states differ by more than the sum of both bounds, so that
+a Liberty with the two states swapped fails. Rise and fall capacitance are both compared with the one
+integral, because a settled circuit takes the same charge over the swing in both directions. A swap of the
+two is therefore no fault.
+
+### Capacitance
+
+The characteriser drives V_SENSOR of a second instance, with SEL low and its own supplies at vdd and 0 V,
+from 0 V to vdd and back. It divides the charge from the source over each edge's window by vdd. The AC deck
+holds V_SENSOR at 33 evenly spaced levels over the same swing with the same bias. At each level it takes
+C = Im(Y) / 2 pi f at 1 MHz, and the runner integrates C(V) by Simpson's rule and divides by vdd.
+
+The two agree because each AC value is dQ/dV of V_SENSOR with the gate node G held at VPWR by the inverter,
+and the transient's window ends with G settled at VPWR again. The integral of C(V) is therefore the charge
+between the two settled states that the transient counts. P1 stays off at every level, because its gate is
+at VPWR and V_SENSOR never rises above it, so the DC current through P1 adds nothing measurable to that
+charge.
+
+These terms separate the two.
+
+- The numerical error of the transient's integrated charge. The characteriser's rise and fall, which are
+  equal in principle, differ by 0.27 %.
+- The frequency of the AC run. The deck prints C at the middle level at 100 kHz and 10 MHz for information,
+  and both agree with 1 MHz to five digits.
+- Simpson's rule over 32 intervals. C(V) rises smoothly from 8.11 fF at 0 V to 10.11 fF at vdd as the
+  reverse bias of P1's source junctions falls, so the rule's error stays far below 0.1 %.
+
+The bound of 1 % is about four times the transient's error, and a doubled or halved Liberty value fails.
+
+### Leakage
+
+The leakage deck solves the DC operating point of the CDL with V_SENSOR open, SEL at 0 V and at vdd, and gmin
+1e-15 S, as the characteriser does on the extracted netlist. Leakage is vdd times the current out of VPWR.
+The schematic holds the same devices, W, L and finger count as the extracted cell, so the solver's tolerance
+would be the one term left between the two, and the bound is inv_1's 5 %.
+
+Note that the CDL gives no diffusion area or perimeter, so the models give each of its source and drain
+junctions a saturation current of 10 fA, while the extracted netlist gives each junction its drawn
+geometry. A bound wide enough for that current would pass a doubled SEL figure, so the bound does not admit
+it. The deck prints, for information, the power that the n-well junctions of P1 and the inverter's pfet draw
+from VPWR in each state.
+
+### Results
+
+The `make hand-check` run of commit 061d688 gave these figures.
+
+| figure | hand | Liberty | ratio or difference | result |
+|---|---|---|---|---|
+| v_sensor_rise_capacitance | 8.7756 fF | 8.7763 fF | ratio 1.0001 | ok |
+| v_sensor_fall_capacitance | 8.7756 fF | 8.7527 fF | ratio 0.9974 | ok |
+| leakage_sel0 (`!SEL`) | 12.815 pW | 12.024 pW | -6.17 % | FAIL |
+| leakage_sel1 (`SEL`) | 1.4347 pW | 0.3410 pW | -76.2 % | FAIL |
+
+Both leakage states fail, so the target exits 1. The information lines show the cause. With SEL high the
+n-well junctions of the schematic draw 1.410 pW of its 1.435 pW, and with SEL low 0.942 pW of its 12.815 pW.
+The miss stands in `signoff/pending` as `plan:hand:frontend_leakage`, and the bound stays.
