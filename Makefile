@@ -8,7 +8,7 @@
 #   make template-check  the project's own template check on every built GDS
 #   make characterise    characterise the logic and frontend cells at the Liberty corners, into build/char/
 #   make specify-check   the project's own check that each Verilog specify delay is its Liberty entry
-#   make hand-check      inv_1's Liberty, and frontend_ss16's V_SENSOR capacitance and leakage, against the
+#   make hand-check      inv_1's Liberty, and frontend_ss16's pin capacitances and leakage, against the
 #                        hand calculations and second simulations in benches/hand
 #   make frontend-hand   the frontend bench against its second simulations and hand calculation, at every corner,
 #                        on the extracted frontend_ss16
@@ -86,7 +86,7 @@ specify-check: verilog
 	$(PY) -m edgetherm_hvgen.checks.specify $(BUILD)/lib/$(LIB)__$(firstword $(CORNERS)).lib \
 	  $(foreach c,$(CELLS),$(BUILD)/verilog/$(LIB)__$(c).v)
 
-# compare inv_1's Liberty, then frontend_ss16's V_SENSOR capacitance and leakage, at the first corner with
+# compare inv_1's Liberty, then frontend_ss16's pin capacitances and leakage, at the first corner with
 # benches/hand
 hand-check: lib extract
 	$(STAMP)

@@ -21,14 +21,20 @@ CASES = ROOT / "tests" / "cases"
 LIB = CASES / "frontend_liberty.lib"
 CAP_LOG = (CASES / "frontend_vsensor_cap.out").read_text()
 LEAKAGE_LOG = (CASES / "frontend_leakage.out").read_text()
+SCHEMATIC_LOG = (CASES / "frontend_leakage_schematic.out").read_text()
 RUNNER = ROOT / "benches" / "hand" / "frontend_liberty_run.py"
 VDD = 3.3
 # the figures of tests/cases/frontend_liberty.lib
 LIBERTY = {"v_sensor_rise_capacitance": 0.0087763, "v_sensor_fall_capacitance": 0.0087527,
+           "sel_rise_capacitance": 0.00432509, "sel_fall_capacitance": 0.00431967,
            "leakage_sel0": 0.0120244, "leakage_sel1": 0.000341002}
 # hand values that pass against LIBERTY
 HAND = {"v_sensor_rise_capacitance": 0.0087756, "v_sensor_fall_capacitance": 0.0087756,
+        "sel_rise_capacitance": 0.0033204, "sel_fall_capacitance": 0.0033204,
         "leakage_sel0": 0.0120, "leakage_sel1": 0.000342}
+# the figures judged against a bound of their own, and SEL's on the Cox W L band
+BOUNDED = [n for n in fl.FIGURES if not n.startswith("sel_")]
+BANDED = [n for n in fl.FIGURES if n.startswith("sel_")]
 
 
 def failed(rows) -> list[str]:
@@ -48,7 +54,7 @@ def test_matching_values_pass():
     assert len(rows) == len(fl.FIGURES) + len(fl.PAIRS)
 
 
-@pytest.mark.parametrize("name", list(fl.FIGURES))
+@pytest.mark.parametrize("name", BOUNDED)
 def test_just_past_each_bound_fails_on_both_sides(name):
     value = HAND[name]
     bound = fl.bound_of(name, value)
@@ -56,6 +62,22 @@ def test_just_past_each_bound_fails_on_both_sides(name):
     for sign in (1, -1):
         assert fl.judge(name, value, value + sign * bound * 0.999).ok
         assert not fl.judge(name, value, value + sign * bound * 1.001).ok
+
+
+@pytest.mark.parametrize("name", BANDED)
+def test_sel_just_past_each_end_of_the_band_fails(name):
+    value = HAND[name]
+    low, high = hand.CAP_BAND
+    print(f"{name}: Cox W L {value}, band {low} to {high}")
+    assert fl.judge(name, value, value * low * 1.001).ok
+    assert not fl.judge(name, value, value * low * 0.999).ok
+    assert fl.judge(name, value, value * high * 0.999).ok
+    assert not fl.judge(name, value, value * high * 1.001).ok
+
+
+def test_sel_read_from_v_sensor_fails():
+    wrong = dict(LIBERTY, sel_rise_capacitance=LIBERTY["v_sensor_rise_capacitance"])
+    assert failed(fl.compare(HAND, wrong)) == ["sel_rise_capacitance"]
 
 
 @pytest.mark.parametrize("name", list(fl.FIGURES))
@@ -87,7 +109,7 @@ def test_rise_and_fall_are_each_judged_against_the_one_integral():
     assert failed(fl.compare(HAND, fall_off)) == ["v_sensor_fall_capacitance"]
 
 
-@pytest.mark.parametrize("name", list(fl.FIGURES))
+@pytest.mark.parametrize("name", BOUNDED)
 def test_bound_rejects_a_factor_of_two(name):
     value = HAND[name]
     assert fl.bound_of(name, value) < 0.5 * value
@@ -118,6 +140,8 @@ def test_missing_figure_cannot_run():
         fl.compare({k: v for k, v in HAND.items() if k != "v_sensor_fall_capacitance"}, LIBERTY)
     with pytest.raises(HandError, match="no bound"):
         fl.judge("sel_capacitance", 1.0, 1.0)
+    with pytest.raises(HandError, match="no bound"):
+        fl.bound_of("sel_rise_capacitance", 1.0)
 
 
 # Liberty
@@ -218,18 +242,28 @@ def test_empty_logs_cannot_run():
 # leakage deck
 
 def test_leakage_log_is_read():
-    assert fl.read_leakage_log(LEAKAGE_LOG, VDD) == {"leakage_sel0": 0.012815, "leakage_sel1": 0.00143472}
+    assert fl.read_leakage_log(LEAKAGE_LOG, VDD) == {"leakage_sel0": 0.0120234, "leakage_sel1": 0.000341827}
+    assert fl.read_leakage_log(SCHEMATIC_LOG, VDD) == {"leakage_sel0": 0.012815, "leakage_sel1": 0.00143472}
+
+
+def test_schematic_miss_is_judged_and_never_gates():
+    rows = fl.schematic_rows(fl.read_leakage_log(SCHEMATIC_LOG, VDD), LIBERTY)
+    for r in rows:
+        print(r.line())
+    assert [r.name for r in rows] == ["leakage_sel0", "leakage_sel1"] and failed(rows) == [r.name for r in rows]
+    with pytest.raises(HandError, match="no schematic or Liberty value of leakage_sel1"):
+        fl.schematic_rows({"leakage_sel0": 0.0128}, LIBERTY)
 
 
 @pytest.mark.parametrize("old, new, match", [
-    ("RESULT leakage_sel1 0.00143472", "RESULT leakage_sel1 0.0014x", "not a number"),
-    ("RESULT leakage_sel1 0.00143472\n", "", "no result line for leakage_sel1"),
-    ("RESULT gate_sel0 3.3", "RESULT gate_sel0 5.74802E-11", "not settled at 3.3 V"),
-    ("RESULT gate_sel1 5.74802E-11", "RESULT gate_sel1 3.3", "not settled at 0 V"),
-    ("RESULT leakage_sel0 0.012815", "Error: singular matrix\nRESULT leakage_sel0 0.012815", "ngspice reports"),
-    ("RESULT leakage_sel0 0.012815", "RESULT leakage_sel2 0.012815", "unexpected result"),
-    ("RESULT leakage_sel0 0.012815", "doAnalyses: iteration limit reached\nrun simulation(s) aborted\n"
-                                     "RESULT leakage_sel0 0.012815", "iteration limit"),
+    ("RESULT leakage_sel1 0.000341827", "RESULT leakage_sel1 0.0014x", "not a number"),
+    ("RESULT leakage_sel1 0.000341827\n", "", "no result line for leakage_sel1"),
+    ("RESULT gate_sel0 3.3", "RESULT gate_sel0 2.79654E-11", "not settled at 3.3 V"),
+    ("RESULT gate_sel1 2.79654E-11", "RESULT gate_sel1 3.3", "not settled at 0 V"),
+    ("RESULT leakage_sel0 0.0120234", "Error: singular matrix\nRESULT leakage_sel0 0.0120234", "ngspice reports"),
+    ("RESULT leakage_sel0 0.0120234", "RESULT leakage_sel2 0.0120234", "unexpected result"),
+    ("RESULT leakage_sel0 0.0120234", "doAnalyses: iteration limit reached\nrun simulation(s) aborted\n"
+                                     "RESULT leakage_sel0 0.0120234", "iteration limit"),
 ])
 def test_garbled_or_failed_leakage_log_cannot_run(old, new, match):
     assert old in LEAKAGE_LOG
@@ -254,59 +288,75 @@ def load_runner():
 
 
 def build_tree(tmp_path, lib_text=None) -> Path:
-    """A build folder with the case Liberty and the kit's netlists of frontend_ss16 written by hand."""
+    """A build folder with the case Liberty and frontend_ss16's netlists, written by hand with SEL's two gates."""
     build = tmp_path / "build"
     (build / "lib").mkdir(parents=True)
     (build / "lib" / "edgetherm_hv__tt_025C_3v30.lib").write_text(lib_text or LIB.read_text())
+    body = (f".subckt {fl.CELL} SEL VGND VPWR V_SENSOR\n"
+            "X0 VGND SEL g VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5\n"
+            "X2 VPWR SEL g VPWR sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5\n.ends\n")
     for folder, name in (("extracted", f"{fl.CELL}.spice"), ("cdl", f"{fl.CELL}.cdl")):
         (build / folder).mkdir()
-        (build / folder / name).write_text(f".subckt {fl.CELL} SEL VGND VPWR V_SENSOR\n.ends\n")
+        (build / folder / name).write_text(body)
     return build
 
 
-def stand_in(tmp_path, monkeypatch, rc=0, cap_log=CAP_LOG, leakage_log=LEAKAGE_LOG) -> None:
-    """PDK_ROOT with a spinit, and an ngspice on PATH that prints a case log and exits RC."""
-    spinit = tmp_path / "pdk" / "sky130A" / "libs.tech" / "combined" / "spinit"
-    spinit.parent.mkdir(parents=True)
-    spinit.write_text("set ngbehavior=hsa\n")
-    (tmp_path / "cap.log").write_text(cap_log)
-    (tmp_path / "leakage.log").write_text(leakage_log)
+def stand_in(tmp_path, monkeypatch, rc=0, cap_log=CAP_LOG, leakage_log=LEAKAGE_LOG,
+             schematic_log=SCHEMATIC_LOG) -> None:
+    """PDK_ROOT with a spinit and the kit's model file, and an ngspice on PATH that prints the case log of
+    the run folder it is started in and exits RC."""
+    combined = tmp_path / "pdk" / "sky130A" / "libs.tech" / "combined"
+    (combined / "continuous").mkdir(parents=True)
+    (combined / "spinit").write_text("set ngbehavior=hsa\n")
+    (combined / "continuous" / "models_fet.spice").symlink_to(
+        Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "continuous" / "models_fet.spice")
+    for name, text in (("vsensor_cap", cap_log), ("leakage", leakage_log), ("leakage_schematic", schematic_log)):
+        (tmp_path / f"{name}.log").write_text(text)
     exe = tmp_path / "bin" / "ngspice"
     exe.parent.mkdir()
-    exe.write_text(f"#!{sys.executable}\nimport sys\n"
-                   f"name = 'cap.log' if 'cap' in sys.argv[-1] else 'leakage.log'\n"
+    exe.write_text(f"#!{sys.executable}\nimport os, sys\n"
+                   f"name = os.path.basename(os.getcwd()) + '.log'\n"
                    f"print(open({str(tmp_path)!r} + '/' + name).read(), end='')\nsys.exit({rc})\n")
     exe.chmod(exe.stat().st_mode | stat.S_IXUSR)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
     monkeypatch.setenv("PATH", f"{exe.parent}{os.pathsep}{os.environ['PATH']}")
 
 
-def test_runner_with_the_case_logs_reports_the_leakage_miss(tmp_path, monkeypatch, capsys):
+def test_runner_passes_the_case_and_prints_the_schematic_miss(tmp_path, monkeypatch, capsys):
     stand_in(tmp_path, monkeypatch)
-    assert load_runner().main(["--build", str(build_tree(tmp_path))]) == 1
+    assert load_runner().main(["--build", str(build_tree(tmp_path))]) == 0
     out = capsys.readouterr().out
     print(out)
     assert re.search(r"v_sensor_rise_capacitance .* ok$", out, re.M)
-    assert re.search(r"leakage_sel1 .* FAIL$", out, re.M)
+    assert re.search(r"sel_fall_capacitance .* ratio 1\.30.* ok$", out, re.M)
+    assert re.search(r"^frontend-liberty: leakage_sel1 .* ok$", out, re.M)
+    assert re.search(r"listed miss, schematic leakage_sel1 .* outside the bound$", out, re.M)
+    assert "0 failures" in out
 
 
-def test_runner_passes_a_liberty_that_matches(tmp_path, monkeypatch, capsys):
-    text = LIB.read_text().replace("value : 0.0120244;", "value : 0.012815;")
-    text = text.replace("value : 0.000341002;", "value : 0.00143472;")
+@pytest.mark.parametrize("old, new, name", [("value : 0.000341002;", "value : 0.000682004;", "leakage_sel1"),
+                                            ("value : 0.0120244;", "value : 0.0060122;", "leakage_sel0")])
+def test_runner_fails_a_liberty_leakage_off_by_two(tmp_path, monkeypatch, capsys, old, new, name):
     stand_in(tmp_path, monkeypatch)
-    assert load_runner().main(["--build", str(build_tree(tmp_path, text))]) == 0
-    assert "0 failures" in capsys.readouterr().out
+    text = LIB.read_text()
+    assert old in text
+    assert load_runner().main(["--build", str(build_tree(tmp_path, text.replace(old, new)))]) == 1
+    out = capsys.readouterr().out
+    print(out)
+    assert re.search(rf"^frontend-liberty: {name} .* FAIL$", out, re.M)
 
 
 @pytest.mark.parametrize("case", ["no liberty", "no extracted netlist", "no schematic", "port order",
                                   "unknown corner", "no PDK_ROOT", "ngspice exits 1", "ngspice error line",
-                                  "garbled result"])
+                                  "garbled result", "garbled schematic result"])
 def test_runner_that_cannot_run_exits_2(tmp_path, monkeypatch, capsys, case):
     build = build_tree(tmp_path)
     args = ["--build", str(build)]
     stand_in(tmp_path, monkeypatch, rc=1 if case == "ngspice exits 1" else 0,
              cap_log=CAP_LOG.replace("RESULT cap_3 ", "RESULT cap_3 x") if case == "garbled result" else CAP_LOG,
-             leakage_log=LEAKAGE_LOG + "Error: singular matrix\n" if case == "ngspice error line" else LEAKAGE_LOG)
+             leakage_log=LEAKAGE_LOG + "Error: singular matrix\n" if case == "ngspice error line" else LEAKAGE_LOG,
+             schematic_log=SCHEMATIC_LOG.replace("RESULT leakage_sel1 ", "RESULT leakage_sel1 x")
+             if case == "garbled schematic result" else SCHEMATIC_LOG)
     if case == "no liberty":
         (build / "lib" / "edgetherm_hv__tt_025C_3v30.lib").unlink()
     elif case == "no extracted netlist":

@@ -2,18 +2,14 @@
 *
 * Hand-written second simulation of frontend_ss16's Liberty leakage, run by
 * benches/hand/frontend_liberty_run.py. The runner writes point.sp (models, temperature, .param vdd) and
-* schematic.sp (the cell's CDL) beside this deck. Leakage is vdd times the current out of VPWR at the DC
-* operating point, in nW, with V_SENSOR open as in the characteriser.
+* netlist.sp (the extracted cell, or its CDL for the listed schematic run) beside this deck. Leakage is vdd
+* times the current out of VPWR at the DC operating point, in nW, with V_SENSOR open as in the characteriser.
 *
 * gmin is set to 1e-15 S, the characteriser's leakage gmin, because ngspice's default of 1e-12 S shunts
 * every junction with more current than a thick-oxide device leaks at 25 C.
-*
-* The schematic gives no diffusion area or perimeter, so the models give each source and drain junction a
-* saturation current of 10 fA. The deck prints, for information, the power that the n-well junctions of
-* P1 (XMP1) and the inverter's pfet (XMP0) draw from VPWR.
 
 .include point.sp
-.include schematic.sp
+.include netlist.sp
 
 .csparam vdd = {vdd}
 
@@ -37,10 +33,9 @@ foreach state 0 1
   let leak = -vdd * i(vpwr) * 1e9
   let gate = v(xdut.g)
   let float = v(vsensor)
-  let well = -vdd * (@m.xdut.xmp1.msky130_fd_pr__pfet_g5v0d10v5[ibd] + @m.xdut.xmp1.msky130_fd_pr__pfet_g5v0d10v5[ibs] + @m.xdut.xmp0.msky130_fd_pr__pfet_g5v0d10v5[ibd] + @m.xdut.xmp0.msky130_fd_pr__pfet_g5v0d10v5[ibs]) * 1e9
   echo "RESULT leakage_sel$state $&leak"
   echo "RESULT gate_sel$state $&gate"
-  echo "INFO SEL=$state: V_SENSOR floats at $&float V, and the n-well junctions draw $&well nW of it"
+  echo "INFO SEL=$state: V_SENSOR floats at $&float V"
   destroy
 end
 quit

@@ -19,13 +19,15 @@ sys.path.insert(0, str(ROOT))
 
 from edgetherm_hvgen.checks.frontend_liberty import (CELL, FIGURES, INTERVALS, PORTS, compare,  # noqa: E402
                                                      liberty_figures, read_cap_log, read_leakage_log,
-                                                     swing_average)
-from edgetherm_hvgen.checks.hand import HandError, load_liberty, subckt_ports  # noqa: E402
+                                                     schematic_rows, swing_average)
+from edgetherm_hvgen.checks.hand import HandError, gate_oxide_cap, load_liberty, subckt_ports  # noqa: E402
 from edgetherm_hvgen.libread import LibertyError  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "edgetherm_hv.limits.toml"
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 SPINIT = "sky130A/libs.tech/combined/spinit"
+# toxe and epsrox of the bins that SEL's two gates use
+OXIDE_MODELS = "sky130A/libs.tech/combined/continuous/models_fet.spice"
 CAP_DECK = "frontend_vsensor_cap.sp"
 LEAKAGE_DECK = "frontend_leakage.sp"
 
@@ -45,36 +47,43 @@ def netlist_of(path: Path) -> Path:
     return path.resolve()
 
 
-def run_decks(run: Path, pdk_root: Path, extracted: Path, schematic: Path, corner: dict) -> dict[str, str]:
-    """Both decks in their own ngspice processes, in one run folder; the log text of each."""
+def run_decks(run: Path, pdk_root: Path, jobs: dict[str, tuple[str, Path]], corner: dict) -> dict[str, str]:
+    """Each job, a deck on a netlist, in its own ngspice process and its own folder under RUN; each log's text."""
     if run.exists():
         shutil.rmtree(run)
-    run.mkdir(parents=True)
-    shutil.copy(pdk_root / SPINIT, run / ".spiceinit")
-    (run / "point.sp").write_text(
-        "* models, corner and swing, written by benches/hand/frontend_liberty_run.py\n"
-        f".lib {pdk_root / MODELS} {corner['process']}\n"
-        f".temp {corner['temp']}\n"
-        f".param vdd = {corner['vdd']} intervals = {INTERVALS}\n")
-    (run / "extracted.sp").write_text(f"* extracted netlist\n.include {extracted}\n")
-    (run / "schematic.sp").write_text(f"* schematic\n.include {schematic}\n")
     env = dict(os.environ, OMP_NUM_THREADS="1")
     procs = {}
-    for deck in (CAP_DECK, LEAKAGE_DECK):
-        shutil.copy(HERE / deck, run / deck)
-        log = open(run / deck.replace(".sp", ".log"), "w")
-        print(f"frontend-liberty: running ngspice on {deck} in {run}")
-        procs[deck] = (subprocess.Popen(["ngspice", "-b", deck], cwd=run, stdout=log, stderr=subprocess.STDOUT,
-                                        stdin=subprocess.DEVNULL, env=env), log)
+    for job, (deck, netlist) in jobs.items():
+        folder = run / job
+        folder.mkdir(parents=True)
+        shutil.copy(pdk_root / SPINIT, folder / ".spiceinit")
+        (folder / "point.sp").write_text(
+            "* models, corner and swing, written by benches/hand/frontend_liberty_run.py\n"
+            f".lib {pdk_root / MODELS} {corner['process']}\n"
+            f".temp {corner['temp']}\n"
+            f".param vdd = {corner['vdd']} intervals = {INTERVALS}\n")
+        (folder / "netlist.sp").write_text(f"* {job} netlist\n.include {netlist}\n")
+        shutil.copy(HERE / deck, folder / deck)
+        log = open(folder / deck.replace(".sp", ".log"), "w")
+        print(f"frontend-liberty: running ngspice on {deck} in {folder}")
+        procs[job] = (subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                       stdin=subprocess.DEVNULL, env=env), log, folder / deck.replace(".sp", ".log"))
     logs = {}
-    for deck, (proc, log) in procs.items():
+    for job, (proc, log, path) in procs.items():
         rc = proc.wait()
         log.close()
-        path = run / deck.replace(".sp", ".log")
         if rc != 0:
-            raise HandError(f"ngspice exited {rc} on {deck}; see {path}")
-        logs[deck] = path.read_text(errors="replace")
+            raise HandError(f"ngspice exited {rc} on {path}")
+        logs[job] = path.read_text(errors="replace")
     return logs
+
+
+def read_job(read, logs: dict[str, str], job: str, run: Path, vdd: float):
+    """One job's figures, with the log's path in any error."""
+    try:
+        return read(logs[job], vdd)
+    except HandError as e:
+        raise HandError(f"{run / job}: {e}") from None
 
 
 def main(argv=None) -> int:
@@ -95,37 +104,50 @@ def main(argv=None) -> int:
         # check both netlists' port order against the decks
         extracted = netlist_of(build / "extracted" / f"{CELL}.spice")
         schematic = netlist_of(build / "cdl" / f"{CELL}.cdl")
-        print(f"frontend-liberty: capacitance on {extracted}, leakage on {schematic}")
+        print(f"frontend-liberty: capacitance and leakage on {extracted}, the listed leakage miss on {schematic}")
 
         # simulate the capacitance and the leakage
         if not os.environ.get("PDK_ROOT"):
             raise HandError("PDK_ROOT is not set")
         if shutil.which("ngspice") is None:
             raise HandError("ngspice is not on PATH")
+        pdk_root = Path(os.environ["PDK_ROOT"])
         run = build / "hand" / "frontend_liberty" / args.corner
-        logs = run_decks(run, Path(os.environ["PDK_ROOT"]), extracted, schematic, corner)
-        try:
-            levels, caps = read_cap_log(logs[CAP_DECK], vdd)
-        except HandError as e:
-            raise HandError(f"{run / CAP_DECK.replace('.sp', '.log')}: {e}") from None
-        try:
-            leakage = read_leakage_log(logs[LEAKAGE_DECK], vdd)
-        except HandError as e:
-            raise HandError(f"{run / LEAKAGE_DECK.replace('.sp', '.log')}: {e}") from None
-        for line in (logs[CAP_DECK] + logs[LEAKAGE_DECK]).splitlines():
-            if line.startswith("INFO "):
-                print(f"frontend-liberty: info: {line[5:]}")
+        jobs = {"vsensor_cap": (CAP_DECK, extracted), "leakage": (LEAKAGE_DECK, extracted),
+                "leakage_schematic": (LEAKAGE_DECK, schematic)}
+        logs = run_decks(run, pdk_root, jobs, corner)
+        levels, caps = read_job(read_cap_log, logs, "vsensor_cap", run, vdd)
+        leakage = read_job(read_leakage_log, logs, "leakage", run, vdd)
+        leakage_schematic = read_job(read_leakage_log, logs, "leakage_schematic", run, vdd)
+        for job, text in logs.items():
+            for line in text.splitlines():
+                if line.startswith("INFO "):
+                    print(f"frontend-liberty: info ({job}): {line[5:]}")
 
         # integrate C(V) over the swing
         average_pf = swing_average(levels, [c * 1e12 for c in caps], vdd)
         print(f"frontend-liberty: C(V_SENSOR) {caps[0] * 1e15:.4f} fF at 0 V, {caps[len(caps) // 2] * 1e15:.4f} fF "
               f"at {levels[len(levels) // 2]:g} V, {caps[-1] * 1e15:.4f} fF at {levels[-1]:g} V; integral over "
               f"the swing / {vdd:g} V = {average_pf * 1e3:.4f} fF (Simpson, {INTERVALS} intervals)")
-        hand_values = {"v_sensor_rise_capacitance": average_pf, "v_sensor_fall_capacitance": average_pf} | leakage
+
+        # work out Cox W L of SEL's gates
+        sel_pf, working = gate_oxide_cap(pdk_root / OXIDE_MODELS, extracted, CELL, "SEL")
+        for line in working:
+            print(f"frontend-liberty: SEL: {line}")
+        print(f"frontend-liberty: SEL: Cox W L is {sel_pf * 1e3:.4f} fF")
+
+        hand_values = {"v_sensor_rise_capacitance": average_pf, "v_sensor_fall_capacitance": average_pf,
+                       "sel_rise_capacitance": sel_pf, "sel_fall_capacitance": sel_pf} | leakage
         rows = compare(hand_values, liberty)
+        misses = schematic_rows(leakage_schematic, liberty)
     except (HandError, LibertyError, OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as e:
         print(f"frontend-liberty: cannot run: {e}", file=sys.stderr)
         return 2
+
+    # print the schematic's leakage, a listed miss that never gates the check
+    for row in misses:
+        print(f"frontend-liberty: listed miss, schematic {row.name:<14} {row.text}  "
+              f"{'within the bound' if row.ok else 'outside the bound'}")
     for row in rows:
         print(row.line())
     fails = [r for r in rows if not r.ok]

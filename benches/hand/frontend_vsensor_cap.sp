@@ -2,7 +2,7 @@
 *
 * Hand-written second simulation of V_SENSOR's Liberty capacitance, run by
 * benches/hand/frontend_liberty_run.py. The runner writes point.sp (models, temperature, .param vdd and
-* intervals) and extracted.sp (the extracted netlist) beside this deck. SEL is low and the supplies are at
+* intervals) and netlist.sp (the extracted netlist) beside this deck. SEL is low and the supplies are at
 * vdd and 0 V, as in the characteriser's second instance, so P1 is off.
 *
 * V_SENSOR is held at intervals + 1 evenly spaced levels from 0 V to vdd. At each level the deck prints the
@@ -14,7 +14,7 @@
 * middle level at 100 kHz and 10 MHz, for information.
 
 .include point.sp
-.include extracted.sp
+.include netlist.sp
 
 .csparam vdd = {vdd}
 .csparam intervals = {intervals}

@@ -21,10 +21,8 @@ PORTS = ["SEL", "VGND", "VPWR", "V_SENSOR"]
 # in principle, differ by 0.27 %) and the printed digits of C(V) separate the two, so the bound is about
 # four times that error.
 CAP_REL = 0.01
-# The schematic holds the extracted cell's devices, W, L and finger count, solved with the same models,
-# bias and gmin, so the solver's tolerance would be the one term left between the two. The schematic has no
-# diffusion geometry, so the models give each of its junctions a saturation current of 10 fA. The bound
-# does not admit that current, because a bound wide enough for it would pass a doubled SEL figure.
+# The leakage deck solves the operating point of the extracted cell with the same models, bias and gmin as
+# the characteriser, so only the solver's tolerance separates the two, as in inv_1's leakage check.
 LEAKAGE_REL = 0.05
 
 # Intervals of the swing, even for Simpson's rule, 0.103 V each at tt
@@ -34,11 +32,16 @@ INTERVALS = 32
 FIGURES = {
     "v_sensor_rise_capacitance": ("capacitance", "pF"),
     "v_sensor_fall_capacitance": ("capacitance", "pF"),
+    "sel_rise_capacitance": ("gate capacitance", "pF"),
+    "sel_fall_capacitance": ("gate capacitance", "pF"),
     "leakage_sel0": ("leakage", "nW"),
     "leakage_sel1": ("leakage", "nW"),
 }
-CAPACITANCE_ATTR = {"v_sensor_rise_capacitance": "rise_capacitance",
-                    "v_sensor_fall_capacitance": "fall_capacitance"}
+# figure: (pin, Liberty attribute)
+CAPACITANCE_ATTR = {"v_sensor_rise_capacitance": (PIN, "rise_capacitance"),
+                    "v_sensor_fall_capacitance": (PIN, "fall_capacitance"),
+                    "sel_rise_capacitance": ("SEL", "rise_capacitance"),
+                    "sel_fall_capacitance": ("SEL", "fall_capacitance")}
 LEAKAGE_WHEN = {"leakage_sel0": "!SEL", "leakage_sel1": "SEL"}
 # Pairs whose values must differ by more than both bounds, so that a swap of the two fails. Rise and fall
 # capacitance are the same integral, so they are no such pair.
@@ -60,8 +63,8 @@ def _finite(name: str, what: str, value) -> None:
 
 
 def bound_of(name: str, hand_value: float) -> float:
-    """The largest allowed |Liberty - hand| of a figure."""
-    if name not in FIGURES:
+    """The largest allowed |Liberty - hand| of a capacitance or leakage figure."""
+    if name not in FIGURES or FIGURES[name][0] == "gate capacitance":
         raise HandError(f"no bound for figure {name!r}")
     rel = CAP_REL if FIGURES[name][0] == "capacitance" else LEAKAGE_REL
     return rel * abs(hand_value)
@@ -77,6 +80,13 @@ def judge(name: str, hand_value: float, liberty: float) -> Row:
         raise HandError(f"{name}: the hand value {hand_value:g} is not positive, so nothing can be judged")
     kind, unit = FIGURES[name]
     head = f"hand {hand_value:.6g} {unit}  liberty {liberty:.6g} {unit}"
+
+    # judge SEL on inv_1's band of charge over swing against Cox W L, because its gates are inv_1's
+    if kind == "gate capacitance":
+        ratio = liberty / hand_value
+        ok = hand.CAP_BAND[0] <= ratio <= hand.CAP_BAND[1]
+        return Row(name, f"{head}  ratio {ratio:.4f}  bound {hand.CAP_BAND[0]:g} to {hand.CAP_BAND[1]:g} "
+                         "of Cox W L", ok)
     ok = abs(liberty - hand_value) <= bound_of(name, hand_value)
     if kind == "capacitance":
         return Row(name, f"{head}  ratio {liberty / hand_value:.4f}  bound {1 - CAP_REL:g} to {1 + CAP_REL:g}", ok)
@@ -96,6 +106,18 @@ def separation(hand_values: dict[str, float]) -> list[Row]:
     return rows
 
 
+def schematic_rows(leakage: dict[str, float], liberty: dict[str, float]) -> list[Row]:
+    """The schematic's leakage against the Liberty, for the listed miss, judged as the gate judges it.
+
+    The CDL gives no diffusion area or perimeter, so the models give each junction a fixed saturation
+    current. These rows are printed and never gate the check.
+    """
+    missing = [n for n in LEAKAGE_WHEN if n not in leakage or n not in liberty]
+    if missing:
+        raise HandError(f"no schematic or Liberty value of {', '.join(missing)}")
+    return [judge(n, leakage[n], liberty[n]) for n in LEAKAGE_WHEN]
+
+
 def compare(hand_values: dict[str, float], liberty: dict[str, float]) -> list[Row]:
     """Every figure, then the swap separation. A missing figure on either side cannot run."""
     for side, values in (("hand", hand_values), ("Liberty", liberty)):
@@ -107,19 +129,19 @@ def compare(hand_values: dict[str, float], liberty: dict[str, float]) -> list[Ro
 
 # Liberty
 
-def liberty_figures(lib: Group, cell: str = CELL, pin: str = PIN) -> dict[str, float]:
-    """The Liberty's V_SENSOR capacitances and leakage states of CELL, named as in FIGURES."""
+def liberty_figures(lib: Group, cell: str = CELL) -> dict[str, float]:
+    """The Liberty's V_SENSOR and SEL capacitances and leakage states of CELL, named as in FIGURES."""
     try:
         c = lib.one("cell", cell)
-        p = c.one("pin", pin)
+        pins = {name: c.one("pin", name) for name in sorted({p for p, _ in CAPACITANCE_ATTR.values()})}
     except LibertyError as e:
         raise HandError(str(e)) from None
     values = {}
-    for name, attr in CAPACITANCE_ATTR.items():
+    for name, (pin_name, attr) in CAPACITANCE_ATTR.items():
         try:
-            values[name] = float(p.attrs[attr])
+            values[name] = float(pins[pin_name].attrs[attr])
         except (KeyError, ValueError):
-            raise HandError(f"{cell}: pin {pin} has no numeric {attr}") from None
+            raise HandError(f"{cell}: pin {pin_name} has no numeric {attr}") from None
     leak = {}
     for g in c.sub("leakage_power"):
         when = re.sub(r"\s", "", g.attrs.get("when", ""))

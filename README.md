@@ -86,7 +86,7 @@ The other targets are listed below. `make test` runs the project's own checks am
 | `make views` | copies build/cdl, lef, lib and verilog to views/, for a commit |
 | `make template-check` | the project's own template check on build/gds (`doc/template-check.md`) |
 | `make specify-check` | the project's own check that every Verilog specify delay is the Liberty entry it names |
-| `make hand-check` | compares inv_1's Liberty with the hand calculations and second simulations in benches/hand (`doc/hand-checks.md`) |
+| `make hand-check` | compares inv_1's Liberty, and frontend_ss16's capacitances and leakage, with the hand calculations and second simulations in benches/hand (`doc/hand-checks.md`) |
 | `make frontend-hand` | compares the frontend bench with its second simulations and hand calculation at every corner, on the extracted frontend_ss16 (`doc/hand-checks.md`) |
 | `make kit-context` | runs the characteriser on the kit's nearest sky130_fd_sc_hd cells and writes `doc/kit-context.md`, for information only |
 | `make block` | places and routes the central select block with the OpenROAD-flow-scripts into `build/block/central` (`doc/central-select.md`) |
@@ -147,7 +147,7 @@ signoff was seen doing wrong. There is none.
 | `tests/` | pytest, with the inputs written here in `tests/cases/` |
 | `doc/` | `design_review.rst` (review findings and cases, with the test or run that shows each fix holds), `characterisation.md`, `hand-checks.md`, `kit-context.md`, `template-check.md`, `frontend.md` (the frontend cells and their rules), `central-select.md` (the routed block), `ci-times.md`, `studies/` |
 | `benches/probes/` | plain ngspice decks of the second review probe |
-| `benches/hand/` | hand-written ngspice decks and hand calculations that pin inv_1's Liberty figures and the frontend bench's figures, and their runners |
+| `benches/hand/` | hand-written ngspice decks and hand calculations that pin inv_1's and frontend_ss16's Liberty figures and the frontend bench's figures, and their runners |
 | `benches/kit_context.py` | the script that writes `doc/kit-context.md` |
 | `benches/frontend.py` | the frontend bench that signoff runs (`doc/frontend.md`), with `benches/plot_frontend.py` to plot its tables |
 | `flow/platform/edgetherm_hv/` | the OpenROAD-flow-scripts platform for `edgetherm_hv_site` (`doc/central-select.md`) |
