@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT))
 from edgetherm_hvgen.checks.frontend_liberty import (CELL, FIGURES, INTERVALS, PORTS, compare,  # noqa: E402
                                                      liberty_figures, read_cap_log, read_leakage_log,
                                                      schematic_rows, swing_average)
-from edgetherm_hvgen.checks.hand import HandError, gate_oxide_cap, load_liberty, subckt_ports  # noqa: E402
+from edgetherm_hvgen.checks.hand import HandError, corner_of, gate_oxide_cap, load_liberty, subckt_ports  # noqa: E402
 from edgetherm_hvgen.libread import LibertyError  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "edgetherm_hv.limits.toml"
@@ -31,12 +31,6 @@ OXIDE_MODELS = "sky130A/libs.tech/combined/continuous/models_fet.spice"
 CAP_DECK = "frontend_vsensor_cap.sp"
 LEAKAGE_DECK = "frontend_leakage.sp"
 
-
-def corner_of(name: str) -> dict:
-    corners = {c["name"]: c for c in tomllib.loads(LIMITS.read_text()).get("corner", [])}
-    if name not in corners:
-        raise HandError(f"{LIMITS}: no corner {name}")
-    return corners[name]
 
 
 def netlist_of(path: Path) -> Path:
@@ -93,7 +87,7 @@ def main(argv=None) -> int:
     args = ap.parse_args(argv)
     build = Path(args.build)
     try:
-        corner = corner_of(args.corner)
+        corner = corner_of(LIMITS, args.corner)
         vdd = float(corner["vdd"])
 
         # read the Liberty's figures

@@ -13,8 +13,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-from edgetherm_hvgen.checks.hand import (FIGURES, HandError, check_levels, compare, liberty_figures, load_liberty,
-                                         read_results, subckt_ports, table_point)
+from edgetherm_hvgen.checks.hand import (FIGURES, HandError, check_levels, compare, corner_of, liberty_figures,
+                                         load_liberty, read_results, subckt_ports, table_point)
 from edgetherm_hvgen.libread import LibertyError
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -34,12 +34,6 @@ DECKS = {
     "inv_1_leakage.sp": ("leakage_a0", "y_a0", "leakage_a1", "y_a1"),
 }
 
-
-def corner_of(name: str) -> dict:
-    corners = {c["name"]: c for c in tomllib.loads(LIMITS.read_text()).get("corner", [])}
-    if name not in corners:
-        raise HandError(f"{LIMITS}: no corner {name}")
-    return corners[name]
 
 
 def run_decks(run: Path, pdk_root: Path, netlist: Path, corner: dict, slew_ns: float, load_pf: float) -> dict:
@@ -91,7 +85,7 @@ def main(argv=None) -> int:
         if shutil.which("ngspice") is None:
             raise HandError("ngspice is not on PATH")
         pdk_root = Path(os.environ["PDK_ROOT"])
-        corner = corner_of(args.corner)
+        corner = corner_of(LIMITS, args.corner)
 
         # read the Liberty and its figures at the table point
         lib_path = build / "lib" / f"edgetherm_hv__{args.corner}.lib"

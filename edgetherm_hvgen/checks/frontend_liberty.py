@@ -142,19 +142,7 @@ def liberty_figures(lib: Group, cell: str = CELL) -> dict[str, float]:
             values[name] = float(pins[pin_name].attrs[attr])
         except (KeyError, ValueError):
             raise HandError(f"{cell}: pin {pin_name} has no numeric {attr}") from None
-    leak = {}
-    for g in c.sub("leakage_power"):
-        when = re.sub(r"\s", "", g.attrs.get("when", ""))
-        if when in leak:
-            raise HandError(f"{cell}: two leakage_power groups when {when!r}")
-        try:
-            leak[when] = float(g.attrs["value"])
-        except (KeyError, ValueError):
-            raise HandError(f"{cell}: leakage_power when {when!r} has no numeric value") from None
-    for name, when in LEAKAGE_WHEN.items():
-        if when not in leak:
-            raise HandError(f"{cell}: no leakage_power when {when!r}")
-        values[name] = leak[when]
+    values |= hand.leakage_states(c, cell, LEAKAGE_WHEN)
     for name, value in values.items():
         _finite(name, "Liberty", value)
     return values

@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import math
 import re
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -227,6 +228,33 @@ def _one_related(pin: Group, kind: str, related: str, where: str) -> Group:
     return found[0]
 
 
+def leakage_states(c: Group, cell: str, states: dict[str, str]) -> dict[str, float]:
+    """The leakage_power value of each `when` in STATES (figure name: when), one group each."""
+    leak = {}
+    for g in c.sub("leakage_power"):
+        when = re.sub(r"\s", "", g.attrs.get("when", ""))
+        if when in leak:
+            raise HandError(f"{cell}: two leakage_power groups when {when!r}")
+        try:
+            leak[when] = float(g.attrs["value"])
+        except (KeyError, ValueError):
+            raise HandError(f"{cell}: leakage_power when {when!r} has no numeric value") from None
+    values = {}
+    for name, when in states.items():
+        if when not in leak:
+            raise HandError(f"{cell}: no leakage_power when {when!r}")
+        values[name] = leak[when]
+    return values
+
+
+def corner_of(limits: Path, name: str) -> dict:
+    """The [[corner]] NAME of a limits file."""
+    corners = {c["name"]: c for c in tomllib.loads(limits.read_text()).get("corner", [])}
+    if name not in corners:
+        raise HandError(f"{limits}: no corner {name}")
+    return corners[name]
+
+
 def liberty_figures(lib: Group, cell: str, pin: str = "A", out: str = "Y") -> dict[str, float]:
     """The Liberty's figures of CELL at SPECIFY_POINT, named as in FIGURES."""
     point = table_point(lib)
@@ -241,19 +269,7 @@ def liberty_figures(lib: Group, cell: str, pin: str = "A", out: str = "Y") -> di
     values = {k: _entry(timing, k, point, where)
               for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
     values |= {k: _entry(power, k, point, where) for k in ("rise_power", "fall_power")}
-    leak = {}
-    for g in c.sub("leakage_power"):
-        when = re.sub(r"\s", "", g.attrs.get("when", ""))
-        if when in leak:
-            raise HandError(f"{cell}: two leakage_power groups when {when!r}")
-        try:
-            leak[when] = float(g.attrs["value"])
-        except (KeyError, ValueError):
-            raise HandError(f"{cell}: leakage_power when {when!r} has no numeric value") from None
-    for name, when in LEAKAGE_WHEN.items():
-        if when not in leak:
-            raise HandError(f"{cell}: no leakage_power when {when!r}")
-        values[name] = leak[when]
+    values |= leakage_states(c, cell, LEAKAGE_WHEN)
     for name in ("rise_capacitance", "fall_capacitance"):
         try:
             values[name] = float(p_in.attrs[name])
