@@ -259,8 +259,7 @@ schematic run is kept for information only.
 
 ### Results
 
-The `make hand-check` run on the working tree after commit d66c863, with the extracted netlist of that
-build, gave these figures.
+The `make hand-check` step of the 8-core CI run of commit 19b52df gave these figures.
 
 | figure | hand | Liberty | ratio or difference | result |
 |---|---|---|---|---|
