@@ -4,6 +4,35 @@ The times below were measured with `bash .ci/run` on a clean clone of the commit
 an empty HOME. They are wall-clock times, taken from the start stamps that each `make` recipe prints
 (`[TARGET start HH:MM:SS]`). The whole CI run must stay within 60 minutes on 2 cores.
 
+## Run of 2026-12-20, 02:24 UTC, 2 cores, commit 02678fd
+
+The run was limited to two cores with `taskset -c 0,1`. The commit keeps V_SENSOR's LEF pin on met2 alone,
+pins frontend_ss16's Liberty capacitances and leakage in `hand-check`, and sends the flow's output to
+`build/block/central/flow.log`. `signoff run signoff/central.toml` ended SIGNOFF PASS. The CI log has
+450 lines, against about 1,900 before the flow's output went to its log.
+
+| step | seconds |
+|---|---|
+| apt-get update and install (already present) | 3 |
+| .venv, python3 -m venv and pip install (empty pip cache) | 10 |
+| unit, pytest with 676 tests | 14 |
+| gds, five cells | 2 |
+| template-check and extract | 2 |
+| characterise, eight jobs on 2 workers, 10 ngspice processes | 42 |
+| lib, verilog and specify-check | 0 |
+| hand-check, inv_1 and frontend_ss16 | 9 |
+| frontend-hand | 5 |
+| block, the OpenROAD flow on the central select block | 21 |
+| signoff run signoff/central.toml | 18 |
+| signoff run signoff/edgetherm_hv.toml | 9 |
+| whole .ci/run | 135 |
+
+Characterisation took 0.7 minutes, with the models loading in 3.9 s at tt and 3.1 s at ss. The flow's
+steps took 5.9 s of the block's 21 s by their logs. This machine ran the same work faster than the one of
+the earlier runs below, so the times of different days do not compare step by step.
+
+The 8-core CI run of commit 19b52df took 107 s, with 27 s for the block, and its log has 452 lines.
+
 ## Run of 2026-12-19, 22:17 UTC, 2 cores, commit 9cc7788
 
 The run was limited to two cores with `taskset -c 0,1`. The commit holds the central select block with
