@@ -9,7 +9,7 @@
 #   make characterise    characterise the logic and frontend cells at the Liberty corners, into build/char/
 #   make specify-check   the project's own check that each Verilog specify delay is its Liberty entry
 #   make hand-check      inv_1's Liberty, and frontend_ss16's pin capacitances and leakage, against the
-#                        hand calculations and second simulations in benches/hand
+#                        hand calculations and second simulations in benches/hand, and the drive check
 #   make frontend-hand   the frontend bench against its second simulations and hand calculation, at every corner,
 #                        on the extracted frontend_ss16
 #   make kit-context     our characteriser on the kit's nearest sky130_fd_sc_hd cells, for information only;
@@ -29,6 +29,8 @@ LIB      := edgetherm_hv
 # cells drawn so far; the rest of the release stands in signoff/pending
 CELLS    := inv_1 buf_2 a21oi_1 tap_1 frontend_ss16
 GDS      := $(foreach c,$(CELLS),$(BUILD)/gds/$(LIB)__$(c).gds)
+# cells of the inverter and buffer families whose input capacitance the drive check holds to inv_1's
+DRIVE    := buf_2
 # Liberty corners; ff has no Liberty in this release, and the Verilog delays come from the first corner
 CORNERS  := tt_025C_3v30 ss_100C_3v00
 export OMP_NUM_THREADS := 1
@@ -87,11 +89,12 @@ specify-check: verilog
 	  $(foreach c,$(CELLS),$(BUILD)/verilog/$(LIB)__$(c).v)
 
 # compare inv_1's Liberty, then frontend_ss16's pin capacitances and leakage, at the first corner with
-# benches/hand
+# benches/hand, then the stronger cells' input capacitance with inv_1's by their gate area
 hand-check: lib extract
 	$(STAMP)
 	$(PY) benches/hand/run.py --build $(BUILD) --corner $(firstword $(CORNERS))
 	$(PY) benches/hand/frontend_liberty_run.py --build $(BUILD) --corner $(firstword $(CORNERS))
+	$(PY) -m edgetherm_hvgen.checks.drive $(BUILD)/lib/$(LIB)__$(firstword $(CORNERS)).lib $(DRIVE)
 
 # compare the frontend bench with benches/hand at every corner of the limits file
 frontend-hand: extract

@@ -397,3 +397,22 @@ def test_result_with_the_same_stamp_is_up_to_date(tmp_path, monkeypatch, capsys)
     assert out.count(": up to date") == 4 and "tap_1: kind tap, no logic" in out
     summary = json.loads((tmp_path / "char" / "summary.json").read_text())
     assert summary["ngspice_processes_this_run"] == 0
+
+
+# ---- the grid point of pin capacitance ----------------------------------------------------------
+
+def test_cap_point_of_the_library_grid_is_the_specify_point():
+    from edgetherm_hvgen.characterise import LOADS_PF as GRID_LOADS, SLEWS_NS as GRID_SLEWS
+    from edgetherm_hvgen.characterise.tables import cap_point
+    from edgetherm_hvgen.write.verilog import SPECIFY_POINT
+    point = cap_point([s * 1e-9 for s in GRID_SLEWS], [c * 1e-12 for c in GRID_LOADS])
+    print(f"pin capacitance point {point}, specify point {SPECIFY_POINT}")
+    assert point == tuple(SPECIFY_POINT)
+
+
+@pytest.mark.parametrize("below, above, expected", [(0.253e-9 / 1.99, 0.253e-9 * 2.0, 0),
+                                                    (0.253e-9 / 2.0, 0.253e-9 * 1.99, 1)])
+def test_cap_point_takes_the_nearest_slew_on_a_log_scale_either_side(below, above, expected):
+    from edgetherm_hvgen.characterise.tables import cap_point
+    print(f"cap point between {below:.4g} and {above:.4g} s")
+    assert cap_point([below, above], [8.66e-15]) == (expected, 0)

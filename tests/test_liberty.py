@@ -6,7 +6,7 @@ import pytest
 from edgetherm_hvgen.cells import Circuit, registry
 from edgetherm_hvgen.checks import specify
 from edgetherm_hvgen.libread import LibertyError, parse, read
-from edgetherm_hvgen.write.liberty import liberty_text
+from edgetherm_hvgen.write.liberty import liberty_text, max_capacitance
 from edgetherm_hvgen.write.verilog import SPECIFY_POINT, verilog_text
 
 CORNER = "tt_025C_3v30"
@@ -306,3 +306,71 @@ def test_specify_liberty_arc_with_no_specify_block_fails(build):
     fails = specify.check(read(lib_file), paths)
     print(fails)
     assert fails == ["edgetherm_hv__frontend_ss16: the Liberty has arcs and the Verilog no specify block"]
+
+
+# max_capacitance: the largest load whose transitions stay within the top slew (2.0 ns here)
+
+def transitions(rise_at_top: list[float], fall_at_top: list[float]) -> dict:
+    """An arc whose transitions at the slowest slew are given by load, and smaller at faster slews."""
+    def grid(top: list[float]) -> list[list[float]]:
+        return [[round(v * (i + 1) / len(SLEWS), 6) for v in top] for i in range(len(SLEWS))]
+    return {"rise_transition": grid(rise_at_top), "fall_transition": grid(fall_at_top)}
+
+
+FAST = [0.1, 0.2, 0.3, 0.5, 0.8, 1.2, 1.6]
+
+
+def test_max_capacitance_is_the_top_load_when_every_transition_fits():
+    print("max_capacitance: all within 2.0 ns")
+    assert max_capacitance([transitions(FAST, FAST)], SLEWS, LOADS, "x") == LOADS[-1]
+
+
+@pytest.mark.parametrize("top, expected", [(2.0, LOADS[-1]), (2.000001, LOADS[-2])])
+def test_max_capacitance_just_past_the_top_slew(top, expected):
+    print(f"max_capacitance: last transition {top} ns")
+    slow = FAST[:-1] + [top]
+    assert max_capacitance([transitions(slow, FAST)], SLEWS, LOADS, "x") == expected
+
+
+@pytest.mark.parametrize("order", ["rise first", "fall first"])
+def test_max_capacitance_takes_the_slower_edge_in_both_orders(order):
+    slow = [0.1, 0.2, 0.3, 2.5, 3.0, 4.0, 5.0]
+    arc = transitions(slow, FAST) if order == "rise first" else transitions(FAST, slow)
+    print(f"max_capacitance: slow {order}")
+    assert max_capacitance([arc], SLEWS, LOADS, "x") == LOADS[2]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_max_capacitance_takes_the_slower_arc_in_both_orders(order):
+    arcs = [transitions(FAST, FAST), transitions([0.1, 0.2, 2.1, 2.2, 3, 4, 5], FAST)]
+    assert max_capacitance(arcs[::1 if order else -1], SLEWS, LOADS, "x") == LOADS[1]
+
+
+def test_max_capacitance_fails_when_even_the_lightest_load_is_too_slow():
+    with pytest.raises(ValueError, match="even at the lightest load"):
+        max_capacitance([transitions([2.5] * 7, FAST)], SLEWS, LOADS, "x")
+
+
+@pytest.mark.parametrize("damage", ["missing table", "short table", "no arcs", "loads out of order"])
+def test_max_capacitance_of_a_garbled_characterisation_fails(damage):
+    arc = transitions(FAST, FAST)
+    arcs, loads = [arc], LOADS
+    if damage == "missing table":
+        del arc["fall_transition"]
+    elif damage == "short table":
+        arc["rise_transition"] = [row[:-1] for row in arc["rise_transition"]]
+    elif damage == "no arcs":
+        arcs = []
+    else:
+        loads = LOADS[::-1]
+    with pytest.raises(ValueError):
+        max_capacitance(arcs, SLEWS, loads, "x")
+
+
+def test_liberty_writes_each_output_its_own_max_capacitance(build):
+    print("max_capacitance in the written Liberty: inv_1 slow past the fifth load, nor2t_1 within the grid")
+    spoil(build, "inv_1", lambda d: d["arcs"][0].update(transitions([0.1, 0.2, 0.3, 0.5, 0.8, 2.5, 3.0], FAST)))
+    lib = parse(liberty_text(CORNER, [INV, NOR], build / "char", build / "lef"))
+    limit = {c: float(lib.one("cell", f"edgetherm_hv__{c}").one("pin", "Y").attrs["max_capacitance"])
+             for c in ("inv_1", "nor2t_1")}
+    assert limit == {"inv_1": LOADS[4], "nor2t_1": LOADS[-1]}

@@ -11,19 +11,20 @@ from .decks import (CharacteriseError, arcs, capacitance_runs, characterisation_
                     number, subckt_ports)
 from .pool import model_load_seconds as _model_load_seconds
 from .pool import run_ngspice, stamp
-from .tables import THRESHOLDS, no_output_tables, parse_log, parse_no_output_log, tables
+from .tables import CAP_LOAD_F, THRESHOLDS, cap_point, no_output_tables, parse_log, parse_no_output_log, tables
 
 __all__ = ["CellSpec", "Corner", "CharacteriseError", "SLEWS_NS", "LOADS_PF", "characterise_cell",
            "cell_stamp", "default_models", "load_corners", "model_load_seconds", "spec_of"]
 
-# The grid is 7 input slews by 7 output loads in geometric steps. The loads span 0.5 fF, under any one
-# gate input, to 150 fF, a buf_2 spine driving eight frontend select inputs and their wire. The slews
-# span 20 ps, the fastest output edge at tt into 0.5 fF, to 3.2 ns, above the slowest output edge
-# measured when the grid was set (2.44 ns, inv_1 at ss into 150 fF from the slowest input). Pin
-# capacitance is taken at the middle point, 0.253 ns and 8.66 fF, and a cell with no output takes it at
-# the middle slew.
+# The grid is 7 input slews by 9 output loads in geometric steps of about 2.6. The loads span 0.5 fF,
+# under any one gate input, to 1.01 pF, where an eight-finger output's transition at ss (about 8 x 150 fF
+# for inv_1's 2.44 ns) still lies inside the slews. The slews span 20 ps, the fastest output edge at tt into
+# 0.5 fF, to 3.2 ns, above inv_1's slowest output edge into 150 fF. Each output's max_capacitance in the
+# Liberty is the largest load at which its transitions stay within 3.2 ns, so a weak cell is never asked
+# to drive the heavy end of the grid. Pin capacitance is taken at the fourth point, 0.253 ns and 8.66 fF,
+# and a cell with no output takes it at that slew.
 SLEWS_NS = [0.02, 0.0466, 0.109, 0.253, 0.589, 1.37, 3.2]
-LOADS_PF = [0.0005, 0.00129, 0.00335, 0.00866, 0.0224, 0.058, 0.15]
+LOADS_PF = [0.0005, 0.00129, 0.00335, 0.00866, 0.0224, 0.058, 0.15, 0.389, 1.01]
 
 
 @dataclass(frozen=True)
@@ -120,8 +121,8 @@ def run_cell(spec: CellSpec, netlist_path: Path, corner: Corner, run_dir: Path, 
                                     len(input_vectors(inputs)))
         arcs_out, pins, leakage = tables(arc_list, inputs, leak_a, results, corner.vdd, slews_s, loads_f)
     else:
-        # run the no-output deck at the middle slew
-        slew_s = slews_s[len(slews_s) // 2]
+        # run the no-output deck at the pin capacitance slew
+        slew_s = slews_s[cap_point(slews_s, [CAP_LOAD_F])[0]]
         analog = tuple(spec.analog)
         deck = no_output_deck(spec.subckt, ports, inputs, analog, netlist, models, corner.process, corner.vdd,
                               corner.temp, slew_s)

@@ -14,6 +14,18 @@ THRESHOLDS = {"input_pct": 50, "output_pct": 50, "slew_lower_pct": 20, "slew_upp
 # Significant digits kept in the JSON, as many as ngspice prints
 DIGITS = 6
 
+# Pin capacitance is read at the grid point nearest this slew and load, on a log scale. In the library's
+# grid it is the point of the Verilog specify delays.
+CAP_SLEW_S = 0.253e-9
+CAP_LOAD_F = 8.66e-15
+
+
+def cap_point(slews_s: list[float], loads_f: list[float]) -> tuple[int, int]:
+    """Slew and load index of the grid point nearest (CAP_SLEW_S, CAP_LOAD_F)."""
+    def nearest(values: list[float], target: float) -> int:
+        return min(range(len(values)), key=lambda k: abs(math.log(values[k] / target)))
+    return nearest(slews_s, CAP_SLEW_S), nearest(loads_f, CAP_LOAD_F)
+
 
 _NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
@@ -170,7 +182,7 @@ def tables(arc_list: list[Arc], inputs: tuple[str, ...], leak_a: list[float],
     """Arcs, pin capacitances and leakage in the JSON's units, the slowest side state taken entry by entry."""
     vectors = input_vectors(inputs)
     leak_w = {v: -i * vdd for v, i in zip(vectors, leak_a)}
-    mid = (len(slews_s) // 2, len(loads_f) // 2)
+    mid = cap_point(slews_s, loads_f)
     caps: dict[str, dict[str, float]] = {}
     arcs_out = []
     k = 0
@@ -203,7 +215,7 @@ def tables(arc_list: list[Arc], inputs: tuple[str, ...], leak_a: list[float],
                     tables_of[f"{out_edge}_transition"][i][j] = _round(pick["transition"] * 1e9)
                     tables_of[f"{out_edge}_energy_pj"][i][j] = _round(pick["energy"] * 1e12)
 
-        # take the pin capacitance at mid grid, the largest over the side states
+        # take the pin capacitance at its grid point, the largest over the side states
         pin = caps.setdefault(arc.related_pin, {"rise_capacitance_pf": -math.inf, "fall_capacitance_pf": -math.inf})
         for index, _ in per_state:
             values = results[(index, *mid)]

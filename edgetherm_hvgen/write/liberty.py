@@ -193,6 +193,30 @@ def _cell_head(w: Writer, circ, data: dict, area: float) -> None:
     _input_pins(w, circ, data)
 
 
+def max_capacitance(arcs: list[dict], slews: list[float], loads: list[float], where: str) -> float:
+    """The largest grid load up to which every transition of an output stays within the top input slew.
+
+    A cell that the output drives then reads its own tables inside the grid, so the limit follows the
+    drive of each cell and corner while the grid stays one for the library.
+    """
+    if not arcs or sorted(loads) != loads or len(set(loads)) != len(loads):
+        raise ValueError(f"{where}: no arcs, or loads not strictly ascending")
+    top = max(slews)
+    largest = None
+    for j, load in enumerate(loads):
+        try:
+            worst = max(arc[key][i][j] for arc in arcs for key in ("rise_transition", "fall_transition")
+                        for i in range(len(slews)))
+        except (KeyError, IndexError, TypeError) as e:
+            raise ValueError(f"{where}: transition table unreadable at load {load} pF ({e})") from None
+        if worst > top:
+            break
+        largest = load
+    if largest is None:
+        raise ValueError(f"{where}: a transition passes the top slew {top} ns even at the lightest load")
+    return largest
+
+
 def _logic_cell(w: Writer, circ, data: dict, area: float) -> None:
     name = full_name(circ.cell)
     slews, loads = data["index_slew_ns"], data["index_load_pf"]
@@ -205,7 +229,7 @@ def _logic_cell(w: Writer, circ, data: dict, area: float) -> None:
         w.open(f'pin ("{pin}")')
         w.put('direction : "output";')
         w.put(f'function : "{circ.function}";')
-        w.put(f"max_capacitance : {num(max(loads))};")
+        w.put(f"max_capacitance : {num(max_capacitance(arcs, slews, loads, f'{name} pin {pin}'))};")
         w.put('related_power_pin : "VPWR";')
         w.put('related_ground_pin : "VGND";')
         for arc in arcs:

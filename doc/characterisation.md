@@ -39,7 +39,7 @@ output's 20 to 80 % time. The Liberty header states these thresholds, with `slew
 | figure | method |
 |---|---|
 | delay and transition | one tran for each side state, slew and load holds an input rise and an input fall, and each table entry takes the side state with the slowest delay for that output edge |
-| pin capacitance | charge from the input source over its edge, divided by vdd, at the grid's middle point, the largest over the side states |
+| pin capacitance | charge from the input source over its edge, divided by vdd, at 0.253 ns and 8.66 fF, the largest over the side states |
 | leakage | vdd times the current from VPWR at the operating point of each input vector, in nW, solved with gmin 1e-15 S |
 | internal energy | vdd times the charge from VPWR over the edge's window, less leakage over the window, less C_load vdd^2 where the output rises, in pJ, for the same side state as the delay |
 
@@ -62,7 +62,7 @@ process as a logic cell's does, with a deck of its own.
 
 | figure | method |
 |---|---|
-| input capacitance | charge from the input source over its edge, divided by vdd, at the grid's middle slew of 0.253 ns with nothing on the analog ports, the largest over the other inputs' states |
+| input capacitance | charge from the input source over its edge, divided by vdd, at the slew of 0.253 ns with nothing on the analog ports, the largest over the other inputs' states |
 | analog port capacitance | the same, with the port driven and every input low, which deselects a frontend and turns P1 off |
 | leakage | vdd times the current from VPWR at the operating point of each input vector, in nW, solved with gmin 1e-15 S, with the analog ports open |
 
@@ -75,16 +75,27 @@ frontend conducts from V_SENSOR to VGND, so the charge in that state is no capac
 
 ## Grid
 
-Both corners use one grid of 7 input slews by 7 output loads, stated in
+Both corners use one grid of 7 input slews by 9 output loads, stated in
 `edgetherm_hvgen/characterise/__init__.py` with its reasons.
 
 | index | values |
 |---|---|
 | input slew, ns (index_1) | 0.02, 0.0466, 0.109, 0.253, 0.589, 1.37, 3.2 |
-| output load, pF (index_2) | 0.0005, 0.00129, 0.00335, 0.00866, 0.0224, 0.058, 0.15 |
+| output load, pF (index_2) | 0.0005, 0.00129, 0.00335, 0.00866, 0.0224, 0.058, 0.15, 0.389, 1.01 |
 
-The loads run from under one gate input to a buf_2 spine that drives eight frontend select inputs and
-their wire. The slews run up to the slowest output edge that these cells give over that load range.
+The loads run from under one gate input to 1.01 pF. inv_1's slowest output edge into 150 fF is 2.44 ns at
+ss, so an eight-finger output reaches about the same edge near 1.2 pF, and the grid's top load keeps an
+eight-finger cell inside the slews. The slews run up to 3.2 ns, above inv_1's slowest output edge into
+150 fF.
+
+Each output pin's `max_capacitance` is the largest grid load at which every rise and fall transition of
+the pin, at every input slew, stays within the top slew of 3.2 ns. A cell driven by that output then reads
+its own tables inside the grid. The limit is set for each corner's Liberty by
+`max_capacitance` in `edgetherm_hvgen/write/liberty.py`, so a weak cell is limited where its edges grow
+slow and a strong cell may use the heavy end of the grid.
+
+Pin capacitance is read at the grid point nearest 0.253 ns and 8.66 fF, index_1[3] and index_2[3], which is
+also the point of the Verilog specify delays.
 
 ## Views
 

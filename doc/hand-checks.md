@@ -271,3 +271,19 @@ The `make hand-check` step of the 8-core CI run of commit 19b52df gave these fig
 | leakage_sel1 (`SEL`) | 0.3418 pW | 0.3410 pW | -0.24 % | ok |
 | listed miss, schematic `!SEL` | 12.815 pW | 12.024 pW | -6.17 % | outside the bound, not gating |
 | listed miss, schematic `SEL` | 1.4347 pW | 0.3410 pW | -76.2 % | outside the bound, not gating |
+
+## Drive ratio
+
+The drive check holds the input capacitance of the stronger cells of the inverter and buffer families to
+inv_1's. For each cell that `DRIVE` in the Makefile names, it divides the tt Liberty's rise and fall
+capacitance of pin A by inv_1's, and divides that ratio by the ratio of the gate area on A, which the
+cell's CIRCUIT gives (W x L x m summed over the devices that A gates). The quotient must lie from 0.8 to
+1.25, so a finger count or a pin read by a factor of 2 fails. `make hand-check` runs it as
+`.venv/bin/python -m edgetherm_hvgen.checks.drive build/lib/edgetherm_hv__tt_025C_3v30.lib CELL ...`, and
+`tests/test_drive.py` holds its cases. The exit code is 0 when every cell passes, 1 when one fails and 2
+when a cell, pin or capacitance is missing or the Liberty cannot be read.
+
+The gate, overlap and Miller terms of the charge over swing grow with the gate area, so they cancel in the
+quotient. The extracted wiring on A does not grow with it, and it is about 0.45 fF of inv_1's 4.3 fF, so a
+cell of n fingers reads somewhat under n times inv_1. The band leaves room for that and for the Miller share
+that changes with the load on the first stage.
