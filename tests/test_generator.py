@@ -105,11 +105,41 @@ def test_a_finger_wider_than_the_template_fails():
         inv.SIZES["inv_1"].update(old)
 
 
-@pytest.mark.parametrize("name, sites", [("inv_1", 3), ("buf_2", 7), ("a21oi_1", 7)])
+@pytest.mark.parametrize("name, sites", [("inv_1", 3), ("buf_2", 7), ("buf_8", 20), ("a21oi_1", 7)])
 def test_logic_cell_width(name, sites):
     c = REG[name][1](R, name)
     print(f"{name}: {c.sites} sites, {c.width} nm")
     assert c.width == sites * R.nm("site_width")
+
+
+# the area of the kit's 3.3 V cell of the same function and drive, in sites
+BOUNDS = {"buf_8": 20}
+
+
+@pytest.mark.parametrize("name, bound", sorted(BOUNDS.items()))
+def test_cell_lies_within_its_bound(name, bound):
+    c = REG[name][1](R, name)
+    area = c.width * c.height * R.dbu ** 2
+    print(f"{name}: {c.sites} sites, {area:.4f} um2, bound {bound} sites")
+    assert c.sites <= bound
+
+
+def test_buf_8_joins_its_x_drains_and_each_stage_gates():
+    c = REG["buf_8"][1](R, "buf_8")
+
+    # find the li1 that holds the X text and count the drain columns it contacts
+    at = [s.text_pos for s in c.top.shapes(c.li("li1_pin")).each() if s.is_text() and s.text_string == "X"][0]
+    x_net = [p for p in region(c, "li1").each() if p.bbox().contains(at) and p.inside(at)][0]
+    drains = region(c, "licon1") & region(c, "diff") & kdb.Region(x_net)
+    columns = {(p.bbox().left + p.bbox().right) // 2 for p in drains.each()}
+    print(f"buf_8: X on li1 {x_net.bbox()}, drain columns at x {sorted(columns)} nm")
+    assert len(columns) == 4
+
+    # count the gates under each poly shape, three A gates and eight stage 2 gates
+    gates = region(c, "poly") & region(c, "diff")
+    counts = sorted((gates & kdb.Region(p)).count() // 2 for p in region(c, "poly").each())
+    print(f"buf_8: gates a poly shape {counts}")
+    assert counts == [3, 8]
 
 
 def test_tap_1_is_one_site():
