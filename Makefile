@@ -30,7 +30,7 @@ LIB      := edgetherm_hv
 CELLS    := inv_1 buf_2 buf_8 a21oi_1 tap_1 frontend_ss16
 GDS      := $(foreach c,$(CELLS),$(BUILD)/gds/$(LIB)__$(c).gds)
 # cells of the inverter and buffer families whose input capacitance the drive check holds to inv_1's
-DRIVE    := buf_2
+DRIVE    := buf_2 buf_8
 # Liberty corners; ff has no Liberty in this release, and the Verilog delays come from the first corner
 CORNERS  := tt_025C_3v30 ss_100C_3v00
 export OMP_NUM_THREADS := 1
