@@ -27,7 +27,7 @@ PY       := $(VENV)/bin/python
 BUILD    := build
 LIB      := edgetherm_hv
 # cells drawn so far; the rest of the release stands in signoff/pending
-CELLS    := inv_1 buf_2 a21oi_1 tap_1 frontend_ss16
+CELLS    := inv_1 inv_2 inv_4 buf_2 a21oi_1 tap_1 frontend_ss16
 GDS      := $(foreach c,$(CELLS),$(BUILD)/gds/$(LIB)__$(c).gds)
 # Liberty corners; ff has no Liberty in this release, and the Verilog delays come from the first corner
 CORNERS  := tt_025C_3v30 ss_100C_3v00
@@ -50,10 +50,11 @@ gds: $(VENV)/.stamp
 	$(STAMP)
 	$(PY) -m edgetherm_hvgen gds --build $(BUILD) $(CELLS)
 
-# extract the flat netlists that characterisation and benches read
+# extract the flat netlists that characterisation and benches read. signoff extract takes only the cells that
+# its configuration lists, so it reads signoff/edgetherm_hv.toml, which lists every release cell.
 extract: gds
 	$(STAMP)
-	signoff extract signoff/central.toml $(foreach c,$(CELLS),$(LIB)__$(c))
+	signoff extract signoff/edgetherm_hv.toml $(foreach c,$(CELLS),$(LIB)__$(c))
 
 # characterise the logic and frontend cells of CELLS at the corners of signoff/central.toml, from the extracted
 # netlists; a cell whose stamp is unchanged is skipped as up to date

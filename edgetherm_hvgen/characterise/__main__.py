@@ -57,7 +57,7 @@ class Job:
         self.run_dir = build / "char" / "work" / corner.name / spec.subckt
         if not self.netlist.is_file():
             raise CharacteriseError(f"{self.netlist}: no extracted netlist, which signoff extract "
-                                    f"signoff/central.toml {spec.subckt} writes")
+                                    f"signoff/edgetherm_hv.toml {spec.subckt} writes")
         self.stamp = cell_stamp(spec, self.netlist, corner, SLEWS_NS, LOADS_PF, models)
         self.recorded = read_result(self.json)
         self.up_to_date = self.recorded is not None and self.recorded.get("stamp") == self.stamp
