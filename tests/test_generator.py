@@ -105,11 +105,44 @@ def test_a_finger_wider_than_the_template_fails():
         inv.SIZES["inv_1"].update(old)
 
 
-@pytest.mark.parametrize("name, sites", [("inv_1", 3), ("buf_2", 7), ("a21oi_1", 7)])
+@pytest.mark.parametrize("name, sites", [("inv_1", 3), ("inv_2", 5), ("inv_4", 8), ("buf_2", 7), ("a21oi_1", 7)])
 def test_logic_cell_width(name, sites):
     c = REG[name][1](R, name)
     print(f"{name}: {c.sites} sites, {c.width} nm")
     assert c.width == sites * R.nm("site_width")
+
+
+# area of the kit's 3.3 V cell of the same function and drive, um2
+AREA_BOUND = {"inv_2": 9.768, "inv_4": 15.6288}
+
+
+def over_bound(name, c):
+    """The cell's area past its bound in um2, or 0 when it lies within."""
+    area = c.width * c.height * R.dbu ** 2
+    return max(0.0, round(area - AREA_BOUND[name], 6))
+
+
+@pytest.mark.parametrize("name", sorted(AREA_BOUND))
+def test_inverter_within_its_bound(name):
+    c = REG[name][1](R, name)
+    area = c.width * c.height * R.dbu ** 2
+    print(f"{name}: {c.sites} sites, {area:.4f} um2, bound {AREA_BOUND[name]} um2")
+    assert c.width % R.nm("site_width") == 0
+    assert over_bound(name, c) == 0
+
+
+def test_a_wider_inv_2_goes_over_its_bound():
+    from edgetherm_hvgen.cells import inv
+    old = dict(inv.SIZES["inv_2"])
+    try:
+        # L 0.75 um lengthens the row by 0.5 um, which takes a sixth site
+        inv.SIZES["inv_2"]["l"] = 0.75
+        c = inv.draw(R, "inv_2")
+        print(f"inv_2 at L 0.75 um: {c.sites} sites, {over_bound('inv_2', c)} um2 over")
+        assert c.sites == 6
+        assert over_bound("inv_2", c) == pytest.approx(1.9536)
+    finally:
+        inv.SIZES["inv_2"].update(old)
 
 
 def test_tap_1_is_one_site():
