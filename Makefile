@@ -27,10 +27,10 @@ PY       := $(VENV)/bin/python
 BUILD    := build
 LIB      := edgetherm_hv
 # cells drawn so far; the rest of the release stands in signoff/pending
-CELLS    := inv_1 buf_2 buf_8 a21oi_1 tap_1 frontend_ss16
+CELLS    := inv_1 inv_2 inv_4 buf_2 buf_8 a21oi_1 tap_1 frontend_ss16
 GDS      := $(foreach c,$(CELLS),$(BUILD)/gds/$(LIB)__$(c).gds)
 # cells of the inverter and buffer families whose input capacitance the drive check holds to inv_1's
-DRIVE    := buf_2 buf_8
+DRIVE    := inv_2 inv_4 buf_2 buf_8
 # Liberty corners; ff has no Liberty in this release, and the Verilog delays come from the first corner
 CORNERS  := tt_025C_3v30 ss_100C_3v00
 export OMP_NUM_THREADS := 1
@@ -52,8 +52,8 @@ gds: $(VENV)/.stamp
 	$(STAMP)
 	$(PY) -m edgetherm_hvgen gds --build $(BUILD) $(CELLS)
 
-# extract the flat netlists that characterisation and benches read. This runs on the library's configuration,
-# which lists every release cell, because central.toml lists only the central cells and refuses buf_8.
+# extract the flat netlists that characterisation and benches read. signoff extract takes only the cells that
+# its configuration lists, so it reads signoff/edgetherm_hv.toml, which lists every release cell.
 extract: gds
 	$(STAMP)
 	signoff extract signoff/edgetherm_hv.toml $(foreach c,$(CELLS),$(LIB)__$(c))
