@@ -28,6 +28,8 @@ BUILD    := build
 LIB      := edgetherm_hv
 # cells drawn so far; the rest of the release stands in signoff/pending
 CELLS    := inv_1 inv_2 inv_4 buf_2 buf_8 a21oi_1 tap_1 frontend_ss16
+# the central cells, which signoff/central.toml signs off with a Liberty of their own
+CENTRAL  := inv_1 buf_2 a21oi_1 tap_1 frontend_ss16
 GDS      := $(foreach c,$(CELLS),$(BUILD)/gds/$(LIB)__$(c).gds)
 # cells of the inverter and buffer families whose input capacitance the drive check holds to inv_1's
 DRIVE    := inv_2 inv_4 buf_2 buf_8
@@ -64,10 +66,14 @@ characterise: extract
 	$(STAMP)
 	$(PY) -m edgetherm_hvgen.characterise --build $(BUILD) $(CELLS)
 
-# write one Liberty a corner, then the Verilog models with delays from the first corner's Liberty
+# write one Liberty a corner, and one of the central cells alone into build/lib/central, because signoff's
+# liberty check fails a Liberty that holds cells its configuration does not list; then the Verilog models
+# with delays from the first corner's Liberty
 lib: characterise
 	$(STAMP)
 	$(foreach c,$(CORNERS),$(PY) -m edgetherm_hvgen lib --build $(BUILD) --corner $(c) $(CELLS) &&) true
+	$(foreach c,$(CORNERS),$(PY) -m edgetherm_hvgen lib --build $(BUILD) --corner $(c) \
+	  --out $(BUILD)/lib/central $(CENTRAL) &&) true
 
 verilog: lib
 	$(STAMP)

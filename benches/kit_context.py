@@ -31,17 +31,20 @@ OUR_CORNER = "tt_025C_3v30"
 # kit cell, ports in its subckt order, inputs, outputs, function, our cell of the same kind
 KIT_CELLS = (
     ("sky130_fd_sc_hd__inv_1", ("A", "VGND", "VNB", "VPB", "VPWR", "Y"), ("A",), ("Y",), "!A", "inv_1"),
+    ("sky130_fd_sc_hd__inv_2", ("A", "VGND", "VNB", "VPB", "VPWR", "Y"), ("A",), ("Y",), "!A", "inv_2"),
+    ("sky130_fd_sc_hd__inv_4", ("A", "VGND", "VNB", "VPB", "VPWR", "Y"), ("A",), ("Y",), "!A", "inv_4"),
     ("sky130_fd_sc_hd__buf_2", ("A", "VGND", "VNB", "VPB", "VPWR", "X"), ("A",), ("X",), "A", "buf_2"),
+    ("sky130_fd_sc_hd__buf_8", ("A", "VGND", "VNB", "VPB", "VPWR", "X"), ("A",), ("X",), "A", "buf_8"),
     ("sky130_fd_sc_hd__a21oi_1", ("A1", "A2", "B1", "VGND", "VNB", "VPB", "VPWR", "Y"), ("A1", "A2", "B1"), ("Y",),
      "!((A1&A2)|B1)", "a21oi_1"),
 )
-# The point is index_1[3] of the kit's delay tables, and index_2[0], the only load that the three cells'
-# tables share. The characteriser needs a grid of two by two, so the next kit slew and a second load are
-# added, and only the first point is read.
-SLEW_NS = 0.122474
+# Each kit cell is read at index_1[3] of its own delay tables and at index_2[0], 0.5 fF, the lightest load
+# of every kit cell. The kit's grids differ from cell to cell, so the slew differs too. The characteriser
+# needs a grid of two by two, so the kit cell's next slew and a second load are added, and only the first
+# point is read.
+SLEW_INDEX = 3
 LOAD_PF = 0.0005
-GRID_SLEWS_NS = [SLEW_NS, 0.282311]
-GRID_LOADS_PF = [LOAD_PF, 0.00115039]
+SECOND_LOAD_PF = 0.00115039
 EDGES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
@@ -56,25 +59,38 @@ def _at(values: list[float], want: float, what: str) -> int:
     return hits[0]
 
 
-def kit_entries(lib: Group, cell: str, pin: str, related: str) -> dict[str, float]:
-    """The kit's cell_rise, cell_fall and transitions of one arc at SLEW_NS and LOAD_PF."""
+def _timing(lib: Group, cell: str, pin: str, related: str) -> Group:
     c = lib.one("cell", cell)
     timing = [t for t in c.one("pin", pin).sub("timing") if t.attrs.get("related_pin") == related]
     if len(timing) != 1:
         raise ContextError(f"{cell}: {len(timing)} timing groups {related} -> {pin} in the kit's Liberty")
+    return timing[0]
+
+
+def kit_point(lib: Group, cell: str, pin: str, related: str) -> tuple[float, float]:
+    """The slew at SLEW_INDEX of the kit cell's cell_rise table and the slew after it, in ns."""
+    slews = _timing(lib, cell, pin, related).one("cell_rise").index(1)
+    if len(slews) <= SLEW_INDEX + 1:
+        raise ContextError(f"{cell}: the kit's slew index {slews} has no index_1[{SLEW_INDEX + 1}]")
+    return slews[SLEW_INDEX], slews[SLEW_INDEX + 1]
+
+
+def kit_entries(lib: Group, cell: str, pin: str, related: str, slew_ns: float) -> dict[str, float]:
+    """The kit's cell_rise, cell_fall and transitions of one arc at SLEW_NS and LOAD_PF."""
+    timing = _timing(lib, cell, pin, related)
     out = {}
     for edge in EDGES:
-        t = timing[0].one(edge)
-        i = _at(t.index(1), SLEW_NS, f"{cell} {edge} index_1")
+        t = timing.one(edge)
+        i = _at(t.index(1), slew_ns, f"{cell} {edge} index_1")
         j = _at(t.index(2), LOAD_PF, f"{cell} {edge} index_2")
         out[edge] = t.values()[i][j]
     return out
 
 
-def our_entries(result: dict, pin: str, related: str) -> dict[str, float]:
+def our_entries(result: dict, pin: str, related: str, slew_ns: float) -> dict[str, float]:
     """Our characteriser's figures of one arc at the grid's first point."""
-    if result["index_slew_ns"][0] != SLEW_NS or result["index_load_pf"][0] != LOAD_PF:
-        raise ContextError(f"{result['cell']}: the grid does not start at {SLEW_NS} ns, {LOAD_PF} pF")
+    if result["index_slew_ns"][0] != slew_ns or result["index_load_pf"][0] != LOAD_PF:
+        raise ContextError(f"{result['cell']}: the grid does not start at {slew_ns} ns, {LOAD_PF} pF")
     arcs = [a for a in result["arcs"] if a["pin"] == pin and a["related_pin"] == related]
     if len(arcs) != 1:
         raise ContextError(f"{result['cell']}: {len(arcs)} arcs {related} -> {pin} from the characteriser")
@@ -127,8 +143,8 @@ def document(rows: list[dict], run: dict) -> str:
         f"(its .py files in name order) and {run['ngspice']}.",
         "",
         "The table is for information only and carries no pass mark. It runs the project's characteriser on the "
-        "kit's own netlists of the three sky130_fd_sc_hd cells nearest to ours, and compares the result with the "
-        "kit's Liberty table at one point of the kit's grid. Beside it stands our own cell at "
+        "kit's own netlists of the sky130_fd_sc_hd cells nearest to ours, and compares the result with the "
+        "kit's Liberty table at one point of each kit cell's grid. Beside it stands our own cell at "
         f"{OUR_CORNER}, from our characteriser on our extracted netlist at the same slew and load.",
         "",
         "## What was run",
@@ -139,8 +155,8 @@ def document(rows: list[dict], run: dict) -> str:
         f"| kit Liberty | `$PDK_ROOT/{KIT_LIB}` |",
         f"| kit corner | {KIT_CORNER[0]}: process {KIT_CORNER[1]}, {KIT_CORNER[2]:g} V, {KIT_CORNER[3]:g} C |",
         f"| our corner | {OUR_CORNER}, from `signoff/edgetherm_hv.limits.toml` |",
-        f"| input slew | {SLEW_NS:g} ns, index_1[3] of the kit's delay tables |",
-        f"| output load | {LOAD_PF:g} pF, index_2[0], the only load that the three kit cells' tables share |",
+        f"| input slew | index_1[{SLEW_INDEX}] of each kit cell's delay tables, given in each row |",
+        f"| output load | {LOAD_PF:g} pF, index_2[0], the lightest load of every kit cell's tables |",
         "| method | the characteriser's own: straight input ramp, delay 50 % to 50 %, transition 20 % to 80 % |",
         "",
         "Note that the kit's SPICE netlist holds the transistors only, with no wiring capacitance, so at this "
@@ -155,7 +171,7 @@ def document(rows: list[dict], run: dict) -> str:
     ]
     for r in rows:
         own = f"{r['own']:.4g}" if r["own"] is not None else "not drawn yet"
-        lines.append(f"| {r['kit_cell']} | {r['arc']} | {r['edge']} | {SLEW_NS:g} | {LOAD_PF:g} | {r['ours']:.4g} | "
+        lines.append(f"| {r['kit_cell']} | {r['arc']} | {r['edge']} | {r['slew']:g} | {LOAD_PF:g} | {r['ours']:.4g} | "
                      f"{r['kit']:.4g} | {_pct(r['ours'], r['kit'])} | {r['own_cell']} | {own} |")
     return "\n".join(lines) + "\n"
 
@@ -183,26 +199,34 @@ def main(argv=None) -> int:
         ours_corner = Corner(OUR_CORNER, c["process"], float(c["vdd"]), float(c["temp"]))
         kit_corner = Corner(*KIT_CORNER)
 
-        # list the jobs: each kit cell, and each of our cells that is drawn
+        # read each kit cell's point from the kit's Liberty
+        print(f"kit context: reading $PDK_ROOT/{KIT_LIB}")
+        kit_lib = read(pdk / KIT_LIB)
+        points = {subckt: kit_point(kit_lib, subckt, outputs[0], inputs[0])
+                  for subckt, _, inputs, outputs, _, _ in KIT_CELLS}
+
+        # list the jobs: each kit cell, and each of our cells that is drawn, at the kit cell's point
         reg = registry()
         jobs = {}
         for subckt, ports, inputs, outputs, function, own in KIT_CELLS:
-            jobs[subckt] = (CellSpec(subckt, ports, inputs, outputs, function), pdk / KIT_SPICE, kit_corner)
+            jobs[subckt] = (CellSpec(subckt, ports, inputs, outputs, function), pdk / KIT_SPICE, kit_corner,
+                            points[subckt])
             if own in reg:
                 circ = reg[own][0]
                 name = full_name(own)
                 jobs[name] = (CellSpec(name, tuple(circ.ports), tuple(circ.inputs), tuple(circ.outputs),
-                                       circ.function), build / "extracted" / f"{name}.spice", ours_corner)
-        for name, (_, netlist, _) in jobs.items():
+                                       circ.function), build / "extracted" / f"{name}.spice", ours_corner,
+                              points[subckt])
+        for name, (_, netlist, _, _) in jobs.items():
             if not netlist.is_file():
                 raise ContextError(f"{netlist}: no netlist for {name}")
 
         # characterise every job in its own run folder, one ngspice process at a time each
         def one(name):
-            spec, netlist, corner = jobs[name]
-            print(f"kit context: characterising {name} at {corner.name}")
-            return characterise_cell(spec, netlist, corner, build / "kit_context" / name, GRID_SLEWS_NS,
-                                     GRID_LOADS_PF)
+            spec, netlist, corner, slews = jobs[name]
+            print(f"kit context: characterising {name} at {corner.name}, {slews[0]:g} ns")
+            return characterise_cell(spec, netlist, corner, build / "kit_context" / name, list(slews),
+                                     [LOAD_PF, SECOND_LOAD_PF])
 
         try:
             with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0)) or 1) as pool:
@@ -210,21 +234,20 @@ def main(argv=None) -> int:
         except CharacteriseError as e:
             raise ContextError(f"the characteriser failed: {e}") from None
 
-        # read the kit's tables at the point and pair them with ours
-        print(f"kit context: reading $PDK_ROOT/{KIT_LIB}")
-        kit_lib = read(pdk / KIT_LIB)
+        # pair the kit's tables with ours at each kit cell's point
         rows = []
         for subckt, _, inputs, outputs, _, own in KIT_CELLS:
             own_name = full_name(own)
+            slew = points[subckt][0]
             for related in inputs:
-                kit = kit_entries(kit_lib, subckt, outputs[0], related)
-                ours = our_entries(results[subckt], outputs[0], related)
+                kit = kit_entries(kit_lib, subckt, outputs[0], related, slew)
+                ours = our_entries(results[subckt], outputs[0], related, slew)
                 mine = None
                 if own_name in results:
-                    mine = our_entries(results[own_name], reg[own][0].outputs[0], related)
+                    mine = our_entries(results[own_name], reg[own][0].outputs[0], related, slew)
                 for edge in EDGES:
                     rows.append({"kit_cell": subckt.removeprefix("sky130_fd_sc_hd__"), "arc": f"{related} to "
-                                 f"{outputs[0]}", "edge": edge, "ours": ours[edge], "kit": kit[edge],
+                                 f"{outputs[0]}", "edge": edge, "slew": slew, "ours": ours[edge], "kit": kit[edge],
                                  "own_cell": own, "own": mine[edge] if mine else None})
         package = Path(char.__file__).resolve().parent
         run = {"command": " ".join(["python", *(sys.argv if argv is None else ["benches/kit_context.py", *argv])]),

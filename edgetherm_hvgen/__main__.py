@@ -59,7 +59,7 @@ def lib_path(build: Path, corner: str) -> Path:
 def cmd_lib(args) -> int:
     build = Path(args.build)
     text = liberty_text(args.corner, _circuits(args.cells), build / "char", build / "lef")
-    out = lib_path(build, args.corner)
+    out = Path(args.out) / lib_path(build, args.corner).name if args.out else lib_path(build, args.corner)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     print(f"edgetherm_hvgen: wrote {out}")
@@ -86,6 +86,8 @@ def main(argv=None) -> int:
         v.add_argument("--build", default="build")
         v.add_argument("--corner", required=True)
         v.add_argument("cells", nargs="*")
+        if cmd == "lib":
+            v.add_argument("--out", default=None, help="folder of the Liberty, build/lib unless given")
     sub.add_parser("cells")
     args = ap.parse_args(argv)
     try:

@@ -61,3 +61,16 @@ def test_make_test_routes_the_block_before_the_central_signoff():
     out = dry("test")
     assert "flow/central_select/config.mk" in out and "SHIELD=1" in out
     assert out.index("/Makefile DESIGN_CONFIG=") < out.index("signoff run signoff/central.toml")
+
+
+def test_central_liberty_holds_exactly_the_cells_of_central_toml():
+    import tomllib
+    cells = tomllib.loads((ROOT / "signoff" / "central.toml").read_text())["library"]["cells"]
+    libs = [c["lib"] for c in tomllib.loads((ROOT / "signoff" / "central.toml").read_text())["corner"]]
+    out = dry("lib")
+    line = [x for x in out.splitlines() if "--out build/lib/central" in x]
+    print(line)
+    assert line, "make lib writes no central Liberty"
+    written = set(line[0].split("--out build/lib/central")[1].split("&&")[0].split())
+    assert written == {c.removeprefix("edgetherm_hv__") for c in cells}
+    assert all(path[0].startswith("build/lib/central/") for path in libs)
