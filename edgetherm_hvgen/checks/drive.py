@@ -18,9 +18,8 @@ REFERENCE = "inv_1"
 PIN = "A"
 # The ratio of ratios must lie in this band. Both cells' charge over swing holds the same gate, overlap and
 # Miller terms per unit of gate area, so they cancel in the ratio. The extracted wiring on the pin does not
-# grow with the gate area (about 0.45 fF of inv_1's 4.3 fF), so n fingers read somewhat under n times
-# inv_1, and the Miller share changes with the load on the first stage. The band is narrower than a factor
-# of 2 on either side.
+# grow with the gate area, and the Miller share changes with the load on the first stage. The band is
+# narrower than a factor of 2 on either side.
 BAND = (0.8, 1.25)
 
 

@@ -44,11 +44,14 @@ below that edge.
 | cell | function | sites | area | devices (L 0.5 um) |
 |---|---|---|---|---|
 | `edgetherm_hv__inv_1` | Y = !A | 3 | 5.8608 um2 | nfet W 0.75 um, pfet W 1.5 um |
+| `edgetherm_hv__inv_2` | Y = !A | 5 | 9.768 um2 | two inv_1 fingers |
+| `edgetherm_hv__inv_4` | Y = !A | 8 | 15.6288 um2 | four inv_1 fingers |
 | `edgetherm_hv__buf_2` | X = A, two stages | 7 | 13.6752 um2 | first stage as inv_1, second stage two such fingers |
+| `edgetherm_hv__buf_8` | X = A, two stages | 20 | 39.072 um2 | first stage three inv_1 fingers, second stage eight |
 | `edgetherm_hv__a21oi_1` | Y = !((A1 & A2) \| B1) | 7 | 13.6752 um2 | every nfet W 0.75 um, every pfet W 1.5 um |
 | `edgetherm_hv__tap_1` | n-well to VPWR, substrate to VGND, ports VPWR and VGND | 1 | 1.9536 um2 | none |
 | `edgetherm_hv__frontend_ss16` | thermal-sensor frontend, P1 discharges V_SENSOR while SEL is high (`doc/frontend.md`) | 31 | 60.5616 um2 | P1 16 fingers of W 0.84 um, inverter as inv_1 |
-| the other seven release cells | listed in `signoff/pending` | | | not drawn yet |
+| the other four release cells | listed in `signoff/pending` | | | not drawn yet |
 
 `signoff run signoff/central.toml` ends SIGNOFF PASS in the CI run of commit 9cc7788 on 8 cores
 (`doc/ci-times.md`), so the five central cells and the central select block are signed off. In that run
@@ -58,6 +61,11 @@ ss and ff, which stands in for its logic and arcs, and its three faults are caug
 signoff compares no cell without devices with the kit's cells, so tap_1 has no original item, and it has
 no logic to judge. frontend_ss16's Liberty cell holds its SEL and V_SENSOR capacitances and its leakage, and
 no arcs (`doc/characterisation.md`).
+
+No logic cell is larger than the kit's own 3.3 V cell of the same function and drive. The goals in
+`signoff/edgetherm_hv.goals.toml` hold each logic cell's area to that bound, and each of the six logic
+cells drawn so far meets it, inv_2, inv_4 and buf_8 at exactly their bound. buf_8's first stage has three
+fingers, the least delay behind inv_1 of the one to four fingers swept (`benches/buf8_first_stage.py`).
 
 In that run's tt_025C_3v30 Liberty, the inv_1 delay at the Verilog specify point (0.253 ns input slew,
 8.66 fF load) is 0.1769 ns rising and 0.1429 ns falling. `doc/kit-context.md` sets our cells beside the
@@ -86,7 +94,7 @@ The other targets are listed below. `make test` runs the project's own checks am
 | `make views` | copies build/cdl, lef, lib and verilog to views/, for a commit |
 | `make template-check` | the project's own template check on build/gds (`doc/template-check.md`) |
 | `make specify-check` | the project's own check that every Verilog specify delay is the Liberty entry it names |
-| `make hand-check` | compares inv_1's Liberty, and frontend_ss16's capacitances and leakage, with the hand calculations and second simulations in benches/hand (`doc/hand-checks.md`) |
+| `make hand-check` | compares inv_1's Liberty, and frontend_ss16's capacitances and leakage, with the hand calculations and second simulations in benches/hand, and the stronger cells' input capacitance with inv_1's by gate area (`doc/hand-checks.md`) |
 | `make frontend-hand` | compares the frontend bench with its second simulations and hand calculation at every corner, on the extracted frontend_ss16 (`doc/hand-checks.md`) |
 | `make kit-context` | runs the characteriser on the kit's nearest sky130_fd_sc_hd cells and writes `doc/kit-context.md`, for information only |
 | `make block` | places and routes the central select block with the OpenROAD-flow-scripts into `build/block/central` (`doc/central-select.md`) |
@@ -142,13 +150,14 @@ signoff was seen doing wrong. There is none.
 |---|---|
 | `rules/sky130_hv.toml` | the rule table, with every kit rule the drawing uses (and its rule name) and the template decisions |
 | `edgetherm_hvgen/` | the generator, with `rules.py`, `libread.py` (the Liberty reader that the views and the checks share), `draw/` (template, MOS rows, placement, wiring), `cells/` (CIRCUIT and draw() of a family), `characterise/` (ngspice characterisation), `analysis/` (the frontend's straight fit and one-point calibration), `write/` (CDL, LEF, Liberty, Verilog) and `checks/` (template, specify and hand checks) |
-| `signoff/` | `edgetherm_hv.limits.toml`, `central.toml`, `edgetherm_hv.toml`, `pending` |
+| `signoff/` | `edgetherm_hv.limits.toml`, `edgetherm_hv.goals.toml` (area bounds), `central.toml`, `edgetherm_hv.toml`, `pending` |
 | `views/cdl`, `views/lef`, `views/lib`, `views/verilog` | committed views, copies of build/ made by `make views` |
 | `tests/` | pytest, with the inputs written here in `tests/cases/` |
 | `doc/` | `design_review.rst` (review findings and cases, with the test or run that shows each fix holds), `characterisation.md`, `hand-checks.md`, `kit-context.md`, `template-check.md`, `frontend.md` (the frontend cells and their rules), `central-select.md` (the routed block), `ci-times.md`, `studies/` |
 | `benches/probes/` | plain ngspice decks of the second review probe |
 | `benches/hand/` | hand-written ngspice decks and hand calculations that pin inv_1's and frontend_ss16's Liberty figures and the frontend bench's figures, and their runners |
 | `benches/kit_context.py` | the script that writes `doc/kit-context.md` |
+| `benches/buf8_first_stage.py` | the sweep that sized buf_8's first stage |
 | `benches/frontend.py` | the frontend bench that signoff runs (`doc/frontend.md`), with `benches/plot_frontend.py` to plot its tables |
 | `flow/platform/edgetherm_hv/` | the OpenROAD-flow-scripts platform for `edgetherm_hv_site` (`doc/central-select.md`) |
 | `flow/central_select/` | the central select block, its hand netlist, testbench, flow set-up and picture script |

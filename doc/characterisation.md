@@ -94,13 +94,29 @@ its own tables inside the grid. The limit is set for each corner's Liberty by
 `max_capacitance` in `edgetherm_hvgen/write/liberty.py`, so a weak cell is limited where its edges grow
 slow and a strong cell may use the heavy end of the grid.
 
+The `make test` run of commit b32bb6b gave these limits.
+
+| cell | max_capacitance at tt, pF | at ss, pF |
+|---|---|---|
+| a21oi_1 | 0.058 | 0.058 |
+| inv_1 | 0.15 | 0.15 |
+| inv_2, buf_2 | 0.389 | 0.389 |
+| inv_4 | 1.01 | 0.389 |
+| buf_8 | 1.01 | 1.01 |
+
+You can check that the grid covers an eight-finger output in the same run. buf_8's slowest transition at
+1.01 pF, from the 3.2 ns input slew, is 1.87 ns at ss and 1.38 ns at tt, well inside the slews, so its limit
+is the grid's top load and not its edges.
+
 Pin capacitance is read at the grid point nearest 0.253 ns and 8.66 fF, index_1[3] and index_2[3], which is
 also the point of the Verilog specify delays.
 
 ## Views
 
 The Liberty holds the logic cells and the frontends, with area from the LEF SIZE and one leakage state
-for each input vector. A logic cell has its supplies as `pg_pin` groups (VPWR, VGND, VPB and VNB), and
+for each input vector. `make lib` also writes a Liberty of the central cells alone into `build/lib/central/`,
+which `signoff/central.toml` reads, because signoff's liberty check fails a Liberty that holds cells its
+configuration does not list. A logic cell has its supplies as `pg_pin` groups (VPWR, VGND, VPB and VNB), and
 one timing group and one internal power group for each arc. A frontend ties its own wells, so its
 `pg_pin` groups are VPWR and VGND only. Its SEL is an input with its capacitance, and V_SENSOR is an
 `inout` pin with `is_analog : true` and its capacitance, with no function and no timing. tap_1 has no

@@ -284,6 +284,15 @@ cell's CIRCUIT gives (W x L x m summed over the devices that A gates). The quoti
 when a cell, pin or capacitance is missing or the Liberty cannot be read.
 
 The gate, overlap and Miller terms of the charge over swing grow with the gate area, so they cancel in the
-quotient. The extracted wiring on A does not grow with it, and it is about 0.45 fF of inv_1's 4.3 fF, so a
-cell of n fingers reads somewhat under n times inv_1. The band leaves room for that and for the Miller share
-that changes with the load on the first stage.
+quotient. The extracted wiring on A and the Miller share, which changes with the load on the first stage,
+do not, and the band leaves room for both.
+
+| cell | fingers on A | Liberty / inv_1 | quotient |
+|---|---|---|---|
+| inv_2 | 2 | 1.982 | 0.991 |
+| inv_4 | 4 | 3.988 | 0.997 |
+| buf_2 | 1 | 1.032 | 1.032 |
+| buf_8 | 3 | 3.008 | 1.003 |
+
+The table comes from the `make hand-check` step of the `make test` run of commit b32bb6b, at tt, where
+inv_1's pin A reads 4.298 fF.
