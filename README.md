@@ -53,10 +53,10 @@ below that edge.
 | `edgetherm_hv__frontend_ss16` | thermal-sensor frontend, P1 discharges V_SENSOR while SEL is high (`doc/frontend.md`) | 31 | 60.5616 um2 | P1 16 fingers of W 0.84 um, inverter as inv_1 |
 | the other four release cells | listed in `signoff/pending` | | | not drawn yet |
 
-`signoff run signoff/central.toml` ends SIGNOFF PASS in the CI run of commit 9cc7788 on 8 cores
-(`doc/ci-times.md`), so the five central cells and the central select block are signed off. In that run
-every drawn cell passes drc, abutment, lvs, pex and lef. The three logic cells also pass original, logic,
-liberty and arcs at tt and ss. frontend_ss16 passes original and every binding spec row of its bench at tt,
+`signoff run signoff/central.toml` ends SIGNOFF PASS in the CI run of commit d73a20e on 2 cores
+(`doc/ci-times.md`), so the five central cells and the central select block are signed off. In that run's
+`signoff run signoff/edgetherm_hv.toml`, every drawn cell passes drc, abutment, lvs, pex and lef. The six
+logic cells also pass original, logic, liberty and arcs at tt and ss, and their area goals. frontend_ss16 passes original and every binding spec row of its bench at tt,
 ss and ff, which stands in for its logic and arcs, and its three faults are caught. The areas are that run's.
 signoff compares no cell without devices with the kit's cells, so tap_1 has no original item, and it has
 no logic to judge. frontend_ss16's Liberty cell holds its SEL and V_SENSOR capacitances and its leakage, and
@@ -67,11 +67,22 @@ No logic cell is larger than the kit's own 3.3 V cell of the same function and d
 cells drawn so far meets it, inv_2, inv_4 and buf_8 at exactly their bound. buf_8's first stage has three
 fingers, the least delay behind inv_1 of the one to four fingers swept (`benches/buf8_first_stage.py`).
 
-In that run's tt_025C_3v30 Liberty, the inv_1 delay at the Verilog specify point (0.253 ns input slew,
-8.66 fF load) is 0.1769 ns rising and 0.1429 ns falling. `doc/kit-context.md` sets our cells beside the
-kit's nearest sky130_fd_sc_hd cells at 1.8 V. The central select block places eight frontend_ss16 cells
-on one shielded V_SENSOR line with a decoder of inv_1, buf_2 and a21oi_1 and routes it on the library's
-own OpenROAD platform (`doc/central-select.md`). `doc/studies/frontend-ss16.md` gives the frontend's
+The table gives the delays in the tt_025C_3v30 Liberty of the CI run of commit d73a20e at the Verilog
+specify point (0.253 ns input slew, 8.66 fF load). `doc/kit-context.md` sets our cells beside the kit's nearest sky130_fd_sc_hd
+cells at 1.8 V.
+
+| cell | arc | rising output, ns | falling output, ns |
+|---|---|---|---|
+| inv_1 | A to Y | 0.1769 | 0.1429 |
+| inv_2 | A to Y | 0.1276 | 0.0942 |
+| inv_4 | A to Y | 0.1009 | 0.0679 |
+| buf_2 | A to X | 0.2232 | 0.2538 |
+| buf_8 | A to X | 0.2088 | 0.2417 |
+| a21oi_1 | A1, A2, B1 to Y | 0.2892, 0.2692, 0.2769 | 0.2199, 0.2332, 0.1523 |
+
+The central select block places eight frontend_ss16 cells on one shielded V_SENSOR line with a decoder
+of inv_1, buf_2 and a21oi_1 and routes it on the library's own OpenROAD platform
+(`doc/central-select.md`). `doc/studies/frontend-ss16.md` gives the frontend's
 slope, linearity and residual at each corner.
 
 ## Commands

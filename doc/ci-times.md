@@ -4,6 +4,34 @@ The times below were measured with `bash .ci/run` on a clean clone of the commit
 an empty HOME. They are wall-clock times, taken from the start stamps that each `make` recipe prints
 (`[TARGET start HH:MM:SS]`). The whole CI run must stay within 60 minutes on 2 cores.
 
+## Run of 2026-12-20, 02:42 UTC, 2 cores, commit d73a20e
+
+The run was limited to two cores with `taskset -c 0,1`. The commit adds inv_2, inv_4 and buf_8 and
+widens the load grid from 7 to 9 loads, up to 1.01 pF. `signoff run signoff/central.toml` ended SIGNOFF
+PASS, and in `signoff run signoff/edgetherm_hv.toml` every item of the eight drawn cells passed.
+
+| step | seconds |
+|---|---|
+| apt-get update and install (already present) | 2 |
+| .venv, python3 -m venv and pip install (empty pip cache) | 8 |
+| unit, pytest with 738 tests | 12 |
+| gds, eight cells | 3 |
+| template-check and extract | 2 |
+| characterise, 14 jobs on 2 workers, 16 ngspice processes | 209 |
+| lib, verilog and specify-check | 1 |
+| hand-check, inv_1, frontend_ss16 and the drive check | 8 |
+| frontend-hand | 6 |
+| block, the OpenROAD flow on the central select block | 24 |
+| signoff run signoff/central.toml | 28 |
+| signoff run signoff/edgetherm_hv.toml | 19 |
+| whole .ci/run | 322 |
+
+Characterisation took 3.5 minutes, with the models loading in 3.2 s at tt and 3.5 s at ss. Its 14 jobs
+are the six logic cells and frontend_ss16 at tt and ss, one ngspice process each, and two more processes
+time the model load. a21oi_1 is the longest job, 83 s a corner for its five arc states, and buf_8 takes
+50 s. The two loads added above 150 fF cost most of the growth from 42 s, because the window of an edge
+grows with its load while the time step stays bound to the input ramp.
+
 ## Run of 2026-12-20, 02:24 UTC, 2 cores, commit 02678fd
 
 The run was limited to two cores with `taskset -c 0,1`. The commit keeps V_SENSOR's LEF pin on met2 alone,
