@@ -287,3 +287,43 @@ def test_garbled_table_index_cannot_run(tmp_path):
                  '          values("0.01')
     with pytest.raises(HandError, match="not a list of numbers"):
         hand.liberty_figures(lib, CELL)
+
+
+# max_capacitance: the slowest input into the Liberty's limit and into the next load of the grid
+
+def test_max_capacitance_point_is_read_with_the_next_load_and_the_top_slew():
+    point = hand.max_capacitance_point(hand.load_liberty(LIB), CELL)
+    print(f"max_capacitance point {point}")
+    assert point == (0.003, 0.009, 0.25)
+
+
+@pytest.mark.parametrize("old, new, match", [("max_capacitance : 0.003;", "max_capacitance : 0.004;", "not one load"),
+                                             ("max_capacitance : 0.003;", "", "no numeric max_capacitance")])
+def test_max_capacitance_off_the_grid_or_missing_cannot_run(tmp_path, old, new, match):
+    path = tmp_path / "x.lib"
+    path.write_text(LIB.read_text().replace(old, new))
+    with pytest.raises(HandError, match=match):
+        hand.max_capacitance_point(hand.load_liberty(path), CELL)
+
+
+@pytest.mark.parametrize("at_limit, at_next, ok", [
+    ((0.25, 0.1), (0.2501, 0.1), (True, True)),      # limit just within, next load just past
+    ((0.2501, 0.1), (0.3, 0.1), (False, True)),      # limit just past, so the Liberty limit is too high
+    ((0.1, 0.2), (0.1, 0.25), (True, False)),        # next load within, so the Liberty limit is too low
+    ((0.1, 0.25), (0.1, 0.2501), (True, True)),      # the slower edge is the fall, in the other order
+])
+def test_max_capacitance_rows_just_past_each_limit(at_limit, at_next, ok):
+    rows = hand.max_capacitance_rows(0.25, 0.003, 0.009, {0.003: at_limit, 0.009: at_next})
+    for r in rows:
+        print(r.line())
+    assert tuple(r.ok for r in rows) == ok
+
+
+def test_max_capacitance_at_the_top_load_judges_one_row():
+    rows = hand.max_capacitance_rows(0.25, 0.009, None, {0.009: (0.2, 0.1)})
+    assert [r.ok for r in rows] == [True]
+
+
+def test_max_capacitance_without_a_hand_transition_cannot_run():
+    with pytest.raises(HandError, match="no hand transition at 0.009"):
+        hand.max_capacitance_rows(0.25, 0.003, 0.009, {0.003: (0.2, 0.1)})

@@ -14,7 +14,8 @@ import tomllib
 from pathlib import Path
 
 from edgetherm_hvgen.checks.hand import (FIGURES, HandError, check_levels, compare, corner_of, liberty_figures,
-                                         load_liberty, read_results, subckt_ports, table_point)
+                                         load_liberty, max_capacitance_point, max_capacitance_rows, read_results,
+                                         subckt_ports, table_point)
 from edgetherm_hvgen.libread import LibertyError
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -36,8 +37,9 @@ DECKS = {
 
 
 
-def run_decks(run: Path, pdk_root: Path, netlist: Path, corner: dict, slew_ns: float, load_pf: float) -> dict:
-    """Every deck in its own ngspice process, all in one run folder; the RESULT values of each."""
+def run_decks(run: Path, pdk_root: Path, netlist: Path, corner: dict, slew_ns: float, load_pf: float,
+              decks: tuple[str, ...] = tuple(DECKS)) -> dict:
+    """Each of DECKS in its own ngspice process, all in one run folder; the RESULT values of each."""
     if run.exists():
         shutil.rmtree(run)
     run.mkdir(parents=True)
@@ -50,7 +52,7 @@ def run_decks(run: Path, pdk_root: Path, netlist: Path, corner: dict, slew_ns: f
         f".param vdd = {corner['vdd']} slew = {slew_ns * 1e-9:.9g} load = {load_pf * 1e-12:.9g}\n")
     env = dict(os.environ, OMP_NUM_THREADS="1")
     procs = {}
-    for deck in DECKS:
+    for deck in decks:
         shutil.copy(HERE / deck, run / deck)
         log = open(run / deck.replace(".sp", ".log"), "w")
         print(f"hand: running ngspice on {deck} in {run}")
@@ -116,13 +118,28 @@ def main(argv=None) -> int:
                  "leakage_a0": leakage["leakage_a0"], "leakage_a1": leakage["leakage_a1"],
                  "rise_capacitance": cap, "fall_capacitance": cap}
         rows = compare(hand, liberty)
+
+        # simulate the slowest input into max_capacitance and into the next load of the grid
+        limit, next_load, top_slew = max_capacitance_point(lib, CELL)
+        transitions = {}
+        for load in (limit, next_load):
+            if load is None:
+                continue
+            edge = run_decks(build / "hand" / args.corner / f"max_cap_{load:g}pF", pdk_root, netlist, corner,
+                             top_slew, load, ("inv_1_timing.sp",))["inv_1_timing.sp"]
+            check_levels(edge, vdd, low=("y_after_fall",), high=("y_after_rise",))
+            transitions[load] = (edge["rise_transition"], edge["fall_transition"])
+            print(f"hand: max_cap: at {top_slew:g} ns and {load:g} pF the output rises in "
+                  f"{edge['rise_transition']:.4g} ns and falls in {edge['fall_transition']:.4g} ns")
+        rows += max_capacitance_rows(top_slew, limit, next_load, transitions)
     except (HandError, LibertyError, OSError, KeyError, tomllib.TOMLDecodeError) as e:
         print(f"hand: cannot run: {e}", file=sys.stderr)
         return 2
     for row in rows:
         print(row.line())
     fails = [r for r in rows if not r.ok]
-    print(f"hand: {len(FIGURES)} figures of {CELL} at {args.corner} against {lib_path}, {len(fails)} failures")
+    print(f"hand: {len(FIGURES)} figures and max_capacitance of {CELL} at {args.corner} against {lib_path}, "
+          f"{len(fails)} failures")
     return 1 if fails else 0
 
 

@@ -408,3 +408,40 @@ def gate_oxide_cap(models: Path, netlist: Path, subckt: str, pin: str) -> tuple[
                      f"({models.name} line {ox['line']}, .model {ox['model']}), Cox {cox:.4f} fF/um2, "
                      f"W {d['w_um']:g} um x L {d['l_um']:g} um, {c * 1e3:.4f} fF")
     return total, lines
+
+
+# max_capacitance
+
+def max_capacitance_point(lib: Group, cell: str, pin: str = "Y") -> tuple[float, float | None, float]:
+    """The pin's max_capacitance, the next load of the delay template after it (None at the top) and the
+    template's top slew, in pF and ns. A max_capacitance off the template's loads cannot be judged."""
+    try:
+        t = lib.one("lu_table_template", "delay_template")
+        slews, loads = t.index(1), t.index(2)
+        value = float(lib.one("cell", cell).one("pin", pin).attrs["max_capacitance"])
+    except (LibertyError, KeyError, ValueError) as e:
+        raise HandError(f"{cell}: no numeric max_capacitance of pin {pin} or no delay template ({e})") from None
+    hits = [k for k, load in enumerate(loads) if math.isclose(load, value, rel_tol=1e-9)]
+    if len(hits) != 1:
+        raise HandError(f"{cell}: max_capacitance {value} pF is not one load of the delay template {loads}")
+    k = hits[0]
+    return value, (loads[k + 1] if k + 1 < len(loads) else None), max(slews)
+
+
+def max_capacitance_rows(top_slew: float, limit: float, next_load: float | None,
+                         transitions: dict[float, tuple[float, float]]) -> list[Row]:
+    """At the top input slew, the slower output edge must lie within the top slew at the Liberty's
+    max_capacitance and past it at the next load of the grid, if there is one. TRANSITIONS holds the hand
+    deck's (rise, fall) transition in ns at each load in pF."""
+    rows = []
+    for load, want_within in ((limit, True), (next_load, False)):
+        if load is None:
+            continue
+        if load not in transitions:
+            raise HandError(f"no hand transition at {load} pF")
+        worst = max(transitions[load])
+        within = worst <= top_slew
+        sense = "within" if want_within else "past"
+        rows.append(Row(f"max_cap {load:g} pF", f"slower edge {worst:.4g} ns from a {top_slew:g} ns input, "
+                                                 f"must lie {sense} {top_slew:g} ns", within == want_within))
+    return rows

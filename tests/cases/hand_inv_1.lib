@@ -38,6 +38,7 @@ library ("edgetherm_hv__tt_025C_3v30") {
     pin ("Y") {
       direction : "output";
       function : "!A";
+      max_capacitance : 0.003;
       timing () {
         related_pin : "A";
         timing_sense : "negative_unate";

@@ -55,6 +55,7 @@ runner takes the slew and load from the Liberty, so the decks follow the charact
 | rise_power, fall_power | internal_power from A, at the table point | `inv_1_timing.sp` | 10 % |
 | leakage_a0, leakage_a1 | leakage_power when `!A` and when `A` | `inv_1_leakage.sp` | 5 % |
 | rise_capacitance, fall_capacitance | pin A | `inv_1_pin_cap.py` | Liberty / Cox W L from 1.0 to 1.6 |
+| max_capacitance | pin Y | `inv_1_timing.sp` at the top slew, into max_capacitance and into the next load | the slower edge within the top slew at the first load and past it at the second |
 
 The bounds have these reasons.
 
@@ -70,6 +71,15 @@ The bounds have these reasons.
 The runner also checks that the hand values of each rise and fall pair, and of the two leakage states,
 differ by more than the sum of both bounds. Otherwise a Liberty with the two swapped could pass, so that
 line fails too.
+
+### max_capacitance
+
+signoff does not judge max_capacitance, so the runner pins inv_1's at tt. It runs the timing deck again
+with the template's top slew (3.2 ns) into the Liberty's max_capacitance and into the next load of the
+grid, each in its own folder under `build/hand/tt_025C_3v30/`. The slower output edge must lie within the
+top slew at the limit and past it at the next load, so a limit one grid load too high or too low fails. In
+the run of `benches/hand/run.py` on the build of commit b32bb6b, inv_1's slower edge took 1.954 ns at
+0.15 pF and 4.215 ns at 0.389 pF, against 1.954 ns and 4.216 ns in the Liberty.
 
 ### The decks
 
