@@ -170,6 +170,26 @@ def test_tap_1_is_one_site():
     assert c.width == R.nm("site_width")
 
 
+def test_fill_1_is_one_site_with_its_ports_and_no_device_layers():
+    circ, draw = REG["fill_1"]
+    c = draw(R, "fill_1")
+    print(f"fill_1: {c.sites} site, {c.width} nm, ports {' '.join(circ.ports)}, labels {sorted(labels(c))}")
+    assert c.width == R.nm("site_width")
+    assert circ.kind == "fill" and circ.devices == ()
+    assert labels(c) == set(circ.ports) == {"VGND", "VNB", "VPB", "VPWR"}
+    for layer in ("diff", "tap", "poly", "licon1"):
+        assert region(c, layer).is_empty(), f"fill_1 carries {layer}"
+
+    # draw the wells and bands exactly as inv_1 draws them over the same columns
+    inv = REG["inv_1"][1](R, "inv_1")
+    H, side = R.nm("row_height"), R.nm("well_side_overhang")
+    window = kdb.Region(kdb.Box(-side, -H, c.width, 2 * H))
+    for layer in ("nwell", "hvi", "hvntm", "nsdm", "psdm"):
+        differ = (region(c, layer) & window) ^ (region(inv, layer) & window)
+        print(f"fill_1 {layer}: {region(c, layer).bbox()}, differs from inv_1 over {differ.bbox()}")
+        assert differ.is_empty()
+
+
 @pytest.mark.parametrize("span, landing", [
     ((1620, 1950), (1580, 1950)),    # track 1.665 lies inside, the landing grows the bottom
     ((1700, 1900), (1580, 1900)),    # track 1.665 is nearer than 2.035

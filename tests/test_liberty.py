@@ -104,9 +104,9 @@ def test_liberty_is_byte_stable(build):
 
 
 def test_cells_with_no_logic_stay_out(build):
-    tap = registry()["tap_1"][0]
-    text = liberty_text(CORNER, [INV, tap], build / "char", build / "lef")
-    assert "tap_1" not in text
+    tap, fill = registry()["tap_1"][0], registry()["fill_1"][0]
+    text = liberty_text(CORNER, [INV, tap, fill], build / "char", build / "lef")
+    assert "tap_1" not in text and "fill_1" not in text
 
 
 @pytest.mark.parametrize("damage, match", [
@@ -236,6 +236,16 @@ def test_tap_verilog_has_no_specify():
     assert "specify" not in text and "module edgetherm_hv__tap_1" in text
     with pytest.raises(ValueError, match="needs the Liberty"):
         verilog_text(INV, None, "x.lib")
+
+
+def test_fill_verilog_holds_its_supply_ports_only():
+    text = verilog_text(registry()["fill_1"][0], None, "x.lib")
+    print(text)
+    assert "module edgetherm_hv__fill_1 (VGND, VNB, VPB, VPWR);" in text
+    assert "module edgetherm_hv__fill_1 ();" in text
+    for line in ("  supply0 VGND;", "  supply0 VNB;", "  supply1 VPB;", "  supply1 VPWR;"):
+        assert line in text
+    assert not any(word in text for word in ("input", "output", "assign", "specify"))
 
 
 def test_frontend_cell_has_its_inputs_analog_pin_and_leakage(build):

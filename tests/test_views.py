@@ -8,7 +8,7 @@ import pytest
 from edgetherm_hvgen.cells import Device, registry
 from edgetherm_hvgen.rules import load
 from edgetherm_hvgen.write.cdl import cdl_text
-from edgetherm_hvgen.write.lef import LefError, cell_lef, check_pin_layer, keep_pin_layer, pin_layers, site_lef
+from edgetherm_hvgen.write.lef import CLASSES, LefError, cell_lef, check_pin_layer, keep_pin_layer, pin_layers, site_lef
 
 R = load()
 REG = registry()
@@ -41,6 +41,21 @@ def test_tap_1_cdl_has_two_ports_and_no_device():
     text = cdl_text(R, circ, "edgetherm_hvgen/cells/tap.py")
     assert ".subckt edgetherm_hv__tap_1 VGND VPWR\n" in text
     assert not any(line.startswith("X") for line in text.splitlines())
+
+
+def test_fill_1_cdl_has_its_four_supply_ports_and_no_device():
+    circ, _ = REG["fill_1"]
+    text = cdl_text(R, circ, "edgetherm_hvgen/cells/fill.py")
+    print(text)
+    assert ".subckt edgetherm_hv__fill_1 VGND VNB VPB VPWR\n" in text
+    assert not any(line.startswith("X") for line in text.splitlines())
+
+
+@pytest.mark.parametrize("name, cls", [("fill_1", "CORE SPACER"), ("tap_1", "CORE WELLTAP"), ("inv_1", "CORE")])
+def test_lef_class_by_kind(name, cls):
+    kind = REG[name][0].kind
+    print(f"{name}: kind {kind}, LEF class {CLASSES.get(kind, 'CORE')}")
+    assert CLASSES.get(kind, "CORE") == cls
 
 
 def test_frontend_cdl_has_four_ports_and_p1_as_16_fingers():

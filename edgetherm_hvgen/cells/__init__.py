@@ -26,7 +26,7 @@ class Circuit:
     ports: tuple[str, ...]    # in the order the CDL .subckt lists them
     devices: tuple[Device, ...]
     function: str = ""        # Liberty-style function of the output, "" for cells with no logic
-    kind: str = "logic"       # logic | tap | frontend
+    kind: str = "logic"       # logic | tap | fill | frontend
     inputs: tuple[str, ...] = ()
     outputs: tuple[str, ...] = ()
     analog: tuple[str, ...] = ()   # inout analog ports, such as a frontend's V_SENSOR
@@ -48,9 +48,9 @@ class Circuit:
 
 def registry():
     """Short cell name -> (Circuit, draw function)."""
-    from . import a21oi, buf, frontend, inv, tap
+    from . import a21oi, buf, fill, frontend, inv, tap
     out = {}
-    for mod in (inv, buf, a21oi, tap, frontend):
+    for mod in (inv, buf, a21oi, tap, fill, frontend):
         for name, circ in mod.CIRCUITS.items():
             out[name] = (circ, mod.draw)
     return out

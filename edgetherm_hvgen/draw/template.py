@@ -78,17 +78,18 @@ def draw_tap_strips(c: CellLayout) -> None:
 
 
 def draw_template(c: CellLayout, kind: str) -> None:
-    """Wells, rails and implants of a logic, tap or frontend cell.
+    """Wells, rails and implants of a logic, fill, tap or frontend cell.
 
     Tap and frontend cells draw their own tap strips, which end at the side edges, so their edge bands
-    reach past both side edges. Only logic cells carry the VPB and VNB ports.
+    reach past both side edges. Logic and fill cells have no taps and carry the VPB and VNB ports.
     """
-    if kind not in ("logic", "tap", "frontend"):
+    if kind not in ("logic", "fill", "tap", "frontend"):
         raise ValueError(f"template kind {kind!r}")
+    tapless = kind in ("logic", "fill")
     draw_wells(c)
     draw_rails(c)
-    draw_implants(c, 0 if kind == "logic" else c.r.nm("tap_implant_overhang"))
-    if kind == "logic":
+    draw_implants(c, 0 if tapless else c.r.nm("tap_implant_overhang"))
+    if tapless:
         draw_body_ports(c)
     else:
         draw_tap_strips(c)

@@ -13,6 +13,9 @@ from ..rules import Rules
 SITE = f"{LIBRARY}_site"
 TCL = Path(__file__).with_name("lef_write.tcl")
 
+# LEF class of each cell kind, CORE for any other
+CLASSES = {"tap": "CORE WELLTAP", "fill": "CORE SPACER"}
+
 
 class LefError(RuntimeError):
     """A LEF that Magic wrote cannot be read, or an analog pin lies on a layer other than its own."""
@@ -140,7 +143,7 @@ def cell_lef(circ: Circuit, gds: Path, out: Path, workdir: Path, r: Rules) -> No
     An analog port keeps only its strip's layer under its PORT, and the rest of its net becomes OBS.
     """
     name = full_name(circ.cell)
-    cls = "CORE WELLTAP" if circ.kind == "tap" else "CORE"
+    cls = CLASSES.get(circ.kind, "CORE")
     pins = " ".join(f"{p}:{d}:{u}" for p in circ.ports for d, u in [circ.pin_use(p)])
     env = dict(os.environ, LEF_CELL=name, LEF_GDS=str(gds.resolve()), LEF_OUT=str(out.resolve()),
                LEF_CLASS=cls, LEF_SITE=SITE, LEF_PINS=pins)
