@@ -6,7 +6,8 @@ import re
 
 import pytest
 
-from cases.template_cases import CASES, draw, move_edge, pin_edge_at_landing, write
+from cases.template_cases import CASES, diff_box, draw, move_edge, pin_edge_at_landing, strip_box, write
+from edgetherm_hvgen.cells import registry
 from edgetherm_hvgen.checks import template
 from edgetherm_hvgen.checks.template import check_cell, main
 from edgetherm_hvgen.rules import DEFAULT, load
@@ -63,6 +64,28 @@ def test_command_fails_one_faulty_cell(rules, tmp_path, capsys):
     out = capsys.readouterr().out.splitlines()
     assert out[0].startswith("FAIL edgetherm_hv__inv_1: nwell: ")
     assert out[-2:] == ["PASS edgetherm_hv__tap_1", "template-check: 2 cells, 1 failed"]
+
+
+def test_fill_1_is_of_kind_fill(rules):
+    kind = registry()["fill_1"][0].kind
+    print(f"fill_1: registry kind {kind}, template kinds {', '.join(template.KINDS)}")
+    assert kind == "fill" and kind in template.KINDS
+
+
+def test_command_fails_fill_with_diffusion_or_a_tap(rules, tmp_path, capsys):
+    paths = [write(draw(rules, "fill_1"), tmp_path)]
+    for folder, edit in (("diff", diff_box("ndiff_floor", "ndiff_top")), ("tap", strip_box("ntap_bottom", "ntap_top"))):
+        c = draw(rules, "fill_1")
+        edit(c)
+        (tmp_path / folder).mkdir()
+        paths.append(write(c, tmp_path / folder))
+    assert main([str(p) for p in paths]) == 1
+    out = capsys.readouterr().out.splitlines()
+    print("\n".join(out))
+    assert out[0] == "PASS edgetherm_hv__fill_1"
+    assert out[1].startswith("FAIL edgetherm_hv__fill_1: diffusion: a fill cell carries diffusion")
+    assert out[2].startswith("FAIL edgetherm_hv__fill_1: taps: a fill cell carries tap shapes")
+    assert out[-1] == "template-check: 3 cells, 2 failed"
 
 
 def test_command_fails_missing_gds(tmp_path, capsys):

@@ -12,7 +12,10 @@ from ..rules import RuleError, Rules, load
 
 V_SENSOR = "V_SENSOR"
 BODY_PORTS = ("VPB", "VNB")
-KINDS = ("logic", "tap", "frontend")
+RAILS = ("VGND", "VPWR")
+KINDS = ("logic", "fill", "tap", "frontend")
+# kinds that leave their taps to tap_1 and carry the body ports
+TAPLESS = ("logic", "fill")
 
 
 class CannotCheck(Exception):
@@ -195,7 +198,7 @@ def _hvntm(c: _Cell, out: list[str]) -> None:
 def _implant_bands(c: _Cell) -> dict[str, list[tuple[kdb.Box, str]]]:
     """The psdm and nsdm bands of the cell's kind, each with the keys that place it. Tap and frontend cells
     draw tap strips to their side edges, so their edge bands reach past them."""
-    e = 0 if c.kind == "logic" else c.nm("tap_implant_overhang")
+    e = 0 if c.kind in TAPLESS else c.nm("tap_implant_overhang")
     rows = (("psdm", -e, "edge_psdm_bottom", "edge_psdm_top"),
             ("nsdm", 0, "edge_psdm_top", "implant_split"),
             ("psdm", 0, "implant_split", "edge_nsdm_bottom"),
@@ -221,13 +224,13 @@ def _implants(c: _Cell, out: list[str]) -> None:
 
 def _taps(c: _Cell, out: list[str]) -> None:
     tap = c.region("tap")
-    if c.kind == "logic":
+    if c.kind in TAPLESS:
         if not tap.is_empty():
-            out.append(f"taps: a logic cell carries tap shapes at {c.span(tap.bbox())}, tap_1 holds the taps")
+            out.append(f"taps: a {c.kind} cell carries tap shapes at {c.span(tap.bbox())}, tap_1 holds the taps")
         for port, layer in (("VPB", "nwell_pin"), ("VNB", "pwell_pin")):
             a, b = c.r.layer(layer)
             if not any(t.string == port for t in c.texts(layer)):
-                out.append(f"taps: no {port} port text on {layer} {a}/{b}, which a logic cell carries")
+                out.append(f"taps: no {port} port text on {layer} {a}/{b}, which a {c.kind} cell carries")
         return
 
     # match each strip of a tap or frontend cell exactly, with its implant and a licon
@@ -269,6 +272,9 @@ def _diffusion(c: _Cell, out: list[str]) -> None:
     W = c.W
     floor, ceiling, inset = c.nm("ndiff_floor"), c.nm("pdiff_ceiling"), c.nm("diff_side_inset")
     diff = c.region("diff")
+    if c.kind == "fill" and not diff.is_empty():
+        out.append(f"diffusion: a fill cell carries diffusion at {c.span(diff.bbox())}, it holds no device")
+        return
     for p in (diff & c.region("nsdm")).each():
         b = p.bbox()
         if b.bottom < floor:
@@ -319,7 +325,24 @@ def _nearest_landing(c: _Cell, pin: kdb.Polygon) -> tuple[int, int, kdb.Box] | N
     return best[1:]
 
 
+def _fill_ports(c: _Cell, out: list[str]) -> None:
+    """Refuse any text but the rails and the body ports, and any pin_layer shape, in a fill cell."""
+    for li in c.ly.layer_indexes():
+        for t in kdb.Texts(c.top.begin_shapes_rec(li)).each():
+            if t.string not in RAILS + BODY_PORTS:
+                info = c.ly.get_info(li)
+                out.append(f"pin: a fill cell carries {t.string} text on {info.layer}/{info.datatype} at "
+                           f"({c.um(t.x)}, {c.um(t.y)}) um, its only ports are {', '.join(RAILS + BODY_PORTS)}")
+    layer = f"{c.r.choice('pin_layer')}_pin"
+    shapes = c.region(layer)
+    if not shapes.is_empty():
+        out.append(f"pin: a fill cell carries {layer} shapes at {c.span(shapes.bbox())}, it has no signal pin")
+
+
 def _pins(c: _Cell, out: list[str]) -> None:
+    if c.kind == "fill":
+        _fill_ports(c, out)
+        return
     layer = f"{c.r.choice('pin_layer')}_pin"
     pins = list(c.region(layer).each())
     texts = c.texts(layer)
@@ -417,7 +440,8 @@ ITEMS = (_outline, _rails, _nwell, _hvi, _hvntm, _implants, _taps, _diffusion, _
 def _needed(r: Rules, kind: str) -> tuple[str, ...]:
     rail = r.choice("rail_layer")
     base = ("prboundary", rail, f"{rail}_pin", "li1", "nwell", "hvi", "hvntm", "nsdm", "psdm")
-    return base + {"logic": ("diff",), "tap": ("tap", "licon1"), "frontend": ("tap", "licon1", "diff")}[kind]
+    return base + {"logic": ("diff",), "fill": (), "tap": ("tap", "licon1"),
+                   "frontend": ("tap", "licon1", "diff")}[kind]
 
 
 # ---------------------------------------------------------------------------------------------- API

@@ -118,6 +118,12 @@ def swap_implants(c: CellLayout) -> None:
             c.box(layer, b.left, b.bottom, b.right, b.top)
 
 
+def diff_box(bottom_key: str, top_key: str):
+    """An edit that adds a diffusion box from BOTTOM_KEY to TOP_KEY, diff_side_inset from both side edges."""
+    return lambda c: c.box("diff", nm(c, "diff_side_inset"), nm(c, bottom_key),
+                           c.width - nm(c, "diff_side_inset"), nm(c, top_key))
+
+
 def strip_box(bottom_key: str, top_key: str, dy=lambda c: 0):
     """An edit that adds a tap box x 0..W from BOTTOM_KEY to TOP_KEY, raised by DY(c) nm."""
     return lambda c: c.box("tap", 0, nm(c, bottom_key) + dy(c), c.width, nm(c, top_key) + dy(c))
@@ -383,28 +389,29 @@ def not_in_registry(r, folder):
 
 
 # ---------------------------------------------------------------------------------------------- cases
-L, T, F = "inv_1", "tap_1", "frontend_ss16"
+L, T, F, FL = "inv_1", "tap_1", "frontend_ss16", "fill_1"
 SPLIT = "implant_split"
 OVER = "tap_implant_overhang"
 BOTH = ((L, ""), (T, "tap_1 "))
+FILL = ((FL, "fill_1 "),)
 SIDES = (("left", 1), ("right", -1))          # a side edge and the step that moves it inwards
 EDGE_BANDS = (("psdm", from_y("edge_psdm_bottom")), ("nsdm", to_y("edge_nsdm_top")))
 
 
-def _well_overhangs(layer: str) -> list[tuple]:
-    """LAYER one step short of well_side_overhang on each side, for both cells."""
+def _well_overhangs(layer: str, cells=BOTH) -> list[tuple]:
+    """LAYER one step short of well_side_overhang on each side, for both cells or for CELLS."""
     return [(f"{prefix}{layer} overhang one step short on the {side}", cell, edge(layer, side, inward), layer)
-            for cell, prefix in BOTH for side, inward in SIDES]
+            for cell, prefix in cells for side, inward in SIDES]
 
 
-def _edge_bands() -> list[tuple]:
-    """Each edge of the two edge bands one grid step each way, for both cells."""
+def _edge_bands(cells=BOTH) -> list[tuple]:
+    """Each edge of the two edge bands one grid step each way, for both cells or for CELLS."""
     moves = (("edge psdm bottom", lambda s: edge("psdm", "bottom", s, from_y("edge_psdm_bottom"))),
              ("edge psdm top", lambda s: boundary("edge_psdm_top", "psdm", "nsdm", s)),
              ("edge nsdm bottom", lambda s: boundary("edge_nsdm_bottom", "psdm", "nsdm", s)),
              ("edge nsdm top", lambda s: edge("nsdm", "top", s, to_y("edge_nsdm_top"))))
     return [(f"{prefix}{name} one step {way}", cell, move(steps), "implant")
-            for cell, prefix in BOTH for name, move in moves for way, steps in (("low", -1), ("high", 1))]
+            for cell, prefix in cells for name, move in moves for way, steps in (("low", -1), ("high", 1))]
 
 
 def _band_overhangs(cell: str) -> list[tuple]:
@@ -577,6 +584,31 @@ CASES = [_edited(*a) for a in [
     ("frontend_ss16 V_SENSOR run along the VGND rail band", F, v_sensor_met2_on_rail, "V_SENSOR"),
     ("logic cell V_SENSOR one step right of v_sensor_x", L, both(add_v_sensor, edge("met2", "right", 1)),
      "V_SENSOR"),
+
+    # fill: wells, bands and rails as a logic cell, its body ports, no diffusion, no tap and no other pin
+    ("clean fill_1", FL, None, None),
+    ("fill_1 VPWR met1 rail one step narrow", FL, edge("met1", "bottom", 1, vpwr), "rail"),
+    ("fill_1 nwell bottom one step low", FL, edge("nwell", "bottom", -1), "nwell"),
+    ("fill_1 nwell top one step low", FL, edge("nwell", "top", -1), "nwell"),
+    *_well_overhangs("nwell", FILL),
+    ("fill_1 hvi bottom one step high", FL, edge("hvi", "bottom", 1), "hvi"),
+    *_well_overhangs("hvi", FILL),
+    ("fill_1 hvntm top one step high", FL, edge("hvntm", "top", 1), "hvntm"),
+    ("fill_1 without hvntm", FL, lambda c: drop(c, "hvntm"), "layers"),
+    ("fill_1 implant split one step up", FL, boundary(SPLIT, "nsdm", "psdm", 1), "implant"),
+    *_edge_bands(FILL),
+    ("fill_1 psdm overhang as a tap cell's", FL, both(
+        edge_at("psdm", "left", past_left(OVER), 0, EDGE_BANDS[0][1]),
+        edge_at("psdm", "right", past_right(OVER), 0, EDGE_BANDS[0][1])), "implant"),
+    ("fill_1 with an n-diffusion", FL, diff_box("ndiff_floor", "ndiff_top"), "diffusion"),
+    ("fill_1 with a p-diffusion", FL, diff_box("pdiff_bottom", "pdiff_ceiling"), "diffusion"),
+    ("fill_1 with a p-tap strip", FL, strip_box("ptap_bottom", "ptap_top"), "taps"),
+    ("fill_1 with an n-tap strip", FL, strip_box("ntap_bottom", "ntap_top"), "taps"),
+    ("fill_1 without its VPB text", FL, lambda c: drop(c, "nwell_pin", "VPB"), "taps"),
+    ("fill_1 without its VNB text", FL, lambda c: drop(c, "pwell_pin", "VNB"), "taps"),
+    ("fill_1 with a signal pin", FL,
+     lambda c: c.pin("li1", "A", 0, mid_row(c), c.width, mid_row(c) + nm(c, "m1_pitch")), "pin"),
+    ("fill_1 with a V_SENSOR text", FL, lambda c: c.text("met2_pin", "V_SENSOR", c.width // 2, mid_row(c)), "pin"),
 ]] + [
     # inputs the check cannot judge, each of which fails
     Case("missing GDS", missing_gds, "gds"),

@@ -14,7 +14,9 @@ make template-check
 
 Each GDS must hold one top cell named `edgetherm_hv__CELL`, where CELL is a cell of the generator's
 registry. The check takes the cell's kind from the registry. A logic cell leaves its taps to tap_1 and
-carries the VPB and VNB ports. A tap cell and a frontend draw their own tap strips and carry no body ports.
+carries the VPB and VNB ports. A fill cell, such as fill_1, is judged as a logic cell for its rails, wells
+and bands, and it carries no diffusion and no pin but its rails and body ports. A tap cell and a frontend
+draw their own tap strips and carry no body ports.
 Every length comes from the rule table, so the check holds no number of its own.
 
 The command prints one `PASS CELL` line, or one `FAIL CELL: ITEM: ...` line for each failure, and a last
@@ -32,10 +34,10 @@ x 0 to W at any y.
 | nwell | n-well covers x -`well_side_overhang` to W + `well_side_overhang`, y `nwell_bottom` to `nwell_top`, and none lies below `nwell_bottom` in the column. More n-well above `nwell_top` is allowed. |
 | hvi | hvi covers x -`well_side_overhang` to W + `well_side_overhang`, y `hvi_bottom` to `hvi_top`, and every n-well shape. |
 | hvntm | hvntm covers x 0 to W, y `hvntm_bottom` to `hvntm_top`, none lies outside that band in the column, and every n-diffusion (diff under nsdm) lies inside the band. |
-| implant | psdm is exactly `edge_psdm_bottom` to `edge_psdm_top` and `implant_split` to `edge_nsdm_bottom`, and nsdm is exactly `edge_psdm_top` to `implant_split` and `edge_nsdm_bottom` to `edge_nsdm_top`, all x 0 to W. In a tap cell or a frontend, the two edge bands, and only those, reach `tap_implant_overhang` past both side edges. |
-| taps | A logic cell has no tap shapes and carries VPB on nwell_pin and VNB on pwell_pin. A tap cell or a frontend has exactly two tap strips, the p-tap at x 0 to W, y `ptap_bottom` to `ptap_top` under psdm, and the n-tap at x 0 to W, y `ntap_bottom` to `ntap_top` under nsdm. Each strip holds a licon, and the cell carries no VPB or VNB text. |
-| diffusion | Every n-diffusion starts at or above `ndiff_floor`, every p-diffusion ends at or below `pdiff_ceiling`, and every diffusion keeps `diff_side_inset` from both side edges. |
-| pin | Every li1 pin shape has its text and holds a whole mcon of `mcon_size`, centred where a met1 track (y = `m1_offset` + k `m1_pitch`) crosses a vertical track (x = `vtrack_offset` + k `vtrack_pitch`). |
+| implant | psdm is exactly `edge_psdm_bottom` to `edge_psdm_top` and `implant_split` to `edge_nsdm_bottom`, and nsdm is exactly `edge_psdm_top` to `implant_split` and `edge_nsdm_bottom` to `edge_nsdm_top`, all x 0 to W. In a tap cell or a frontend, the two edge bands, and only those, reach `tap_implant_overhang` past both side edges. In a logic or fill cell, none does. |
+| taps | A logic or fill cell has no tap shapes and carries VPB on nwell_pin and VNB on pwell_pin. A tap cell or a frontend has exactly two tap strips, the p-tap at x 0 to W, y `ptap_bottom` to `ptap_top` under psdm, and the n-tap at x 0 to W, y `ntap_bottom` to `ntap_top` under nsdm. Each strip holds a licon, and the cell carries no VPB or VNB text. |
+| diffusion | Every n-diffusion starts at or above `ndiff_floor`, every p-diffusion ends at or below `pdiff_ceiling`, and every diffusion keeps `diff_side_inset` from both side edges. A fill cell has no diffusion. |
+| pin | Every li1 pin shape has its text and holds a whole mcon of `mcon_size`, centred where a met1 track (y = `m1_offset` + k `m1_pitch`) crosses a vertical track (x = `vtrack_offset` + k `vtrack_pitch`). A fill cell has no li1 pin shape and no text other than VGND, VPWR, VPB and VNB. |
 | V_SENSOR | A frontend must carry a met2 pin text V_SENSOR, and any other cell may. The text's met2 is one box over the full row height, centred on `v_sensor_x` at mid-row, and it spreads no wider inside a rail's band. No other met2 in the cell lies closer than `vtrack_pitch` to it, no via from it lands in a rail's band, and no met1 that it reaches touches a rail. No V_SENSOR text may sit on li1 or met1. |
 
 The pin item judges each pin after merging its boxes, because a landing may straddle two boxes of one pin.
