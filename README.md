@@ -33,7 +33,7 @@ below that edge.
 | hvntm (MV N+ tip implant) | y 0.35 to 1.695 um, full width | `hvntm_bottom`, `hvntm_top` |
 | n-diffusion | y 0.535 to 1.51 um, at least 0.15 um from the side edges | `ndiff_floor`, `ndiff_top`, `diff_side_inset` |
 | p-diffusion | y 2.18 to 3.715 um, at least 0.15 um from the side edges | `pdiff_bottom`, `pdiff_ceiling`, `diff_side_inset` |
-| taps | separate, so logic cells have no taps and keep VPB and VNB as ports, and `tap_1` ties them. A frontend draws its own tap strips as `tap_1` does. | `[policy]` |
+| taps | separate, so logic cells and `fill_1` have no taps and keep VPB and VNB as ports, and `tap_1` ties them. A frontend draws its own tap strips as `tap_1` does. | `[policy]` |
 | tap spacing | at most 62 sites (29.76 um) between `tap_1` cells, for LU.2 and LU.3 | `tap_pitch_max` |
 | V_SENSOR | a frontend's full-height met2 strip, centred at x 0.72 um on vertical track 1 | `v_sensor_x` |
 
@@ -50,6 +50,7 @@ below that edge.
 | `edgetherm_hv__buf_8` | X = A, two stages | 20 | 39.072 um2 | first stage three inv_1 fingers, second stage eight |
 | `edgetherm_hv__a21oi_1` | Y = !((A1 & A2) \| B1) | 7 | 13.6752 um2 | every nfet W 0.75 um, every pfet W 1.5 um |
 | `edgetherm_hv__tap_1` | n-well to VPWR, substrate to VGND, ports VPWR and VGND | 1 | 1.9536 um2 | none |
+| `edgetherm_hv__fill_1` | filler with the rails, implant bands, n-well and hvi, ports VGND, VNB, VPB and VPWR | 1 | 1.9536 um2 | none |
 | `edgetherm_hv__frontend_ss16` | thermal-sensor frontend, P1 discharges V_SENSOR while SEL is high (`doc/frontend.md`) | 31 | 60.5616 um2 | P1 16 fingers of W 0.84 um, inverter as inv_1 |
 | the other four release cells | listed in `signoff/pending` | | | not drawn yet |
 
@@ -58,9 +59,9 @@ below that edge.
 `signoff run signoff/edgetherm_hv.toml`, every drawn cell passes drc, abutment, lvs, pex and lef. The six
 logic cells also pass original, logic, liberty and arcs at tt and ss, and their area goals. frontend_ss16 passes original and every binding spec row of its bench at tt,
 ss and ff, which stands in for its logic and arcs, and its three faults are caught. The areas are that run's.
-signoff compares no cell without devices with the kit's cells, so tap_1 has no original item, and it has
-no logic to judge. frontend_ss16's Liberty cell holds its SEL and V_SENSOR capacitances and its leakage, and
-no arcs (`doc/characterisation.md`).
+signoff compares no cell without devices with the kit's cells, so tap_1 and fill_1 have no original item,
+and they have no logic to judge. frontend_ss16's Liberty cell holds its SEL and V_SENSOR capacitances and
+its leakage, and no arcs (`doc/characterisation.md`).
 
 No logic cell is larger than the kit's own 3.3 V cell of the same function and drive. The goals in
 `signoff/edgetherm_hv.goals.toml` hold each logic cell's area to that bound, and each of the six logic
