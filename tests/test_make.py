@@ -74,3 +74,26 @@ def test_central_liberty_holds_exactly_the_cells_of_central_toml():
     written = set(line[0].split("--out build/lib/central")[1].split("&&")[0].split())
     assert written == {c.removeprefix("edgetherm_hv__") for c in cells}
     assert all(path[0].startswith("build/lib/central/") for path in libs)
+
+
+def filler(tmp_path: Path, design: Path | None, *overrides: str) -> str:
+    """FILL_CELLS as the flow reads it: the design's config.mk first, then the platform's."""
+    platform = ROOT / "flow" / "platform" / "edgetherm_hv" / "config.mk"
+    if design is None:
+        design = tmp_path / "config.mk"
+        design.write_text(f"export PLATFORM_DIR = {platform.parent}\n")
+    p = subprocess.run(["make", "--no-print-directory", "-f", str(design), "-f", str(platform),
+                        "--eval", "show: ; @echo $(FILL_CELLS)", "show", *overrides],
+                       cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert p.returncode == 0, p.stderr
+    return p.stdout.strip()
+
+
+def test_platform_fills_with_fill_1_and_the_central_block_with_tap_1(tmp_path):
+    central = ROOT / "flow" / "central_select" / "config.mk"
+    found = {"a design of its own": filler(tmp_path, None), "central select": filler(tmp_path, central),
+             "central select, FILL_CELLS given": filler(tmp_path, central, "FILL_CELLS=edgetherm_hv__fill_1")}
+    for design, cell in found.items():
+        print(f"filler of {design}: {cell}")
+    assert found == {"a design of its own": "edgetherm_hv__fill_1", "central select": "edgetherm_hv__tap_1",
+                     "central select, FILL_CELLS given": "edgetherm_hv__fill_1"}

@@ -32,6 +32,11 @@ export SKIP_GATE_CLONING = 1
 export SKIP_PIN_SWAP = 1
 export REMOVE_ABC_BUFFERS = 0
 
+# fill with tap_1
+# signoff/central.toml signs off the five central cells, and the routed block may hold no other, so the
+# block fills its gaps with tap_1 instead of the platform's fill_1.
+export FILL_CELLS = edgetherm_hv__tap_1
+
 # run the design's hooks
 export PRE_FLOORPLAN_TCL = $(DESIGN_DIR)/keep_netlist.tcl
 export PRE_TAPCELL_TCL = $(DESIGN_DIR)/place_frontends.tcl

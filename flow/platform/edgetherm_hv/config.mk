@@ -23,12 +23,15 @@ export GDS_FILES = $(sort $(wildcard $(EDGETHERM_BUILD)/gds/*.gds)) $(ADDITIONAL
 # place on the library's own site
 export PLACE_SITE = edgetherm_hv_site
 
-# tap and fill with tap_1
-# tap_1 is also the filler until fill_1 exists, because a gap of 1 to 4 sites between HV wells breaks
-# nwell.8 (2.0 um) and hvi.2a (0.7 um).
+# tap with tap_1 and fill with the design's filler
+# Every gap in a row must be filled with a cell that carries the HV wells, because a gap of 1 to 4 sites
+# between HV wells breaks nwell.8 (2.0 um) and hvi.2a (0.7 um). fill_1 and tap_1 both carry them.
+# FILL_CELLS is fill_1, the library's filler, for a design that does not set it. The central select block
+# sets tap_1 in its own config.mk, because it holds the central cells of signoff/central.toml only, and
+# fill_1 is not one of them.
 export TAP_CELL_NAME = edgetherm_hv__tap_1
 export TAPCELL_TCL ?= $(PLATFORM_DIR)/tapcell.tcl
-export FILL_CELLS ?= edgetherm_hv__tap_1
+export FILL_CELLS ?= edgetherm_hv__fill_1
 
 # leave out the tie-cell repair
 # The library has no tie cell until conb_1 is drawn, so a netlist on this platform must hold no constant.

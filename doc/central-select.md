@@ -33,7 +33,7 @@ truth table and each net's function.
 | `edgetherm_hv__inv_1` | 10 | input and predecode complements |
 | `edgetherm_hv__a21oi_1` | 14 | six predecode NORs and eight select NORs |
 | `edgetherm_hv__frontend_ss16` | 8 | one a row, in one column |
-| `edgetherm_hv__tap_1` | 24 taps, 198 fillers | taps, and the filler until fill_1 exists |
+| `edgetherm_hv__tap_1` | 24 taps, 198 fillers | taps, and the filler, because the block holds central cells only |
 
 The testbench `flow/central_select/central_select_tb.v` applies all 16 values of EN and A and compares
 each frontend's own SEL pin with the table. `tests/test_central_select.py` runs it with iverilog on the
@@ -67,11 +67,15 @@ lines.
 
 | file | what |
 |---|---|
-| `config.mk` | The kit's sky130_fd_sc_hd technology LEF where it lies under `PDK_ROOT`, the library's site and cell LEFs, the tt Liberty and the GDS under `build/`, tap_1 as tap and filler, and the sky130hd KLayout set-up where it lies. |
+| `config.mk` | The kit's sky130_fd_sc_hd technology LEF where it lies under `PDK_ROOT`, the library's site and cell LEFs, the tt Liberty and the GDS under `build/`, tap_1 as tap, fill_1 as filler unless the design sets `FILL_CELLS`, and the sky130hd KLayout set-up where it lies. |
 | `make_tracks.tcl` | li1 and met1 on the rule table's met1 tracks (0.37 um, offset 0.185 um) and vertical tracks (0.48 um, offset 0.24 um), met2 on the vertical tracks, met3 to met5 as the technology LEF. |
 | `pdn.tcl` | met1 followpin rails 0.48 um wide (`rail_width`), met4 and met5 straps. |
 | `tapcell.tcl` | tap_1 at both row ends and at most 62 sites (`tap_pitch_max`, 29.76 um) after the last tap, moved left past any fixed cell. |
 | `setRC.tcl` | The sky130hd platform's file, sourced where it lies, because the metal stack is the same. |
+
+Every gap in a row needs a filler that carries the HV wells, because a gap of 1 to 4 sites between HV
+wells breaks nwell.8 and hvi.2a. fill_1 and tap_1 both carry them. The central select block fills with
+tap_1, because `signoff/central.toml` signs off the five central cells and fill_1 is not one of them.
 
 Note that met2's vertical tracks are 0.48 um apart, not the technology LEF's 0.46 um, so that the
 V_SENSOR strip and its shields lie on router tracks. The die and core origins must then be multiples of
@@ -81,7 +85,7 @@ V_SENSOR strip and its shields lie on router tracks. The die and core origins mu
 
 | file | hook | what |
 |---|---|---|
-| `config.mk` | | The die of 48.00 x 40.70 um, a core of eight rows of 80 sites, and the settings that keep the netlist as written. |
+| `config.mk` | | The die of 48.00 x 40.70 um, a core of eight rows of 80 sites, tap_1 as filler, and the settings that keep the netlist as written. |
 | `constraint.sdc` | | A virtual clock of 20 ns, input delays of 2 ns, and at most 18 ns from the inputs to every frontend's SEL pin. |
 | `keep_netlist.tcl` | before the floorplan | Connects the supplies, then marks every instance and signal net dont_touch. |
 | `place_frontends.tcl` | before tap insertion | Fixes frontend0 to frontend7 one site from the row start, one a row, in the row's orientation. |
