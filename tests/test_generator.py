@@ -106,7 +106,7 @@ def test_a_finger_wider_than_the_template_fails():
 
 
 @pytest.mark.parametrize("name, sites", [("inv_1", 3), ("inv_2", 5), ("inv_4", 8), ("buf_2", 7), ("buf_8", 20),
-                                         ("a21oi_1", 7)])
+                                         ("a21oi_1", 7), ("conb_1", 3)])
 def test_logic_cell_width(name, sites):
     c = REG[name][1](R, name)
     print(f"{name}: {c.sites} sites, {c.width} nm")
@@ -115,7 +115,7 @@ def test_logic_cell_width(name, sites):
 
 # area of the kit's 3.3 V cell of the same function and drive, um2
 AREA_BOUND = {"inv_1": 5.8608, "inv_2": 9.768, "inv_4": 15.6288, "buf_2": 13.6752, "buf_8": 39.072,
-              "a21oi_1": 13.6752}
+              "a21oi_1": 13.6752, "conb_1": 9.768}
 
 
 def over_bound(name, c):
@@ -163,6 +163,51 @@ def test_buf_8_joins_its_x_drains_and_each_stage_gates():
     counts = sorted((gates & kdb.Region(p)).count() // 2 for p in region(c, "poly").each())
     print(f"buf_8: gates a poly shape {counts}")
     assert counts == [3, 8]
+
+
+RAILS = ("VPWR", "VGND")
+
+
+@pytest.mark.parametrize("name", LOGIC)
+def test_no_device_gate_is_on_a_rail_in_the_schematic(name):
+    circ = REG[name][0]
+    print(f"{name}: gates on {sorted({d.g for d in circ.devices})}")
+    assert not [d.name for d in circ.devices if d.g in RAILS]
+
+
+@pytest.mark.parametrize("name", LOGIC)
+def test_no_gate_contact_is_on_a_rail_in_the_drawing(name):
+    # find the li1 of each poly contact and expect none of it to reach a rail's li1
+    c = REG[name][1](R, name)
+    li, poly = region(c, "li1"), region(c, "poly")
+    contacts = (region(c, "licon1") & poly) - region(c, "diff")
+    rails = kdb.Region()
+    for y in (0, c.height):
+        rails.insert(kdb.Box(0, y - 1, c.width, y + 1))
+    nets = li.interacting(contacts)
+    print(f"{name}: {contacts.count()} poly contacts on {nets.count()} li1 shapes")
+    assert contacts.count() and nets.interacting(rails).is_empty()
+
+
+def test_conb_1_ties_each_output_to_the_other_gate():
+    circ = REG["conb_1"][0]
+    wiring = {(d.model, d.d, d.g, d.s, d.b) for d in circ.devices}
+    print(f"conb_1: {wiring}")
+    assert wiring == {("pfet", "HI", "LO", "VPWR", "VPB"), ("nfet", "LO", "HI", "VGND", "VNB")}
+    assert (circ.inputs, circ.outputs) == ((), ("HI", "LO"))
+    assert (circ.function_of("HI"), circ.function_of("LO")) == ("1", "0")
+
+
+def test_a_conb_1_row_with_two_contacts_leaves_no_room_for_its_bands():
+    from edgetherm_hvgen.cells import conb
+    old = dict(conb.SIZES["conb_1"])
+    try:
+        # 0.59 um holds a second contact, which lifts the VGND strap into the HI band's room
+        conb.SIZES["conb_1"]["wn"] = 0.59
+        with pytest.raises(ValueError, match="no li.3 room for the HI and LO bands"):
+            conb.draw(R, "conb_1")
+    finally:
+        conb.SIZES["conb_1"].update(old)
 
 
 def test_tap_1_is_one_site():

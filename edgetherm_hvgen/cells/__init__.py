@@ -30,6 +30,11 @@ class Circuit:
     inputs: tuple[str, ...] = ()
     outputs: tuple[str, ...] = ()
     analog: tuple[str, ...] = ()   # inout analog ports, such as a frontend's V_SENSOR
+    functions: tuple[tuple[str, str], ...] = ()   # (output, function) where outputs differ, as in a tie cell
+
+    def function_of(self, pin: str) -> str:
+        """Liberty-style function of the output PIN."""
+        return dict(self.functions).get(pin, self.function)
 
     def pin_use(self, port: str) -> tuple[str, str]:
         """LEF DIRECTION and USE of a port, from its name and role."""
@@ -48,9 +53,9 @@ class Circuit:
 
 def registry():
     """Short cell name -> (Circuit, draw function)."""
-    from . import a21oi, buf, frontend, inv, tap
+    from . import a21oi, buf, conb, frontend, inv, tap
     out = {}
-    for mod in (inv, buf, a21oi, tap, frontend):
+    for mod in (inv, buf, a21oi, conb, tap, frontend):
         for name, circ in mod.CIRCUITS.items():
             out[name] = (circ, mod.draw)
     return out

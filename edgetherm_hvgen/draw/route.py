@@ -27,9 +27,14 @@ def strap_column(c: CellLayout, row: Row, i: int, y_from: int, y_to: int) -> Box
 def gate_contact(c: CellLayout, x_centre: int) -> Box:
     """A poly contact in the template's gate-contact row with its npc; returns the licon box.
     The gate poly must already cover it by licon.8/8a."""
+    return poly_contact(c, x_centre, c.r.nm("gate_contact_bottom"))
+
+
+def poly_contact(c: CellLayout, x_centre: int, y0: int) -> Box:
+    """A poly contact with its bottom at Y0 and its npc; returns the licon box.
+    The poly must already cover it by licon.8/8a."""
     r = c.r
     ct = r.nm("licon_size")
-    y0 = r.nm("gate_contact_bottom")
     x0 = x_centre - ct // 2
     x0 -= x0 % c.grid
     c.box("licon1", x0, y0, x0 + ct, y0 + ct)
