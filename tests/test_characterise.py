@@ -9,9 +9,11 @@ import pytest
 
 from edgetherm_hvgen.characterise import CellSpec, CharacteriseError, Corner, cell_stamp, characterise_cell
 from edgetherm_hvgen.characterise import pool
-from edgetherm_hvgen.characterise.decks import FunctionError, SETTLE_TOLERANCE, DeckError, arcs, no_output_deck, number
-from edgetherm_hvgen.characterise.tables import (check_settled, check_tail, no_output_tables, parse_log,
-                                                 parse_no_output_log, tables, worst)
+from edgetherm_hvgen.characterise.decks import (FunctionError, SETTLE_TOLERANCE, DeckError, arcs, no_output_deck,
+                                                number, tie_deck)
+from edgetherm_hvgen.characterise.tables import (TIE_LEAKAGE_FLOOR_A, check_settled, check_tail, no_output_tables,
+                                                 parse_log, parse_no_output_log, parse_tie_log, tables, tie_tables,
+                                                 worst)
 
 CASES = Path(__file__).resolve().parent / "cases" / "char"
 TT = Corner("tt_025C_3v30", "tt", 3.3, 25.0)
@@ -21,6 +23,9 @@ BROKEN = CellSpec("test_inv_broken", ("A",) + SUPPLIES + ("Y",), ("A",), ("Y",),
 A21OI = CellSpec("test_a21oi", ("A1", "A2", "B1") + SUPPLIES + ("Y",), ("A1", "A2", "B1"), ("Y",),
                  "!((A1&A2)|B1)")
 FRONTEND = CellSpec("test_frontend", ("SEL", "VGND", "VPWR", "V_SENSOR"), ("SEL",), (), "", ("V_SENSOR",))
+TIE_FUNCTIONS = (("HI", "1"), ("LO", "0"))
+CONB = CellSpec("test_conb", ("HI", "LO") + SUPPLIES, (), ("HI", "LO"), "", (), TIE_FUNCTIONS)
+SWAPPED = CellSpec("test_conb_swapped", ("HI", "LO") + SUPPLIES, (), ("HI", "LO"), "", (), TIE_FUNCTIONS)
 SLEWS_NS = [0.05, 1.0]
 LOADS_PF = [0.002, 0.05]
 
@@ -218,6 +223,79 @@ def test_no_output_deck_refuses_an_unknown_port():
                        3.3, 25.0, 2.5e-10)
 
 
+# ---- result lines of a tie cell ---------------------------------------------------------------
+
+def good_tie_log() -> str:
+    return "\n".join(["Circuit: test", "LEAK 0 i=-5.55112E-17", "LEVEL HI v=3.3", "LEVEL LO v=5.30687E-17",
+                      "DONE", ""])
+
+
+def test_good_tie_lines_parse():
+    current, levels = parse_tie_log(good_tie_log(), ("HI", "LO"))
+    print(f"current {current} A, levels {levels}")
+    assert current == -5.55112e-17 and levels == {"HI": 3.3, "LO": 5.30687e-17}
+
+
+@pytest.mark.parametrize("change, message", [
+    (("LEVEL HI v=3.3", "LEVEL HI 3.3"), "garbled level line"),
+    (("LEVEL HI v=3.3", "LEVEL HI v="), "is not a number"),
+    (("LEVEL LO v=5.30687E-17", "LEVEL HI v=0"), "unexpected level of HI"),
+    (("LEVEL LO v=5.30687E-17", "LEVEL X v=0"), "unexpected level of X"),
+    (("LEAK 0 i=-5.55112E-17", "LEAK 0 i=abc"), "is not a number"),
+    (("LEAK 0 i=-5.55112E-17", "LEAK 1 i=0"), "unexpected leakage vector 1"),
+])
+def test_garbled_tie_line_fails(change, message):
+    old, new = change
+    with pytest.raises(CharacteriseError, match=message):
+        parse_tie_log(good_tie_log().replace(old, new, 1), ("HI", "LO"))
+
+
+@pytest.mark.parametrize("drop, message", [
+    ("LEVEL LO", "no level line for output LO"),
+    ("LEAK 0", "no leakage line"),
+    ("DONE", "did not reach its end"),
+])
+def test_missing_tie_line_fails(drop, message):
+    log = "\n".join(line for line in good_tie_log().splitlines() if not line.startswith(drop))
+    with pytest.raises(CharacteriseError, match=message):
+        parse_tie_log(log, ("HI", "LO"))
+
+
+@pytest.mark.parametrize("pin, level", [("HI", 3.3 * (1 - 1.01 * SETTLE_TOLERANCE)),
+                                        ("LO", 3.3 * 1.01 * SETTLE_TOLERANCE)])
+def test_tie_output_just_off_its_rail_fails(pin, level):
+    levels = dict({"HI": 3.3, "LO": 0.0}, **{pin: level})
+    print(f"{pin} at {level:.4f} V")
+    with pytest.raises(CharacteriseError, match=f"output {pin} is at"):
+        tie_tables(("HI", "LO"), dict(TIE_FUNCTIONS), 0.0, levels, 3.3)
+    tie_tables(("HI", "LO"), dict(TIE_FUNCTIONS), 0.0, {"HI": 3.3 * (1 - 0.99 * SETTLE_TOLERANCE),
+                                                        "LO": 3.3 * 0.99 * SETTLE_TOLERANCE}, 3.3)
+
+
+@pytest.mark.parametrize("current, power", [(-5.55112e-17, 0.0), (2.08e-17, 0.0), (TIE_LEAKAGE_FLOOR_A, 0.0),
+                                            (-TIE_LEAKAGE_FLOOR_A, 0.0), (-2e-15, 6.6e-06), (-1e-12, 0.0033)])
+def test_tie_leakage_under_the_floor_reads_as_none(current, power):
+    leakage = tie_tables(("HI", "LO"), dict(TIE_FUNCTIONS), current, {"HI": 3.3, "LO": 0.0}, 3.3)
+    print(f"{current} A from VPWR: {leakage}")
+    assert leakage == [{"when": "", "power_nw": power}]
+
+
+def test_tie_output_with_no_function_fails():
+    with pytest.raises(CharacteriseError, match="output LO has no function"):
+        tie_tables(("HI", "LO"), {"HI": "1"}, 0.0, {"HI": 3.3, "LO": 0.0}, 3.3)
+
+
+def test_tie_deck_reads_every_output_and_refuses_an_input():
+    deck = tie_deck("test_conb", CONB.ports, CONB.outputs, Path("x.spice"), "m", "tt", 3.3, 25.0)
+    print(deck)
+    assert "option gmin=1e-15" in deck and deck.count('echo "LEVEL') == 2
+    assert "xdut n_hi n_lo vgnd vgnd vpwr vpwr test_conb" in deck
+    with pytest.raises(DeckError, match="neither an output nor a supply"):
+        tie_deck("x", ("A",) + CONB.ports, CONB.outputs, Path("x.spice"), "m", "tt", 3.3, 25.0)
+    with pytest.raises(DeckError, match="needs an output"):
+        tie_deck("x", SUPPLIES, (), Path("x.spice"), "m", "tt", 3.3, 25.0)
+
+
 # ---- worst side state -------------------------------------------------------------------------
 
 SLOW = {"delay": 2e-10, "transition": 5e-11, "energy": 1e-13}
@@ -302,7 +380,7 @@ def test_missing_netlist_fails(tmp_path):
 def runs(tmp_path_factory):
     """Characterise the test netlists at tt on a 2 x 2 grid, all at once on the worker pool."""
     root = tmp_path_factory.mktemp("char")
-    specs = (INV, BROKEN, A21OI, FRONTEND)
+    specs = (INV, BROKEN, A21OI, FRONTEND, CONB, SWAPPED)
     tasks = [lambda s=s: characterise_cell(s, CASES / f"{s.subckt}.spice", TT, root / s.subckt, SLEWS_NS,
                                            LOADS_PF, model_load_s=0.0)
              for s in specs]
@@ -353,6 +431,26 @@ def test_frontend_has_a_positive_sel_capacitance_and_two_leakage_states(runs):
     assert [x["when"] for x in result["leakage"]] == ["!SEL", "SEL"]
     assert all(x["power_nw"] > 0 for x in result["leakage"])
     assert result["run"]["ngspice_processes"] == 1
+
+
+def test_tie_has_its_outputs_at_their_rails_and_one_leakage_state(runs):
+    result = runs["test_conb"]
+    assert not isinstance(result, Exception), result
+    json.dumps(result)
+    print(f"levels {result['output_levels_v']}, {result['vpwr_current_a']} A from VPWR, leakage {result['leakage']}")
+    assert result["arcs"] == [] and result["pins"] == {}
+    assert result["output_levels_v"]["HI"] == pytest.approx(3.3, abs=1e-6)
+    assert result["output_levels_v"]["LO"] == pytest.approx(0.0, abs=1e-6)
+    assert abs(result["vpwr_current_a"]) <= TIE_LEAKAGE_FLOOR_A
+    assert result["leakage"] == [{"when": "", "power_nw": 0.0}]
+    assert result["run"]["ngspice_processes"] == 1
+
+
+def test_tie_with_its_outputs_swapped_fails(runs):
+    error = runs["test_conb_swapped"]
+    print(error)
+    assert isinstance(error, CharacteriseError)
+    assert "output HI is at" in str(error)
 
 
 def test_broken_netlist_fails(runs):

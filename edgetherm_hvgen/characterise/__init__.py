@@ -8,10 +8,11 @@ from pathlib import Path
 
 from .. import kit_path
 from .decks import (CharacteriseError, arcs, capacitance_runs, characterisation_deck, input_vectors, no_output_deck,
-                    number, subckt_ports)
+                    number, subckt_ports, tie_deck)
 from .pool import model_load_seconds as _model_load_seconds
 from .pool import run_ngspice, stamp
-from .tables import CAP_LOAD_F, THRESHOLDS, cap_point, no_output_tables, parse_log, parse_no_output_log, tables
+from .tables import (CAP_LOAD_F, THRESHOLDS, cap_point, no_output_tables, parse_log, parse_no_output_log,
+                     parse_tie_log, tables, tie_tables)
 
 __all__ = ["CellSpec", "Corner", "CharacteriseError", "SLEWS_NS", "LOADS_PF", "characterise_cell",
            "cell_stamp", "default_models", "load_corners", "model_load_seconds", "spec_of"]
@@ -30,14 +31,17 @@ LOADS_PF = [0.0005, 0.00129, 0.00335, 0.00866, 0.0224, 0.058, 0.15, 0.389, 1.01]
 @dataclass(frozen=True)
 class CellSpec:
     """A cell as the characteriser sees it. Supplies are the ports VPWR, VGND, VPB (tied to VPWR) and
-    VNB (tied to VGND), and every other port is an input, the output or an analog port. A cell with no
-    output, such as a frontend, gets pin capacitances and leakage only."""
+    VNB (tied to VGND), and every other port is an input, an output or an analog port. A cell with no
+    output, such as a frontend, gets pin capacitances and leakage only. A cell with outputs and no input,
+    such as a tie cell, gets its one leakage state once each output is found at the rail its function
+    names."""
     subckt: str
     ports: tuple[str, ...]       # in the order of the netlist's .subckt line
     inputs: tuple[str, ...]
     outputs: tuple[str, ...]
     function: str                # Liberty syntax, of the one output, "" with no output
     analog: tuple[str, ...] = ()
+    functions: tuple[tuple[str, str], ...] = ()   # (output, function) of a tie cell's outputs
 
 
 @dataclass(frozen=True)
@@ -76,7 +80,7 @@ def load_corners(limits: Path) -> dict[str, Corner]:
 def spec_of(circuit, subckt: str) -> CellSpec:
     """The CellSpec of a registry Circuit."""
     return CellSpec(subckt, tuple(circuit.ports), tuple(circuit.inputs), tuple(circuit.outputs), circuit.function,
-                    tuple(circuit.analog))
+                    tuple(circuit.analog), tuple(circuit.functions))
 
 
 def cell_stamp(spec: CellSpec, netlist: Path, corner: Corner, slews_ns: list[float], loads_pf: list[float],
@@ -107,8 +111,20 @@ def run_cell(spec: CellSpec, netlist_path: Path, corner: Corner, run_dir: Path, 
     inputs = tuple(spec.inputs)
     slews_s = [s * 1e-9 for s in slews_ns]
     loads_f = [c * 1e-12 for c in loads_pf]
+    tie = {}
 
-    if spec.outputs:
+    if spec.outputs and not inputs:
+        # run the tie deck
+        deck = tie_deck(spec.subckt, ports, tuple(spec.outputs), netlist, models, corner.process, corner.vdd,
+                        corner.temp)
+        log = run_ngspice(deck, Path(run_dir), "characterise", models)
+
+        # read the supply current and check each output at its rail
+        current, levels = parse_tie_log(log, tuple(spec.outputs))
+        leakage = tie_tables(tuple(spec.outputs), dict(spec.functions), current, levels, corner.vdd)
+        pins, arcs_out = {}, []
+        tie = {"output_levels_v": levels, "vpwr_current_a": current}
+    elif spec.outputs:
         # write and run the one deck
         arc_list = arcs(inputs, tuple(spec.outputs), spec.function)
         deck = characterisation_deck(spec.subckt, ports, inputs, spec.outputs[0], arc_list, netlist,
@@ -145,6 +161,7 @@ def run_cell(spec: CellSpec, netlist_path: Path, corner: Corner, run_dir: Path, 
         "pins": pins,
         "arcs": arcs_out,
         "leakage": leakage,
+        **tie,
         "run": {"ngspice_processes": 1, "wall_s": round(time.perf_counter() - start, 2)},
     }
 

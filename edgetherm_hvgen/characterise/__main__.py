@@ -4,7 +4,7 @@
                                            [--workers N] [CELL ...]
 
 CELL is a short name such as inv_1 (default: every logic and frontend cell of the registry). A frontend gets
-its input capacitances and leakage only, and a tap is left out. The corners default to
+its input capacitances and leakage only, a tie cell its leakage only, and a tap is left out. The corners default to
 those of the configuration's [[corner]] tables, and their process, vdd and temp come from the limits
 file that the configuration includes. Each job reads build/extracted/CELL.spice and writes
 build/char/CORNER/CELL.json, and build/char/summary.json holds the run's figures.
@@ -138,6 +138,9 @@ def main(argv=None) -> int:
         states = sum(len(a["side_states"]) for a in result["arcs"])
         if result["arcs"]:
             what = f"{states} arc state(s) x {len(SLEWS_NS)} slews x {len(LOADS_PF)} loads"
+        elif "output_levels_v" in result:
+            what = (f"tie, {len(result['output_levels_v'])} output(s) at their rails, "
+                    f"{result['vpwr_current_a']:.3g} A from VPWR")
         else:
             what = f"no output, {len(result['pins'])} input(s) and {len(result['leakage'])} leakage state(s)"
         print(f"{job.cell} {job.corner.name}: {what} in {run['ngspice_processes']} ngspice process, "

@@ -385,6 +385,39 @@ def characterisation_deck(subckt: str, ports: tuple[str, ...], inputs: tuple[str
     return "\n".join(lines) + "\n"
 
 
+def tie_deck(subckt: str, ports: tuple[str, ...], outputs: tuple[str, ...], netlist: Path, models: str,
+             process: str, vdd: float, temp: float) -> str:
+    """One ngspice deck for a cell with outputs and no inputs, such as a tie cell: the operating point with
+    the outputs open, solved at LEAKAGE_GMIN, with the current from VPWR and the level of each output.
+
+    Result lines:
+        LEAK 0 i=<i(vpwr) in A>
+        LEVEL <output> v=<volts>
+        DONE
+    """
+    if not outputs:
+        raise DeckError(f"{subckt}: a tie cell needs an output")
+    for port in ports:
+        if port.upper() not in SUPPLY_PORTS and port not in outputs:
+            raise DeckError(f"{subckt}: port {port} is neither an output nor a supply")
+    for pin in outputs:
+        if pin not in ports:
+            raise DeckError(f"{subckt}: pin {pin} is not a port of the netlist")
+
+    lines = _header(f"{subckt}: characterisation deck, tie", models, process, temp)
+    lines += [f".include {netlist}", f"vpwr vpwr 0 dc {number(vdd)}", "vgnd vgnd 0 dc 0"]
+    lines += [f"xdut {' '.join(node(p) for p in ports)} {subckt}"]
+    lines += [".control", "set num_threads=1", "set rndseed=1", "set numdgt=7"]
+    lines += [f"save {' '.join(f'v({node(p)})' for p in outputs)} i(vpwr)"]
+
+    # solve the operating point and read the supply current and each output's level
+    lines += [f"option gmin={number(LEAKAGE_GMIN)}", "op", 'echo "LEAK 0 i=$&i(vpwr)"']
+    for k, pin in enumerate(outputs):
+        lines += [f"let level{k} = v({node(pin)})", f'echo "LEVEL {pin} v=$&level{k}"']
+    lines += ['echo "DONE"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def window_s(slew_s: float, load_f: float) -> float:
     """The window of one input edge: its ramp and the time the output takes to settle."""
     return slew_s / 0.6 + SETTLE_BASE_S + load_f * SETTLE_S_PER_F

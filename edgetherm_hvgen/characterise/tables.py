@@ -6,10 +6,17 @@ import math
 import re
 from pathlib import Path
 
-from .decks import (CAP_KEYS, RESULT_KEYS, SETTLE_TOLERANCE, Arc, CharacteriseError, capacitance_runs,
+from .decks import (CAP_KEYS, RESULT_KEYS, SETTLE_TOLERANCE, Arc, CharacteriseError, Function, capacitance_runs,
                     input_vectors, when, window_s)
 
 THRESHOLDS = {"input_pct": 50, "output_pct": 50, "slew_lower_pct": 20, "slew_upper_pct": 80, "slew_derate": 1.0}
+
+# A tie cell's current from VPWR at or under this is read as no leakage. Once a tie settles, every channel
+# and junction of its devices sits at zero bias and the kit's models give them no gate current, so ngspice
+# returns only the rounding of the operating point, from -6e-17 A to 6e-17 A for conb_1 at the three
+# corners. The floor lies well above that and well under the 9e-15 A of inv_1 with A high, the smallest
+# leakage of the other cells.
+TIE_LEAKAGE_FLOOR_A = 1e-15
 
 # Significant digits kept in the JSON, as many as ngspice prints
 DIGITS = 6
@@ -143,6 +150,45 @@ def parse_no_output_log(log: str, n_runs: int, n_vectors: int):
         raise CharacteriseError(f"no capacitance line for run {missing[0]} ({len(missing)} of {n_runs} missing)")
     _check_done(done)
     return leak, [runs[k] for k in range(n_runs)]
+
+
+def parse_tie_log(log: str, outputs: tuple[str, ...]):
+    """Read the LEAK and LEVEL lines of a tie deck's log.
+
+    Returns (the current of VPWR's source in A, {output: volts}). A missing, repeated, garbled or non-numeric
+    line raises CharacteriseError, as in parse_log.
+    """
+    levels: dict[str, float] = {}
+
+    def read_line(words: list[str], line: str, where: str) -> None:
+        if len(words) != 3 or not words[2].startswith("v="):
+            raise CharacteriseError(f"{where}: garbled level line {line.strip()!r}")
+        if words[1] not in outputs or words[1] in levels:
+            raise CharacteriseError(f"{where}: unexpected level of {words[1]}")
+        levels[words[1]] = _value(words[2][2:], f"{where}, {words[1]}")
+
+    (current,), done = _read_log(log, "LEVEL", 1, read_line)
+
+    # check every output's level came
+    missing = [pin for pin in outputs if pin not in levels]
+    if missing:
+        raise CharacteriseError(f"no level line for output {', '.join(missing)}")
+    _check_done(done)
+    return current, levels
+
+
+def tie_tables(outputs: tuple[str, ...], functions: dict[str, str], current_a: float, levels: dict[str, float],
+               vdd: float) -> list:
+    """The one leakage state of a tie cell in the JSON's units, once each output is found at its rail."""
+    for pin in outputs:
+        if pin not in functions:
+            raise CharacteriseError(f"output {pin} has no function")
+        target = vdd * Function(functions[pin], ())({})
+        if abs(levels[pin] - target) > SETTLE_TOLERANCE * vdd:
+            raise CharacteriseError(f"output {pin} is at {levels[pin]:.4g} V at the operating point, not within "
+                                    f"{SETTLE_TOLERANCE:.0%} of vdd of {target:.4g} V")
+    power = 0.0 if abs(current_a) <= TIE_LEAKAGE_FLOOR_A else _round(-current_a * vdd * 1e9)
+    return [{"when": "", "power_nw": power}]
 
 
 def worst(candidates: list[dict]) -> dict:
