@@ -7,7 +7,7 @@ from edgetherm_hvgen.cells import Circuit, registry
 from edgetherm_hvgen.checks import specify
 from edgetherm_hvgen.libread import LibertyError, parse, read
 from edgetherm_hvgen.write.liberty import liberty_text, max_capacitance
-from edgetherm_hvgen.write.verilog import SPECIFY_POINT, verilog_text
+from edgetherm_hvgen.write.verilog import SPECIFY_POINT, verilog_expr, verilog_text
 
 CORNER = "tt_025C_3v30"
 SLEWS = [0.02, 0.05, 0.1, 0.2, 0.5, 1.0, 2.0]
@@ -16,6 +16,7 @@ INV = registry()["inv_1"][0]
 NOR = Circuit(cell="nor2t_1", ports=("A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"), devices=(),
               function="!(A|B)", inputs=("A", "B"), outputs=("Y",))
 FRONTEND = registry()["frontend_ss16"][0]
+CONB = registry()["conb_1"][0]
 
 
 def table(base: float) -> list[list[float]]:
@@ -48,13 +49,22 @@ def frontend_json() -> dict:
     return data
 
 
+def tie_json() -> dict:
+    data = char_json(CONB)
+    data["cell"] = "edgetherm_hv__conb_1"
+    data["leakage"] = [{"when": "", "power_nw": 0.0}]
+    data["output_levels_v"] = {"HI": 3.3, "LO": 5.30687e-17}
+    data["vpwr_current_a"] = -5.55112e-17
+    return data
+
+
 @pytest.fixture
 def build(tmp_path):
     (tmp_path / "char" / CORNER).mkdir(parents=True)
     (tmp_path / "lef").mkdir()
-    for circ in (INV, NOR, FRONTEND):
+    for circ in (INV, NOR, FRONTEND, CONB):
         name = f"edgetherm_hv__{circ.cell}"
-        data = frontend_json() if circ is FRONTEND else char_json(circ)
+        data = {FRONTEND: frontend_json, CONB: tie_json}.get(circ, lambda: char_json(circ))()
         (tmp_path / "char" / CORNER / f"{name}.json").write_text(json.dumps(data))
         width = "14.880" if circ is FRONTEND else "1.440"
         (tmp_path / "lef" / f"{name}.lef").write_text(f"MACRO {name}\n  SIZE {width} BY 4.070 ;\nEND {name}\n")
@@ -374,3 +384,96 @@ def test_liberty_writes_each_output_its_own_max_capacitance(build):
     limit = {c: float(lib.one("cell", f"edgetherm_hv__{c}").one("pin", "Y").attrs["max_capacitance"])
              for c in ("inv_1", "nor2t_1")}
     assert limit == {"inv_1": LOADS[4], "nor2t_1": LOADS[-1]}
+
+
+# tie cell
+
+def test_tie_cell_has_constant_outputs_area_and_one_leakage_state(build):
+    print("writing a Liberty with conb_1 from a synthetic characterisation")
+    lib = parse(liberty_text(CORNER, [INV, CONB], build / "char", build / "lef"))
+    cell = lib.one("cell", "edgetherm_hv__conb_1")
+    assert float(cell.attrs["area"]) == pytest.approx(1.44 * 4.07)
+    assert [g.name for g in cell.sub("pg_pin")] == ["VGND", "VNB", "VPB", "VPWR"]
+    assert [g.name for g in cell.sub("pin")] == ["HI", "LO"]
+    for pin, function in (("HI", "1"), ("LO", "0")):
+        attrs = cell.one("pin", pin).attrs
+        print(f"{pin}: {attrs}")
+        assert attrs == {"direction": "output", "function": function, "related_power_pin": "VPWR",
+                         "related_ground_pin": "VGND"}
+        assert not cell.one("pin", pin).groups
+    (leak,) = cell.sub("leakage_power")
+    assert leak.attrs == {"value": "0"} and cell.attrs["cell_leakage_power"] == "0"
+
+
+def test_tie_cell_leaves_the_other_cells_byte_for_byte(build):
+    before = liberty_text(CORNER, [INV, NOR, FRONTEND], build / "char", build / "lef")
+    after = liberty_text(CORNER, [INV, NOR, FRONTEND, CONB], build / "char", build / "lef")
+    start = after.index('  cell ("edgetherm_hv__conb_1")')
+    end = after.index('  cell ("edgetherm_hv__frontend_ss16")')
+    print(after[start:end])
+    assert after[:start] + after[end:] == before
+
+
+@pytest.mark.parametrize("damage, match", [
+    (lambda d: d["arcs"].append(char_json(INV)["arcs"][0]), "a tie cell has no arcs"),
+    (lambda d: d["pins"].update(HI={"rise_capacitance_pf": 0.001, "fall_capacitance_pf": 0.001}),
+     "a tie cell has no arcs and no pin capacitance"),
+    (lambda d: d.update(leakage=[]), "no leakage state"),
+    (lambda d: d["leakage"].append({"when": "", "power_nw": 0.0}), "one leakage state"),
+    (lambda d: d["leakage"][0].update(when="HI"), "one leakage state with no condition"),
+    (lambda d: d["leakage"][0].update(power_nw=float("nan")), "not a finite number"),
+    (lambda d: d.pop("leakage"), "no 'leakage'"),
+    (lambda d: d.update(corner="ss_100C_3v00"), "corner"),
+])
+def test_damaged_tie_characterisation_fails(build, damage, match):
+    spoil(build, "conb_1", damage)
+    with pytest.raises(ValueError, match=match):
+        liberty_text(CORNER, [INV, CONB], build / "char", build / "lef")
+
+
+def test_missing_tie_characterisation_fails(build):
+    (build / "char" / CORNER / "edgetherm_hv__conb_1.json").unlink()
+    with pytest.raises(FileNotFoundError, match="no characterisation"):
+        liberty_text(CORNER, [INV, CONB], build / "char", build / "lef")
+
+
+def test_tie_output_of_another_function_fails(build):
+    from dataclasses import replace
+    odd = replace(CONB, functions=(("HI", "1"), ("LO", "!HI")))
+    with pytest.raises(ValueError, match="function '!HI', not 0 or 1"):
+        liberty_text(CORNER, [INV, odd], build / "char", build / "lef")
+
+
+def test_tie_verilog_assigns_constants_with_supplies_and_no_specify():
+    text = verilog_text(CONB, None, "x.lib")
+    print(text)
+    lines = text.splitlines()
+    assert "module edgetherm_hv__conb_1 (" in lines
+    assert lines.index("  output HI,") < lines.index("  output LO") < lines.index(");")
+    powered = lines[lines.index("`ifdef USE_POWER_PINS"):lines.index("`endif")]
+    assert powered[1:] == ["  inout VGND,", "  inout VNB,", "  inout VPB,", "  inout VPWR,"]
+    assert ["  supply0 VGND;", "  supply0 VNB;", "  supply1 VPB;", "  supply1 VPWR;"] == [
+        x for x in lines if x.startswith("  supply")]
+    assert "  assign HI = 1'b1;" in lines and "  assign LO = 1'b0;" in lines
+    assert "specify" not in text and "index_1" not in text
+
+
+def test_verilog_of_a_constant_function():
+    assert (verilog_expr("1"), verilog_expr("0"), verilog_expr("!A")) == ("1'b1", "1'b0", "~A")
+
+
+def test_specify_check_passes_a_tie_with_no_specify_block_and_no_arc(build, capsys):
+    lib_file, paths = write_views(build, (INV, CONB))
+    assert specify.check(read(lib_file), paths) == []
+    out = capsys.readouterr().out
+    print(out)
+    assert "edgetherm_hv__conb_1: no Liberty arc and no specify block, a cell with no timing" in out
+    assert specify.main([str(lib_file)] + [str(p) for p in paths]) == 0
+
+
+def test_specify_tie_with_a_liberty_arc_and_no_specify_block_fails(build):
+    lib_file, paths = write_views(build, (INV, CONB))
+    edit(lib_file, 'function : "1";', 'function : "1";\n      timing () {\n        related_pin : "LO";\n      }')
+    fails = specify.check(read(lib_file), paths)
+    print(fails)
+    assert fails == ["edgetherm_hv__conb_1: the Liberty has arcs and the Verilog no specify block"]

@@ -16,7 +16,8 @@ TABLES = (("cell_rise", "delay"), ("cell_fall", "delay"), ("rise_transition", "d
           ("fall_transition", "delay"))
 ENERGY = (("rise_power", "rise_energy_pj"), ("fall_power", "fall_energy_pj"))
 
-# Cell kinds in the Liberty. A frontend has its inputs, its analog pins and leakage, and no arcs.
+# Cell kinds in the Liberty. A frontend has its inputs, its analog pins and leakage, and no arcs. A logic
+# cell with no input is a tie cell, with constant outputs and one leakage state.
 KINDS = ("logic", "frontend")
 
 
@@ -159,7 +160,8 @@ def _leakage(w: Writer, data: dict) -> None:
     for e in leak:
         w.open("leakage_power ()")
         w.put(f"value : {num(e['power_nw'])};")
-        w.put(f'when : "{e["when"]}";')
+        if e["when"]:
+            w.put(f'when : "{e["when"]}";')
         w.close()
 
 
@@ -269,6 +271,30 @@ def _frontend_cell(w: Writer, circ, data: dict, area: float) -> None:
     w.close()
 
 
+def _tie_cell(w: Writer, circ, data: dict, area: float) -> None:
+    """A tie cell: outputs of constant function and one leakage state with no condition, and no inputs,
+    timing or internal power."""
+    name = full_name(circ.cell)
+    if data["arcs"] or data["pins"]:
+        raise ValueError(f"{name}: a tie cell has no arcs and no pin capacitance, the characterisation holds "
+                         f"{len(data['arcs'])} arc(s) and {len(data['pins'])} pin(s)")
+    if len(data["leakage"]) != 1 or data["leakage"][0]["when"]:
+        raise ValueError(f"{name}: a tie cell has one leakage state with no condition, the characterisation "
+                         f"holds {len(data['leakage'])} with conditions {[e['when'] for e in data['leakage']]}")
+    _cell_head(w, circ, data, area)
+    for pin in sorted(circ.outputs):
+        function = circ.function_of(pin)
+        if function not in ("0", "1"):
+            raise ValueError(f"{name}: output {pin} of a tie cell has function {function!r}, not 0 or 1")
+        w.open(f'pin ("{pin}")')
+        w.put('direction : "output";')
+        w.put(f'function : "{function}";')
+        w.put('related_power_pin : "VPWR";')
+        w.put('related_ground_pin : "VGND";')
+        w.close()
+    w.close()
+
+
 def liberty_text(corner: str, cells: list, char_dir: Path, lef_dir: Path) -> str:
     """The Liberty of one corner from the Circuits in CELLS. Cells of no kind in KINDS, such as taps, are
     left out."""
@@ -286,7 +312,7 @@ def liberty_text(corner: str, cells: list, char_dir: Path, lef_dir: Path) -> str
     _header(w, corner, first["vdd"], first["temp"], first["thresholds"], first["index_slew_ns"],
             first["index_load_pf"])
     for c in sorted(written, key=lambda c: c.cell):
-        write = _frontend_cell if c.kind == "frontend" else _logic_cell
+        write = _frontend_cell if c.kind == "frontend" else _logic_cell if c.inputs else _tie_cell
         write(w, c, data[c.cell], lef_area(lef_dir / f"{full_name(c.cell)}.lef", c.cell))
     w.close()
     return "\n".join(w.lines) + "\n"

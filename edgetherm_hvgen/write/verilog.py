@@ -14,7 +14,10 @@ SUPPLY_NETS = (("VGND", "supply0"), ("VNB", "supply0"), ("VPB", "supply1"), ("VP
 
 
 def verilog_expr(function: str) -> str:
-    """A Liberty function as a Verilog expression: !, & and | become ~, & and |."""
+    """A Liberty function as a Verilog expression: !, & and | become ~, & and |, and a constant 0 or 1
+    becomes 1'b0 or 1'b1."""
+    if function.strip() in ("0", "1"):
+        return f"1'b{function.strip()}"
     allowed = set("!&|() ")
     for ch in function:
         if not (ch.isalnum() or ch == "_" or ch in allowed):
@@ -61,6 +64,12 @@ def verilog_text(circ, lib: Group | None, lib_name: str) -> str:
         body = [f"module {name} ("] + _ports(circ) + [");", "`ifndef USE_POWER_PINS"] + supplies
         body += ["`endif", "endmodule"]
         return "\n".join(head + ["`timescale 1ns / 1ps", "`celldefine"] + body + ["`endcelldefine"]) + "\n"
+    if circ.kind == "logic" and not circ.inputs:
+        head.append("// A tie cell: constant outputs, with no timing.")
+        body = [f"module {name} ("] + _ports(circ) + [");", "`ifndef USE_POWER_PINS"] + supplies + ["`endif"]
+        body += [f"  assign {out} = {verilog_expr(circ.function_of(out))};" for out in circ.outputs]
+        body.append("endmodule")
+        return "\n".join(head + ["`timescale 1ns / 1ps", "`celldefine"] + body + ["`endcelldefine"]) + "\n"
     if circ.kind != "logic":
         head.append("// A cell with no logic: its supplies only.")
         body = ["`ifdef USE_POWER_PINS", f"module {name} ({', '.join(circ.ports)});"]
@@ -78,7 +87,7 @@ def verilog_text(circ, lib: Group | None, lib_name: str) -> str:
     body = [f"module {name} ("] + _ports(circ) + [");"]
     body += ["`ifndef USE_POWER_PINS"] + supplies + ["`endif"]
     for out in circ.outputs:
-        body.append(f"  assign {out} = {verilog_expr(circ.function)};")
+        body.append(f"  assign {out} = {verilog_expr(circ.function_of(out))};")
     body.append("  specify")
     for out in circ.outputs:
         for pin in circ.inputs:
