@@ -8,8 +8,8 @@
 #   make template-check  the project's own template check on every built GDS
 #   make characterise    characterise the logic and frontend cells at the Liberty corners, into build/char/
 #   make specify-check   the project's own check that each Verilog specify delay is its Liberty entry
-#   make hand-check      inv_1's Liberty, and frontend_ss16's pin capacitances and leakage, against the
-#                        hand calculations and second simulations in benches/hand, and the drive check
+#   make hand-check      inv_1's Liberty, frontend_ss16's pin capacitances and leakage, and conb_1's leakage,
+#                        against the hand calculations and second simulations in benches/hand, and the drive check
 #   make frontend-hand   the frontend bench against its second simulations and hand calculation, at every corner,
 #                        on the extracted frontend_ss16
 #   make kit-context     our characteriser on the kit's nearest sky130_fd_sc_hd cells, for information only;
@@ -95,12 +95,13 @@ specify-check: verilog
 	$(PY) -m edgetherm_hvgen.checks.specify $(BUILD)/lib/$(LIB)__$(firstword $(CORNERS)).lib \
 	  $(foreach c,$(CELLS),$(BUILD)/verilog/$(LIB)__$(c).v)
 
-# compare inv_1's Liberty, then frontend_ss16's pin capacitances and leakage, at the first corner with
-# benches/hand, then the stronger cells' input capacitance with inv_1's by their gate area
+# compare inv_1's Liberty, then frontend_ss16's pin capacitances and leakage, then conb_1's leakage, at the
+# first corner with benches/hand, then the stronger cells' input capacitance with inv_1's by their gate area
 hand-check: lib extract
 	$(STAMP)
 	$(PY) benches/hand/run.py --build $(BUILD) --corner $(firstword $(CORNERS))
 	$(PY) benches/hand/frontend_liberty_run.py --build $(BUILD) --corner $(firstword $(CORNERS))
+	$(PY) benches/hand/conb_liberty_run.py --build $(BUILD) --corner $(firstword $(CORNERS))
 	$(PY) -m edgetherm_hvgen.checks.drive $(BUILD)/lib/$(LIB)__$(firstword $(CORNERS)).lib $(DRIVE)
 
 # compare the frontend bench with benches/hand at every corner of the limits file
