@@ -73,6 +73,27 @@ The analog port is measured on a second instance of the cell with supplies of it
 instance keeps its analog ports open and VPWR's current is that instance's alone. Note that a selected
 frontend conducts from V_SENSOR to VGND, so the charge in that state is no capacitance.
 
+## Tie cells
+
+A tie cell such as conb_1 has outputs and no input, so it has no arcs and no pin capacitance. Its job runs
+one ngspice process with a deck of its own, which solves the operating point with the outputs open at gmin
+1e-15 S. The job fails unless each output lies within 1 % of vdd of the rail that its function names, so a
+tie whose outputs are swapped is caught.
+
+| figure | method |
+|---|---|
+| leakage | vdd times the current from VPWR at the operating point, in nW, one state with no condition |
+
+The result also keeps each output's level as `output_levels_v` and the current it read as `vpwr_current_a`.
+
+Note that conb_1's leakage is written as 0. Once HI and LO settle, no channel or junction of its two devices
+carries a bias, the kit's thick-oxide models have no gate current, and the extracted netlist holds no n-well
+diode. The current from VPWR is then the rounding of the operating point alone, and it takes either sign.
+The characteriser reads a tie's current at or under 1e-15 A as no leakage (`TIE_LEAKAGE_FLOOR_A` in
+`edgetherm_hvgen/characterise/tables.py`). In the `make` run of commit ef17679, conb_1's results hold
+-5.55e-17 A at tt and 2.08e-17 A at ss. The smallest leakage of the other cells, inv_1's with A high, is
+9.5e-15 A at tt.
+
 ## Grid
 
 Both corners use one grid of 7 input slews by 9 output loads, stated in
@@ -119,17 +140,20 @@ which `signoff/central.toml` reads, because signoff's liberty check fails a Libe
 configuration does not list. A logic cell has its supplies as `pg_pin` groups (VPWR, VGND, VPB and VNB), and
 one timing group and one internal power group for each arc. A frontend ties its own wells, so its
 `pg_pin` groups are VPWR and VGND only. Its SEL is an input with its capacitance, and V_SENSOR is an
-`inout` pin with `is_analog : true` and its capacitance, with no function and no timing. tap_1 has no
-logic and stays out, as the kit's tap cells stay out of its Liberty. Numbers carry six significant digits
-and every list is sorted, so a rebuild from the same characterisation gives the same bytes.
+`inout` pin with `is_analog : true` and its capacitance, with no function and no timing. A tie cell has a
+logic cell's `pg_pin` groups, each output with its function `"1"` or `"0"` and no timing, internal power or
+`max_capacitance`, and one `leakage_power` group with no `when`. tap_1 has no logic and stays out, as the
+kit's tap cells stay out of its Liberty. Numbers carry six significant digits and every list is sorted, so a
+rebuild from the same characterisation gives the same bytes.
 
 Each logic cell's Verilog module has a functional `assign`, its supplies as ports under `USE_POWER_PINS`
-(or as `supply0` and `supply1` nets without it), and a specify block. A frontend's module has its ports and
-supplies only. Every specify delay is the tt Liberty's `cell_rise` and `cell_fall` at one table point,
+(or as `supply0` and `supply1` nets without it), and a specify block. A tie cell's module assigns its
+constants, such as `assign HI = 1'b1;`, with its supplies as a logic cell's and no specify block. A
+frontend's module has its ports and supplies only. Every specify delay is the tt Liberty's `cell_rise` and `cell_fall` at one table point,
 index_1[3] and index_2[3] counted from 0 (0.253 ns input slew, 0.00866 pF load). The point is
 `SPECIFY_POINT` in `edgetherm_hvgen/write/verilog.py`, and each file's header states it.
 `make specify-check` confirms each delay against its Liberty entry, and it passes a cell such as a frontend
-that has neither a Liberty arc nor a specify block.
+or a tie cell that has neither a Liberty arc nor a specify block.
 
 ## Characterising a netlist that is not the library's
 
@@ -147,4 +171,5 @@ result = characterise_cell(spec, Path("inv_1.spice"), Corner("tt_025C_1v80", "tt
 
 The supplies must be the ports VPWR and VGND, with VPB and VNB where the cell has them, and VPB is tied to
 VPWR and VNB to VGND. Cells with one output are taken, and cells with none, whose analog ports you give
-as the `analog` field of `CellSpec`.
+as the `analog` field of `CellSpec`. So are cells with outputs and no input, whose constant functions you
+give as its `functions` field, such as `(("HI", "1"), ("LO", "0"))`.
