@@ -272,6 +272,76 @@ The `make hand-check` step of the 8-core CI run of commit 19b52df gave these fig
 | listed miss, schematic `!SEL` | 12.815 pW | 12.024 pW | -6.17 % | outside the bound, not gating |
 | listed miss, schematic `SEL` | 1.4347 pW | 0.3410 pW | -76.2 % | outside the bound, not gating |
 
+## conb_1 leakage
+
+The tie check pins the one leakage state of `edgetherm_hv__conb_1` in the tt Liberty with a hand-written
+deck that shares no code with the characteriser. signoff does not simulate this figure again, because its
+arcs check finds no Liberty arc in a tie cell to simulate.
+
+### Files
+
+| file | what |
+|---|---|
+| `benches/hand/conb_1_leakage.sp` | deck: the DC operating point of the extracted cell with HI and LO open |
+| `benches/hand/conb_liberty_run.py` | runs the deck, reads the Liberty and prints one line a figure |
+| `edgetherm_hvgen/checks/conb_liberty.py` | the bound and the comparison, tested by `tests/test_conb_liberty.py` without ngspice |
+
+### Running the check
+
+`make hand-check` runs the check after frontend_ss16's, as
+`.venv/bin/python benches/hand/conb_liberty_run.py --build build --corner tt_025C_3v30`. The runner reads
+`build/lib/` and `build/extracted/`, and it needs `PDK_ROOT` and ngspice. It empties its run folder
+`build/hand/conb_liberty/tt_025C_3v30/` and writes into it the kit's spinit as `.spiceinit`, `point.sp`
+(models, temperature and vdd), `netlist.sp` and the deck, which runs in one ngspice process with one thread.
+
+The runner prints the deck's information lines and the floor, then one line a figure with the hand value,
+the Liberty value, the difference, the bound and `ok` or `FAIL`. The exit code is 0 when both figures pass,
+1 when one fails and 2 when something cannot run. A missing or garbled Liberty, a cell with no leakage
+state, with two or with one that has a `when`, a missing `cell_leakage_power`, a missing netlist or one
+whose ports stand in another order, an ngspice error or aborted operating point, a garbled or missing
+`RESULT` line, and HI or LO off its rail all count as cannot run. So does a hand value under minus the
+floor, which would be a current into VPWR.
+
+### What is compared
+
+| figure | Liberty entry | hand source | bound |
+|---|---|---|---|
+| leakage_power | the `leakage_power` group, which has no `when` | `conb_1_leakage.sp` on the extracted netlist | 5 % of the hand value or the floor, the larger |
+| cell_leakage_power | `cell_leakage_power` | the same | the same |
+
+The deck solves the operating point at gmin 1e-15 S and takes vdd times the current out of VPWR, as the
+characteriser does. It shares the netlist, models and bias with the characteriser, so only the solver's
+tolerance separates the two, and the relative bound is inv_1's 5 %. The floor is a current from VPWR of
+1e-15 A at vdd, 3.3e-6 nW at tt. A Liberty figure twice or half as large fails wherever the hand value lies
+above twice the floor.
+
+### Why conb_1 reads no leakage
+
+Note that for conb_1 itself the check cannot tell a factor of 2, because the models give the cell no
+leakage to tell. Once HI and LO settle, the pfet's source, drain and body are all at vdd and the nfet's
+are all at 0 V, so no channel or junction carries a bias. The kit's thick-oxide models have no gate
+current (`igcmod` and `igbmod` are 0 in every `nhv_model` and `phv_model` bin), and the extracted netlist
+holds no n-well diode. The current out of VPWR is then the rounding of the operating point, which moves
+with gmin and takes either sign. The characteriser reads a tie's current at or under 1e-15 A as no
+leakage and writes 0 (`doc/characterisation.md`).
+
+The check therefore holds the Liberty within the floor of the hand value. It fails a tie cell that was given
+a real leakage, such as inv_1's 0.0118 nW with A low, and an operating point that has lost HI or LO. It
+passes any figure within 3.3e-6 nW of zero.
+
+### Results
+
+The `make hand-check` run of commit ef17679 gave these figures at tt.
+
+| figure | hand | Liberty | difference | bound | result |
+|---|---|---|---|---|---|
+| leakage_power | 1.83187e-7 nW | 0 nW | -1.832e-7 nW | 3.3e-6 nW | ok |
+| cell_leakage_power | 1.83187e-7 nW | 0 nW | -1.832e-7 nW | 3.3e-6 nW | ok |
+
+The hand value stands for 5.55e-17 A out of VPWR, which is 2^-54 A. In the same run the deck's information
+lines gave HI 6.2e-15 V over vdd and LO at 5.3e-17 V, and the leakage as 1.83187e-7 nW at the default gmin
+and as -1.3739e-7 nW at 1e-21 S.
+
 ## Drive ratio
 
 The drive check holds the input capacitance of the stronger cells of the inverter and buffer families to
