@@ -49,9 +49,10 @@ below that edge.
 | `edgetherm_hv__buf_2` | X = A, two stages | 7 | 13.6752 um2 | first stage as inv_1, second stage two such fingers |
 | `edgetherm_hv__buf_8` | X = A, two stages | 20 | 39.072 um2 | first stage three inv_1 fingers, second stage eight |
 | `edgetherm_hv__a21oi_1` | Y = !((A1 & A2) \| B1) | 7 | 13.6752 um2 | every nfet W 0.75 um, every pfet W 1.5 um |
+| `edgetherm_hv__conb_1` | HI = 1, LO = 0 | 3 | 5.8608 um2 | pfet W 0.58 um from VPWR to HI gated by LO, nfet W 0.58 um from VGND to LO gated by HI |
 | `edgetherm_hv__tap_1` | n-well to VPWR, substrate to VGND, ports VPWR and VGND | 1 | 1.9536 um2 | none |
 | `edgetherm_hv__frontend_ss16` | thermal-sensor frontend, P1 discharges V_SENSOR while SEL is high (`doc/frontend.md`) | 31 | 60.5616 um2 | P1 16 fingers of W 0.84 um, inverter as inv_1 |
-| the other four release cells | listed in `signoff/pending` | | | not drawn yet |
+| the other three release cells | listed in `signoff/pending` | | | not drawn yet |
 
 `signoff run signoff/central.toml` ends SIGNOFF PASS in the CI run of commit d73a20e on 2 cores
 (`doc/ci-times.md`), so the five central cells and the central select block are signed off. In that run's
@@ -105,7 +106,7 @@ The other targets are listed below. `make test` runs the project's own checks am
 | `make views` | copies build/cdl, lef, lib and verilog to views/, for a commit |
 | `make template-check` | the project's own template check on build/gds (`doc/template-check.md`) |
 | `make specify-check` | the project's own check that every Verilog specify delay is the Liberty entry it names |
-| `make hand-check` | compares inv_1's Liberty, and frontend_ss16's capacitances and leakage, with the hand calculations and second simulations in benches/hand, and the stronger cells' input capacitance with inv_1's by gate area (`doc/hand-checks.md`) |
+| `make hand-check` | compares inv_1's Liberty, frontend_ss16's capacitances and leakage, and conb_1's leakage with the hand calculations and second simulations in benches/hand, and the stronger cells' input capacitance with inv_1's by gate area (`doc/hand-checks.md`) |
 | `make frontend-hand` | compares the frontend bench with its second simulations and hand calculation at every corner, on the extracted frontend_ss16 (`doc/hand-checks.md`) |
 | `make kit-context` | runs the characteriser on the kit's nearest sky130_fd_sc_hd cells and writes `doc/kit-context.md`, for information only |
 | `make block` | places and routes the central select block with the OpenROAD-flow-scripts into `build/block/central` (`doc/central-select.md`) |
