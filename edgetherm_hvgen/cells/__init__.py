@@ -48,9 +48,9 @@ class Circuit:
 
 def registry():
     """Short cell name -> (Circuit, draw function)."""
-    from . import a21oi, buf, frontend, inv, tap
+    from . import a21oi, buf, frontend, inv, nand2, tap
     out = {}
-    for mod in (inv, buf, a21oi, tap, frontend):
+    for mod in (inv, buf, a21oi, nand2, tap, frontend):
         for name, circ in mod.CIRCUITS.items():
             out[name] = (circ, mod.draw)
     return out
