@@ -106,7 +106,7 @@ def test_a_finger_wider_than_the_template_fails():
 
 
 @pytest.mark.parametrize("name, sites", [("inv_1", 3), ("inv_2", 5), ("inv_4", 8), ("buf_2", 7), ("buf_8", 20),
-                                         ("a21oi_1", 7)])
+                                         ("a21oi_1", 7), ("nand2_1", 5)])
 def test_logic_cell_width(name, sites):
     c = REG[name][1](R, name)
     print(f"{name}: {c.sites} sites, {c.width} nm")
@@ -115,7 +115,7 @@ def test_logic_cell_width(name, sites):
 
 # area of the kit's 3.3 V cell of the same function and drive, um2
 AREA_BOUND = {"inv_1": 5.8608, "inv_2": 9.768, "inv_4": 15.6288, "buf_2": 13.6752, "buf_8": 39.072,
-              "a21oi_1": 13.6752}
+              "a21oi_1": 13.6752, "nand2_1": 9.768}
 
 
 def over_bound(name, c):
@@ -211,6 +211,58 @@ def test_pin_holds_a_reachable_mcon_on_a_track_crossing(name, port):
              if (kdb.Region(m.enlarged(along, across)).sized(R.nm("m1_space") - 1) & met1).is_empty()]
     print(f"{name} {port}: pin {box}, {len(landings(box))} landings, {len(clear)} clear of met1")
     assert clear
+
+
+def pin_box(c, port):
+    """The li1 pin box that holds PORT's text."""
+    pins = c.top.shapes(c.li("li1_pin"))
+    at = [s.text_pos for s in pins.each() if s.is_text() and s.text_string == port][0]
+    return [s.box for s in pins.each() if s.is_box() and s.box.contains(at)][0]
+
+
+@pytest.mark.parametrize("name", [n for n in LOGIC if REG[n][0].kind == "logic"])
+def test_no_two_pins_share_a_landing(name):
+    circ, draw = REG[name]
+    c = draw(R, name)
+    ports = circ.inputs + circ.outputs
+    held = {port: {(m.center().x, m.center().y) for m in landings(pin_box(c, port))} for port in ports}
+    print(f"{name}: landings {dict((port, len(points)) for port, points in held.items())}")
+    for i, port in enumerate(ports):
+        for other in ports[i + 1:]:
+            assert not held[port] & held[other], f"{port} and {other} share a landing"
+
+
+def test_nand2_1_has_a_next_to_y_in_the_n_stack():
+    c = REG["nand2_1"][1](R, "nand2_1")
+    ndiff = region(c, "diff") & kdb.Region(kdb.Box(0, 0, c.width, R.nm("implant_split")))
+
+    # find Y's contact column on the n-diffusion
+    at = pin_box(c, "Y").center()
+    y_net = [p for p in region(c, "li1").each() if p.bbox().contains(at) and p.inside(at)][0]
+    y_licons = region(c, "licon1") & ndiff & kdb.Region(y_net)
+    y_columns = {(p.bbox().left + p.bbox().right) // 2 for p in y_licons.each()}
+    assert len(y_columns) == 1
+    y_column, y_box = y_columns.pop(), y_licons.bbox()
+
+    # find each input's gate by the poly under its pad's contact
+    gate = {}
+    for port in ("A", "B"):
+        contact = region(c, "licon1") & kdb.Region(pin_box(c, port)) & region(c, "poly")
+        poly = [p for p in region(c, "poly").each() if not (kdb.Region(p) & contact).is_empty()]
+        assert len(poly) == 1
+        gate[port] = (kdb.Region(poly[0]) & ndiff).bbox()
+
+    # take the n-gate nearest Y's column, with no gate or contact between them
+    n_gates = region(c, "poly") & ndiff
+    nearest = min((p.bbox() for p in n_gates.each()), key=lambda b: abs((b.left + b.right) // 2 - y_column))
+    if nearest.right <= y_box.left:
+        between = kdb.Box(nearest.right, nearest.bottom, y_box.left, nearest.top)
+    else:
+        between = kdb.Box(y_box.right, nearest.bottom, nearest.left, nearest.top)
+    print(f"nand2_1: Y column at x {y_column} nm, A gate {gate['A']}, B gate {gate['B']}")
+    assert nearest == gate["A"]
+    assert (n_gates & kdb.Region(between)).is_empty()
+    assert (region(c, "licon1") & kdb.Region(between)).is_empty()
 
 
 def test_uncontacted_column_keeps_the_gates_in_line():
