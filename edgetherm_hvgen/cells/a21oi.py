@@ -17,6 +17,10 @@ SIZES = {"a21oi_1": {"wn": 0.75, "wp": 1.50, "l": 0.50}}
 
 # Gates A1, A2, B1. The n-row runs VGND, A1, the series node (no contact), A2, Y, B1, VGND and the p-row runs
 # stack, A1, VPWR, A2, stack, B1, Y.
+# A2's nfet is the one next to Y and A1's the one next to VGND. While A1 switches with A2 high, A2's nfet
+# joins the series node to Y, so A1's edge also charges or discharges that node and A1's arc is the slower.
+# The tt and ss Liberty show this for a rising Y at every input slew and load, and for a falling Y only up
+# to 0.109 ns. From 0.253 ns, the slew of the Verilog specify point, A2's falling arc is the slower.
 NSEQ = "cgugcgc"
 PSEQ = "cgcgcgc"
 
