@@ -53,9 +53,9 @@ class Circuit:
 
 def registry():
     """Short cell name -> (Circuit, draw function)."""
-    from . import a21oi, buf, conb, fill, frontend, inv, tap
+    from . import a21oi, buf, conb, fill, frontend, inv, nand2, tap
     out = {}
-    for mod in (inv, buf, a21oi, conb, tap, fill, frontend):
+    for mod in (inv, buf, a21oi, nand2, conb, tap, fill, frontend):
         for name, circ in mod.CIRCUITS.items():
             out[name] = (circ, mod.draw)
     return out
