@@ -37,6 +37,13 @@ KIT_CELLS = (
     ("sky130_fd_sc_hd__buf_8", ("A", "VGND", "VNB", "VPB", "VPWR", "X"), ("A",), ("X",), "A", "buf_8"),
     ("sky130_fd_sc_hd__a21oi_1", ("A1", "A2", "B1", "VGND", "VNB", "VPB", "VPWR", "Y"), ("A1", "A2", "B1"), ("Y",),
      "!((A1&A2)|B1)", "a21oi_1"),
+    ("sky130_fd_sc_hd__nand2_1", ("A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"), ("A", "B"), ("Y",), "!(A&B)",
+     "nand2_1"),
+)
+# tie cells, compared by their one leakage state: kit cell, ports in its subckt order, (output, function),
+# our cell of the same kind
+KIT_TIES = (
+    ("sky130_fd_sc_hd__conb_1", ("VGND", "VNB", "VPB", "VPWR", "HI", "LO"), (("HI", "1"), ("LO", "0")), "conb_1"),
 )
 # Each kit cell is read at index_1[3] of its own delay tables and at index_2[0], 0.5 fF, the lightest load
 # of every kit cell. The kit's grids differ from cell to cell, so the slew differs too. The characteriser
@@ -44,6 +51,9 @@ KIT_CELLS = (
 # point is read.
 SLEW_INDEX = 3
 LOAD_PF = 0.0005
+# A tie cell has no input, so the characteriser runs its operating point alone and reads no slew of this
+# grid, which it still needs.
+SLEW_INDEX_NS_TIE = 0.1
 SECOND_LOAD_PF = 0.00115039
 EDGES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -97,6 +107,22 @@ def our_entries(result: dict, pin: str, related: str, slew_ns: float) -> dict[st
     return {edge: arcs[0][edge][0][0] for edge in EDGES}
 
 
+def kit_leakage(lib: Group, cell: str) -> float:
+    """The kit's cell_leakage_power of CELL, in the Liberty's unit."""
+    try:
+        return float(lib.one("cell", cell).attrs["cell_leakage_power"])
+    except (KeyError, ValueError):
+        raise ContextError(f"{cell}: no numeric cell_leakage_power in the kit's Liberty") from None
+
+
+def our_leakage(result: dict) -> float:
+    """Our characteriser's one leakage state of a tie cell, in nW."""
+    states = result["leakage"]
+    if len(states) != 1 or states[0]["when"]:
+        raise ContextError(f"{result['cell']}: {len(states)} leakage states, a tie cell has one with no condition")
+    return states[0]["power_nw"]
+
+
 def source_stamp(package: Path) -> str:
     """sha256 of the characteriser's .py files in name order."""
     h = hashlib.sha256()
@@ -133,7 +159,7 @@ def _pct(ours: float, kit: float) -> str:
     return f"{(ours - kit) / kit * 100:+.1f} %"
 
 
-def document(rows: list[dict], run: dict) -> str:
+def document(rows: list[dict], run: dict, ties: list[dict] = ()) -> str:
     lines = [
         "# Kit context: our characteriser on sky130_fd_sc_hd cells",
         "",
@@ -173,6 +199,20 @@ def document(rows: list[dict], run: dict) -> str:
         own = f"{r['own']:.4g}" if r["own"] is not None else "not drawn yet"
         lines.append(f"| {r['kit_cell']} | {r['arc']} | {r['edge']} | {r['slew']:g} | {LOAD_PF:g} | {r['ours']:.4g} | "
                      f"{r['kit']:.4g} | {_pct(r['ours'], r['kit'])} | {r['own_cell']} | {own} |")
+    if ties:
+        lines += [
+            "",
+            "## Tie cells",
+            "",
+            "A tie cell has no arc, so it is set beside the kit's cell by its one leakage state, in nW, from the "
+            "same runs.",
+            "",
+            f"| kit cell | ours on the kit's netlist | kit | edgetherm_hv cell | at {OUR_CORNER} |",
+            "|---|---|---|---|---|",
+        ]
+        for t in ties:
+            own = f"{t['own']:.4g}" if t["own"] is not None else "not drawn yet"
+            lines.append(f"| {t['kit_cell']} | {t['ours']:.4g} | {t['kit']:.4g} | {t['own_cell']} | {own} |")
     return "\n".join(lines) + "\n"
 
 
@@ -217,6 +257,16 @@ def main(argv=None) -> int:
                 jobs[name] = (CellSpec(name, tuple(circ.ports), tuple(circ.inputs), tuple(circ.outputs),
                                        circ.function), build / "extracted" / f"{name}.spice", ours_corner,
                               points[subckt])
+        for subckt, ports, functions, own in KIT_TIES:
+            outputs = tuple(o for o, _ in functions)
+            jobs[subckt] = (CellSpec(subckt, ports, (), outputs, "", functions=functions), pdk / KIT_SPICE,
+                            kit_corner, (SLEW_INDEX_NS_TIE, SLEW_INDEX_NS_TIE * 2))
+            if own in reg:
+                circ = reg[own][0]
+                name = full_name(own)
+                jobs[name] = (CellSpec(name, tuple(circ.ports), (), outputs, "", functions=functions),
+                              build / "extracted" / f"{name}.spice", ours_corner,
+                              (SLEW_INDEX_NS_TIE, SLEW_INDEX_NS_TIE * 2))
         for name, (_, netlist, _, _) in jobs.items():
             if not netlist.is_file():
                 raise ContextError(f"{netlist}: no netlist for {name}")
@@ -249,6 +299,12 @@ def main(argv=None) -> int:
                     rows.append({"kit_cell": subckt.removeprefix("sky130_fd_sc_hd__"), "arc": f"{related} to "
                                  f"{outputs[0]}", "edge": edge, "slew": slew, "ours": ours[edge], "kit": kit[edge],
                                  "own_cell": own, "own": mine[edge] if mine else None})
+        ties = []
+        for subckt, _, _, own in KIT_TIES:
+            own_name = full_name(own)
+            ties.append({"kit_cell": subckt.removeprefix("sky130_fd_sc_hd__"), "ours": our_leakage(results[subckt]),
+                         "kit": kit_leakage(kit_lib, subckt), "own_cell": own,
+                         "own": our_leakage(results[own_name]) if own_name in results else None})
         package = Path(char.__file__).resolve().parent
         run = {"command": " ".join(["python", *(sys.argv if argv is None else ["benches/kit_context.py", *argv])]),
                "made": git_state(), "stamp": source_stamp(package), "ngspice": version,
@@ -260,7 +316,9 @@ def main(argv=None) -> int:
         print(f"kit context: {r['kit_cell']} {r['arc']} {r['edge']}: ours {r['ours']:.4g} ns, kit {r['kit']:.4g} ns, "
               f"{_pct(r['ours'], r['kit'])}")
     out = Path(args.out)
-    out.write_text(document(rows, run))
+    for t in ties:
+        print(f"kit context: {t['kit_cell']} leakage: ours {t['ours']:.4g} nW, kit {t['kit']:.4g} nW")
+    out.write_text(document(rows, run, ties))
     print(f"kit context: wrote {out}")
     return 0
 

@@ -68,3 +68,18 @@ def test_our_entries_take_the_first_point_only_on_the_stated_grid():
         kit_context.our_entries(result(slew=0.2), "Y", "A", SLEW)
     with pytest.raises(kit_context.ContextError, match="0 arcs"):
         kit_context.our_entries(result(), "Y", "B", SLEW)
+
+
+def test_kit_tie_leakage_is_read_and_a_missing_one_fails():
+    lib = parse('library ("x") { cell ("sky130_fd_sc_hd__conb_1") { cell_leakage_power : 0.00324; } '
+                'cell ("sky130_fd_sc_hd__inv_1") { area : 1; } }')
+    assert kit_context.kit_leakage(lib, "sky130_fd_sc_hd__conb_1") == 0.00324
+    with pytest.raises(kit_context.ContextError, match="no numeric cell_leakage_power"):
+        kit_context.kit_leakage(lib, "sky130_fd_sc_hd__inv_1")
+
+
+def test_our_tie_leakage_is_its_one_unconditional_state():
+    assert kit_context.our_leakage({"cell": "c", "leakage": [{"when": "", "power_nw": 0.002}]}) == 0.002
+    for states in ([], [{"when": "A", "power_nw": 1.0}], [{"when": "", "power_nw": 1.0}] * 2):
+        with pytest.raises(kit_context.ContextError, match="a tie cell has one"):
+            kit_context.our_leakage({"cell": "c", "leakage": states})
