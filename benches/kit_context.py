@@ -205,7 +205,8 @@ def document(rows: list[dict], run: dict, ties: list[dict] = ()) -> str:
             "## Tie cells",
             "",
             "A tie cell has no arc, so it is set beside the kit's cell by its one leakage state, in nW, from the "
-            "same runs.",
+            "same runs. With its outputs open a tie cell draws current only through the junctions of its "
+            "netlist, and the kit's netlist of conb_1 holds two poly resistors and no transistor.",
             "",
             f"| kit cell | ours on the kit's netlist | kit | edgetherm_hv cell | at {OUR_CORNER} |",
             "|---|---|---|---|---|",
