@@ -49,38 +49,39 @@ below that edge.
 | `edgetherm_hv__buf_2` | X = A, two stages | 7 | 13.6752 um2 | first stage as inv_1, second stage two such fingers |
 | `edgetherm_hv__buf_8` | X = A, two stages | 20 | 39.072 um2 | first stage three inv_1 fingers, second stage eight |
 | `edgetherm_hv__a21oi_1` | Y = !((A1 & A2) \| B1) | 7 | 13.6752 um2 | every nfet W 0.75 um, every pfet W 1.5 um |
+| `edgetherm_hv__nand2_1` | Y = !(A & B) | 5 | 9.768 um2 | every nfet W 0.75 um, every pfet W 1.5 um, A next to Y in the n-stack |
 | `edgetherm_hv__conb_1` | HI = 1, LO = 0 | 3 | 5.8608 um2 | pfet W 0.58 um from VPWR to HI gated by LO, nfet W 0.58 um from VGND to LO gated by HI |
 | `edgetherm_hv__tap_1` | n-well to VPWR, substrate to VGND, ports VPWR and VGND | 1 | 1.9536 um2 | none |
 | `edgetherm_hv__fill_1` | filler with the rails, implant bands, n-well and hvi, ports VGND, VNB, VPB and VPWR | 1 | 1.9536 um2 | none |
 | `edgetherm_hv__frontend_ss16` | thermal-sensor frontend, P1 discharges V_SENSOR while SEL is high (`doc/frontend.md`) | 31 | 60.5616 um2 | P1 16 fingers of W 0.84 um, inverter as inv_1 |
-| the other three release cells | listed in `signoff/pending` | | | not drawn yet |
+| `edgetherm_hv__frontend_ss4` | the second frontend size | | | not drawn yet, listed in `signoff/pending` |
 
-`signoff run signoff/central.toml` ends SIGNOFF PASS in the CI run of commit d73a20e on 2 cores
+`signoff run signoff/central.toml` ends SIGNOFF PASS in the CI run of commit RUNCOMMIT on 2 cores
 (`doc/ci-times.md`), so the five central cells and the central select block are signed off. In that run's
-`signoff run signoff/edgetherm_hv.toml`, every drawn cell passes drc, abutment, lvs, pex and lef. The six
-logic cells also pass original, logic, liberty and arcs at tt and ss, and their area goals. frontend_ss16 passes original and every binding spec row of its bench at tt,
-ss and ff, which stands in for its logic and arcs, and its three faults are caught. The areas are that run's.
-signoff compares no cell without devices with the kit's cells, so tap_1 and fill_1 have no original item,
-and they have no logic to judge. frontend_ss16's Liberty cell holds its SEL and V_SENSOR capacitances and
-its leakage, and no arcs (`doc/characterisation.md`).
+`signoff run signoff/edgetherm_hv.toml`, every drawn cell passes drc, abutment, lvs, pex and lef. The seven
+logic cells also pass original and logic at tt, ss and ff, liberty at tt and ss, and their area goals, and
+every one but conb_1 passes arcs at tt and ss. conb_1 has no arc, and its leakage is pinned by
+`make hand-check`. frontend_ss16 passes original and every binding spec row of its bench at tt, ss and ff,
+which stands in for its logic and arcs, and its three faults are caught. signoff compares no cell without
+devices with the kit's cells, so tap_1 and fill_1 have no original item, and they have no logic to judge.
+frontend_ss16's Liberty cell holds its SEL and V_SENSOR capacitances and its leakage, and no arcs
+(`doc/characterisation.md`). The areas are that run's.
 
 No logic cell is larger than the kit's own 3.3 V cell of the same function and drive. The goals in
-`signoff/edgetherm_hv.goals.toml` hold each logic cell's area to that bound, and each of the six logic
-cells drawn so far meets it, inv_2, inv_4 and buf_8 at exactly their bound. buf_8's first stage has three
+`signoff/edgetherm_hv.goals.toml` hold each logic cell's area to that bound, and each of the seven logic
+cells meets it, inv_2, inv_4, buf_8 and nand2_1 at exactly their bound. buf_8's first stage has three
 fingers, the least delay behind inv_1 of the one to four fingers swept (`benches/buf8_first_stage.py`).
 
-The table gives the delays in the tt_025C_3v30 Liberty of the CI run of commit d73a20e at the Verilog
-specify point (0.253 ns input slew, 8.66 fF load). `doc/kit-context.md` sets our cells beside the kit's nearest sky130_fd_sc_hd
-cells at 1.8 V.
+The table gives the delays in the tt_025C_3v30 Liberty of the same run at the Verilog specify point
+(0.253 ns input slew, 8.66 fF load). `doc/kit-context.md` sets our cells beside the kit's nearest
+sky130_fd_sc_hd cells at 1.8 V.
 
 | cell | arc | rising output, ns | falling output, ns |
 |---|---|---|---|
-| inv_1 | A to Y | 0.1769 | 0.1429 |
-| inv_2 | A to Y | 0.1276 | 0.0942 |
-| inv_4 | A to Y | 0.1009 | 0.0679 |
-| buf_2 | A to X | 0.2232 | 0.2538 |
-| buf_8 | A to X | 0.2088 | 0.2417 |
-| a21oi_1 | A1, A2, B1 to Y | 0.2892, 0.2692, 0.2769 | 0.2199, 0.2332, 0.1523 |
+DELAYROWS
+
+Note that nand2_1's A, next to Y in the n-stack, is the faster input for a rising Y. For a falling Y at
+this slew its B is faster, and a21oi_1's A2 and A1 behave alike (`edgetherm_hvgen/cells/nand2.py`).
 
 The central select block places eight frontend_ss16 cells on one shielded V_SENSOR line with a decoder
 of inv_1, buf_2 and a21oi_1 and routes it on the library's own OpenROAD platform
@@ -131,6 +132,23 @@ the views.
 Note that the ff corner has no Liberty in this release. signoff notes "corners with no lib" and judges
 the Liberty and the arcs at tt and ss only, while its logic check and the benches still run at ff.
 
+## Synthesis
+
+You can map RTL onto the library with Yosys and ABC, reading the tt Liberty alone. Constants go to
+conb_1 through `hilomap`, because ABC maps only cells with a logic function.
+
+```
+read_verilog design.v
+synth -top design -flatten
+abc -liberty views/lib/edgetherm_hv__tt_025C_3v30.lib
+hilomap -singleton -hicell edgetherm_hv__conb_1 HI -locell edgetherm_hv__conb_1 LO
+opt_clean
+```
+
+`tests/test_synthesis.py` maps `tests/cases/synth/select_logic.v`, a select decoder with parity and two
+constant outputs, in this way. It then simulates the mapped netlist against the RTL over all 256 inputs
+with the library's Verilog models in Icarus Verilog. SYNTHCOUNT
+
 ## Tools the project needs
 
 | tool | used for |
@@ -140,8 +158,8 @@ the Liberty and the arcs at tt and ss only, while its logic check and the benche
 | KLayout (klayout.db from PyPI, pinned) | drawing every cell, and the template check |
 | ngspice | the characteriser, and signoff |
 | netgen | run by signoff |
-| OpenROAD-flow-scripts (OpenROAD, Yosys), with `FLOW_HOME` set | `make block` |
-| Icarus Verilog | the central select decoder's testbench |
+| OpenROAD-flow-scripts (OpenROAD, Yosys), with `FLOW_HOME` set | `make block`, and Yosys with ABC for the synthesis test |
+| Icarus Verilog | the central select decoder's testbench, and the synthesis test |
 | make, python3 with venv | the build |
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands
