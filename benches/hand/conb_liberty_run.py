@@ -8,7 +8,6 @@ from __future__ import annotations
 import argparse
 import os
 import shutil
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -22,33 +21,11 @@ from edgetherm_hvgen.checks.conb_liberty import (CELL, FIGURES, PORTS, compare, 
 from edgetherm_hvgen.checks.hand import HandError, corner_of, load_liberty, subckt_ports  # noqa: E402
 from edgetherm_hvgen.libread import LibertyError  # noqa: E402
 
+sys.path.insert(0, str(HERE))
+from deck_jobs import run_jobs  # noqa: E402
+
 LIMITS = ROOT / "signoff" / "edgetherm_hv.limits.toml"
-MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
-SPINIT = "sky130A/libs.tech/combined/spinit"
 DECK = "conb_1_leakage.sp"
-
-
-def run_deck(run: Path, pdk_root: Path, netlist: Path, corner: dict) -> str:
-    """The deck in its own ngspice process in RUN, emptied first; the log's text."""
-    if run.exists():
-        shutil.rmtree(run)
-    run.mkdir(parents=True)
-    shutil.copy(pdk_root / SPINIT, run / ".spiceinit")
-    (run / "point.sp").write_text(
-        "* models, corner and supply, written by benches/hand/conb_liberty_run.py\n"
-        f".lib {pdk_root / MODELS} {corner['process']}\n"
-        f".temp {corner['temp']}\n"
-        f".param vdd = {corner['vdd']}\n")
-    (run / "netlist.sp").write_text(f"* extracted netlist\n.include {netlist}\n")
-    shutil.copy(HERE / DECK, run / DECK)
-    log_path = run / DECK.replace(".sp", ".log")
-    print(f"conb-liberty: running ngspice on {DECK} in {run}")
-    with open(log_path, "w") as log:
-        rc = subprocess.run(["ngspice", "-b", DECK], cwd=run, stdout=log, stderr=subprocess.STDOUT,
-                            stdin=subprocess.DEVNULL, env=dict(os.environ, OMP_NUM_THREADS="1")).returncode
-    if rc != 0:
-        raise HandError(f"ngspice exited {rc} on {log_path}")
-    return log_path.read_text(errors="replace")
 
 
 def main(argv=None) -> int:
@@ -78,7 +55,8 @@ def main(argv=None) -> int:
         if shutil.which("ngspice") is None:
             raise HandError("ngspice is not on PATH")
         run = build / "hand" / "conb_liberty" / args.corner
-        text = run_deck(run, Path(os.environ["PDK_ROOT"]), netlist.resolve(), corner)
+        text = run_jobs(run, Path(os.environ["PDK_ROOT"]), {"leakage": (DECK, netlist.resolve())}, corner, "",
+                        "conb-liberty")["leakage"]
         try:
             leakage = read_leakage_log(text, vdd)
         except HandError as e:

@@ -8,7 +8,6 @@ from __future__ import annotations
 import argparse
 import os
 import shutil
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -23,9 +22,10 @@ from edgetherm_hvgen.checks.frontend_liberty import (CELL, FIGURES, INTERVALS, P
 from edgetherm_hvgen.checks.hand import HandError, corner_of, gate_oxide_cap, load_liberty, subckt_ports  # noqa: E402
 from edgetherm_hvgen.libread import LibertyError  # noqa: E402
 
+sys.path.insert(0, str(HERE))
+from deck_jobs import run_jobs  # noqa: E402
+
 LIMITS = ROOT / "signoff" / "edgetherm_hv.limits.toml"
-MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
-SPINIT = "sky130A/libs.tech/combined/spinit"
 # toxe and epsrox of the bins that SEL's two gates use
 OXIDE_MODELS = "sky130A/libs.tech/combined/continuous/models_fet.spice"
 CAP_DECK = "frontend_vsensor_cap.sp"
@@ -39,37 +39,6 @@ def netlist_of(path: Path) -> Path:
     if ports != PORTS:
         raise HandError(f"{path}: ports {' '.join(ports)}, the decks expect {' '.join(PORTS)}")
     return path.resolve()
-
-
-def run_decks(run: Path, pdk_root: Path, jobs: dict[str, tuple[str, Path]], corner: dict) -> dict[str, str]:
-    """Each job, a deck on a netlist, in its own ngspice process and its own folder under RUN; each log's text."""
-    if run.exists():
-        shutil.rmtree(run)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    procs = {}
-    for job, (deck, netlist) in jobs.items():
-        folder = run / job
-        folder.mkdir(parents=True)
-        shutil.copy(pdk_root / SPINIT, folder / ".spiceinit")
-        (folder / "point.sp").write_text(
-            "* models, corner and swing, written by benches/hand/frontend_liberty_run.py\n"
-            f".lib {pdk_root / MODELS} {corner['process']}\n"
-            f".temp {corner['temp']}\n"
-            f".param vdd = {corner['vdd']} intervals = {INTERVALS}\n")
-        (folder / "netlist.sp").write_text(f"* {job} netlist\n.include {netlist}\n")
-        shutil.copy(HERE / deck, folder / deck)
-        log = open(folder / deck.replace(".sp", ".log"), "w")
-        print(f"frontend-liberty: running ngspice on {deck} in {folder}")
-        procs[job] = (subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                       stdin=subprocess.DEVNULL, env=env), log, folder / deck.replace(".sp", ".log"))
-    logs = {}
-    for job, (proc, log, path) in procs.items():
-        rc = proc.wait()
-        log.close()
-        if rc != 0:
-            raise HandError(f"ngspice exited {rc} on {path}")
-        logs[job] = path.read_text(errors="replace")
-    return logs
 
 
 def read_job(read, logs: dict[str, str], job: str, run: Path, vdd: float):
@@ -109,7 +78,7 @@ def main(argv=None) -> int:
         run = build / "hand" / "frontend_liberty" / args.corner
         jobs = {"vsensor_cap": (CAP_DECK, extracted), "leakage": (LEAKAGE_DECK, extracted),
                 "leakage_schematic": (LEAKAGE_DECK, schematic)}
-        logs = run_decks(run, pdk_root, jobs, corner)
+        logs = run_jobs(run, pdk_root, jobs, corner, f"intervals = {INTERVALS}", "frontend-liberty")
         levels, caps = read_job(read_cap_log, logs, "vsensor_cap", run, vdd)
         leakage = read_job(read_leakage_log, logs, "leakage", run, vdd)
         leakage_schematic = read_job(read_leakage_log, logs, "leakage_schematic", run, vdd)

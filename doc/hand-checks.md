@@ -301,8 +301,10 @@ arcs check finds no Liberty arc in a tie cell to simulate.
 `make hand-check` runs the check after frontend_ss16's, as
 `.venv/bin/python benches/hand/conb_liberty_run.py --build build --corner tt_025C_3v30`. The runner reads
 `build/lib/` and `build/extracted/`, and it needs `PDK_ROOT` and ngspice. It empties its run folder
-`build/hand/conb_liberty/tt_025C_3v30/` and writes into it the kit's spinit as `.spiceinit`, `point.sp`
-(models, temperature and vdd), `netlist.sp` and the deck, which runs in one ngspice process with one thread.
+`build/hand/conb_liberty/tt_025C_3v30/` and writes into its `leakage/` folder the kit's spinit as
+`.spiceinit`, `point.sp` (models, temperature and vdd), `netlist.sp` and the deck, which runs in one ngspice
+process with one thread. `benches/hand/deck_jobs.py` prepares and runs the folders of this check and of the
+frontend_ss16 Liberty check.
 
 The runner prints the deck's information lines and the floor, then one line a figure with the hand value,
 the Liberty value, the difference, the bound and `ok` or `FAIL`. The exit code is 0 when both figures pass,
