@@ -56,7 +56,7 @@ below that edge.
 | `edgetherm_hv__frontend_ss16` | thermal-sensor frontend, P1 discharges V_SENSOR while SEL is high (`doc/frontend.md`) | 31 | 60.5616 um2 | P1 16 fingers of W 0.84 um, inverter as inv_1 |
 | `edgetherm_hv__frontend_ss4` | the second frontend size | | | not drawn yet, listed in `signoff/pending` |
 
-`signoff run signoff/central.toml` ends SIGNOFF PASS in the CI run of commit RUNCOMMIT on 2 cores
+`signoff run signoff/central.toml` ends SIGNOFF PASS in the CI run of commit 4e43805 on 2 cores
 (`doc/ci-times.md`), so the five central cells and the central select block are signed off. In that run's
 `signoff run signoff/edgetherm_hv.toml`, every drawn cell passes drc, abutment, lvs, pex and lef. The seven
 logic cells also pass original and logic at tt, ss and ff, liberty at tt and ss, and their area goals, and
@@ -78,7 +78,13 @@ sky130_fd_sc_hd cells at 1.8 V.
 
 | cell | arc | rising output, ns | falling output, ns |
 |---|---|---|---|
-DELAYROWS
+| inv_1 | A to Y | 0.1769 | 0.1429 |
+| inv_2 | A to Y | 0.1276 | 0.0942 |
+| inv_4 | A to Y | 0.1009 | 0.0679 |
+| buf_2 | A to X | 0.2232 | 0.2538 |
+| buf_8 | A to X | 0.2088 | 0.2417 |
+| a21oi_1 | A1, A2, B1 to Y | 0.2892, 0.2692, 0.2769 | 0.2199, 0.2332, 0.1523 |
+| nand2_1 | A, B to Y | 0.1890, 0.1997 | 0.2068, 0.1920 |
 
 Note that nand2_1's A, next to Y in the n-stack, is the faster input for a rising Y. For a falling Y at
 this slew its B is faster, and a21oi_1's A2 and A1 behave alike (`edgetherm_hvgen/cells/nand2.py`).
@@ -147,7 +153,9 @@ opt_clean
 
 `tests/test_synthesis.py` maps `tests/cases/synth/select_logic.v`, a select decoder with parity and two
 constant outputs, in this way. It then simulates the mapped netlist against the RTL over all 256 inputs
-with the library's Verilog models in Icarus Verilog. SYNTHCOUNT
+with the library's Verilog models in Icarus Verilog.
+In the CI run of commit 4e43805 it mapped the module onto 52 cells, 26 inv_1, 23 nand2_1, one a21oi_1
+and two conb_1, and all 256 inputs gave the RTL's outputs.
 
 ## Tools the project needs
 

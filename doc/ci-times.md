@@ -4,6 +4,32 @@ The times below were measured with `bash .ci/run` on a clean clone of the commit
 an empty HOME. They are wall-clock times, taken from the start stamps that each `make` recipe prints
 (`[TARGET start HH:MM:SS]`). The whole CI run must stay within 60 minutes on 2 cores.
 
+## Run of 2026-12-20, 03:15 UTC, 2 cores, commit 4e43805
+
+The run was limited to two cores with `taskset -c 0,1`. The commit adds nand2_1, conb_1 and fill_1 and the
+synthesis test. `signoff run signoff/central.toml` ended SIGNOFF PASS, and in
+`signoff run signoff/edgetherm_hv.toml` only frontend_ss4 and the full block stayed open.
+
+| step | seconds |
+|---|---|
+| apt-get update and install (already present) | 2 |
+| .venv, python3 -m venv and pip install (empty pip cache) | 9 |
+| unit, pytest with 925 tests | 19 |
+| gds, eleven cells | 5 |
+| template-check and extract | 4 |
+| characterise, 18 jobs on 2 workers, 20 ngspice processes | 272 |
+| lib, verilog and specify-check | 1 |
+| hand-check, inv_1, frontend_ss16, conb_1 and the drive check | 27 |
+| frontend-hand | 7 |
+| block, the OpenROAD flow on the central select block | 32 |
+| signoff run signoff/central.toml | 42 |
+| signoff run signoff/edgetherm_hv.toml | 40 |
+| whole .ci/run | 445 |
+
+Characterisation took 4.5 minutes, with the models loading in 3.8 s at tt and 4.2 s at ss. a21oi_1 is
+still the longest job at 95 s a corner, then buf_8 at 59 s and nand2_1 at 30 s. The hand-check step now
+runs inv_1's max_capacitance decks too. The log has 398 lines.
+
 ## Run of 2026-12-20, 02:42 UTC, 2 cores, commit d73a20e
 
 The run was limited to two cores with `taskset -c 0,1`. The commit adds inv_2, inv_4 and buf_8 and
