@@ -23,7 +23,7 @@ synthesis test. `signoff run signoff/central.toml` ended SIGNOFF PASS, and in
 | frontend-hand | 7 |
 | block, the OpenROAD flow on the central select block | 32 |
 | signoff run signoff/central.toml | 42 |
-| signoff run signoff/edgetherm_hv.toml | 40 |
+| signoff run signoff/edgetherm_hv.toml | 25 |
 | whole .ci/run | 445 |
 
 Characterisation took 4.5 minutes, with the models loading in 3.8 s at tt and 4.2 s at ss. a21oi_1 is
