@@ -54,28 +54,39 @@ def row_length(r: Rules, seq: str, l_nm: int) -> int:
     return place_row(r, seq, 0, l_nm)[2]
 
 
-def contact_ys(c: CellLayout, y0: int, y1: int) -> list[tuple[int, int]]:
+def licon_ys(r: Rules, y0: int, y1: int) -> list[tuple[int, int]]:
     """As many licon as fit along a column of a diffusion from y0 to y1, centred on the 5 nm grid."""
-    r = c.r
     ct, sp, enc = r.nm("licon_size"), r.nm("licon_space"), r.nm("licon_diff_enc")
+    grid = round(r.grid / r.dbu)
     n = (y1 - y0 - 2 * enc - ct) // (ct + sp) + 1
     if n < 1:
-        raise ValueError(f"{c.name}: diffusion {y1 - y0} nm too narrow for a contact")
+        raise ValueError(f"diffusion {y1 - y0} nm too narrow for a contact")
     span = n * ct + (n - 1) * sp
     start = y0 + (y1 - y0 - span) // 2
-    start -= start % c.grid
+    start -= start % grid
     return [(start + i * (ct + sp), start + i * (ct + sp) + ct) for i in range(n)]
 
 
-def draw_row(c: CellLayout, kind: str, seq: str, x0: int, w_nm: int, l_nm: int) -> Row:
+def contact_ys(c: CellLayout, y0: int, y1: int) -> list[tuple[int, int]]:
+    """The licon of a column of C's diffusion from y0 to y1, as licon_ys() places them."""
+    try:
+        return licon_ys(c.r, y0, y1)
+    except ValueError as e:
+        raise ValueError(f"{c.name}: {e}") from None
+
+
+def draw_row(c: CellLayout, kind: str, seq: str, x0: int, w_nm: int, l_nm: int, bottom: int | None = None) -> Row:
+    """A row of fingers from X0. A p-row stands on BOTTOM where given, as a frontend's P1 stripes do."""
     r = c.r
+    if bottom is not None and kind != "p":
+        raise ValueError(f"{c.name}: only a p-row stands on a bottom of its own")
     if kind == "n":
         y1 = r.nm("ndiff_top")
         y0 = y1 - w_nm
         if y0 < r.nm("ndiff_floor"):
             raise ValueError(f"{c.name}: n finger of {w_nm} nm does not fit the template")
     elif kind == "p":
-        y0 = r.nm("pdiff_bottom")
+        y0 = r.nm("pdiff_bottom") if bottom is None else bottom
         y1 = y0 + w_nm
         if y1 > r.nm("pdiff_ceiling"):
             raise ValueError(f"{c.name}: p finger of {w_nm} nm does not fit the template")
