@@ -4,7 +4,8 @@ import sys
 import klayout.db as kdb
 import pytest
 
-from edgetherm_hvgen.cells import registry
+from edgetherm_hvgen.cells import frontend, registry
+from edgetherm_hvgen.checks.template import check_cell
 from edgetherm_hvgen.draw.layout import CellLayout
 from edgetherm_hvgen.draw.mos import Row, draw_row, place_row
 from edgetherm_hvgen.draw.place import fit
@@ -76,7 +77,7 @@ def test_frontend_v_sensor_strip_and_taps():
     x, H = R.nm("v_sensor_x"), R.nm("row_height")
     strip = region(c, "met2")
     print(f"frontend_ss16: {c.sites} sites, met2 {strip.bbox()}, via {region(c, 'via').bbox()}")
-    assert c.sites == 31
+    assert c.sites == 21
     assert strip.count() == 1 and strip.is_box()
     box = strip.bbox()
     assert (box.left + box.right, box.bottom, box.top) == (2 * x, 0, H)
@@ -89,6 +90,98 @@ def test_frontend_v_sensor_strip_and_taps():
     assert taps.count() == 2
     for tap in taps.each():
         assert (region(c, "licon1") & kdb.Region(tap.bbox())).count() == c.sites
+
+
+# the folded frontend's area goal, from the paper's title
+FRONTEND_AREA_MAX_UM2 = 50.0
+
+
+def frontend_bound(fingers, w_um, l_um):
+    """The narrowest width in sites that the rule table allows a folded frontend, from its keys alone.
+
+    The island holds one stripe of fingers / 2 gates and difftap.17 around it. Each side edge keeps
+    island_side_inset and half of island_space from it, and the inverter stands difftap.9 right of it.
+    """
+    gates, l = fingers // 2, round(l_um * 1000)
+    ct, to_gate, end = R.nm("licon_size"), R.nm("licon_to_gate"), R.nm("licon_diff_enc_dir")
+    island = 2 * end + (gates + 1) * ct + 2 * gates * to_gate + gates * l + 2 * R.nm("nwell_enc_pdiff_mv")
+    inverter = 2 * end + 2 * ct + 2 * to_gate + l
+    side = max(R.nm("island_side_inset"), R.nm("island_space") // 2)
+    need = max(side + island + R.nm("ndiff_to_nwell_mv") + inverter + R.nm("diff_side_inset"),
+               island + R.nm("island_space"))
+    return -(-need // R.nm("site_width"))
+
+
+def test_frontend_ss16_within_its_area_and_rule_table_width():
+    c = REG["frontend_ss16"][1](R, "frontend_ss16")
+    area = c.width * c.height * R.dbu ** 2
+    bound = frontend_bound(16, 0.84, 0.5)
+    print(f"frontend_ss16: {c.sites} sites, {area:.4f} um2, rule-table width {bound} sites, "
+          f"goal {FRONTEND_AREA_MAX_UM2} um2")
+    assert area <= FRONTEND_AREA_MAX_UM2
+    assert c.sites <= bound
+
+
+def island_of(c):
+    """A frontend's n-well below nwell_bottom, merged."""
+    return region(c, "nwell") & kdb.Region(kdb.Box(0, -c.height, c.width, R.nm("nwell_bottom")))
+
+
+def test_frontend_ss16_holds_the_island_keys():
+    c = REG["frontend_ss16"][1](R, "frontend_ss16")
+    below = island_of(c)
+    island = below.bbox()
+    left, right = island.left, c.width - island.right
+    print(f"frontend_ss16: island {island}, {left} nm and {right} nm from the side edges, cell {c.width} nm")
+    assert below.count() == 1 and below.is_box() and island.top == R.nm("nwell_bottom")
+    assert island.bottom >= R.nm("island_bottom")
+    assert min(left, right) >= R.nm("island_side_inset")
+    assert 2 * min(left, right) >= R.nm("island_space")
+    assert c.width - island.width() >= R.nm("island_space")
+
+    # stand P1 in the island under psdm, clear of hvntm, with its n-well enclosure (difftap.17)
+    p1 = region(c, "diff").inside(kdb.Region(kdb.Box(island.left, 0, island.right, c.height)))
+    enc = R.nm("nwell_enc_pdiff_mv")
+    assert p1.count() == 2
+    assert (p1 - region(c, "psdm")).is_empty() and (p1 & region(c, "hvntm")).is_empty()
+    assert (p1.sized(enc) - region(c, "nwell")).is_empty()
+
+
+@pytest.mark.parametrize("w_um", [0.5, 0.84, 0.95])
+def test_folded_sites_grow_with_l(w_um):
+    sites = [frontend.folded_sites(R, 16, w_um, l_um) for l_um in (0.5, 1.0, 1.5, 2.0)]
+    print(f"W {w_um} um: {sites} sites at L 0.5, 1.0, 1.5 and 2.0 um")
+    assert sites == sorted(sites)
+    assert all(s <= frontend_bound(16, w_um, l_um) for s, l_um in zip(sites, (0.5, 1.0, 1.5, 2.0)))
+
+
+@pytest.mark.parametrize("fingers, w_um, l_um, match", [
+    (16, 1.02, 0.5, "li.3 of the VPWR rail"),     # the widest unit that two stripes fit is 1.015 um
+    (16, 1.05, 0.5, "pdiff_ceiling"),
+    (16, 0.28, 0.5, "difftap.14"),
+    (16, 0.84, 0.45, "poly.13"),
+    (15, 0.84, 0.5, "two stripes"),
+])
+def test_folded_sites_refuse_a_unit_that_does_not_fit(fingers, w_um, l_um, match):
+    with pytest.raises(ValueError, match=match):
+        frontend.folded_sites(R, fingers, w_um, l_um)
+
+
+@pytest.mark.parametrize("fingers, w_um, l_um", [(16, 0.42, 0.5), (16, 1.015, 0.5), (16, 0.84, 2.0),
+                                                  (4, 0.84, 0.5)])
+def test_folded_frontend_draws_another_unit(monkeypatch, tmp_path, fingers, w_um, l_um):
+    sizes = dict(frontend.SIZES["frontend_ss16"], fingers=fingers, w_sensor=w_um, l=l_um)
+    monkeypatch.setitem(frontend.SIZES, "frontend_ss16", sizes)
+    c = frontend.draw(R, "frontend_ss16")
+    path = tmp_path / f"{c.name}.gds"
+    c.write(str(path))
+    fails = check_cell(R, path)
+    gates = region(c, "poly") & region(c, "diff")
+    print(f"{fingers} fingers of W {w_um} um, L {l_um} um: {c.sites} sites, {gates.count()} gates, "
+          f"template check {fails or 'pass'}")
+    assert c.sites == frontend.folded_sites(R, fingers, w_um, l_um) <= frontend_bound(fingers, w_um, l_um)
+    assert gates.count() == fingers + 2
+    assert fails == []
 
 
 def test_a_finger_wider_than_the_template_fails():
