@@ -158,13 +158,22 @@ def _well_band(c: _Cell, out: list[str], layer: str, bottom_key: str, top_key: s
     return have
 
 
+def _island(c: _Cell) -> kdb.Box | None:
+    """The bounding box of a frontend's n-well below nwell_bottom in the column, or None for another kind or
+    a frontend without it. The frontend island item judges its shape."""
+    if c.kind != "frontend":
+        return None
+    below = c.region("nwell") & c.column(None, c.nm("nwell_bottom"))
+    return None if below.is_empty() else below.bbox()
+
+
 def _nwell(c: _Cell, out: list[str]) -> None:
     nw = _well_band(c, out, "nwell", "nwell_bottom", "nwell_top")
 
-    # allow more n-well above nwell_top, none below nwell_bottom
+    # allow more n-well above nwell_top, and none below nwell_bottom but a frontend's island
     nb = c.nm("nwell_bottom")
     below = nw & c.column(None, nb)
-    if not below.is_empty():
+    if c.kind != "frontend" and not below.is_empty():
         out.append(f"nwell: n-well below nwell_bottom {c.um(nb)} um inside the cell at "
                    f"{c.span(below.bbox())}")
 
@@ -181,9 +190,16 @@ def _hvntm(c: _Cell, out: list[str]) -> None:
     hb, ht = c.nm("hvntm_bottom"), c.nm("hvntm_top")
     band = c.want(0, hb, W, ht, "hvntm_bottom, hvntm_top")
     tm = c.region("hvntm")
-    miss = _uncovered(c, tm, band)
+
+    # leave out the x span of a frontend's island, over which P1 stands
+    want, where = kdb.Region(band), ""
+    island = _island(c)
+    if island is not None:
+        want -= kdb.Region(kdb.Box(island.left, hb, island.right, ht))
+        where = f" but the island's x {c.um(island.left)}..{c.um(island.right)} um"
+    miss = _uncovered(c, tm, want)
     if miss:
-        out.append(f"hvntm: does not cover {c.span(band)} (hvntm_bottom, hvntm_top), missing {miss}")
+        out.append(f"hvntm: does not cover {c.span(band)}{where} (hvntm_bottom, hvntm_top), missing {miss}")
     extra = (tm & c.column()) - kdb.Region(band)
     if not extra.is_empty():
         out.append(f"hvntm: hvntm outside the band y {c.um(hb)}..{c.um(ht)} um inside the cell at "
@@ -211,13 +227,21 @@ def _implant_bands(c: _Cell) -> dict[str, list[tuple[kdb.Box, str]]]:
 
 
 def _implants(c: _Cell, out: list[str]) -> None:
+    # put psdm for nsdm over a frontend's island, from its bottom up to implant_split
+    island = _island(c)
+    pocket = None
+    if island is not None and island.bottom < c.nm("implant_split"):
+        pocket = kdb.Box(island.left, island.bottom, island.right, c.nm("implant_split"))
     for layer, bands in _implant_bands(c).items():
         want = kdb.Region()
         for box, _ in bands:
             want.insert(box)
+        spans = " and ".join(f"{c.span(box)} ({keys})" for box, keys in bands)
+        if pocket is not None:
+            want = want + kdb.Region(pocket) if layer == "psdm" else want - kdb.Region(pocket)
+            spans += f", {'with' if layer == 'psdm' else 'less'} the island's {c.span(pocket)}"
         diff = c.region(layer) ^ want.merged()
         if not diff.is_empty():
-            spans = " and ".join(f"{c.span(box)} ({keys})" for box, keys in bands)
             out.append(f"implant: {c.kind} cell {layer} is not exactly {spans}, differs over "
                        f"{c.span(diff.bbox())}")
 
@@ -291,6 +315,57 @@ def _diffusion(c: _Cell, out: list[str]) -> None:
             if gap < inset:
                 out.append(f"diffusion: diffusion {c.span(b)} lies {c.um(gap)} um from the {side} edge, "
                            f"diff_side_inset is {c.um(inset)} um")
+
+
+def _frontend_island(c: _Cell, out: list[str]) -> None:
+    """A frontend's P1 stands in one n-well island that hangs from the n-well band. Its bottom keeps nwell.8
+    to the island of a frontend mirrored about VGND, and its sides keep difftap.9 to a neighbour's
+    n-diffusion and nwell.8 to a neighbouring frontend's island."""
+    if c.kind != "frontend":
+        return
+    W, nb = c.W, c.nm("nwell_bottom")
+    below = c.region("nwell") & c.column(None, nb)
+    if below.is_empty():
+        out.append(f"frontend island: no n-well below nwell_bottom {c.um(nb)} um, P1 stands in an island")
+        return
+    island = below.bbox()
+    if below.count() != 1 or not below.is_box():
+        out.append(f"frontend island: n-well below nwell_bottom is {below.count()} shapes over "
+                   f"{c.span(island)}, not one box")
+    if island.top != nb:
+        out.append(f"frontend island: {c.span(island)} ends at y {c.um(island.top)} um, not at nwell_bottom "
+                   f"{c.um(nb)} um, so it does not hang from the n-well band")
+
+    # keep nwell.8 across VGND to a mirrored frontend
+    if island.bottom < c.nm("island_bottom"):
+        out.append(f"frontend island: {c.span(island)} starts at y {c.um(island.bottom)} um, under "
+                   f"island_bottom {c.um(c.nm('island_bottom'))} um")
+
+    # keep difftap.9 to a neighbour and nwell.8 to a neighbouring frontend, flipped or not
+    inset, space = c.nm("island_side_inset"), c.nm("island_space")
+    for side, gap in (("left", island.left), ("right", W - island.right)):
+        if gap < inset:
+            out.append(f"frontend island: {c.span(island)} lies {c.um(gap)} um from the {side} edge, "
+                       f"island_side_inset is {c.um(inset)} um")
+        if 2 * gap < space:
+            out.append(f"frontend island: {c.span(island)} lies {c.um(gap)} um from the {side} edge, under half "
+                       f"of island_space {c.um(space)} um, for a flipped frontend beside it")
+    if W - island.width() < space:
+        out.append(f"frontend island: cell width {c.um(W)} um is under the island's width "
+                   f"{c.um(island.width())} um plus island_space {c.um(space)} um")
+
+    # keep P1's p-diffusion under psdm and out of hvntm
+    p1 = c.region("diff").inside(kdb.Region(kdb.Box(island.left, c.top.bbox().bottom, island.right,
+                                                    c.top.bbox().top)))
+    if p1.is_empty():
+        out.append(f"frontend island: no diffusion within the island's x {c.um(island.left)}.."
+                   f"{c.um(island.right)} um, where P1 stands")
+    tm = p1 & c.region("hvntm")
+    if not tm.is_empty():
+        out.append(f"frontend island: hvntm over P1's p-diffusion at {c.span(tm.bbox())}")
+    bare = p1 - c.region("psdm")
+    if not bare.is_empty():
+        out.append(f"frontend island: P1's p-diffusion is not under psdm at {c.span(bare.bbox())}")
 
 
 def _tracks(lo: int, hi: int, pitch: int, offset: int) -> list[int]:
@@ -434,7 +509,7 @@ def _v_sensor(c: _Cell, out: list[str]) -> None:
                        "and merges V_SENSOR onto a rail")
 
 
-ITEMS = (_outline, _rails, _nwell, _hvi, _hvntm, _implants, _taps, _diffusion, _pins, _v_sensor)
+ITEMS = (_outline, _rails, _nwell, _hvi, _hvntm, _implants, _taps, _diffusion, _frontend_island, _pins, _v_sensor)
 
 
 def _needed(r: Rules, kind: str) -> tuple[str, ...]:

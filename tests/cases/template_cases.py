@@ -1,6 +1,7 @@
 """Template check cases."""
 from __future__ import annotations
 
+import copy
 import random
 from dataclasses import dataclass
 from pathlib import Path
@@ -357,6 +358,70 @@ def v_sensor_met2_on_rail(c):
     c.box("met2", 0, -hw, c.width, hw)
 
 
+# ---------------------------------------------------------------------------------------------- frontend island
+def drawn_with(cell: str, key_name: str, um):
+    """A maker that draws CELL by a copy of the rule table with [template] KEY_NAME at UM(r), and writes it
+    for the check, which judges it by the true table."""
+    def make(r: Rules, folder: Path) -> Path:
+        data = copy.deepcopy(r.data)
+        data["template"][key_name]["um"] = um(r)
+        return write(draw(Rules(data, r.path), cell), folder)
+    return make
+
+
+def island_shape(c: CellLayout) -> kdb.Box:
+    """A frontend's n-well island, the n-well box below nwell_bottom."""
+    return boxes(c, "nwell", lambda c, b: b.top == nm(c, "nwell_bottom"))[0].box
+
+
+def island_side(side: str, steps: int):
+    """An edit that puts the island's SIDE edge STEPS grid steps inside island_side_inset of that side edge.
+    The psdm over the island, the body nsdm beside it and the hvntm band's ends move with it, so that the
+    implant and hvntm items still hold."""
+    def edit(c):
+        b = island_shape(c)
+        inset = nm(c, "island_side_inset") - steps * c.grid
+        old, new = (b.left, inset) if side == "left" else (b.right, c.width - inset)
+        for layer in ("nwell", "psdm", "nsdm", "hvntm"):
+            for s in c.top.shapes(c.li(layer)).each():
+                if s.is_box() and old in (s.box.left, s.box.right):
+                    box = s.box
+                    s.box = kdb.Box(new if box.left == old else box.left, box.bottom,
+                                    new if box.right == old else box.right, box.top)
+    return edit
+
+
+def lower_stripe(c: CellLayout) -> kdb.Box:
+    """P1's lower stripe, standing nwell_enc_pdiff_mv above the island's bottom."""
+    y = island_shape(c).bottom + nm(c, "nwell_enc_pdiff_mv")
+    return boxes(c, "diff", lambda c, b: b.bottom == y)[0].box
+
+
+def hvntm_over_p1(c: CellLayout) -> None:
+    """hvntm over P1's lower stripe, inside the hvntm band."""
+    s = lower_stripe(c)
+    c.box("hvntm", s.left, s.bottom, s.right, nm(c, "hvntm_top"))
+
+
+def p1_under_nsdm(c: CellLayout) -> None:
+    """The psdm over the island drawn on nsdm instead."""
+    b = island_shape(c)
+    pocket = drop_boxes("psdm", lambda c, p: p.bottom == b.bottom)
+    pocket(c)
+    c.box("nsdm", b.left, b.bottom, b.right, nm(c, "implant_split"))
+
+
+def drop_island(c: CellLayout) -> None:
+    """The island and the psdm over it gone, the body nsdm and the hvntm band whole again."""
+    b = island_shape(c)
+    for layer in ("nwell", "psdm", "nsdm"):
+        drop_boxes(layer, lambda c, p: p.bottom == b.bottom)(c)
+    drop_boxes("nsdm", to_y("island_bottom"))(c)
+    drop_boxes("hvntm", from_y("hvntm_bottom"))(c)
+    c.box("nsdm", 0, nm(c, "edge_psdm_top"), c.width, nm(c, "implant_split"))
+    c.box("hvntm", 0, nm(c, "hvntm_bottom"), c.width, nm(c, "hvntm_top"))
+
+
 # ---------------------------------------------------------------------------------------------- bad inputs
 def missing_gds(r, folder):
     return folder / "edgetherm_hv__inv_1.gds"
@@ -585,6 +650,15 @@ CASES = [_edited(*a) for a in [
     ("logic cell V_SENSOR one step right of v_sensor_x", L, both(add_v_sensor, edge("met2", "right", 1)),
      "V_SENSOR"),
 
+    # frontend island: island_bottom, island_side_inset, island_space, psdm and no hvntm over P1
+    ("frontend_ss16 island one step inside island_side_inset on the left", F, island_side("left", 1),
+     "frontend island"),
+    ("frontend_ss16 island one step inside island_side_inset on the right", F, island_side("right", 1),
+     "frontend island"),
+    ("frontend_ss16 with hvntm over P1", F, hvntm_over_p1, "frontend island"),
+    ("frontend_ss16 with P1 under nsdm", F, p1_under_nsdm, "frontend island"),
+    ("frontend_ss16 without its island", F, drop_island, "frontend island"),
+
     # fill: wells, bands and rails as a logic cell, its body ports, no diffusion, no tap and no other pin
     ("clean fill_1", FL, None, None),
     ("fill_1 VPWR met1 rail one step narrow", FL, edge("met1", "bottom", 1, vpwr), "rail"),
@@ -610,6 +684,14 @@ CASES = [_edited(*a) for a in [
      lambda c: c.pin("li1", "A", 0, mid_row(c), c.width, mid_row(c) + nm(c, "m1_pitch")), "pin"),
     ("fill_1 with a V_SENSOR text", FL, lambda c: c.text("met2_pin", "V_SENSOR", c.width // 2, mid_row(c)), "pin"),
 ]] + [
+    # Frontends mirrored about VGND face their islands across it, and an island one step low leaves 1.99 um,
+    # under nwell.8. Two frontends side by side at 19 sites leave a notch of 1.93 um between their islands.
+    Case("frontend_ss16 drawn with its island one step under island_bottom, mirrored about VGND",
+         drawn_with(F, "island_bottom", lambda r: r.data["template"]["island_bottom"]["um"] - r.grid),
+         "frontend island"),
+    Case("frontend_ss16 drawn with no island_space, one site short of the island plus island_space",
+         drawn_with(F, "island_space", lambda r: 0.0), "frontend island"),
+
     # inputs the check cannot judge, each of which fails
     Case("missing GDS", missing_gds, "gds"),
     Case("garbled GDS", garbled_gds, "gds"),
