@@ -45,6 +45,33 @@ def test_pin_message_names_pin_and_shortfall(rules, tmp_path):
     assert round(x1 - x0, 3) == round(rules.nm("mcon_size") * rules.dbu, 3)
 
 
+def _island_fails(rules, tmp_path, name):
+    case = next(c for c in CASES if c.name == name)
+    fails = [f for f in check_cell(rules, case.make(rules, tmp_path)) if f.startswith("frontend island: ")]
+    print(f"{name}:")
+    for f in fails:
+        print(f"  {f}")
+    return fails
+
+
+def test_island_under_island_bottom_names_its_bottom(rules, tmp_path):
+    # frontends mirrored about VGND keep nwell.8 between islands only from island_bottom up
+    fails = _island_fails(rules, tmp_path, "frontend_ss16 drawn with its island one step under island_bottom, "
+                                           "mirrored about VGND")
+    bottom = rules.nm("island_bottom") - round(rules.grid / rules.dbu)
+    assert fails == [f"frontend island: x 1.330..8.520, y {bottom * rules.dbu:.3f}..1.850 um starts at y "
+                     f"{bottom * rules.dbu:.3f} um, under island_bottom 1.000 um"]
+
+
+def test_island_one_site_short_names_the_width_and_each_side(rules, tmp_path):
+    # two frontends side by side at 19 sites leave a notch of 1.93 um between their islands
+    fails = _island_fails(rules, tmp_path, "frontend_ss16 drawn with no island_space, one site short of the "
+                                           "island plus island_space")
+    assert "frontend island: cell width 9.120 um is under the island's width 7.190 um plus island_space " \
+           "2.000 um" in fails
+    assert any("from the left edge, under half of island_space 2.000 um" in f for f in fails)
+
+
 def _clean(rules, tmp_path):
     return [write(draw(rules, cell), tmp_path) for cell in ("inv_1", "tap_1")]
 
