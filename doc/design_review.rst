@@ -337,8 +337,7 @@ Frontend layout review
 
 This review judged a folded frontend_ss16, with P1 as 8 gates that cross two stacked p-diffusion stripes
 inside an n-well island below the logic cells' n-well, by Magic drc(full) probes of synthetic frontends.
-The drawn frontend_ss16 still has P1 in the p-row as one diffusion of 31 sites, so neither case arises in
-it yet.
+frontend_ss16 is now drawn folded in this way, in 21 sites.
 
 .. list-table::
    :header-rows: 1
@@ -357,12 +356,17 @@ it yet.
      - The island's bottom lies at y 1.0 um or higher. No gate contact then fits above the upper stripe
        (li.3 to the VPWR rail's li1), so the gates are joined on poly and contacted below or beside the
        stripes.
-     - None yet. The folded frontend is not drawn.
+     - ``[template] island_bottom``. Template check item frontend island, case "frontend_ss16 drawn with
+       its island one step under island_bottom, mirrored about VGND", and
+       tests/test_template_check.py::test_island_under_island_bottom_names_its_bottom.
    * - FL2
      - Two frontends side by side leave a notch between their islands of the cell width less the island
        width, 1.93 um for ss16 at 19 sites and 1.81 um for ss4 at 9 sites. Magic flags nwell.8, and the
        KLayout deck does not.
      - blocks the design
      - The cell width is at least the island width plus 2.0 um, stated in the rule table and held by the
-       template check, so ss16 takes 20 sites and ss4 10 sites.
-     - None yet. The folded frontend is not drawn.
+       template check. A flipped frontend may meet another with the same side, so each side edge also
+       keeps 1.0 um from the island. ss16 then takes 21 sites, and ss4 would take 11 sites.
+     - ``[template] island_space``. Template check item frontend island, case "frontend_ss16 drawn with no
+       island_space, one site short of the island plus island_space", and
+       tests/test_template_check.py::test_island_one_site_short_names_the_width_and_each_side.

@@ -30,25 +30,70 @@ of W 0.75 um and a pfet of W 1.5 um at L 0.5 um.
 
 ## Layout of frontend_ss16
 
-frontend_ss16 is 31 sites wide (14.88 by 4.07 um, 60.5616 um2) on the row template of the other cells.
+frontend_ss16 is 21 sites wide (10.08 by 4.07 um, 41.0256 um2) on the row template of the other cells. P1
+is folded into an n-well island below the logic cells' n-well band, and the local inverter stands right of
+it.
 
-- P1's 16 fingers share one diffusion in the p-row, from `pdiff_bottom`, with 17 contact columns that
-  alternate V_SENSOR and VGND and start and end on V_SENSOR.
-- The inverter stands right of P1, its drain column G facing P1 and its source column at the right edge.
-  Its sources strap on li1 to the rails.
-- P1's gates reach down to a poly strap along the gate-contact row. The strap ends at one poly contact
-  between P1 and the inverter, and li1 joins that contact to the inverter's drain strap.
+- P1's 16 unit fingers are 8 poly gates, and each gate crosses two stacked p-diffusion stripes. With W
+  0.84 um the lower stripe runs from y 1.33 to 2.17 um and the upper one from 2.47 to 3.31 um. Each stripe
+  has 9 contact columns that alternate V_SENSOR and VGND and start and end on V_SENSOR.
+- The island hangs from the n-well band over P1, from `island_bottom` (1.0 um) up to `nwell_bottom`. The
+  lower stripe stands difftap.17 above its bottom, and the upper stripe difftap.15a above the lower one.
+  Over the island the body implant is psdm, and the hvntm band leaves the island's x span. The edge implant
+  bands stay full width.
+- The gates join on a poly strap below the island. The strap holds one contact right of the last VGND
+  column, licon.9 below the island's psdm, and li1 joins it to the inverter's drain strap as G. No gate
+  contact fits above the upper stripe, where its li1 would come within li.3 of the VPWR rail.
+- Each VGND column straps on li1 through both stripes down to the VGND rail. Each V_SENSOR column joins
+  its two stripes on li1 and holds an mcon on one met1 bar along the highest met1 track over the
+  straps. A via joins the bar to the V_SENSOR met2 strip, which runs the full row height centred on
+  `v_sensor_x` (0.72 um, vertical track 1), left of the island. V_SENSOR has no other met1 or met2.
+- The inverter keeps inv_1's devices. Its nfet stands in the p-substrate with the n-row's implants,
+  difftap.9 right of the island, and its pfet stands in the p-row above it. Its drain column G faces P1,
+  its source column lies at the right edge, and its sources strap on li1 to the rails.
 - SEL is an li1 pad over the inverter's gate contact that holds an mcon where a met1 track and a
   vertical track cross, as in inv_1.
-- Each VGND column of P1 straps on li1 down to the VGND rail.
-- Each V_SENSOR column holds an mcon on one met1 bar along the highest met1 track over P1's contacts. A
-  via joins the bar to the V_SENSOR met2 strip, which runs the full row height centred on `v_sensor_x`
-  (0.72 um, vertical track 1). V_SENSOR has no other met1 or met2.
 - The p-tap and n-tap strips run the full width on the rail lines with a licon under every rail mcon,
   and the edge implant bands reach `tap_implant_overhang` past both side edges, as in tap_1.
 
+The island sets the cell's width. Frontends side by side leave a notch of p-substrate between their
+islands below `nwell_bottom`, and Magic judges it by nwell.8 (2.0 um). The KLayout deck does not. A
+frontend may be flipped, so either side may meet the same side of its neighbour, and each side edge keeps
+half of `island_space` from the island. The cell is then at least the island width plus `island_space`
+wide. Below `nwell_bottom` the island also keeps `island_side_inset` from each side edge, for difftap.9
+to a neighbour's n-diffusion. Frontends mirrored about a shared VGND line keep nwell.8 between their
+islands because each island starts at `island_bottom` or higher. The template check enforces all of these
+(`doc/template-check.md`).
+
+| key | value | rule |
+|---|---|---|
+| `island_bottom` | 1.0 um | nwell.8 across a shared VGND line, half of 2.0 um. An island at 0.995 um fails in Magic. |
+| `island_side_inset` | 0.19 um | difftap.9 (0.34 um) to a neighbour's n-diffusion at `diff_side_inset` (0.15 um) |
+| `island_space` | 2.0 um | nwell.8 across the notch between two frontends' islands |
+| `pc_to_psdm` | 0.11 um | licon.9, P1's gate contact to the island's psdm |
+
+Note that a frontend of 20 sites would have room for the island and `island_space`, but its left side
+would then keep only 0.85 um. Two such frontends with their left sides together, one of them flipped,
+leave 1.70 um between their islands, and signoff's abutment run fails nwell.8 there. The inverter needs
+1.56 um right of the island (difftap.9, its row and `diff_side_inset`), so the other side keeps at least
+1.0 um only at 21 sites.
+
+`edgetherm_hvgen/cells/frontend.py` draws the cell from `SIZES`. `folded_sites(r, fingers, w_um, l_um)`
+returns the width in sites that the generator draws for another unit finger and raises ValueError for one
+that does not fit. The fingers fill two stripes, so their count is even. W may run from difftap.14 up to
+1.015 um, where the upper stripe's column straps still keep li.3 from the VPWR rail, and W does not change
+the width. A longer L gives the same width or a wider one.
+
+| W, um | L 0.5 um | L 1.0 um | L 1.5 um | L 2.0 um |
+|---|---|---|---|---|
+| 0.50 | 21 | 30 | 40 | 49 |
+| 0.84 | 21 | 30 | 40 | 49 |
+| 0.95 | 21 | 30 | 40 | 49 |
+
+frontend_ss4 (4 fingers, 2 gates across both stripes) would take 11 sites from the same code.
+
 Frontends stacked in one column join their V_SENSOR strips by abutment, so every frontend puts its strip
-at `v_sensor_x`. The template check enforces the strip and the taps (`doc/template-check.md`).
+at `v_sensor_x`. The template check enforces the strip and the taps.
 
 The LEF lists V_SENSOR's PORT on the met2 strip alone, on the layer that `v_sensor_layer` names. Magic's
 `lef write` puts every shape of the net under the PORT, so `edgetherm_hvgen/write/lef.py` moves V_SENSOR's li1
@@ -118,6 +163,7 @@ says nothing about the drawn cell.
 | Ports SEL, V_SENSOR, VPWR and VGND. P1's body is on VPWR through the cell's own n-tap. | The frontend's own taps would short VPB to VPWR and VNB to VGND (review finding DR2). | frontend_ss16 meets it, and frontend_ss4 stands in `edgetherm_hv:*:edgetherm_hv__frontend_ss4` |
 | The cell's own p-tap and n-tap are strips on the rail lines, as in tap_1, and its diffusions keep the template's floor, ceiling and side inset. | The template check judges every cell by the same bands, and rows flip about either rail. | same |
 | V_SENSOR runs on its own full-height met2 strip at a fixed x, never on a rail. The template check enforces it. | Frontends stacked in a column join their V_SENSOR by abutment. | same |
+| P1 stands in one n-well island from `island_bottom` up to `nwell_bottom`, under psdm and clear of hvntm. Below `nwell_bottom` each side edge keeps `island_side_inset` and half of `island_space` from it. The template check enforces it. | Frontends mirrored about VGND, and frontends side by side in either flip, keep nwell.8 between their islands (review findings FL1 and FL2). | same |
 | A spec row trims each frontend at 27 C and VPWR 3.3 V with the stored TC and reads it at VPWR 3.0 V and 3.6 V with no new trim. It prints the worst residual in C. | Second review case 1 in doc/design_review.rst. | `plan:spec:residual_supply_c` |
 | The rule table stores one TC per frontend type. Each instance is trimmed at 27 C with its own type's TC. The bench and its spec rows run on frontend_ss16 and frontend_ss4. | Second review case 2 in doc/design_review.rst. | `plan:spec:per_type_tc` |
 
