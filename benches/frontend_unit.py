@@ -33,7 +33,9 @@ FINGERS = 16
 CORNERS = ("tt", "ss", "ff")
 CHECK_CORNERS = ("sf", "fs")
 W_SWEEP = (0.5, 0.6, 0.65, 0.8, 0.84, 0.9, 0.95)
-L_SWEEP = (0.5, 0.6, 0.7, 0.8, 0.9, 1.1, 1.3, 1.5, 1.8)
+# L is swept finely from 0.7 to 0.8 um, because a longer gate widens the folded cell by 8 x dL and the 50 um2
+# of the folded frontend_ss16 is expected to end there
+L_SWEEP = (0.5, 0.6, 0.7, 0.72, 0.74, 0.76, 0.78, 0.8, 0.9, 1.1, 1.3, 1.5, 1.8)
 
 # A point lies on a bin edge when its W or L is within a fifth of the 0.005 um grid of its bin's bound.
 EDGE_TOL_UM = 0.001

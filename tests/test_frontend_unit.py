@@ -121,13 +121,15 @@ def test_point_over_50_um2_or_with_no_fit_is_rejected(tmp_path, monkeypatch):
 
 
 def test_no_point_fitting_fails(tmp_path, monkeypatch):
-    with pytest.raises(unit.StudyError, match="no point can be chosen, 0 of 63 fit 50 um2"):
+    count = len(unit.W_SWEEP) * len(unit.L_SWEEP)
+    with pytest.raises(unit.StudyError, match=f"no point can be chosen, 0 of {count} fit 50 um2"):
         pick(tmp_path, monkeypatch, grid(), stand_in(default=26))
 
 
 def test_fitting_points_all_on_edges_fail(tmp_path, monkeypatch):
     sites = {(w, l): 20 for w in unit.W_SWEEP for l in (0.5, 0.6, 0.8)}
-    with pytest.raises(unit.StudyError, match="no point can be chosen, 21 of 63"):
+    count = len(unit.W_SWEEP) * len(unit.L_SWEEP)
+    with pytest.raises(unit.StudyError, match=f"no point can be chosen, {len(sites)} of {count}"):
         pick(tmp_path, monkeypatch, grid(), stand_in(sites, default=30))
 
 
@@ -159,7 +161,8 @@ def test_choose_command_writes_its_table(tmp_path, monkeypatch, capsys):
     print(out)
     assert "choose: chosen W 0.9 L 1.3 um, 20 sites 39.07 um2" in out
     rows = (tmp_path / "choice.csv").read_text().splitlines()
-    assert len(rows) == 64 and "0.9,1.3,20,39.0720,-0.420000,eligible,1" in rows
+    assert len(rows) == len(unit.W_SWEEP) * len(unit.L_SWEEP) + 1
+    assert "0.9,1.3,20,39.0720,-0.420000,eligible,1" in rows
 
 
 # CSV
@@ -175,8 +178,8 @@ def test_points_read_back_from_their_csv(tmp_path):
 
 
 @pytest.mark.parametrize("edit, match", [
-    (lambda rows: rows[:20] + rows[21:], "no row of W 0.65 L 0.6"),
-    (lambda rows: rows + [rows[5]], ":65: W 0.5 L 0.9 twice"),
+    (lambda rows: rows[:20] + rows[21:], f"no row of W {unit.W_SWEEP[19 // len(unit.L_SWEEP)]} L {unit.L_SWEEP[19 % len(unit.L_SWEEP)]}"),
+    (lambda rows: rows + [rows[5]], f":{len(unit.W_SWEEP) * len(unit.L_SWEEP) + 2}: W 0.5 L {unit.L_SWEEP[4]} twice"),
     (lambda rows: rows[:9] + [rows[9].replace("-2.000000", "x", 1)] + rows[10:], "slope_tt_mv_per_c = x is not a number"),
     (lambda rows: rows[:9] + [rows[9].replace("-2.000000", "nan", 1)] + rows[10:], "slope_tt_mv_per_c is nan"),
     (lambda rows: rows[:9] + [rows[9].rsplit(",", 3)[0]] + rows[10:], "does not have 16 fields"),
