@@ -428,24 +428,28 @@ def write_choice(path: Path, chosen: Verdict, verdicts: list[Verdict]) -> None:
 
 
 def plot(out: Path, chosen: Verdict, verdicts: list[Verdict]) -> None:
-    """Worst residual against the folded cell's area of every point that fits, the chosen one marked."""
+    """Worst residual against the folded cell's area of every point that draws, with the area limit and the
+    chosen point marked, so that the plot shows what a larger cell would buy."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    # draw eligible and rejected points apart
+    # draw eligible, rejected and oversized points apart
     fig, ax = plt.subplots(figsize=(6.4, 4.4))
-    fitting = [v for v in verdicts if v.fits]
-    for eligible, style in ((True, dict(marker="o", color="tab:blue", label="inside its bin, good neighbours")),
-                            (False, dict(marker="o", facecolors="none", edgecolors="tab:gray",
-                                         label="on a bin edge or a neighbour not good"))):
-        group = [v for v in fitting if v.eligible == eligible]
+    drawn = [v for v in verdicts if v.area_um2 is not None]
+    groups = ((lambda v: v.eligible, dict(marker="o", color="tab:blue", label="inside its bin, good neighbours")),
+              (lambda v: v.fits and not v.eligible, dict(marker="o", facecolors="none", edgecolors="tab:gray",
+                                                         label="on a bin edge or a neighbour not good")),
+              (lambda v: not v.fits, dict(marker="x", color="tab:gray", label=f"over {AREA_LIMIT_UM2:g} um2")))
+    for member, style in groups:
+        group = [v for v in drawn if member(v)]
         ax.scatter([v.area_um2 for v in group], [abs(v.point.residual_c) for v in group], s=24, **style)
+    ax.axvline(AREA_LIMIT_UM2, color="tab:red", linestyle="--", linewidth=1)
     ax.scatter([chosen.area_um2], [abs(chosen.point.residual_c)], marker="*", s=220, color="tab:red", zorder=3,
                label=f"chosen, W {chosen.point.w_um:g} L {chosen.point.l_um:g} um")
     ax.set_xlabel("folded frontend_ss16 area (um2)")
     ax.set_ylabel("worst residual over tt, ss, ff (C)")
-    ax.set_title(f"P1 unit finger, {FINGERS} fingers, points within {AREA_LIMIT_UM2:g} um2")
+    ax.set_title(f"P1 unit finger, {FINGERS} fingers, limit {AREA_LIMIT_UM2:g} um2 dashed")
     ax.grid(True, alpha=0.3)
     ax.legend(fontsize=8)
     fig.tight_layout()

@@ -67,7 +67,8 @@ def test_frontend_fingers_follow_the_declaration():
     print(f"frontend_ss16: {len(widths)} gates, widths {sorted(set(widths))} nm, lengths {lengths} nm")
     declared = [round(sizes[k] * 1000) for k in ("w_sensor",) * sizes["fingers"] + ("wn", "wp")]
     assert widths == sorted(declared) == sorted(round(d.w_um * 1000) for d in circ.devices for _ in range(d.m))
-    assert lengths == {round(sizes["l"] * 1000)} == {round(d.l_um * 1000) for d in circ.devices}
+    assert lengths == {round(sizes[k] * 1000) for k in ("l_sensor", "l")}
+    assert lengths == {round(d.l_um * 1000) for d in circ.devices}
     p1 = [d for d in circ.devices if d.s == "V_SENSOR"]
     assert [(d.model, d.d, d.g, d.b, d.m) for d in p1] == [("pfet", "VGND", "G", "VPWR", 16)]
 
@@ -77,7 +78,8 @@ def test_frontend_v_sensor_strip_and_taps():
     x, H = R.nm("v_sensor_x"), R.nm("row_height")
     strip = region(c, "met2")
     print(f"frontend_ss16: {c.sites} sites, met2 {strip.bbox()}, via {region(c, 'via').bbox()}")
-    assert c.sites == 21
+    sizes = frontend.SIZES["frontend_ss16"]
+    assert c.sites == frontend.folded_sites(R, sizes["fingers"], sizes["w_sensor"], sizes["l_sensor"])
     assert strip.count() == 1 and strip.is_box()
     box = strip.bbox()
     assert (box.left + box.right, box.bottom, box.top) == (2 * x, 0, H)
@@ -96,16 +98,16 @@ def test_frontend_v_sensor_strip_and_taps():
 FRONTEND_AREA_MAX_UM2 = 50.0
 
 
-def frontend_bound(fingers, w_um, l_um):
+def frontend_bound(fingers, w_um, l_um, l_inverter_um=0.5):
     """The narrowest width in sites that the rule table allows a folded frontend, from its keys alone.
 
     The island holds one stripe of fingers / 2 gates and difftap.17 around it. Each side edge keeps
     island_side_inset and half of island_space from it, and the inverter stands difftap.9 right of it.
     """
-    gates, l = fingers // 2, round(l_um * 1000)
+    gates, l, l_inverter = fingers // 2, round(l_um * 1000), round(l_inverter_um * 1000)
     ct, to_gate, end = R.nm("licon_size"), R.nm("licon_to_gate"), R.nm("licon_diff_enc_dir")
     island = 2 * end + (gates + 1) * ct + 2 * gates * to_gate + gates * l + 2 * R.nm("nwell_enc_pdiff_mv")
-    inverter = 2 * end + 2 * ct + 2 * to_gate + l
+    inverter = 2 * end + 2 * ct + 2 * to_gate + l_inverter
     side = max(R.nm("island_side_inset"), R.nm("island_space") // 2)
     need = max(side + island + R.nm("ndiff_to_nwell_mv") + inverter + R.nm("diff_side_inset"),
                island + R.nm("island_space"))
@@ -115,7 +117,8 @@ def frontend_bound(fingers, w_um, l_um):
 def test_frontend_ss16_within_its_area_and_rule_table_width():
     c = REG["frontend_ss16"][1](R, "frontend_ss16")
     area = c.width * c.height * R.dbu ** 2
-    bound = frontend_bound(16, 0.84, 0.5)
+    sizes = frontend.SIZES["frontend_ss16"]
+    bound = frontend_bound(16, sizes["w_sensor"], sizes["l_sensor"], sizes["l"])
     print(f"frontend_ss16: {c.sites} sites, {area:.4f} um2, rule-table width {bound} sites, "
           f"goal {FRONTEND_AREA_MAX_UM2} um2")
     assert area <= FRONTEND_AREA_MAX_UM2
@@ -170,7 +173,7 @@ def test_folded_sites_refuse_a_unit_that_does_not_fit(fingers, w_um, l_um, match
 @pytest.mark.parametrize("fingers, w_um, l_um", [(16, 0.42, 0.5), (16, 1.015, 0.5), (16, 0.84, 2.0),
                                                   (4, 0.84, 0.5)])
 def test_folded_frontend_draws_another_unit(monkeypatch, tmp_path, fingers, w_um, l_um):
-    sizes = dict(frontend.SIZES["frontend_ss16"], fingers=fingers, w_sensor=w_um, l=l_um)
+    sizes = dict(frontend.SIZES["frontend_ss16"], fingers=fingers, w_sensor=w_um, l_sensor=l_um)
     monkeypatch.setitem(frontend.SIZES, "frontend_ss16", sizes)
     c = frontend.draw(R, "frontend_ss16")
     path = tmp_path / f"{c.name}.gds"

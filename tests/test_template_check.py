@@ -59,17 +59,27 @@ def test_island_under_island_bottom_names_its_bottom(rules, tmp_path):
     fails = _island_fails(rules, tmp_path, "frontend_ss16 drawn with its island one step under island_bottom, "
                                            "mirrored about VGND")
     bottom = rules.nm("island_bottom") - round(rules.grid / rules.dbu)
-    assert fails == [f"frontend island: x 1.330..8.520, y {bottom * rules.dbu:.3f}..1.850 um starts at y "
-                     f"{bottom * rules.dbu:.3f} um, under island_bottom 1.000 um"]
+    assert len(fails) == 1
+    assert re.fullmatch(rf"frontend island: x [0-9.]+\.\.[0-9.]+, y {bottom * rules.dbu:.3f}\.\.1\.850 um starts at "
+                        rf"y {bottom * rules.dbu:.3f} um, under island_bottom 1\.000 um", fails[0]), fails[0]
 
 
-def test_island_one_site_short_names_the_width_and_each_side(rules, tmp_path):
-    # two frontends side by side at 19 sites leave a notch of 1.93 um between their islands
-    fails = _island_fails(rules, tmp_path, "frontend_ss16 drawn with no island_space, one site short of the "
-                                           "island plus island_space")
-    assert "frontend island: cell width 9.120 um is under the island's width 7.190 um plus island_space " \
-           "2.000 um" in fails
+def test_island_drawn_without_island_space_names_its_side(rules, tmp_path):
+    # drawn with no island_space, the island keeps only island_side_inset from the left edge
+    fails = _island_fails(rules, tmp_path, "frontend_ss16 drawn with no island_space")
     assert any("from the left edge, under half of island_space 2.000 um" in f for f in fails)
+
+
+def test_island_one_step_short_of_island_space_names_the_width(rules, tmp_path):
+    # two frontends side by side leave a notch of the cell width less the island's width between islands
+    fails = _island_fails(rules, tmp_path, "frontend_ss16 with its island one step inside half of island_space "
+                                           "from both side edges")
+    widths = [re.fullmatch(r"frontend island: cell width ([0-9.]+) um is under the island's width ([0-9.]+) um "
+                           r"plus island_space 2\.000 um", f) for f in fails]
+    (width,) = [m for m in widths if m]
+    assert round(float(width.group(1)) - float(width.group(2)), 3) == round(2.0 - 2 * rules.grid, 3)
+    assert any("from the left edge, under half of island_space" in f for f in fails)
+    assert any("from the right edge, under half of island_space" in f for f in fails)
 
 
 def _clean(rules, tmp_path):

@@ -63,7 +63,7 @@ def test_frontend_cdl_has_four_ports_and_p1_as_16_fingers():
     text = cdl_text(R, circ, "edgetherm_hvgen/cells/frontend.py")
     print(text)
     assert ".subckt edgetherm_hv__frontend_ss16 SEL VGND VPWR V_SENSOR\n" in text
-    assert "XMP1 VGND G V_SENSOR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 m=16\n" in text
+    assert "XMP1 VGND G V_SENSOR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.78 m=16\n" in text
     assert "XMN0 G SEL VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5\n" in text
     assert "XMP0 G SEL VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5\n" in text
     assert [circ.pin_use(p) for p in circ.ports] == [

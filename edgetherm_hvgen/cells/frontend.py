@@ -13,9 +13,12 @@ from ..rules import Rules
 from . import Circuit, Device
 
 # One declaration of sizes, read by CIRCUIT and by draw(). W and L in um.
-# P1 is 16 unit fingers of W 0.84 um at L 0.5 um, the MV minimum. That size gave -2.071 mV/C at tt and R2
-# 0.999993 at t_sample 10 us in doc/studies/second-review-probe.md. The local inverter keeps inv_1's sizes.
-SIZES = {"frontend_ss16": {"fingers": 16, "w_sensor": 0.84, "wn": 0.75, "wp": 1.50, "l": 0.50}}
+# P1's unit finger is W 0.84 um by L 0.78 um, chosen by the unit finger study (doc/studies/frontend-unit.md,
+# benches/frontend_unit.py): of the units whose folded frontend_ss16 fits 50 um2, it has the least worst
+# residual over tt, ss and ff after the 27 C trim, inside one model bin and with good neighbours. The local
+# inverter keeps inv_1's sizes.
+INVERTER_SIZES = {"wn": 0.75, "wp": 1.50, "l": 0.50}
+SIZES = {"frontend_ss16": {"fingers": 16, "w_sensor": 0.84, "l_sensor": 0.78, **INVERTER_SIZES}}
 
 # The inverter's G drain column faces P1, and its source column lies at the right edge.
 INVERTER = "cgc"
@@ -32,7 +35,7 @@ def _circuit(cell: str) -> Circuit:
         cell=cell,
         ports=("SEL", "VGND", "VPWR", "V_SENSOR"),
         devices=(
-            Device("MP1", "pfet", d="VGND", g="G", s="V_SENSOR", b="VPWR", w_um=s["w_sensor"], l_um=s["l"],
+            Device("MP1", "pfet", d="VGND", g="G", s="V_SENSOR", b="VPWR", w_um=s["w_sensor"], l_um=s["l_sensor"],
                    m=s["fingers"]),
             Device("MN0", "nfet", d="G", g="SEL", s="VGND", b="VGND", w_um=s["wn"], l_um=s["l"]),
             Device("MP0", "pfet", d="G", g="SEL", s="VPWR", b="VPWR", w_um=s["wp"], l_um=s["l"]),
@@ -90,7 +93,8 @@ def side_inset(r: Rules) -> int:
     return max(r.nm("island_side_inset"), -(-r.nm("island_space") // 2))
 
 
-def _plan(r: Rules, width: int, sensor: int, inverter: int, seq: str, l: int) -> tuple[int, int] | None:
+def _plan(r: Rules, width: int, sensor: int, inverter: int, seq: str, l_sensor: int,
+          l: int) -> tuple[int, int] | None:
     """SEL's pad span with P1's stripes from SENSOR and the inverter from INVERTER, or None.
 
     SEL's pad fills the gap between the G strap and the inverter's source strap. The inverter keeps
@@ -98,7 +102,7 @@ def _plan(r: Rules, width: int, sensor: int, inverter: int, seq: str, l: int) ->
     P1's met1 bar.
     """
     half, edge = r.nm("li_width") // 2, r.nm("li_space") // 2
-    cols, _, _ = place_row(r, seq, sensor, l)
+    cols, _, _ = place_row(r, seq, sensor, l_sensor)
     (g, source), _, end = place_row(r, INVERTER, inverter, l)
     if end > width - r.nm("diff_side_inset") or source + half > width - edge:
         return None
@@ -107,20 +111,21 @@ def _plan(r: Rules, width: int, sensor: int, inverter: int, seq: str, l: int) ->
     return track_gap(r, g + half, source - half)
 
 
-def fold(r: Rules, fingers: int, w: int, l: int) -> Fold:
-    """The narrowest folded frontend of FINGERS unit fingers W by L nm, or ValueError.
+def fold(r: Rules, fingers: int, w: int, l_sensor: int, l: int) -> Fold:
+    """The narrowest folded frontend of FINGERS unit fingers W by L_SENSOR nm, with an inverter of gate
+    length L, or ValueError.
 
     Of the island positions that fit, the one whose nearer side edge lies farthest wins, so that a
     flipped neighbour's notch is widest, and the leftmost of equals.
     """
     if fingers < 2 or fingers % 2:
         raise ValueError(f"{fingers} fingers do not fill two stripes")
-    if l < r.nm("gate_length_min"):
-        raise ValueError(f"L {l} nm is under poly.13")
+    if min(l_sensor, l) < r.nm("gate_length_min"):
+        raise ValueError(f"L {min(l_sensor, l)} nm is under poly.13")
     spans = stripes(r, w)
     seq = sensor_sequence(fingers // 2)
     enc, gap = r.nm("nwell_enc_pdiff_mv"), r.nm("ndiff_to_nwell_mv")
-    island = row_length(r, seq, l) + 2 * enc
+    island = row_length(r, seq, l_sensor) + 2 * enc
     side, site, grid = side_inset(r), r.nm("site_width"), round(r.grid / r.dbu)
 
     # start at the least width the rules allow
@@ -132,20 +137,20 @@ def fold(r: Rules, fingers: int, w: int, l: int) -> Fold:
         best = None
         for left in range(side, width - island - side + 1, grid):
             right = left + island
-            sel = _plan(r, width, left + enc, right + gap, seq, l)
+            sel = _plan(r, width, left + enc, right + gap, seq, l_sensor, l)
             score = min(left, width - right)
             if sel is not None and (best is None or score > best[0]):
                 best = (score, Fold(sites, (left, right), left + enc, spans, right + gap, sel))
         if best:
             return best[1]
-    raise ValueError(f"no folded frontend of {fingers} fingers of W {w} nm and L {l} nm up to "
+    raise ValueError(f"no folded frontend of {fingers} fingers of W {w} nm and L {l_sensor} nm up to "
                      f"{narrowest + EXTRA_SITES} sites")
 
 
 def folded_sites(r: Rules, fingers: int, w_um: float, l_um: float) -> int:
-    """The narrowest width in sites that draw() gives P1 of FINGERS unit fingers W_UM by L_UM, or ValueError
-    for a unit that does not fit."""
-    return fold(r, fingers, round(w_um / r.dbu), round(l_um / r.dbu)).sites
+    """The narrowest width in sites that draw() gives P1 of FINGERS unit fingers W_UM by L_UM beside the
+    inverter of INVERTER_SIZES, or ValueError for a unit that does not fit."""
+    return fold(r, fingers, round(w_um / r.dbu), round(l_um / r.dbu), round(INVERTER_SIZES["l"] / r.dbu)).sites
 
 
 def _bar(r: Rules, cols: list[int]) -> tuple[int, int]:
@@ -158,14 +163,14 @@ def _bar(r: Rules, cols: list[int]) -> tuple[int, int]:
 
 def draw(r: Rules, cell: str) -> CellLayout:
     s = SIZES[cell]
-    wsense, wn, wp, l = (round(s[k] / r.dbu) for k in ("w_sensor", "wn", "wp", "l"))
-    f = fold(r, s["fingers"], wsense, l)
+    wsense, lsense, wn, wp, l = (round(s[k] / r.dbu) for k in ("w_sensor", "l_sensor", "wn", "wp", "l"))
+    f = fold(r, s["fingers"], wsense, lsense, l)
     seq = sensor_sequence(s["fingers"] // 2)
     c = CellLayout(r, full_name(cell), f.sites)
     draw_template(c, "frontend", f.island)
 
     # draw P1's two stripes in the island and the inverter beside it
-    lower, upper = (draw_row(c, "p", seq, f.sensor, wsense, l, bottom) for bottom, _ in f.stripes)
+    lower, upper = (draw_row(c, "p", seq, f.sensor, wsense, lsense, bottom) for bottom, _ in f.stripes)
     nrow = draw_row(c, "n", INVERTER, f.inverter, wn, l)
     prow = draw_row(c, "p", INVERTER, f.inverter, wp, l)
     (sel,) = draw_gates(c, nrow, prow)

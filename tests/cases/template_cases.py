@@ -391,6 +391,25 @@ def island_side(side: str, steps: int):
     return edit
 
 
+def island_gaps(steps: int):
+    """An edit that puts both side edges of the island STEPS grid steps inside half of island_space from the
+    cell's side edges, so that two such frontends side by side leave a notch of island_space less 2 x STEPS
+    steps between their islands. The psdm over the island, the body nsdm beside it and the hvntm band's ends
+    move with it."""
+    def edit(c):
+        gap = nm(c, "island_space") // 2 - steps * c.grid
+        for side in ("left", "right"):
+            b = island_shape(c)
+            old, new = (b.left, gap) if side == "left" else (b.right, c.width - gap)
+            for layer in ("nwell", "psdm", "nsdm", "hvntm"):
+                for s in c.top.shapes(c.li(layer)).each():
+                    if s.is_box() and old in (s.box.left, s.box.right):
+                        box = s.box
+                        s.box = kdb.Box(new if box.left == old else box.left, box.bottom,
+                                        new if box.right == old else box.right, box.top)
+    return edit
+
+
 def lower_stripe(c: CellLayout) -> kdb.Box:
     """P1's lower stripe, standing nwell_enc_pdiff_mv above the island's bottom."""
     y = island_shape(c).bottom + nm(c, "nwell_enc_pdiff_mv")
@@ -685,12 +704,15 @@ CASES = [_edited(*a) for a in [
     ("fill_1 with a V_SENSOR text", FL, lambda c: c.text("met2_pin", "V_SENSOR", c.width // 2, mid_row(c)), "pin"),
 ]] + [
     # Frontends mirrored about VGND face their islands across it, and an island one step low leaves 1.99 um,
-    # under nwell.8. Two frontends side by side at 19 sites leave a notch of 1.93 um between their islands.
+    # under nwell.8. Two frontends side by side whose islands come one step inside half of island_space from
+    # both side edges leave a notch of 1.99 um between their islands.
     Case("frontend_ss16 drawn with its island one step under island_bottom, mirrored about VGND",
          drawn_with(F, "island_bottom", lambda r: r.data["template"]["island_bottom"]["um"] - r.grid),
          "frontend island"),
-    Case("frontend_ss16 drawn with no island_space, one site short of the island plus island_space",
+    Case("frontend_ss16 drawn with no island_space",
          drawn_with(F, "island_space", lambda r: 0.0), "frontend island"),
+    Case("frontend_ss16 with its island one step inside half of island_space from both side edges",
+         edited(F, island_gaps(1)), "frontend island"),
 
     # inputs the check cannot judge, each of which fails
     Case("missing GDS", missing_gds, "gds"),
