@@ -35,7 +35,7 @@ FIGURES = ("slope_mv_per_c", "r2", "nonlinearity_c", "residual_c", "vsample_27_v
 ENDS = (0.0, 100.0)
 THREE = (0.0, 27.0, 100.0)
 # At 0.16 pA the hold moves V_SENSOR by about 140 uV between thold/10 and thold, far above the printed
-# digits, and at the spec's 2.96 pA by 2.7 mV, little enough that the current stays put.
+# digits, and at the spec's 2.90 pA by 2.6 mV, little enough that the current stays put.
 THOLD_S = 1e-3
 # run the bench's own deck once with the maximum step halved, to show t_sample / 1000 is fine enough
 HALVED_STEPS = 2 * bench.STEPS

@@ -68,7 +68,7 @@ frontend_ss16's Liberty cell holds its SEL and V_SENSOR capacitances and its lea
 (`doc/characterisation.md`). The areas are that run's.
 
 No logic cell is larger than the kit's own 3.3 V cell of the same function and drive. The goals in
-`signoff/edgetherm_hv.goals.toml` hold each logic cell's area to that bound, and each of the seven logic
+`signoff/edgetherm_hv.area.toml` hold each logic cell's area to that bound, and each of the seven logic
 cells meets it, inv_2, inv_4, buf_8 and nand2_1 at exactly their bound. buf_8's first stage has three
 fingers, the least delay behind inv_1 of the one to four fingers swept (`benches/buf8_first_stage.py`).
 
@@ -180,8 +180,9 @@ Each row is one item, a key followed by its reason. The keys `central:CHECK:ITEM
 `edgetherm_hv:drc:edgetherm_hv__frontend_ss4` stands there because that cell is not drawn yet. Keys under
 `plan:` are the project's own, for parts of the library that no signoff item covers yet (the supply and
 per-type spec rows, the linear window study, the block, the fourth fault and the later ring-oscillator
-pair). A reason that starts with `tool:` would say what
-signoff was seen doing wrong. There is none.
+pair). A reason that starts with `tool:` says what signoff was seen doing wrong, and what of the project's
+own stands in meanwhile. One row has such a reason, the frontend_ss16 area row, because signoff measures a
+spec row's area on the layout's bounding box.
 
 ## Layout
 
@@ -189,7 +190,7 @@ signoff was seen doing wrong. There is none.
 |---|---|
 | `rules/sky130_hv.toml` | the rule table, with every kit rule the drawing uses (and its rule name) and the template decisions |
 | `edgetherm_hvgen/` | the generator, with `rules.py`, `libread.py` (the Liberty reader that the views and the checks share), `draw/` (template, MOS rows, placement, wiring), `cells/` (CIRCUIT and draw() of a family), `characterise/` (ngspice characterisation), `analysis/` (the frontend's straight fit and one-point calibration), `write/` (CDL, LEF, Liberty, Verilog) and `checks/` (template, specify and hand checks) |
-| `signoff/` | `edgetherm_hv.limits.toml`, `edgetherm_hv.goals.toml` (area bounds), `central.toml`, `edgetherm_hv.toml`, `pending` |
+| `signoff/` | `edgetherm_hv.limits.toml`, `edgetherm_hv.area.toml` (area bounds), `central.toml`, `edgetherm_hv.toml`, `pending` |
 | `views/cdl`, `views/lef`, `views/lib`, `views/verilog` | committed views, copies of build/ made by `make views` |
 | `tests/` | pytest, with the inputs written here in `tests/cases/` |
 | `doc/` | `design_review.rst` (review findings and cases, with the test or run that shows each fix holds), `characterisation.md`, `hand-checks.md`, `kit-context.md`, `template-check.md`, `frontend.md` (the frontend cells and their rules), `central-select.md` (the routed block), `ci-times.md`, `studies/` |
