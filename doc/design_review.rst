@@ -91,7 +91,8 @@ First review
        passing row to turn.
      - blocks the design
      - The bench prints the signed current into V_SENSOR, and its row is bounded on both sides.
-     - The row deselected_current_pa holds -2.96 to +2.96 pA. In sign-off run C it passes with +0.186 pA at
+     - The row deselected_current_pa holds -2.96 to +2.96 pA (now -2.90 to +2.90 pA, from the folded cell's
+       stated TC). In sign-off run C it passes with +0.186 pA at
        every corner, and the fault gate_undriven is caught by it with -8311 to -9031 pA.
        tests/test_frontend_bench.py checks the worst current in both orders and of both signs.
    * - DR7
@@ -337,7 +338,8 @@ Frontend layout review
 
 This review judged a folded frontend_ss16, with P1 as 8 gates that cross two stacked p-diffusion stripes
 inside an n-well island below the logic cells' n-well, by Magic drc(full) probes of synthetic frontends.
-frontend_ss16 is now drawn folded in this way, in 21 sites.
+frontend_ss16 is now drawn folded in this way, in 25 sites with its unit finger of W 0.84 um by L 0.78 um
+(21 sites at L 0.5 um).
 
 .. list-table::
    :header-rows: 1
@@ -366,7 +368,10 @@ frontend_ss16 is now drawn folded in this way, in 21 sites.
      - blocks the design
      - The cell width is at least the island width plus 2.0 um, stated in the rule table and held by the
        template check. A flipped frontend may meet another with the same side, so each side edge also
-       keeps 1.0 um from the island. ss16 then takes 21 sites, and ss4 would take 11 sites.
-     - ``[template] island_space``. Template check item frontend island, case "frontend_ss16 drawn with no
-       island_space, one site short of the island plus island_space", and
-       tests/test_template_check.py::test_island_one_site_short_names_the_width_and_each_side.
+       keeps 1.0 um from the island. At L 0.5 um ss16 takes 21 sites and ss4 would take 11 sites.
+     - ``[template] island_space``. Template check item frontend island, cases "frontend_ss16 with its
+       island one step inside half of island_space from both side edges" (a notch of 1.99 um) and
+       "frontend_ss16 drawn with no island_space", and
+       tests/test_template_check.py::test_island_one_step_short_of_island_space_names_the_width and
+       test_island_drawn_without_island_space_names_its_side. In the sign-off runs of the folded cell,
+       abutment places frontend_ss16 beside itself in every flip with no violation.

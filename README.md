@@ -53,10 +53,10 @@ below that edge.
 | `edgetherm_hv__conb_1` | HI = 1, LO = 0 | 3 | 5.8608 um2 | pfet W 0.58 um from VPWR to HI gated by LO, nfet W 0.58 um from VGND to LO gated by HI |
 | `edgetherm_hv__tap_1` | n-well to VPWR, substrate to VGND, ports VPWR and VGND | 1 | 1.9536 um2 | none |
 | `edgetherm_hv__fill_1` | filler with the rails, implant bands, n-well and hvi, ports VGND, VNB, VPB and VPWR | 1 | 1.9536 um2 | none |
-| `edgetherm_hv__frontend_ss16` | thermal-sensor frontend, P1 discharges V_SENSOR while SEL is high (`doc/frontend.md`) | 31 | 60.5616 um2 | P1 16 fingers of W 0.84 um, inverter as inv_1 |
+| `edgetherm_hv__frontend_ss16` | thermal-sensor frontend, P1 discharges V_SENSOR while SEL is high (`doc/frontend.md`) | 25 | 48.84 um2 | P1 16 fingers of W 0.84 um by L 0.78 um, folded into an n-well island, inverter as inv_1 |
 | `edgetherm_hv__frontend_ss4` | the second frontend size | | | not drawn yet, listed in `signoff/pending` |
 
-`signoff run signoff/central.toml` ends SIGNOFF PASS in the CI run of commit 4e43805 on 2 cores
+`signoff run signoff/central.toml` ends SIGNOFF PASS in the CI run of commit 95cad2e on 2 cores
 (`doc/ci-times.md`), so the five central cells and the central select block are signed off. In that run's
 `signoff run signoff/edgetherm_hv.toml`, every drawn cell passes drc, abutment, lvs, pex and lef. The seven
 logic cells also pass original and logic at tt, ss and ff, liberty at tt and ss, and their area goals, and
@@ -67,14 +67,21 @@ devices with the kit's cells, so tap_1 and fill_1 have no original item, and the
 frontend_ss16's Liberty cell holds its SEL and V_SENSOR capacitances and its leakage, and no arcs
 (`doc/characterisation.md`). The areas are that run's.
 
+frontend_ss16 folds P1 into an n-well island, 25 sites and 48.84 um2, under the 50 um2 of the frontend
+paper's title. Its unit finger of W 0.84 um by L 0.78 um was chosen for the least residual across the
+process corners (`doc/studies/frontend-unit.md`). After the 27 C trim with its stated TC of
+-2.0283 mV/C, the worst residual over tt, ss and ff is 0.380 C at ss and 100 C, against 1.235 C of the
+first cell (`doc/studies/frontend-ss16.md`). signoff's spec row on its area stays in `signoff/pending`,
+because signoff measures it on the layout's bounding box.
+
 No logic cell is larger than the kit's own 3.3 V cell of the same function and drive. The goals in
 `signoff/edgetherm_hv.area.toml` hold each logic cell's area to that bound, and each of the seven logic
 cells meets it, inv_2, inv_4, buf_8 and nand2_1 at exactly their bound. buf_8's first stage has three
 fingers, the least delay behind inv_1 of the one to four fingers swept (`benches/buf8_first_stage.py`).
 
-The table gives the delays in the tt_025C_3v30 Liberty of the same run at the Verilog specify point
-(0.253 ns input slew, 8.66 fF load). `doc/kit-context.md` sets our cells beside the kit's nearest
-sky130_fd_sc_hd cells at 1.8 V.
+The table gives the delays in the tt_025C_3v30 Liberty of the CI run of commit 4e43805 at the Verilog
+specify point (0.253 ns input slew, 8.66 fF load). `doc/kit-context.md` sets our cells beside the kit's
+nearest sky130_fd_sc_hd cells at 1.8 V.
 
 | cell | arc | rising output, ns | falling output, ns |
 |---|---|---|---|

@@ -99,25 +99,26 @@ VGND rails.
 
 ## Results
 
-The figures below come from `make block` in the CI run of commit 9cc7788 on 8 cores (`doc/ci-times.md`),
-and the sign-off items from that run's `signoff run signoff/central.toml`, which ended SIGNOFF PASS.
+The figures below come from `make block` in the CI run of commit 95cad2e on 2 cores (`doc/ci-times.md`),
+with the folded frontend_ss16 of 25 sites, and the sign-off items from that run's
+`signoff run signoff/central.toml`, which ended SIGNOFF PASS.
 
 | figure | value | source |
 |---|---|---|
 | die area | 1953.6 um2 (48.00 x 40.70 um) | `finish__design__die__area` in `logs/6_report.json` |
 | core area | 1250.3 um2 (38.40 x 32.56 um), filled to 100 % | `finish__design__core__area` |
-| instances | 260, of which 222 tap_1 (24 taps, 198 fillers) | `finish__design__instance__count` |
-| routed signal wire length | 375 um, 149 vias, 0 DRC violations | `detailedroute__route__*` in `logs/5_2_route.json` |
-| longest path | 1.32 ns, from A[1] through buf_a1, inv_a1, nor_p2, inv_p2 and nor_sel2 to frontend2/SEL, 14.68 ns inside the 18 ns bound | `reports/6_finish.rpt` |
-| routed check | uses every central row cell as now drawn, LVS "164 devices match", no violation in Magic's and KLayout's DRC | `build/signoff/central/report.json` |
+| instances | 308, of which 270 tap_1 as taps and fillers | `finish__design__instance__count` |
+| routed signal wire length | 373 um, 157 vias, 0 DRC violations | `detailedroute__route__*` in `logs/5_2_route.json` |
+| longest path | 1.25 ns, from A[1] through buf_a1, inv_a1, nor_p3, inv_p3 and nor_sel7 to frontend7/SEL, 14.75 ns inside the 18 ns bound | `reports/6_finish.rpt` |
+| routed check | 8 of 8 items, every central row cell as now drawn, LVS and Magic's and KLayout's DRC with no violation | `build/signoff/central/report.json` |
 
 The wire length counts the routed nets only. The V_SENSOR lead (4.07 um) and the two shields (36.87 um
 each) are special wires. Note that OpenSTA warns that each frontend's SEL pin "is not a valid endpoint",
 because the frontend's Liberty cell has no timing check, but it still times the max-delay paths to those
 pins and reports them as internal path endpoints.
 
-The flow's steps took 6 s in all in that run, by the step logs, and the whole `make block` step took
-44 s, most of it the flow's make overhead and the GDS merge.
+The flow's steps took 9.0 s in all in that run, by the step logs, and the whole `make block` step took
+27 s, most of it the flow's make overhead and the GDS merge.
 
 ## Workarounds
 

@@ -4,6 +4,31 @@ The times below were measured with `bash .ci/run` on a clean clone of the commit
 an empty HOME. They are wall-clock times, taken from the start stamps that each `make` recipe prints
 (`[TARGET start HH:MM:SS]`). The whole CI run must stay within 60 minutes on 2 cores.
 
+## Run of 2026-12-20, 03:57 UTC, 2 cores, commit 95cad2e
+
+The run was limited to two cores with `taskset -c 0,1`. The commit folds frontend_ss16 into 25 sites with
+its new unit finger and stated TC. `signoff run signoff/central.toml` ended SIGNOFF PASS, and its faults
+step, on the folded cell, took 26 s.
+
+| step | seconds |
+|---|---|
+| apt-get update and install (already present) | 2 |
+| .venv, python3 -m venv and pip install (empty pip cache) | 9 |
+| unit, pytest with 994 tests | 19 |
+| gds, eleven cells | 5 |
+| template-check and extract | 3 |
+| characterise, 18 jobs on 2 workers, 20 ngspice processes | 256 |
+| lib, verilog and specify-check | 1 |
+| hand-check | 19 |
+| frontend-hand | 7 |
+| block, the OpenROAD flow on the central select block | 27 |
+| signoff run signoff/central.toml | 43 |
+| signoff run signoff/edgetherm_hv.toml | 22 |
+| whole .ci/run | 413 |
+
+The unit finger study, `benches/frontend_unit.py sweep`, is not part of CI. Its run of 91 points at three
+corners took 174 s on 8 cores.
+
 ## Run of 2026-12-20, 03:15 UTC, 2 cores, commit 4e43805
 
 The run was limited to two cores with `taskset -c 0,1`. The commit adds nand2_1, conb_1 and fill_1 and the

@@ -24,13 +24,13 @@ The bench pre-charges V_SENSOR, discharges it through P1 and samples it at t_sam
 | V_SENSOR | inout | analog | P1's source, the sampled line. |
 
 The CDL, LEF and CIRCUIT list the ports in the order of the table. P1 is one device of m = 16 in the CDL.
-Its unit finger is W 0.84 um and L 0.5 um, the MV minimum length. That size gave -2.071 mV/C at tt with
-R2 0.999993 in the probe of `doc/studies/second-review-probe.md`. The inverter has inv_1's sizes, an nfet
-of W 0.75 um and a pfet of W 1.5 um at L 0.5 um.
+Its unit finger is W 0.84 um and L 0.78 um, which the unit finger study chose for the least residual
+across the process corners within 50 um2 (`doc/studies/frontend-unit.md`). The inverter has inv_1's
+sizes, an nfet of W 0.75 um and a pfet of W 1.5 um at L 0.5 um.
 
 ## Layout of frontend_ss16
 
-frontend_ss16 is 21 sites wide (10.08 by 4.07 um, 41.0256 um2) on the row template of the other cells. P1
+frontend_ss16 is 25 sites wide (12.00 by 4.07 um, 48.84 um2) on the row template of the other cells. P1
 is folded into an n-well island below the logic cells' n-well band, and the local inverter stands right of
 it.
 
@@ -76,7 +76,7 @@ Note that a frontend of 20 sites would have room for the island and `island_spac
 would then keep only 0.85 um. Two such frontends with their left sides together, one of them flipped,
 leave 1.70 um between their islands, and signoff's abutment run fails nwell.8 there. The inverter needs
 1.56 um right of the island (difftap.9, its row and `diff_side_inset`), so the other side keeps at least
-1.0 um only at 21 sites.
+1.0 um only at 21 sites, the width at L 0.5 um. Each longer gate widens the island by its extra length.
 
 `edgetherm_hvgen/cells/frontend.py` draws the cell from `SIZES`. `folded_sites(r, fingers, w_um, l_um)`
 returns the width in sites that the generator draws for another unit finger and raises ValueError for one

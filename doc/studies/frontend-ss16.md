@@ -1,18 +1,51 @@
 # frontend_ss16: V_SENSOR against temperature
 
-This page records the first figures of the drawn and extracted frontend_ss16 from its bench,
-`benches/frontend.py`. The circuit, the layout and the bench are described in `doc/frontend.md`. The
-figures come from two runs.
+This page records the figures of frontend_ss16 from its bench, `benches/frontend.py`, first for the
+cell as it was first drawn and then for the folded cell that replaced it. The circuit, the layout and the
+bench are described in `doc/frontend.md`, and the choice of the folded cell's unit finger in
+`doc/studies/frontend-unit.md`.
 
 | run | what was run |
 |---|---|
-| frontend-first | `signoff sim signoff/central.toml frontend --corner CORNER` at the three corners on the extracted cell of commit 2aef912, before the limits were fixed. Its tt run gave the slope that became the stated TC. The same command was then repeated at the three corners with the rows at VPWR 3.3 V and the new stated TC, as committed in 2dbdbd0, and that repeat gave the spread from which the limits were fixed. |
+| frontend-first | `signoff sim signoff/central.toml frontend --corner CORNER` at the three corners on the extracted cell of commit 2aef912, before the limits were fixed. Its tt run gave the slope that became the first stated TC. The same command was then repeated at the three corners with the rows at VPWR 3.3 V and the new stated TC, as committed in 2dbdbd0, and that repeat gave the spread from which the limits were fixed. |
 | sign-off run C | `signoff run signoff/central.toml` in the CI run of commit 32b3cbc on 8 cores, with the limits fixed and the bench in its final form. The per-temperature tables are its `build/signoff/central/spec/frontend/CORNER_vdd_3.3/frontend.csv`. |
+| frontend-redrawn-first | `signoff sim signoff/central.toml frontend --out build/study/frontend-redrawn-first` on the folded cell of unit W 0.84 um by L 0.78 um, with the old stated TC. Its tt slope, -2.0282555 mV/C, became the stated TC of the folded cell. |
+| frontend-redrawn-tc | the same command into `build/study/frontend-redrawn-tc` with the new stated TC, whose spread set the tightened residual limit. |
+| sign-off run E | `signoff run signoff/central.toml` in the CI run of commit 95cad2e on 2 cores, the folded cell with its stated TC and limits. Its figures equal those of run frontend-redrawn-tc. |
 
-Between the two runs the bench gained the switch that parts P2 from V_SENSOR once the sample is taken.
-The sampled voltages, slopes, nonlinearities and residuals of the two runs agree, because the switch opens
-after the sample. Only the deselected current changed, from 0.121 to 0.180 pA over the three corners to
-0.186 pA at each of them.
+## The first cell and the folded cell
+
+The first frontend_ss16 put P1's 16 fingers of W 0.84 um by L 0.5 um in one diffusion of the p-row. The
+folded cell draws them as 8 gates across two stripes in an n-well island, with the unit finger of
+W 0.84 um by L 0.78 um that the unit finger study chose. Each cell's residual uses its own stated TC, the
+tt slope of its first recorded run, -2.0711 mV/C for the first cell and -2.0283 mV/C for the folded one.
+
+| figure | first cell (sign-off run C) | folded cell (sign-off run E) | limit |
+|---|---|---|---|
+| sites, area | 31, 60.5616 um2 | 25, 48.84 um2 | 50 um2 (goal on the outline) |
+| slope, tt / ss / ff (mV/C) | -2.0711 / -2.0937 / -2.0415 | -2.0283 / -2.0225 / -2.0340 | -100 to -0.1 |
+| R2, worst | 0.999992 | 0.999993 | |
+| nonlinearity, tt / ss / ff (C) | 0.146 / 0.145 / 0.150 | 0.136 / 0.133 / 0.140 | at most 0.25 |
+| residual after the 27 C trim, tt / ss / ff (C) | 0.193 / 0.608 / 1.235 | 0.179 / 0.380 / 0.262 | at most 0.65 (1.5 before) |
+| worst residual | 1.235 C at ff and 100 C | 0.380 C at ss and 100 C | |
+| V_SENSOR at 27 C, tt / ss / ff (V) | 1.0122 / 1.0773 / 0.9451 | 1.1582 / 1.2022 / 1.1139 | |
+| deselected current, every corner (pA) | +0.1864 | +0.2230 | -2.90 to +2.90 (-2.96 to +2.96 before) |
+
+The folded cell is 0.81 times the first cell's area and its worst residual is 0.31 times the first cell's.
+The three corners' slopes now lie within 0.6 % of each other, against 2.6 % before, so one stored TC
+follows all three. The longer gate raises V_SENSOR by about 0.15 V, because P1 conducts less. The
+deselected current rises by a fifth with P1's larger source junctions.
+
+![V_SENSOR at t_sample against temperature of the folded cell at tt, ss and ff](frontend-ss16-folded.png)
+
+The plot of the folded cell was made from the three tables of sign-off run E with this command.
+
+```sh
+.venv/bin/python benches/plot_frontend.py build/signoff/central/spec/frontend/*/frontend.csv \
+    --out doc/studies/frontend-ss16-folded.png
+```
+
+The rest of this page records the first cell.
 
 ## Set-up
 
@@ -81,12 +114,13 @@ On-Chip Thermal Monitoring". Its figures are printed beside ours by the stretch 
 |---|---|---|
 | slope | -1.12 mV/C (section 2.1, simulation in 65 nm) | -2.04 to -2.09 mV/C |
 | R2 | above 0.9999 (section 2.1) | 0.999992 to 0.999993 |
-| error after a one-point trim | +-1.1 C, 3 sigma over 40 measured SS16 (section 4.1) | 1.235 C worst over three process corners, no mismatch |
-| area of SS16 | 3.6 x 9.2 um, 33.12 um2, in 65 nm standard-cell format (section 5) | 14.88 x 4.07 um, 60.56 um2 (sign-off run C) |
+| error after a one-point trim | +-1.1 C, 3 sigma over 40 measured SS16 (section 4.1) | 1.235 C worst over three process corners, no mismatch, folded 0.380 C |
+| area of SS16 | 3.6 x 9.2 um, 33.12 um2, in 65 nm standard-cell format (section 5) | 14.88 x 4.07 um, 60.56 um2 (sign-off run C), folded 12.00 x 4.07 um, 48.84 um2 (sign-off run E) |
 
 Our slope is steeper because P1 is a 5 V thick-oxide device of the kit with a larger threshold-voltage
-coefficient. The cell is 1.8 times the paper's SS16, and most of its width is P1's 16 fingers in one
-diffusion of the p-row. The row height is the library's 4.07 um.
+coefficient. The first cell is 1.8 times the paper's SS16, and most of its width is P1's 16 fingers in
+one diffusion of the p-row. The folded cell is 1.47 times it, inside the paper's 50 um2. The row height is
+the library's 4.07 um.
 
 ## What was not run
 
