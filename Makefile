@@ -27,7 +27,7 @@ PY       := $(VENV)/bin/python
 BUILD    := build
 LIB      := edgetherm_hv
 # cells drawn so far; the rest of the release stands in signoff/pending
-CELLS    := inv_1 inv_2 inv_4 buf_2 buf_8 a21oi_1 nand2_1 conb_1 tap_1 fill_1 frontend_ss16
+CELLS    := inv_1 inv_2 inv_4 buf_2 buf_8 a21oi_1 nand2_1 conb_1 tap_1 fill_1 frontend_ss16 frontend_ss4
 # the central cells, which signoff/central.toml signs off with a Liberty of their own
 CENTRAL  := inv_1 buf_2 a21oi_1 tap_1 frontend_ss16
 GDS      := $(foreach c,$(CELLS),$(BUILD)/gds/$(LIB)__$(c).gds)

@@ -65,6 +65,7 @@ class Point:
 
 @dataclass(frozen=True)
 class Setup:
+    cell: str
     vdd: float
     t_sample_s: float
     c_sample_f: float
@@ -73,10 +74,12 @@ class Setup:
     tc_v_per_c: float
 
 
-def setup_of(vdd: float, rules_path: Path | None = None) -> Setup:
+def setup_of(vdd: float, rules_path: Path | None = None, cell: str = CELL) -> Setup:
+    """The bench's constants for CELL, whose stated TC is the rule table's tc_TYPE_mv_per_c."""
     r = load(rules_path)
-    return Setup(vdd, r.frontend("t_sample_us") * 1e-6, r.frontend("c_sample_pf") * 1e-12, r.frontend("p2_w_um"),
-                 r.frontend("p2_l_um"), r.frontend("tc_mv_per_c") * 1e-3)
+    kind = cell.removeprefix("edgetherm_hv__")
+    return Setup(cell, vdd, r.frontend("t_sample_us") * 1e-6, r.frontend("c_sample_pf") * 1e-12,
+                 r.frontend("p2_w_um"), r.frontend("p2_l_um"), r.frontend(f"tc_{kind}_mv_per_c") * 1e-3)
 
 
 # netlist
@@ -128,7 +131,7 @@ def deck(s: Setup, header: Path, netlist: Path, ports: list[str], corner: str, s
     hi, on, off = g(s.vdd), g(t["t0"]), g(t["t0"] + t["edge"])
     down, low = g(t["sample"]), g(t["sample"] + t["edge"])
     loop = " ".join(f"{x:g}" for x in temps)
-    return f"""* frontend bench of {CELL} at {corner}, written by benches/frontend.py
+    return f"""* frontend bench of {s.cell} at {corner}, written by benches/frontend.py
 .include {header}
 .include {netlist}
 * gear and a small gmin, to avoid ringing on the held V_SENSOR and shunts across P1's junctions
@@ -151,7 +154,7 @@ sp2 pre vsensor sw 0 p2switch
 csample vsensor vgnd {g(s.c_sample_f)}
 * current from the cell's V_SENSOR port into the V_SENSOR node
 vport port vsensor dc 0
-{instance(ports)}
+{instance(ports, s.cell)}
 * the simulator's temperature, read back at every point
 btemp tread 0 v=temper
 
@@ -316,9 +319,10 @@ def environment() -> dict[str, str]:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description="frontend_ss16 bench for signoff: V_SENSOR over 0 to 100 C and 27 C, "
+    ap = argparse.ArgumentParser(description="frontend bench for signoff: V_SENSOR over 0 to 100 C and 27 C, "
                                              "and the deselected current, at the corner in SIGNOFF_*")
     ap.add_argument("--rules", type=Path, default=None, help="rule table (default rules/sky130_hv.toml)")
+    ap.add_argument("--cell", default=CELL, help=f"the frontend (default {CELL})")
     args = ap.parse_args(argv)
     try:
         env = environment()
@@ -329,13 +333,13 @@ def main(argv=None) -> int:
         except ValueError:
             raise BenchError(f"SIGNOFF_VDD {env['SIGNOFF_VDD']!r} or SIGNOFF_SEED {env['SIGNOFF_SEED']!r} "
                              "is not a number") from None
-        s = setup_of(vdd, args.rules)
+        s = setup_of(vdd, args.rules, args.cell)
         header, netlist = Path(env["SIGNOFF_HEADER"]).resolve(), Path(env["SIGNOFF_NETLIST"]).resolve()
         if not header.is_file():
             raise BenchError(f"{header}: no such file")
-        ports = subckt_ports(netlist)
+        ports = subckt_ports(netlist, s.cell)
         t = timing(s)
-        print(f"frontend: {CELL} at {env['SIGNOFF_CORNER']}, VPWR {vdd:g} V, {len(TEMPS)} temperatures, "
+        print(f"frontend: {s.cell} at {env['SIGNOFF_CORNER']}, VPWR {vdd:g} V, {len(TEMPS)} temperatures, "
               f"t_sample {s.t_sample_s * 1e6:g} us, maximum step {t['step'] * 1e9:g} ns, in {folder}")
 
         # simulate every temperature in one process

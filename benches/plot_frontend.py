@@ -14,8 +14,10 @@ from edgetherm_hvgen.analysis.calibration import CalibrationError, corner_paths,
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="plot V_SENSOR against temperature from the frontend bench's CSVs")
-    ap.add_argument("csv", nargs="+", help="CORNER=PATH, or PATH in a folder named after its corner")
+    ap.add_argument("csv", nargs="+", help="LABEL=PATH, or PATH in a folder named after its corner, under one "
+                                           "named after its bench where signoff wrote it")
     ap.add_argument("--out", type=Path, default=Path("build/frontend_vsensor.png"))
+    ap.add_argument("--title", default="edgetherm_hv__frontend_ss16")
     args = ap.parse_args(argv)
 
     # read every corner first, so a bad table stops the plot
@@ -25,7 +27,7 @@ def main(argv=None) -> int:
         print(f"plot: cannot run: {e}", file=sys.stderr)
         return 2
 
-    # draw one line a corner
+    # draw one line a table
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -36,7 +38,7 @@ def main(argv=None) -> int:
         print(f"plot: {corner}, {len(rows)} points")
     ax.set_xlabel("temperature (C)")
     ax.set_ylabel("V_SENSOR at t_sample (V)")
-    ax.set_title("edgetherm_hv__frontend_ss16")
+    ax.set_title(args.title)
     ax.grid(True, alpha=0.3)
     ax.legend()
     fig.tight_layout()

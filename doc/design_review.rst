@@ -275,7 +275,10 @@ Both cases held. In both, the probe's figures are larger than the review's.
        and by up to 27.1 C with the ss16 trim.
      - costs area or margin
      - The rule table stores one TC per frontend type, and the bench and its rows run on both types.
-     - None yet. frontend_ss4 is not drawn (``plan:spec:per_type_tc`` in signoff/pending).
+     - The rows frontend_ss4_slope_mv_per_c, frontend_ss4_nonlinearity_c, frontend_ss4_residual_c and
+       frontend_ss4_deselected_current_pa in signoff/edgetherm_hv.library.toml, beside frontend_ss16's. In
+       the first run of frontend_ss4, trimmed with frontend_ss16's TC, its residual was 5.0 to 5.5 C. With
+       its own TC it is 0.45 C at worst (``doc/studies/frontend-ss16.md``).
 
 Case 1: supply shift after a 3.3 V trim
 ---------------------------------------
@@ -330,8 +333,8 @@ Case 2: one TC for frontend_ss16 and frontend_ss4
 :Rule: the rule table stores one TC per frontend type (frontend_ss16, frontend_ss4). Each instance is
    trimmed at 27 C with its own type's TC. The frontend bench and its spec rows run on both frontend_ss16
    and frontend_ss4.
-:Status: not built yet. frontend_ss4, the stored TCs and the bench rows on frontend_ss4 do not exist.
-   Pending row: ``plan:spec:per_type_tc`` in ``signoff/pending``.
+:Status: built. The rule table stores ``tc_frontend_ss16_mv_per_c`` and ``tc_frontend_ss4_mv_per_c``, and
+   both types have their bench and rows in the library's sign-off run.
 
 Frontend layout review
 ======================

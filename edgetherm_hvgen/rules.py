@@ -44,8 +44,8 @@ SCHEMA: dict[str, dict[str, str]] = {
             "gate_contact_top", "tap_pitch_max", "v_sensor_x", "island_bottom", "island_side_inset",
             "island_space")},
         "rail_layer": "layer", "pin_layer": "layer", "v_sensor_layer": "layer"},
-    "frontend": {"tc_mv_per_c": "mv_per_c", "t_sample_us": "us", "c_sample_pf": "pf", "p2_w_um": "um",
-                 "p2_l_um": "um"},
+    "frontend": {"tc_frontend_ss16_mv_per_c": "mv_per_c", "tc_frontend_ss4_mv_per_c": "mv_per_c",
+                 "t_sample_us": "us", "c_sample_pf": "pf", "p2_w_um": "um", "p2_l_um": "um"},
     "policy": {"taps": "str", "tap_cell": "str"},
 }
 

@@ -129,5 +129,20 @@ def test_command_line_names_the_worst_corner(tmp_path, capsys):
     assert calibration.main([str(tt), f"ff_n40C_3v60={ff}"]) == 0
     out = capsys.readouterr().out
     print(out)
-    assert "worst over 2 corners +1.5000 C, at ff_n40C_3v60 and 0 C" in out
+    assert "worst over 2 tables +1.5000 C, at ff_n40C_3v60 and 0 C" in out
     assert calibration.main([f"tt={tmp_path / 'none.csv'}"]) == 2
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_command_line_names_the_type_of_the_worst_in_either_order(tmp_path, capsys, order):
+    print("calibration: signoff's spec/BENCH/CORNER tables of two frontend types")
+    paths = []
+    for bench, residual in (("frontend", -0.38), ("frontend_ss4", 0.45)):
+        folder = tmp_path / "spec" / bench / "ss_100C_3v00_vdd_3.3"
+        folder.mkdir(parents=True)
+        paths.append(str(write_csv(folder, corner_rows(100, residual))))
+    assert calibration.main(paths[::1 if order else -1]) == 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "at frontend_ss4/ss_100C_3v00_vdd_3.3 and 100 C" in out
+    assert "frontend/ss_100C_3v00_vdd_3.3: worst residual -0.3800 C" in out

@@ -52,10 +52,11 @@ def test_missing_netlist_or_cell_fails(tmp_path):
 
 
 def test_deck_loops_every_temperature_with_a_step_by_count():
-    s = bench.Setup(3.3, 10e-6, 1e-12, 0.84, 0.5, TC)
+    s = bench.Setup(bench.CELL, 3.3, 10e-6, 1e-12, 0.84, 0.5, TC)
     text = bench.deck(s, Path("/h.spice"), Path("/n.spice"), ["SEL", "V_SENSOR", "VPWR", "VGND"], "tt")
     print(text)
     assert "foreach t 0 10 20 30 40 50 60 70 80 90 100 27" in text
+    assert "xdut sel port vpwr vgnd edgetherm_hv__frontend_ss16" in text
     assert "tran 1e-08 1.6e-05 0 1e-08" in text and "set num_threads=1" in text
     assert bench.timing(s, 2000)["step"] == pytest.approx(5e-9)
 
@@ -147,3 +148,20 @@ def test_bench_without_signoff_environment_cannot_run(monkeypatch, capsys):
         monkeypatch.delenv(k, raising=False)
     assert bench.main([]) == 2
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("cell, key", [("edgetherm_hv__frontend_ss16", "tc_frontend_ss16_mv_per_c"),
+                                       ("edgetherm_hv__frontend_ss4", "tc_frontend_ss4_mv_per_c")])
+def test_each_frontend_type_is_trimmed_with_its_own_tc(cell, key):
+    from edgetherm_hvgen.rules import load
+    s = bench.setup_of(3.3, cell=cell)
+    print(f"{cell}: stated TC {s.tc_v_per_c * 1e3} mV/C")
+    assert s.cell == cell and s.tc_v_per_c == pytest.approx(load().frontend(key) * 1e-3)
+    text = bench.deck(s, Path("/h.spice"), Path("/n.spice"), ["SEL", "V_SENSOR", "VPWR", "VGND"], "tt")
+    assert f"xdut sel port vpwr vgnd {cell}" in text
+
+
+def test_a_frontend_type_with_no_stated_tc_cannot_run():
+    from edgetherm_hvgen.rules import RuleError
+    with pytest.raises(RuleError, match="tc_frontend_nokit_mv_per_c"):
+        bench.setup_of(3.3, cell="edgetherm_hv__frontend_nokit")

@@ -113,8 +113,9 @@ def test_tap_pitch_off_whole_sites_fails_both_sides(tmp_path, value):
 
 def test_frontend_constants_load():
     r = load()
-    print(r.frontend("tc_mv_per_c"), r.frontend("t_sample_us"), r.frontend("c_sample_pf"))
-    assert r.frontend("tc_mv_per_c") == -2.0283
+    print(r.frontend("tc_frontend_ss16_mv_per_c"), r.frontend("t_sample_us"), r.frontend("c_sample_pf"))
+    assert r.frontend("tc_frontend_ss16_mv_per_c") == -2.0283
+    assert r.frontend("tc_frontend_ss4_mv_per_c") == -1.8873
     assert r.frontend("t_sample_us") == 10 and r.frontend("c_sample_pf") == 1
     assert (r.frontend("p2_w_um"), r.frontend("p2_l_um")) == (0.84, 0.5)
 
@@ -131,7 +132,7 @@ def test_missing_frontend_constant_fails(tmp_path):
 
 
 def test_zero_tc_fails(tmp_path):
-    edited_fails(tmp_path, "mv_per_c = -2.0283,", "mv_per_c = 0,", "tc_mv_per_c: mv_per_c must be non-zero")
+    edited_fails(tmp_path, "mv_per_c = -2.0283,", "mv_per_c = 0,", "tc_frontend_ss16_mv_per_c: mv_per_c must be non-zero")
 
 
 @pytest.mark.parametrize("old, new", [("us = 10,", "us = 0,"), ("us = 10,", "us = -10,"), ("pf = 1,", "pf = -1,")])

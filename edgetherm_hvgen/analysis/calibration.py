@@ -92,20 +92,28 @@ def worst_across(csvs: dict[str, Path], t_min: float = 0.0, t_max: float = 100.0
     return max(each, key=lambda w: abs(w.residual_c)), each
 
 
+def label_of(path: Path) -> str:
+    """BENCH/CORNER of a bench table that signoff wrote as spec/BENCH/CORNER/frontend.csv, so that the label
+    names the frontend type and the corner, or the corner alone for a table in a corner's folder."""
+    bench = path.parent.parent.name
+    return f"{bench}/{path.parent.name}" if path.parent.parent.parent.name == "spec" else path.parent.name
+
+
 def corner_paths(args: list[str]) -> dict[str, Path]:
-    """CORNER=PATH, or PATH alone, whose folder names the corner."""
+    """LABEL=PATH, or PATH alone, labelled by label_of()."""
     found = {}
     for arg in args:
-        corner, _, path = arg.rpartition("=") if "=" in arg else (Path(arg).parent.name, "", arg)
+        corner, _, path = arg.rpartition("=") if "=" in arg else (label_of(Path(arg)), "", arg)
         if corner in found:
-            raise CalibrationError(f"corner {corner} given twice")
+            raise CalibrationError(f"{corner} given twice")
         found[corner] = Path(path)
     return found
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="worst one-point calibration residual across the corners' frontend.csv")
-    ap.add_argument("csv", nargs="+", help="CORNER=PATH, or PATH in a folder named after its corner")
+    ap.add_argument("csv", nargs="+", help="LABEL=PATH, or PATH in a folder named after its corner, under one "
+                                           "named after its bench where signoff wrote it")
     args = ap.parse_args(argv)
     try:
         overall, each = worst_across(corner_paths(args.csv))
@@ -114,7 +122,7 @@ def main(argv=None) -> int:
         return 2
     for w in each:
         print(f"calibration: {w.corner}: worst residual {w.residual_c:+.4f} C at {w.temp_c:g} C")
-    print(f"calibration: worst over {len(each)} corners {overall.residual_c:+.4f} C, at {overall.corner} "
+    print(f"calibration: worst over {len(each)} tables {overall.residual_c:+.4f} C, at {overall.corner} "
           f"and {overall.temp_c:g} C")
     return 0
 

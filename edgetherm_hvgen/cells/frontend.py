@@ -18,7 +18,9 @@ from . import Circuit, Device
 # residual over tt, ss and ff after the 27 C trim, inside one model bin and with good neighbours. The local
 # inverter keeps inv_1's sizes.
 INVERTER_SIZES = {"wn": 0.75, "wp": 1.50, "l": 0.50}
-SIZES = {"frontend_ss16": {"fingers": 16, "w_sensor": 0.84, "l_sensor": 0.78, **INVERTER_SIZES}}
+# frontend_ss4 draws a quarter of frontend_ss16's fingers of the same unit, 2 gates across both stripes.
+SIZES = {"frontend_ss16": {"fingers": 16, "w_sensor": 0.84, "l_sensor": 0.78, **INVERTER_SIZES},
+         "frontend_ss4": {"fingers": 4, "w_sensor": 0.84, "l_sensor": 0.78, **INVERTER_SIZES}}
 
 # The inverter's G drain column faces P1, and its source column lies at the right edge.
 INVERTER = "cgc"

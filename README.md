@@ -54,7 +54,7 @@ below that edge.
 | `edgetherm_hv__tap_1` | n-well to VPWR, substrate to VGND, ports VPWR and VGND | 1 | 1.9536 um2 | none |
 | `edgetherm_hv__fill_1` | filler with the rails, implant bands, n-well and hvi, ports VGND, VNB, VPB and VPWR | 1 | 1.9536 um2 | none |
 | `edgetherm_hv__frontend_ss16` | thermal-sensor frontend, P1 discharges V_SENSOR while SEL is high (`doc/frontend.md`) | 25 | 48.84 um2 | P1 16 fingers of W 0.84 um by L 0.78 um, folded into an n-well island, inverter as inv_1 |
-| `edgetherm_hv__frontend_ss4` | the second frontend size | | | not drawn yet, listed in `signoff/pending` |
+| `edgetherm_hv__frontend_ss4` | thermal-sensor frontend of a quarter of frontend_ss16's fingers | 12 | 23.4432 um2 | P1 4 fingers of the same unit, folded, inverter as inv_1 |
 
 `signoff run signoff/central.toml` ends SIGNOFF PASS in the CI run of commit 95cad2e on 2 cores
 (`doc/ci-times.md`), so the five central cells and the central select block are signed off. In that run's
@@ -75,7 +75,7 @@ first cell (`doc/studies/frontend-ss16.md`). signoff's spec row on its area stay
 because signoff measures it on the layout's bounding box.
 
 No logic cell is larger than the kit's own 3.3 V cell of the same function and drive. The goals in
-`signoff/edgetherm_hv.area.toml` hold each logic cell's area to that bound, and each of the seven logic
+`signoff/edgetherm_hv.library.toml` hold each logic cell's area to that bound, and each of the seven logic
 cells meets it, inv_2, inv_4, buf_8 and nand2_1 at exactly their bound. buf_8's first stage has three
 fingers, the least delay behind inv_1 of the one to four fingers swept (`benches/buf8_first_stage.py`).
 
@@ -197,7 +197,7 @@ spec row's area on the layout's bounding box.
 |---|---|
 | `rules/sky130_hv.toml` | the rule table, with every kit rule the drawing uses (and its rule name) and the template decisions |
 | `edgetherm_hvgen/` | the generator, with `rules.py`, `libread.py` (the Liberty reader that the views and the checks share), `draw/` (template, MOS rows, placement, wiring), `cells/` (CIRCUIT and draw() of a family), `characterise/` (ngspice characterisation), `analysis/` (the frontend's straight fit and one-point calibration), `write/` (CDL, LEF, Liberty, Verilog) and `checks/` (template, specify and hand checks) |
-| `signoff/` | `edgetherm_hv.limits.toml`, `edgetherm_hv.area.toml` (area bounds), `central.toml`, `edgetherm_hv.toml`, `pending` |
+| `signoff/` | `edgetherm_hv.limits.toml`, `edgetherm_hv.library.toml` (area bounds), `central.toml`, `edgetherm_hv.toml`, `pending` |
 | `views/cdl`, `views/lef`, `views/lib`, `views/verilog` | committed views, copies of build/ made by `make views` |
 | `tests/` | pytest, with the inputs written here in `tests/cases/` |
 | `doc/` | `design_review.rst` (review findings and cases, with the test or run that shows each fix holds), `characterisation.md`, `hand-checks.md`, `kit-context.md`, `template-check.md`, `frontend.md` (the frontend cells and their rules), `central-select.md` (the routed block), `ci-times.md`, `studies/` |

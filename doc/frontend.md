@@ -1,8 +1,7 @@
 # frontend_ss16 and frontend_ss4
 
-frontend_ss16 is drawn by `edgetherm_hvgen/cells/frontend.py`, and frontend_ss4 is not drawn yet. This page
-describes the circuit and the layout of frontend_ss16, and it states the rules that both cells and their
-bench must meet.
+`edgetherm_hvgen/cells/frontend.py` draws both frontends from one declaration of sizes. This page describes
+their circuit and layout, and it states the rules that both cells and their bench must meet.
 
 ## Circuit
 
@@ -90,7 +89,8 @@ the width. A longer L gives the same width or a wider one.
 | 0.84 | 21 | 30 | 40 | 49 |
 | 0.95 | 21 | 30 | 40 | 49 |
 
-frontend_ss4 (4 fingers, 2 gates across both stripes) would take 11 sites from the same code.
+frontend_ss4 draws 4 fingers of the same unit as 2 gates across both stripes, with the same inverter,
+taps and V_SENSOR strip. It is 12 sites wide (5.76 by 4.07 um, 23.4432 um2).
 
 Frontends stacked in one column join their V_SENSOR strips by abutment, so every frontend puts its strip
 at `v_sensor_x`. The template check enforces the strip and the taps.
@@ -104,8 +104,9 @@ because it also splits the rails' li1 and the wells at the cell edge into PIN an
 ## Bench
 
 `benches/frontend.py` is the signoff bench `frontend` of `signoff/central.toml` and
-`signoff/edgetherm_hv.toml`, a `command` bench on `edgetherm_hv__frontend_ss16`. signoff runs it once a corner
-with the corner's models and VPWR, and you can run it by hand.
+`signoff/edgetherm_hv.toml`, a `command` bench on `edgetherm_hv__frontend_ss16`. With
+`--cell edgetherm_hv__frontend_ss4` it is also the bench `frontend_ss4` of `signoff/edgetherm_hv.toml`.
+signoff runs each once a corner with the corner's models and VPWR, and you can run them by hand.
 
 ```sh
 signoff sim signoff/central.toml frontend --corner tt_025C_3v30 --schematic
@@ -143,10 +144,21 @@ corner sets the process models only, because the bench sweeps its own temperatur
 | `vsample_27_v` | V_SENSOR at 27 C |
 | `deselected_current_pa` | the deselected current at the temperature where its magnitude is largest, sign kept, positive when it charges V_SENSOR |
 
-The per-temperature values go to `frontend.csv` in the run folder. The spec rows are in
-`signoff/edgetherm_hv.limits.toml`. You find the worst residual over several corners with
-`.venv/bin/python -m edgetherm_hvgen.analysis.calibration CORNER=CSV ...`, and you plot V_SENSOR with
-`benches/plot_frontend.py`, which needs the optional `plot` dependencies.
+Each type is trimmed with its own stated TC, `tc_frontend_ss16_mv_per_c` or `tc_frontend_ss4_mv_per_c` in
+`[frontend]` of the rule table, because a readout stores one TC per type. The stated TC is the tt slope of
+the type's first recorded run on its extracted cell.
+
+| type | stated TC | run |
+|---|---|---|
+| frontend_ss16 | -2.0283 mV/C | frontend-redrawn-first |
+| frontend_ss4 | -1.8873 mV/C | frontend-ss4-first |
+
+The per-temperature values go to `frontend.csv` in the run folder. frontend_ss16's spec rows are in
+`signoff/edgetherm_hv.limits.toml`, and frontend_ss4's in `signoff/edgetherm_hv.library.toml`, because
+`signoff/central.toml` holds frontend_ss16 alone. You find the worst residual over several tables with
+`.venv/bin/python -m edgetherm_hvgen.analysis.calibration CSV ...`, which names the bench, and so the type,
+and the corner of each table that signoff wrote. You plot V_SENSOR with `benches/plot_frontend.py`, which
+needs the optional `plot` dependencies.
 
 `make frontend-hand` checks the bench at every corner against two separate runs at 0 C and 100 C, a hold run
 at the worst temperature, a hand calculation of three residuals and the bench's own deck with the step halved
@@ -160,12 +172,12 @@ says nothing about the drawn cell.
 
 | rule | reason | pending row |
 |---|---|---|
-| Ports SEL, V_SENSOR, VPWR and VGND. P1's body is on VPWR through the cell's own n-tap. | The frontend's own taps would short VPB to VPWR and VNB to VGND (review finding DR2). | frontend_ss16 meets it, and frontend_ss4 stands in `edgetherm_hv:*:edgetherm_hv__frontend_ss4` |
+| Ports SEL, V_SENSOR, VPWR and VGND. P1's body is on VPWR through the cell's own n-tap. | The frontend's own taps would short VPB to VPWR and VNB to VGND (review finding DR2). | none, both frontends meet it |
 | The cell's own p-tap and n-tap are strips on the rail lines, as in tap_1, and its diffusions keep the template's floor, ceiling and side inset. | The template check judges every cell by the same bands, and rows flip about either rail. | same |
 | V_SENSOR runs on its own full-height met2 strip at a fixed x, never on a rail. The template check enforces it. | Frontends stacked in a column join their V_SENSOR by abutment. | same |
 | P1 stands in one n-well island from `island_bottom` up to `nwell_bottom`, under psdm and clear of hvntm. Below `nwell_bottom` each side edge keeps `island_side_inset` and half of `island_space` from it. The template check enforces it. | Frontends mirrored about VGND, and frontends side by side in either flip, keep nwell.8 between their islands (review findings FL1 and FL2). | same |
 | A spec row trims each frontend at 27 C and VPWR 3.3 V with the stored TC and reads it at VPWR 3.0 V and 3.6 V with no new trim. It prints the worst residual in C. | Second review case 1 in doc/design_review.rst. | `plan:spec:residual_supply_c` |
-| The rule table stores one TC per frontend type. Each instance is trimmed at 27 C with its own type's TC. The bench and its spec rows run on frontend_ss16 and frontend_ss4. | Second review case 2 in doc/design_review.rst. | `plan:spec:per_type_tc` |
+| The rule table stores one TC per frontend type. Each instance is trimmed at 27 C with its own type's TC. The bench and its spec rows run on frontend_ss16 and frontend_ss4. | Second review case 2 in doc/design_review.rst. | none, both types have their rows |
 
 The probe figures behind the two cases come from run `second-review-probe` at tt, on the schematic fixture
 (doc/studies/second-review-probe.md). A supply step of 0.3 V moves V_SENSOR by about 41 mV (0.136 V/V),

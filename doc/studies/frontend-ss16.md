@@ -1,7 +1,7 @@
-# frontend_ss16: V_SENSOR against temperature
+# frontend_ss16 and frontend_ss4: V_SENSOR against temperature
 
 This page records the figures of frontend_ss16 from its bench, `benches/frontend.py`, first for the
-cell as it was first drawn and then for the folded cell that replaced it. The circuit, the layout and the
+cell as it was first drawn and then for the folded cell that replaced it, and then frontend_ss4 beside it. The circuit, the layout and the
 bench are described in `doc/frontend.md`, and the choice of the folded cell's unit finger in
 `doc/studies/frontend-unit.md`.
 
@@ -12,6 +12,9 @@ bench are described in `doc/frontend.md`, and the choice of the folded cell's un
 | frontend-redrawn-first | `signoff sim signoff/central.toml frontend --out build/study/frontend-redrawn-first` on the folded cell of unit W 0.84 um by L 0.78 um, with the old stated TC. Its tt slope, -2.0282555 mV/C, became the stated TC of the folded cell. |
 | frontend-redrawn-tc | the same command into `build/study/frontend-redrawn-tc` with the new stated TC, whose spread set the tightened residual limit. |
 | sign-off run E | `signoff run signoff/central.toml` in the CI run of commit 95cad2e on 2 cores, the folded cell with its stated TC and limits. Its figures equal those of run frontend-redrawn-tc. |
+| frontend-ss4-first | `signoff sim signoff/edgetherm_hv.toml frontend_ss4 --out build/study/frontend-ss4-first` on the extracted frontend_ss4, trimmed with frontend_ss16's TC. Its tt slope, -1.8873373 mV/C, became frontend_ss4's stated TC. |
+| frontend-ss4-tc | the same command into `build/study/frontend-ss4-tc` with frontend_ss4's own TC |
+| sign-off run F | `signoff run signoff/edgetherm_hv.toml` in the CI run of commit RUNF on 2 cores, both types with their own TCs |
 
 ## The first cell and the folded cell
 
@@ -43,6 +46,42 @@ The plot of the folded cell was made from the three tables of sign-off run E wit
 ```sh
 .venv/bin/python benches/plot_frontend.py build/signoff/central/spec/frontend/*/frontend.csv \
     --out doc/studies/frontend-ss16-folded.png
+```
+
+## frontend_ss4 beside frontend_ss16
+
+frontend_ss4 draws 4 fingers of the same unit. Its V_SENSOR sits about 45 mV higher and its slope is
+7 % shallower, so frontend_ss16's TC misreads it. In run frontend-ss4-first, trimmed with frontend_ss16's
+TC, its worst residual was 5.0 to 5.5 C at every corner. Each type is therefore trimmed with its own
+stated TC.
+
+| figure (sign-off run F) | frontend_ss16 | frontend_ss4 | limit |
+|---|---|---|---|
+| sites, area | 25, 48.84 um2 | 12, 23.4432 um2 | 50 um2 (goal on the outline) |
+| stated TC (mV/C) | -2.0283 | -1.8873 | |
+| slope, tt / ss / ff (mV/C) | -2.0283 / -2.0225 / -2.0340 | -1.8873 / -1.8804 / -1.8942 | -100 to -0.1 |
+| nonlinearity, tt / ss / ff (C) | 0.136 / 0.133 / 0.140 | 0.147 / 0.144 / 0.152 | at most 0.25 |
+| residual, own TC, tt / ss / ff (C) | 0.179 / 0.380 / 0.262 | 0.195 / 0.452 / 0.300 | at most 0.65 |
+| V_SENSOR at 27 C, tt / ss / ff (V) | 1.1582 / 1.2022 / 1.1139 | 1.2033 / 1.2477 / 1.1587 | |
+| deselected current, every corner (pA) | +0.2230 | +0.1113 | -2.90 to +2.90 |
+
+The worst residual of both types is -0.452 C, at frontend_ss4, ss_100C_3v00 and 100 C, as
+`python -m edgetherm_hvgen.analysis.calibration` reports from the six tables of sign-off run F. frontend_ss4
+reads a little worse than frontend_ss16, because its smaller P1 spreads its slope over the corners a little
+more. Its deselected current is half of frontend_ss16's, from its smaller source junctions.
+
+![V_SENSOR at t_sample against temperature of both types at tt, ss and ff](frontend-types.png)
+
+The plot of both types was made from the six tables of sign-off run F with this command, one label a table.
+
+```sh
+S=build/signoff/edgetherm_hv/spec
+.venv/bin/python benches/plot_frontend.py "ss16 tt=$S/frontend/tt_025C_3v30_vdd_3.3/frontend.csv" \
+    "ss16 ss=$S/frontend/ss_100C_3v00_vdd_3.3/frontend.csv" "ss16 ff=$S/frontend/ff_n40C_3v60_vdd_3.3/frontend.csv" \
+    "ss4 tt=$S/frontend_ss4/tt_025C_3v30_vdd_3.3/frontend.csv" \
+    "ss4 ss=$S/frontend_ss4/ss_100C_3v00_vdd_3.3/frontend.csv" \
+    "ss4 ff=$S/frontend_ss4/ff_n40C_3v60_vdd_3.3/frontend.csv" \
+    --title "edgetherm_hv frontend_ss16 and frontend_ss4" --out doc/studies/frontend-types.png
 ```
 
 The rest of this page records the first cell.
