@@ -4,6 +4,28 @@ The times below were measured with `bash .ci/run` on a clean clone of the commit
 an empty HOME. They are wall-clock times, taken from the start stamps that each `make` recipe prints
 (`[TARGET start HH:MM:SS]`). The whole CI run must stay within 60 minutes on 2 cores.
 
+## Run of 2026-12-20, 04:11 UTC, 2 cores, commit 31a9bb1
+
+The run was limited to two cores with `taskset -c 0,1`, while another worktree's `make test` used other
+cores of the machine. The commit adds frontend_ss4 and its bench. `signoff run signoff/central.toml` ended
+SIGNOFF PASS, and in `signoff run signoff/edgetherm_hv.toml` every item of the twelve release cells passed.
+
+| step | seconds |
+|---|---|
+| apt-get update and install (already present) | 3 |
+| .venv, python3 -m venv and pip install (empty pip cache) | 10 |
+| unit, pytest with 1003 tests | 25 |
+| gds, twelve cells | 6 |
+| template-check and extract | 6 |
+| characterise, 20 jobs on 2 workers, 22 ngspice processes | 276 |
+| lib, verilog and specify-check | 2 |
+| hand-check | 20 |
+| frontend-hand | 7 |
+| block, the OpenROAD flow on the central select block | 30 |
+| signoff run signoff/central.toml | 34 |
+| signoff run signoff/edgetherm_hv.toml, with frontend_ss4's bench | 17 |
+| whole .ci/run | 436 |
+
 ## Run of 2026-12-20, 03:57 UTC, 2 cores, commit 95cad2e
 
 The run was limited to two cores with `taskset -c 0,1`. The commit folds frontend_ss16 into 25 sites with

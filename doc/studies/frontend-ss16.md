@@ -14,7 +14,7 @@ bench are described in `doc/frontend.md`, and the choice of the folded cell's un
 | sign-off run E | `signoff run signoff/central.toml` in the CI run of commit 95cad2e on 2 cores, the folded cell with its stated TC and limits. Its figures equal those of run frontend-redrawn-tc. |
 | frontend-ss4-first | `signoff sim signoff/edgetherm_hv.toml frontend_ss4 --out build/study/frontend-ss4-first` on the extracted frontend_ss4, trimmed with frontend_ss16's TC. Its tt slope, -1.8873373 mV/C, became frontend_ss4's stated TC. |
 | frontend-ss4-tc | the same command into `build/study/frontend-ss4-tc` with frontend_ss4's own TC |
-| sign-off run F | `signoff run signoff/edgetherm_hv.toml` in the CI run of commit RUNF on 2 cores, both types with their own TCs |
+| sign-off run F | `signoff run signoff/edgetherm_hv.toml` in the CI run of commit 31a9bb1 on 2 cores, both types with their own TCs |
 
 ## The first cell and the folded cell
 
