@@ -374,39 +374,33 @@ def island_shape(c: CellLayout) -> kdb.Box:
     return boxes(c, "nwell", lambda c, b: b.top == nm(c, "nwell_bottom"))[0].box
 
 
+def move_island_side(c: CellLayout, side: str, gap: int) -> None:
+    """Put the island's SIDE edge GAP nm from that side edge of the cell. The psdm over the island, the body
+    nsdm beside it and the hvntm band's ends move with it, so that the implant and hvntm items still hold."""
+    b = island_shape(c)
+    old, new = (b.left, gap) if side == "left" else (b.right, c.width - gap)
+    for layer in ("nwell", "psdm", "nsdm", "hvntm"):
+        for s in c.top.shapes(c.li(layer)).each():
+            if s.is_box() and old in (s.box.left, s.box.right):
+                box = s.box
+                s.box = kdb.Box(new if box.left == old else box.left, box.bottom,
+                                new if box.right == old else box.right, box.top)
+
+
 def island_side(side: str, steps: int):
-    """An edit that puts the island's SIDE edge STEPS grid steps inside island_side_inset of that side edge.
-    The psdm over the island, the body nsdm beside it and the hvntm band's ends move with it, so that the
-    implant and hvntm items still hold."""
+    """An edit that puts the island's SIDE edge STEPS grid steps inside island_side_inset of that side edge."""
     def edit(c):
-        b = island_shape(c)
-        inset = nm(c, "island_side_inset") - steps * c.grid
-        old, new = (b.left, inset) if side == "left" else (b.right, c.width - inset)
-        for layer in ("nwell", "psdm", "nsdm", "hvntm"):
-            for s in c.top.shapes(c.li(layer)).each():
-                if s.is_box() and old in (s.box.left, s.box.right):
-                    box = s.box
-                    s.box = kdb.Box(new if box.left == old else box.left, box.bottom,
-                                    new if box.right == old else box.right, box.top)
+        move_island_side(c, side, nm(c, "island_side_inset") - steps * c.grid)
     return edit
 
 
 def island_gaps(steps: int):
     """An edit that puts both side edges of the island STEPS grid steps inside half of island_space from the
     cell's side edges, so that two such frontends side by side leave a notch of island_space less 2 x STEPS
-    steps between their islands. The psdm over the island, the body nsdm beside it and the hvntm band's ends
-    move with it."""
+    steps between their islands."""
     def edit(c):
-        gap = nm(c, "island_space") // 2 - steps * c.grid
         for side in ("left", "right"):
-            b = island_shape(c)
-            old, new = (b.left, gap) if side == "left" else (b.right, c.width - gap)
-            for layer in ("nwell", "psdm", "nsdm", "hvntm"):
-                for s in c.top.shapes(c.li(layer)).each():
-                    if s.is_box() and old in (s.box.left, s.box.right):
-                        box = s.box
-                        s.box = kdb.Box(new if box.left == old else box.left, box.bottom,
-                                        new if box.right == old else box.right, box.top)
+            move_island_side(c, side, nm(c, "island_space") // 2 - steps * c.grid)
     return edit
 
 
