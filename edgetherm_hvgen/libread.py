@@ -159,3 +159,61 @@ def read(path: str | Path) -> Group:
         return parse(p.read_text())
     except LibertyError as e:
         raise LibertyError(f"{p}: {e}") from None
+
+
+# An entry names one number of a cell, so that a datasheet can say where each of its figures comes from
+# and a check can read it again. Table indices count from 0.
+#
+#     area                                  the cell's area
+#     leakage_power                         the cell's one leakage state with no condition
+#     leakage_power when COND               the leakage state of that condition
+#     pin P ATTRIBUTE                       a number of pin P, such as capacitance or max_capacitance
+#     pin P timing R TABLE[i][j]            entry [i][j] of TABLE in P's timing group from R
+#     pin P internal_power R TABLE[i][j]    entry [i][j] of TABLE in P's internal power group from R
+ENTRY = re.compile(r"(?P<area>area)"
+                   r"|leakage_power(?: when (?P<when>\S+))?"
+                   r"|pin (?P<pin>\w+) (?:(?P<group>timing|internal_power) (?P<related>\w+) "
+                   r"(?P<table>\w+)\[(?P<i>\d+)\]\[(?P<j>\d+)\]|(?P<attr>\w+))")
+
+
+@dataclass(frozen=True)
+class Entry:
+    value: float
+    slew: float | None = None    # index_1 of a table entry, ns
+    load: float | None = None    # index_2 of a table entry, pF
+
+
+def _number(g: Group, attr: str) -> float:
+    if attr not in g.attrs:
+        raise LibertyError(f"{g.kind} ({g.name}): no {attr}")
+    try:
+        return float(g.attrs[attr])
+    except ValueError:
+        raise LibertyError(f"{g.kind} ({g.name}): {attr} {g.attrs[attr]!r} is not a number") from None
+
+
+def entry(cell: Group, text: str) -> Entry:
+    """The number of CELL that the entry TEXT names, with its table point where it lies in a table."""
+    m = ENTRY.fullmatch(text)
+    if not m:
+        raise LibertyError(f"cell ({cell.name}): cannot read the entry {text!r}")
+    if m["area"]:
+        return Entry(_number(cell, "area"))
+    if not m["pin"]:
+        states = [g for g in cell.sub("leakage_power") if g.attrs.get("when") == m["when"]]
+        if len(states) != 1:
+            raise LibertyError(f"cell ({cell.name}): {len(states)} leakage_power groups for {text!r}, expected one")
+        return Entry(_number(states[0], "value"))
+    pin = cell.one("pin", m["pin"])
+    if m["attr"]:
+        return Entry(_number(pin, m["attr"]))
+    groups = [g for g in pin.sub(m["group"]) if g.attrs.get("related_pin") == m["related"]]
+    if len(groups) != 1:
+        raise LibertyError(f"cell ({cell.name}): {len(groups)} {m['group']} groups from {m['related']} to "
+                           f"{m['pin']}, expected one")
+    table = groups[0].one(m["table"])
+    i, j = int(m["i"]), int(m["j"])
+    rows, slews, loads = table.values(), table.index(1), table.index(2)
+    if i >= len(slews) or j >= len(loads) or len(rows) != len(slews) or any(len(r) != len(loads) for r in rows):
+        raise LibertyError(f"cell ({cell.name}): {text!r} lies outside its {len(slews)} x {len(loads)} table")
+    return Entry(rows[i][j], slews[i], loads[j])
