@@ -12,20 +12,21 @@ import argparse
 import sys
 from pathlib import Path
 
-import klayout.db as db
-import klayout.lay as lay
+# the flow's own python holds klayout but not this package, so the repository root goes on the path
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from edgetherm_hvgen.write.picture import add_layer, new_view  # noqa: E402
 
-# GDS layer, datatype, fill colour, frame colour, dither pattern, label; drawn bottom to top
+# GDS layer, datatype and style name of each layer, drawn bottom to top in the project's styles
 LAYERS = [
-    (64, 20, 0xD9E8D2, 0xA8C49A, 1, "nwell"),
-    (65, 20, 0x7FBF7F, 0x4C8C4C, 5, "diff"),
-    (66, 20, 0xE06060, 0xB03030, 5, "poly"),
-    (67, 20, 0xB9A0D9, 0x7E63A6, 9, "li1"),
-    (68, 20, 0x6FA8DC, 0x3D78B0, 9, "met1"),
-    (69, 20, 0xF2A33A, 0xC0771A, 0, "met2"),
-    (70, 20, 0x4FB3A9, 0x2F7F77, 13, "met3"),
-    (71, 20, 0x9E9E9E, 0x6E6E6E, 14, "met4"),
-    (72, 20, 0xBDBDBD, 0x8E8E8E, 15, "met5"),
+    (64, 20, "nwell"),
+    (65, 20, "diff"),
+    (66, 20, "poly"),
+    (67, 20, "li1"),
+    (68, 20, "met1"),
+    (69, 20, "met2"),
+    (70, 20, "met3"),
+    (71, 20, "met4"),
+    (72, 20, "met5"),
 ]
 WIDTH = 1600
 HEIGHT = 1360
@@ -35,10 +36,7 @@ def draw(gds: Path, png: Path) -> None:
     """Load the routed GDS and save one PNG of its top cell."""
     if not gds.is_file():
         raise FileNotFoundError(f"no routed GDS at {gds}")
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
+    view = new_view(text=False)
     index = view.load_layout(str(gds), True)
     layout = view.cellview(index).layout()
     tops = layout.top_cells()
@@ -47,15 +45,8 @@ def draw(gds: Path, png: Path) -> None:
     view.clear_layers()
 
     # add the layers bottom to top
-    for layer, datatype, fill, frame, dither, name in LAYERS:
-        props = lay.LayerPropertiesNode()
-        props.source = f"{layer}/{datatype}@{index + 1}"
-        props.fill_color = fill
-        props.frame_color = frame
-        props.dither_pattern = dither
-        props.name = name
-        props.transparent = name != "met2"
-        view.insert_layer(view.end_layers(), props)
+    for layer, datatype, name in LAYERS:
+        add_layer(view, f"{layer}/{datatype}@{index + 1}", name, transparent=name != "met2")
 
     # fit the block and save
     view.max_hier()
