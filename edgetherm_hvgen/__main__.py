@@ -3,6 +3,7 @@
     python -m edgetherm_hvgen gds     [--build build] [--rules FILE] [CELL ...]   GDS, CDL, site LEF and cell LEF
     python -m edgetherm_hvgen lib     [--build build] --corner NAME [CELL ...]    Liberty of one corner
     python -m edgetherm_hvgen verilog [--build build] --corner NAME [CELL ...]    Verilog, delays from that Liberty
+    python -m edgetherm_hvgen datasheets [--build build] [--out DIR] [CELL ...]   datasheets, pictures and index
     python -m edgetherm_hvgen cells                                                 the cell names, one a line
 """
 from __future__ import annotations
@@ -16,6 +17,7 @@ from .cells import registry
 from .rules import RuleError, load
 from .libread import LibertyError, read
 from .write.cdl import cdl_text
+from .write.datasheet import Sources, write_all as write_datasheets
 from .write.lef import SITE, cell_lef, site_lef
 from .write.liberty import liberty_text
 from .write.verilog import write_all
@@ -74,6 +76,16 @@ def cmd_verilog(args) -> int:
     return 0
 
 
+def cmd_datasheets(args) -> int:
+    build = Path(args.build)
+    reg = registry()
+    names = args.cells or sorted(reg)
+    out = Path(args.out) if args.out else build / "datasheets"
+    paths = write_datasheets(names, {n: reg[n][0] for n in reg}, Sources(build), load(), out)
+    print(f"edgetherm_hvgen: wrote {len(paths)} files into {out}")
+    return 0
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="edgetherm_hvgen")
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -88,6 +100,10 @@ def main(argv=None) -> int:
         v.add_argument("cells", nargs="*")
         if cmd == "lib":
             v.add_argument("--out", default=None, help="folder of the Liberty, build/lib unless given")
+    d = sub.add_parser("datasheets")
+    d.add_argument("--build", default="build")
+    d.add_argument("--out", default=None, help="folder of the sheets, build/datasheets unless given")
+    d.add_argument("cells", nargs="*")
     sub.add_parser("cells")
     args = ap.parse_args(argv)
     try:
@@ -97,6 +113,8 @@ def main(argv=None) -> int:
             return cmd_lib(args)
         if args.cmd == "verilog":
             return cmd_verilog(args)
+        if args.cmd == "datasheets":
+            return cmd_datasheets(args)
         for n in sorted(registry()):
             print(n)
         return 0

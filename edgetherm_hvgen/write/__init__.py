@@ -1,1 +1,1 @@
-"""Writers of the views: CDL from CIRCUIT, LEF from the GDS (Magic), and later Liberty, Verilog, datasheets."""
+"""Writers of the views: CDL from CIRCUIT, LEF from the GDS (Magic), Liberty, Verilog and datasheets."""
