@@ -1,10 +1,13 @@
 # edgetherm_hv build and sign-off
 #
 #   make                 every cell and view that exists so far, under build/ (GDS, CDL, LEF, extracted netlists)
-#   make test            unit tests, the template check and every sign-off run (what CI runs)
+#   make test            unit tests, the template check, every sign-off run and the datasheet checks (what CI runs)
 #   make gds             drawing, CDL and LEF only, with no extraction, so a layout fault's copy still builds
-#   make views           copy build/cdl, lef, lib and verilog to views/, for a commit; never part of make test,
-#                        so signoff's rebuilt check compares the committed views with fresh ones
+#   make views           copy build/cdl, lef, lib and verilog to views/ and build/datasheets to doc/datasheets,
+#                        for a commit; never part of make test, so signoff's rebuilt check and the datasheet
+#                        comparison compare the committed copies with fresh ones
+#   make datasheets      one datasheet and layout picture a cell and their index, into build/datasheets, from
+#                        the views and the results of signoff run signoff/edgetherm_hv.toml
 #   make template-check  the project's own template check on every built GDS
 #   make characterise    characterise the logic and frontend cells at the Liberty corners, into build/char/
 #   make specify-check   the project's own check that each Verilog specify delay is its Liberty entry
@@ -40,7 +43,8 @@ export OMP_NUM_THREADS := 1
 STAMP     = @echo "[$@ start $$(date -u +%T)]"
 
 .PHONY: all gds extract characterise lib verilog views template-check specify-check hand-check kit-context unit \
-        frontend-hand signoff-central signoff-library pending test block block-picture frontend-mc datasheets clean
+        frontend-hand signoff-central signoff-library datasheets datasheet-check pending test block block-picture \
+        frontend-mc clean
 
 all: gds extract characterise lib verilog
 
@@ -79,12 +83,14 @@ verilog: lib
 	$(STAMP)
 	$(PY) -m edgetherm_hvgen verilog --build $(BUILD) --corner $(firstword $(CORNERS)) $(CELLS)
 
-views: all
-	mkdir -p views/cdl views/lef views/lib views/verilog
+views: all datasheets
+	mkdir -p views/cdl views/lef views/lib views/verilog doc/datasheets
 	cp $(BUILD)/cdl/*.cdl views/cdl/
 	cp $(BUILD)/lef/*.lef views/lef/
 	cp $(BUILD)/lib/*.lib views/lib/
 	cp $(BUILD)/verilog/*.v views/verilog/
+	rm -f doc/datasheets/*
+	cp $(BUILD)/datasheets/* doc/datasheets/
 
 template-check: gds
 	$(STAMP)
@@ -126,12 +132,29 @@ signoff-library: signoff-central
 	$(STAMP)
 	signoff run signoff/edgetherm_hv.toml
 
+# write one datasheet and layout picture a cell and their index into build/datasheets. The frontends' bench
+# figures come from the results of signoff run signoff/edgetherm_hv.toml, which must have run, and make test
+# runs the same command after it.
+DATASHEETS = $(PY) -m edgetherm_hvgen datasheets --build $(BUILD) $(CELLS)
+
+datasheets: lib
+	$(STAMP)
+	$(DATASHEETS)
+
+# after the library's sign-off, write the datasheets, read every figure back from the entry it names, and
+# compare them with the committed copies that make views wrote into doc/datasheets
+datasheet-check: signoff-library
+	$(STAMP)
+	$(DATASHEETS)
+	$(PY) -m edgetherm_hvgen.checks.datasheet $(BUILD)/datasheets/*.md
+	$(PY) -m edgetherm_hvgen.checks.rebuilt doc/datasheets $(BUILD)/datasheets
+
 pending:
 	$(STAMP)
 	@echo "---- signoff/pending: what is not met or not built yet ----"
 	@cat signoff/pending
 
-test: unit template-check specify-check hand-check frontend-hand block signoff-library pending
+test: unit template-check specify-check hand-check frontend-hand block signoff-library datasheet-check pending
 	@echo "[$@ end $$(date -u +%T)]"
 
 # run the flow on the central select block, with V_SENSOR shielded. The flow's output goes to
@@ -157,7 +180,7 @@ block-picture: $(VENV)/.stamp
 	$(STAMP)
 	$(PY) flow/central_select/picture.py $(BUILD)/block/central/6_final.gds doc/central-select.png
 
-frontend-mc datasheets:
+frontend-mc:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
 

@@ -31,6 +31,34 @@ def test_make_views_copies_build_to_views():
     assert "cp build/cdl/*.cdl views/cdl/" in out and "cp build/lef/*.lef views/lef/" in out
 
 
+def test_make_views_copies_the_datasheets_to_doc():
+    out = dry("views")
+    print(out)
+    assert "edgetherm_hvgen datasheets --build build" in out
+    assert "cp build/datasheets/* doc/datasheets/" in out
+    assert out.index("edgetherm_hvgen datasheets") < out.index("cp build/datasheets/* doc/datasheets/")
+
+
+def test_make_test_writes_and_checks_the_datasheets_after_the_library_signoff():
+    out = dry("test")
+    steps = ["signoff run signoff/edgetherm_hv.toml", "edgetherm_hvgen datasheets --build build",
+             "edgetherm_hvgen.checks.datasheet build/datasheets/*.md",
+             "edgetherm_hvgen.checks.rebuilt doc/datasheets build/datasheets"]
+    at = [out.index(step) for step in steps]
+    print(dict(zip(steps, at)))
+    assert at == sorted(at)
+    assert "cp build/datasheets" not in out
+
+
+def test_make_datasheets_names_every_release_cell():
+    out = dry("datasheets")
+    line = [x for x in out.splitlines() if "edgetherm_hvgen datasheets" in x]
+    assert line, "make datasheets runs no writer"
+    import tomllib
+    cells = tomllib.loads((ROOT / "signoff" / "edgetherm_hv.toml").read_text())["library"]["cells"]
+    assert line[0].split("--build build")[1].split() == [c.removeprefix("edgetherm_hv__") for c in cells]
+
+
 def test_make_characterise_runs_after_extraction():
     out = dry("characterise")
     assert "edgetherm_hvgen.characterise --build build" in out
