@@ -102,8 +102,9 @@ First review
        and ss, and still runs the logic check and the benches at ff. The README says that ff has no
        Liberty.
      - In sign-off run B the liberty check notes "corners with no lib: ff_n40C_3v60", and the logic check
-       passes an ff_n40C_3v60 item for each of inv_1, buf_2 and a21oi_1. The note in the datasheets waits
-       for the datasheets.
+       passes an ff_n40C_3v60 item for each of inv_1, buf_2 and a21oi_1. Every datasheet in doc/datasheets of
+       a cell in the Liberty gives ff_n40C_3v60 a column that says "no Liberty", with a note under its pins
+       (tests/test_datasheet.py::test_the_ff_corner_says_it_has_no_liberty).
    * - DR8
      - A fixed 10 ns maximum step costs 15 to 50 minutes of one core for each run of the t_sample fault at
        3 to 10 ms, and about 58 minutes on 2 cores for the window sweep.

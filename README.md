@@ -41,6 +41,9 @@ below that edge.
 
 ## Cells
 
+Each release cell has a generated datasheet in `doc/datasheets/`, with its pins, size, timing, power and a
+picture of its layout, and `doc/datasheets/README.md` indexes them.
+
 | cell | function | sites | area | devices (L 0.5 um) |
 |---|---|---|---|---|
 | `edgetherm_hv__inv_1` | Y = !A | 3 | 5.8608 um2 | nfet W 0.75 um, pfet W 1.5 um |
@@ -107,18 +110,21 @@ You build and test from the repository root. PDK_ROOT must point at the kit, wit
 
 ```sh
 make        # builds every cell and view under build/: GDS, CDL, LEF, extracted netlists, Liberty, Verilog
-make test   # unit tests, the template check and every sign-off run; prints signoff/pending
+make test   # unit tests, the template check, every sign-off run and the datasheet checks; prints signoff/pending
 ```
 
 The other targets are listed below. `make test` runs the project's own checks among them, from
-`template-check` to `frontend-hand`, and `make block` before the sign-off runs.
+`template-check` to `frontend-hand`, and `make block` before the sign-off runs. After them it writes the
+datasheets, reads every figure back from its source and compares the sheets with the committed ones in
+`doc/datasheets/` (`doc/datasheets.md`).
 
 | target | what it does |
 |---|---|
 | `make gds` | drawing, CDL and LEF only, with no extraction |
 | `make characterise` | characterises the logic cells and frontend_ss16 at tt and ss into `build/char/` |
 | `make lib`, `make verilog` | writes `build/lib/` and `build/verilog/` from the characterisation |
-| `make views` | copies build/cdl, lef, lib and verilog to views/, for a commit |
+| `make views` | copies build/cdl, lef, lib and verilog to views/ and build/datasheets to doc/datasheets/, for a commit |
+| `make datasheets` | writes one datasheet and layout picture a release cell and their index into `build/datasheets/`, from the views and the results of `signoff run signoff/edgetherm_hv.toml`, which must have run (`doc/datasheets.md`) |
 | `make template-check` | the project's own template check on build/gds (`doc/template-check.md`) |
 | `make specify-check` | the project's own check that every Verilog specify delay is the Liberty entry it names |
 | `make hand-check` | compares inv_1's Liberty, frontend_ss16's capacitances and leakage, and conb_1's leakage with the hand calculations and second simulations in benches/hand, and the stronger cells' input capacitance with inv_1's by gate area (`doc/hand-checks.md`) |
@@ -127,7 +133,7 @@ The other targets are listed below. `make test` runs the project's own checks am
 | `make block` | places and routes the central select block with the OpenROAD-flow-scripts into `build/block/central` (`doc/central-select.md`) |
 | `make block-picture` | writes `doc/central-select.png` from the routed block |
 
-`make frontend-mc` and `make datasheets` are not built yet and fail with that message.
+`make frontend-mc` is not built yet and fails with that message.
 Python runs in `.venv`, which the Makefile makes from the pinned versions in `pyproject.toml`.
 
 ## Corners and timing views
@@ -170,7 +176,7 @@ and two conb_1, and all 256 inputs gave the RTL's outputs.
 |---|---|
 | `signoff` | the project's sign-off (`signoff run signoff/central.toml`, `signoff run signoff/edgetherm_hv.toml`, `signoff extract`) |
 | Magic | `lef write` from the GDS (edgetherm_hvgen/write/lef_write.tcl), and signoff's drc, lvs and extraction |
-| KLayout (klayout.db from PyPI, pinned) | drawing every cell, and the template check |
+| KLayout (klayout.db from PyPI, pinned) | drawing every cell, the template check, and the layout pictures of the datasheets and the block |
 | ngspice | the characteriser, and signoff |
 | netgen | run by signoff |
 | OpenROAD-flow-scripts (OpenROAD, Yosys), with `FLOW_HOME` set | `make block`, and Yosys with ABC for the synthesis test |
@@ -196,11 +202,12 @@ spec row's area on the layout's bounding box.
 | path | what |
 |---|---|
 | `rules/sky130_hv.toml` | the rule table, with every kit rule the drawing uses (and its rule name) and the template decisions |
-| `edgetherm_hvgen/` | the generator, with `rules.py`, `libread.py` (the Liberty reader that the views and the checks share), `draw/` (template, MOS rows, placement, wiring), `cells/` (CIRCUIT and draw() of a family), `characterise/` (ngspice characterisation), `analysis/` (the frontend's straight fit and one-point calibration), `write/` (CDL, LEF, Liberty, Verilog) and `checks/` (template, specify and hand checks) |
+| `edgetherm_hvgen/` | the generator, with `rules.py`, `libread.py` (the Liberty reader that the views and the checks share), `markdown.py` (the table reader and writer of the datasheets), `draw/` (template, MOS rows, placement, wiring), `cells/` (CIRCUIT and draw() of a family), `characterise/` (ngspice characterisation), `analysis/` (the frontend's straight fit and one-point calibration), `write/` (CDL, LEF, Liberty, Verilog, datasheets and their layout pictures) and `checks/` (template, specify, hand and datasheet checks, and the comparison of rebuilt files) |
 | `signoff/` | `edgetherm_hv.limits.toml`, `edgetherm_hv.library.toml` (area bounds), `central.toml`, `edgetherm_hv.toml`, `pending` |
 | `views/cdl`, `views/lef`, `views/lib`, `views/verilog` | committed views, copies of build/ made by `make views` |
+| `doc/datasheets/` | committed datasheets, one a release cell with its layout picture, and their index `README.md`, copies of build/datasheets made by `make views` |
 | `tests/` | pytest, with the inputs written here in `tests/cases/` |
-| `doc/` | `design_review.rst` (review findings and cases, with the test or run that shows each fix holds), `characterisation.md`, `hand-checks.md`, `kit-context.md`, `template-check.md`, `frontend.md` (the frontend cells and their rules), `central-select.md` (the routed block), `ci-times.md`, `studies/` |
+| `doc/` | `design_review.rst` (review findings and cases, with the test or run that shows each fix holds), `characterisation.md`, `hand-checks.md`, `kit-context.md`, `template-check.md`, `frontend.md` (the frontend cells and their rules), `central-select.md` (the routed block), `datasheets.md` (how the datasheets are made), `ci-times.md`, `studies/` |
 | `benches/probes/` | plain ngspice decks of the second review probe |
 | `benches/hand/` | hand-written ngspice decks and hand calculations that pin inv_1's and frontend_ss16's Liberty figures and the frontend bench's figures, and their runners |
 | `benches/kit_context.py` | the script that writes `doc/kit-context.md` |

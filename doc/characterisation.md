@@ -155,6 +155,9 @@ index_1[3] and index_2[3] counted from 0 (0.253 ns input slew, 0.00866 pF load).
 `make specify-check` confirms each delay against its Liberty entry, and it passes a cell such as a frontend
 or a tie cell that has neither a Liberty arc nor a specify block.
 
+Each cell's datasheet in `doc/datasheets/` sets out its figures from these Liberty files, each beside the
+entry it comes from (`doc/datasheets.md`).
+
 ## Characterising a netlist that is not the library's
 
 To characterise another netlist, for example a kit cell at another corner, you call the package from a
