@@ -740,9 +740,10 @@ def physical_sheet(cell: str, circ: Circuit, release: Release, src: Sources, r: 
                f"{in_code(src.rules)}), for LU.2 and LU.3. A frontend ties its own wells and needs none."]
     else:
         function = "filler with the rails, implant bands, n-well and hvi"
-        use = [f"{full_name(cell)} is a {function}. You fill every gap in a row with it, because a gap of 1 to 4 "
-               "sites between HV wells breaks nwell.8 and hvi.2a. It has no devices and no taps, so it keeps VPB "
-               "and VNB as ports as the logic cells do, and you tie them as you tie theirs."]
+        use = [f"{full_name(cell)} is a {function}. You fill every gap in a row with it, because an empty gap "
+               "of 2 to 5 sites breaks nwell.8 between the neighbours' wells, and one of a single site breaks "
+               "hvntm.2 between their hvntm bands. It has no devices and no taps, so it keeps VPB and VNB as "
+               "ports as the logic cells do, and you tie them as you tie theirs."]
     lines += use + [""]
     lines += picture(cell, src, r, out_dir)
     rows = [["sites", str(sites(macro, r, cell))], ["width", f"{num(macro.width)} um"],

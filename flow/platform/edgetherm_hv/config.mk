@@ -24,8 +24,9 @@ export GDS_FILES = $(sort $(wildcard $(EDGETHERM_BUILD)/gds/*.gds)) $(ADDITIONAL
 export PLACE_SITE = edgetherm_hv_site
 
 # tap with tap_1 and fill with the design's filler
-# Every gap in a row must be filled with a cell that carries the HV wells, because a gap of 1 to 4 sites
-# between HV wells breaks nwell.8 (2.0 um) and hvi.2a (0.7 um). fill_1 and tap_1 both carry them.
+# Every gap in a row must be filled with a cell that carries the HV wells and bands. With the n-well 0.33 um
+# past every side edge, an empty gap of 2 to 5 sites breaks nwell.8 (2.0 um), and one of a single site breaks
+# hvntm.2 (0.7 um) between the hvntm bands. fill_1 and tap_1 both carry them.
 # FILL_CELLS is fill_1, the library's filler, for a design that does not set it. The central select block
 # sets tap_1 in its own config.mk, because it holds the central cells of signoff/central.toml only, and
 # fill_1 is not one of them.

@@ -73,8 +73,9 @@ lines.
 | `tapcell.tcl` | tap_1 at both row ends and at most 62 sites (`tap_pitch_max`, 29.76 um) after the last tap, moved left past any fixed cell. |
 | `setRC.tcl` | The sky130hd platform's file, sourced where it lies, because the metal stack is the same. |
 
-Every gap in a row needs a filler that carries the HV wells, because a gap of 1 to 4 sites between HV
-wells breaks nwell.8 and hvi.2a. fill_1 and tap_1 both carry them. The central select block fills with
+Every gap in a row needs a filler that carries the HV wells and bands. With the n-well 0.33 um past every
+side edge, an empty gap of 2 to 5 sites breaks nwell.8 (2.0 um) between the neighbours' wells, and one of a
+single site breaks hvntm.2 (0.7 um) between their hvntm bands. fill_1 and tap_1 both carry them. The central select block fills with
 tap_1, because `signoff/central.toml` signs off the five central cells and fill_1 is not one of them.
 
 Note that met2's vertical tracks are 0.48 um apart, not the technology LEF's 0.46 um, so that the
