@@ -39,7 +39,7 @@ def make_build(build: Path, cells: list[str]) -> Path:
     shutil.copy(CASES / "values.csv", spec / "values.csv")
     for corner in (TT, SS, FF):
         (spec / "frontend" / f"{corner}_vdd_3.3").mkdir(parents=True)
-        shutil.copy(CASES / f"frontend_{corner}.log", spec / "frontend" / f"{corner}_vdd_3.3" / "command.log")
+        shutil.copy(CASES / f"frontend_{corner}.out", spec / "frontend" / f"{corner}_vdd_3.3" / "command.log")
     return build
 
 
