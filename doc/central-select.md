@@ -7,8 +7,10 @@ in `signoff/central.toml` (the `routed` check).
 
 ![routed central select block](central-select.png)
 
-The picture shows the routed block. The three met2 lines at the left are the V_SENSOR line in the middle
-and its two VGND shields, running down the frontend column and on to the pin at the bottom edge.
+The picture shows the routed block with the folded frontend_ss16 of 25 sites, drawn by `make block-picture`
+from the block that `make test` routed for commit 31a9bb1. The three met2 lines at the left are the
+V_SENSOR line in the middle and its two VGND shields, running down the frontend column and on to the pin at
+the bottom edge.
 
 ## Ports
 
