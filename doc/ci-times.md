@@ -4,6 +4,32 @@ The times below were measured with `bash .ci/run` on a clean clone of the commit
 an empty HOME. They are wall-clock times, taken from the start stamps that each `make` recipe prints
 (`[TARGET start HH:MM:SS]`). The whole CI run must stay within 60 minutes on 2 cores.
 
+## Run of 2026-12-20, 04:39 UTC, 2 cores, commit 9aae61a
+
+The run was limited to two cores with `taskset -c 0,1`, with nothing else running on the machine. The
+commit adds the datasheets, which `make test` writes, checks and compares after the sign-off runs.
+`signoff run signoff/central.toml` ended SIGNOFF PASS, and `signoff run signoff/edgetherm_hv.toml` left only
+the full block and the frontend_ss16 area row open, both in `signoff/pending`. The log has 441 lines.
+
+| step | seconds |
+|---|---|
+| apt-get update and install (already present) | 2 |
+| .venv, python3 -m venv and pip install (empty pip cache) | 8 |
+| unit, pytest with 1037 tests | 20 |
+| gds, twelve cells | 5 |
+| template-check and extract | 3 |
+| characterise, 20 jobs on 2 workers, 22 ngspice processes | 274 |
+| lib, verilog and specify-check | 1 |
+| hand-check | 20 |
+| frontend-hand | 7 |
+| block, the OpenROAD flow on the central select block | 29 |
+| signoff run signoff/central.toml | 35 |
+| signoff run signoff/edgetherm_hv.toml | 19 |
+| datasheets, their figure check of 419 figures and the comparison of 25 files | less than 1 |
+| whole .ci/run | 424 |
+
+The whole CI takes 7.1 minutes on 2 cores, inside the 60 minutes. Characterisation is 65 % of it.
+
 ## Run of 2026-12-20, 04:11 UTC, 2 cores, commit 31a9bb1
 
 The run was limited to two cores with `taskset -c 0,1`, while another worktree's `make test` used other
