@@ -14,7 +14,7 @@
 #   make hand-check      inv_1's Liberty, frontend_ss16's pin capacitances and leakage, and conb_1's leakage,
 #                        against the hand calculations and second simulations in benches/hand, and the drive check
 #   make frontend-hand   the frontend bench against its second simulations and hand calculation, at every corner,
-#                        on the extracted frontend_ss16
+#                        and the linear window study at the t_sample fault's point, on the extracted frontend_ss16
 #   make kit-context     our characteriser on the kit's nearest sky130_fd_sc_hd cells, for information only;
 #                        writes doc/kit-context.md and is never part of make test
 #   make block           the central select block through the OpenROAD flow in $FLOW_HOME, into build/block/central,
@@ -110,7 +110,8 @@ hand-check: lib extract
 	$(PY) benches/hand/conb_liberty_run.py --build $(BUILD) --corner $(firstword $(CORNERS))
 	$(PY) -m edgetherm_hvgen.checks.drive $(BUILD)/lib/$(LIB)__$(firstword $(CORNERS)).lib $(DRIVE)
 
-# compare the frontend bench with benches/hand at every corner of the limits file
+# compare the frontend bench with benches/hand at every corner of the limits file, then the linear window
+# study's point past the window with separate runs of the hand deck
 frontend-hand: extract
 	$(STAMP)
 	$(PY) benches/hand/frontend_run.py --build $(BUILD) --netlist $(BUILD)/extracted/$(LIB)__frontend_ss16.spice

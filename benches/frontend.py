@@ -61,6 +61,7 @@ class Point:
     first_pa: float
     second_pa: float
     temp_read_c: float
+    vearly_v: float | None = None
 
 
 @dataclass(frozen=True)
@@ -124,13 +125,22 @@ def timing(s: Setup, steps: int = STEPS) -> dict[str, float]:
 
 
 def deck(s: Setup, header: Path, netlist: Path, ports: list[str], corner: str, seed: int = SEED,
-         temps: tuple = TEMPS, steps: int = STEPS) -> str:
-    """One ngspice deck that runs every temperature in turn."""
+         temps: tuple = TEMPS, steps: int = STEPS, early: float | None = None) -> str:
+    """One ngspice deck that runs every temperature in turn.
+
+    With EARLY, a fraction of t_sample, it also reads V_SENSOR that long after the discharge starts, for the
+    linear window study. The bench itself never sets it."""
     t = timing(s, steps)
     g = lambda x: f"{x:.9g}"  # noqa: E731
     hi, on, off = g(s.vdd), g(t["t0"]), g(t["t0"] + t["edge"])
     down, low = g(t["sample"]), g(t["sample"] + t["edge"])
     loop = " ".join(f"{x:g}" for x in temps)
+    read_early, print_early = "", ""
+    if early is not None:
+        if not 0 < early < 1:
+            raise BenchError(f"the early read at {early:g} of t_sample does not lie inside the discharge")
+        read_early = f"\n  meas tran fe_early find v(vsensor) at={g(t['t0'] + early * s.t_sample_s)}"
+        print_early = " fe_early"
     return f"""* frontend bench of {s.cell} at {corner}, written by benches/frontend.py
 .include {header}
 .include {netlist}
@@ -169,9 +179,9 @@ foreach t {loop}
   meas tran fe_temp find v(tread) at={g(t["sample"])}
   meas tran fe_current avg i(vport) from={g(t["from"])} to={g(t["stop"])}
   meas tran fe_first avg i(vport) from={g(t["from"])} to={g(t["middle"])}
-  meas tran fe_second avg i(vport) from={g(t["middle"])} to={g(t["stop"])}
+  meas tran fe_second avg i(vport) from={g(t["middle"])} to={g(t["stop"])}{read_early}
   echo POINT $t
-  print fe_vsample fe_current fe_first fe_second fe_temp
+  print fe_vsample fe_current fe_first fe_second fe_temp{print_early}
   echo ENDPOINT
   destroy all
 end
@@ -184,10 +194,13 @@ echo DONE
 # log
 
 FIELDS = ("fe_vsample", "fe_current", "fe_first", "fe_second", "fe_temp")
+EARLY_FIELD = "fe_early"
 
 
-def read_points(text: str, temps: tuple = TEMPS) -> dict[float, Point]:
-    """The figures of every temperature from the log; an error, a failed measure or a gap stops it."""
+def read_points(text: str, temps: tuple = TEMPS, early: bool = False) -> dict[float, Point]:
+    """The figures of every temperature from the log; an error, a failed measure or a gap stops it. With
+    EARLY, every point must also hold the early read of a deck written with one."""
+    fields = FIELDS + (EARLY_FIELD,) if early else FIELDS
     errors = [line.strip() for line in text.splitlines() if ERROR.search(line)]
     if errors:
         raise BenchError(f"ngspice: {errors[0][:200]}" + (f" (and {len(errors) - 1} more)" if len(errors) > 1 else ""))
@@ -204,15 +217,16 @@ def read_points(text: str, temps: tuple = TEMPS) -> dict[float, Point]:
                 raise BenchError(f"{current:g} C twice")
             values = {}
         elif words[:1] == ["ENDPOINT"] and current is not None:
-            missing = [f for f in FIELDS if f not in values]
+            missing = [f for f in fields if f not in values]
             if missing:
                 raise BenchError(f"{current:g} C: no value of {', '.join(missing)}")
             points[current] = Point(current, values["fe_vsample"], values["fe_current"] * 1e12,
-                                    values["fe_first"] * 1e12, values["fe_second"] * 1e12, values["fe_temp"])
+                                    values["fe_first"] * 1e12, values["fe_second"] * 1e12, values["fe_temp"],
+                                    values.get(EARLY_FIELD) if early else None)
             current = None
         elif words[:1] == ["DONE"]:
             done = True
-        elif current is not None and len(words) == 3 and words[1] == "=" and words[0].lower() in FIELDS:
+        elif current is not None and len(words) == 3 and words[1] == "=" and words[0].lower() in fields:
             try:
                 v = float(words[2])
             except ValueError:

@@ -4,7 +4,7 @@ Design review
 
 This page is the project's review table. It lists every finding of the first design review (DR1 to DR10),
 of the template change (TR1 to TR5), of the second review (cases 1 and 2, with the probe that decided
-each) and of the frontend layout review (FL1 and FL2). A run named in a table is ``make test`` in CI on a
+each), of the frontend layout review (FL1 and FL2) and of the window review (RW1). A run named in a table is ``make test`` in CI on a
 clean clone, and ``doc/ci-times.md`` gives its times. The sign-off
 runs named below are ``signoff run signoff/central.toml`` in the 8-core CI runs of these commits.
 
@@ -379,3 +379,35 @@ frontend_ss16 is now drawn folded in this way, in 25 sites with its unit finger 
        tests/test_template_check.py::test_island_one_step_short_of_island_space_names_the_width and
        test_island_drawn_without_island_space_names_its_side. In the sign-off runs of the folded cell,
        abutment places frontend_ss16 beside itself in every flip with no violation.
+
+Window review
+=============
+
+This review judged the plan for the linear window, the supplies, the coupling study and the ring pair by
+ngspice probes, among them the extracted frontend_ss16 at t_sample 1 us to 3 ms. Its other findings
+belong to parts that are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - RW1
+     - P1's slope moves with t_sample (tt -1.79 mV/C at 1 us, -2.47 mV/C at 1 ms), but the residual
+       uses the stated TC of 10 us. A window set by the residual row would be one sweep point wide, and a
+       t_sample fault at the next point keeps the nonlinearity at 0.13 to 0.16 C, so the fault would go
+       uncaught.
+     - blocks the design
+     - The window is set by the nonlinearity row, and its lower end also by the discharge reaching
+       threshold sampling. The study restates the TC as the tt slope at each t_sample. The fault moves the
+       bench to the first sweep point past the upper end at a sign-off corner.
+     - ``benches/linear_window.py`` and ``doc/studies/linear-window.md``, run window-first: both types'
+       windows end between 100 us and 215.4 us, where ff reads 0.2875 C (frontend_ss16). The fault
+       ``tsample_past_window`` in ``signoff/central.toml`` is caught by spec:nonlinearity_c at
+       ff_n40C_3v60. ``make frontend-hand`` compares the study's nonlinearity at 215.4 us and ff with
+       separate runs of the hand deck within 10 %. tests/test_linear_window.py covers the code that
+       finds the window.

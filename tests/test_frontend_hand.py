@@ -91,3 +91,43 @@ def test_printed_values_are_read():
 def test_garbled_or_failed_logs_fail(text, match):
     with pytest.raises(HandError, match=match):
         fh.read_printed(text, ("hand_vsample", "hand_temp"))
+
+
+# the window study's second simulation
+
+def test_nonlinearity_by_hand_of_a_bowed_line():
+    # V = 1.2 - 2 mV/C T + 1 uV/C2 T (T - 100) over 0 to 100 C: the least-squares slope stays -2 mV/C,
+    # because the bow is symmetric, and the bow's ends sit 2/3 of its 2.5 mV depth from the line
+    points = {float(t): 1.2 - 2e-3 * t + 1e-6 * t * (t - 100) for t in range(0, 101, 10)}
+    slope, bow_c = fh.nonlinearity_by_hand(points)
+    assert slope == pytest.approx(-2e-3, rel=1e-9)
+    mean = sum(1e-6 * t * (t - 100) for t in points) / len(points)
+    assert bow_c == pytest.approx(abs(0.0 - mean) / 2e-3, rel=1e-6)
+
+
+def test_nonlinearity_by_hand_of_a_straight_line_is_zero():
+    slope, bow_c = fh.nonlinearity_by_hand({0.0: 1.2, 50.0: 1.1, 100.0: 1.0})
+    assert (slope, bow_c) == (pytest.approx(-2e-3), pytest.approx(0.0, abs=1e-9))
+
+
+@pytest.mark.parametrize("points, match", [({0.0: 1.2, 100.0: 1.0}, "at least three"),
+                                           ({0.0: 1.2, 50.0: 1.2, 100.0: 1.2}, "slope is zero"),
+                                           ({0.0: 1.2, 50.0: math.nan, 100.0: 1.0}, "not a finite number")])
+def test_nonlinearity_by_hand_of_too_little_fails(points, match):
+    with pytest.raises(HandError, match=match):
+        fh.nonlinearity_by_hand(points)
+
+
+@pytest.mark.parametrize("study, ok", [(0.287 * (1 + fh.NONLINEARITY_REL * 0.99), True),
+                                       (0.287 * (1 + fh.NONLINEARITY_REL * 1.01), False),
+                                       (0.287 * (1 - fh.NONLINEARITY_REL * 1.01), False),
+                                       (0.574, False), (0.1435, False)])
+def test_nonlinearity_bound_catches_a_factor_of_two(study, ok):
+    row = fh.judge_nonlinearity("window_nonlinearity_c", 0.287, study)
+    print(row.line())
+    assert row.ok is ok
+
+
+def test_a_hand_nonlinearity_of_zero_gives_no_bound():
+    with pytest.raises(HandError, match="gives no bound"):
+        fh.judge_nonlinearity("window_nonlinearity_c", 0.0, 0.1)

@@ -7,7 +7,6 @@ import csv
 import importlib.util
 import math
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -19,16 +18,21 @@ ROOT = HERE.parent.parent
 sys.path.insert(0, str(ROOT))
 
 from edgetherm_hvgen.checks.frontend_hand import (HandError, hold_current_pa, judge_current,  # noqa: E402
-                                                  judge_reading, judge_residual, judge_slope, read_printed)
+                                                  judge_nonlinearity, judge_reading, judge_residual, judge_slope,
+                                                  nonlinearity_by_hand, read_printed)
+from edgetherm_hvgen.modelcards import COMBINED, ModelError, section_cards  # noqa: E402
 from edgetherm_hvgen.rules import RuleError  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("frontend_bench", ROOT / "benches" / "frontend.py")
 bench = importlib.util.module_from_spec(spec)
 sys.modules[spec.name] = bench
 spec.loader.exec_module(bench)
+spec = importlib.util.spec_from_file_location("linear_window", ROOT / "benches" / "linear_window.py")
+study = importlib.util.module_from_spec(spec)
+sys.modules[spec.name] = study
+spec.loader.exec_module(study)
 
 LIMITS = ROOT / "signoff" / "edgetherm_hv.limits.toml"
-MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 # wrapper nodes of the hand decks
 WRAPPER = {"SEL": "sel", "V_SENSOR": "vsensor", "VPWR": "vpwr", "VGND": "vgnd"}
 FIGURES = ("slope_mv_per_c", "r2", "nonlinearity_c", "residual_c", "vsample_27_v", "deselected_current_pa")
@@ -39,6 +43,10 @@ THREE = (0.0, 27.0, 100.0)
 THOLD_S = 1e-3
 # run the bench's own deck once with the maximum step halved, to show t_sample / 1000 is fine enough
 HALVED_STEPS = 2 * bench.STEPS
+# The linear window study is pinned at the t_sample fault's point, the first sweep point past the window's
+# upper end, at the corner that fails there
+WINDOW_CORNER = "ff_n40C_3v60"
+WINDOW_T_SAMPLE_US = 215.4
 
 
 def corners() -> dict[str, dict]:
@@ -50,32 +58,6 @@ def corners() -> dict[str, dict]:
         raise HandError(f"{LIMITS}: the frontend rows run at VPWR {sorted(at, key=str)}, expected one value")
     vdd = at.pop()
     return {c["name"]: dict(c, bench_vdd=c["vdd"] if vdd is None else vdd) for c in data.get("corner", [])}
-
-
-def models(lib: Path, section: str) -> list[str]:
-    """The cards of one section of the kit's model library, its nested sections and includes written out.
-
-    ngspice reads a .lib line far more slowly than the same section's includes, so the header carries them.
-    """
-    if not lib.is_file():
-        raise HandError(f"{lib}: no such file")
-    m = re.search(rf"^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl", lib.read_text(), re.S | re.M)
-    if not m:
-        raise HandError(f"{lib}: no section {section}")
-    cards = []
-    for line in m[1].splitlines():
-        words = [w.strip("\"'") for w in line.split()]
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".lib" and len(words) == 3:
-            cards += models(lib.parent / words[1], words[2])
-        elif words[0].lower() == ".include" and len(words) == 2:
-            cards.append(f".include {lib.parent / words[1]}")
-        elif words[0].startswith("."):
-            cards.append(line.strip())
-        else:
-            raise HandError(f"{lib}: section {section} holds {line.strip()!r}, which the runner cannot place")
-    return cards
 
 
 def run_spice(folder: Path, deck: str) -> str:
@@ -126,7 +108,7 @@ def check_corner(name: str, corner: dict, netlist: Path, build: Path, pdk_root: 
     run.mkdir(parents=True)
     vdd = float(corner["bench_vdd"])
     s = bench.setup_of(vdd)
-    cards = models(pdk_root / MODELS, corner["process"])
+    cards = section_cards(pdk_root / COMBINED, corner["process"])
     ports = bench.subckt_ports(netlist)
     wrapper = bench.instance(ports, name="xcell", nodes=WRAPPER)
 
@@ -207,6 +189,55 @@ def check_corner(name: str, corner: dict, netlist: Path, build: Path, pdk_root: 
     return rows
 
 
+def check_window(name: str, corner: dict, netlist: Path, build: Path, pdk_root: Path) -> list:
+    """The window study's point at WINDOW_T_SAMPLE_US against the hand deck, run once a fit temperature."""
+    run = build / "hand" / "frontend" / f"window_{name}"
+    if run.exists():
+        shutil.rmtree(run)
+    run.mkdir(parents=True)
+    t_sample = WINDOW_T_SAMPLE_US * 1e-6
+    s = bench.setup_of(float(corner["bench_vdd"]))
+    cards = section_cards(pdk_root / COMBINED, corner["process"])
+    wrapper = bench.instance(bench.subckt_ports(netlist), name="xcell", nodes=WRAPPER)
+
+    # run the study's own point
+    job = study.Job("frontend_ss16", corner["process"], WINDOW_T_SAMPLE_US)
+    print(f"frontend-hand: running the window study's point {job.name} in {run / 'study'}")
+    (run / "study").mkdir()
+    head = study.header(run / "study", corner["process"], pdk_root)
+    try:
+        points = study.run_job(job, run / "study" / "point", head, netlist)
+    except study.StudyError as e:
+        raise HandError(f"window study point: {e}") from None
+    line = study.line_of(points)
+
+    # run the hand deck once a temperature, as many at once as there are cores
+    params = {"vdd": s.vdd, "tsample": t_sample, "tstep": t_sample / bench.STEPS, "csample": s.c_sample_f,
+              "p2w": s.p2_w_um, "p2l": s.p2_l_um}
+    cores = len(os.sched_getaffinity(0))
+    temps = [float(t) for t in bench.FIT_TEMPS]
+    hand = {}
+    for first in range(0, len(temps), cores):
+        jobs = {}
+        for t in temps[first:first + cores]:
+            folder = run / f"sample_{t:g}C"
+            point_file(folder, cards, netlist, wrapper, t, params)
+            jobs[t] = (folder, *run_spice(folder, "frontend_sample.sp"))
+        for t, (folder, proc, log) in jobs.items():
+            got = finish(proc, log, folder, "frontend_sample.sp", ("hand_vsample", "hand_temp"))
+            if abs(got["hand_temp"] - t) > bench.TEMP_READ_C:
+                raise HandError(f"{folder}: the run at {t:g} C ran at {got['hand_temp']:g} C")
+            hand[t] = got["hand_vsample"]
+
+    # fit the hand deck's voltages by hand and compare
+    slope, bow_c = nonlinearity_by_hand(hand)
+    print(f"frontend-hand: window point {WINDOW_T_SAMPLE_US:g} us at {name}: hand slope {slope * 1e3:.5g} mV/C, "
+          f"nonlinearity {bow_c:.4f} C over {len(hand)} runs; study slope {line.slope * 1e3:.5g} mV/C, "
+          f"nonlinearity {line.nonlinearity_c:.4f} C")
+    return [judge_slope(slope * 1e3, line.slope * 1e3),
+            judge_nonlinearity("window_nonlinearity_c", bow_c, line.nonlinearity_c)]
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="second simulations and hand calculations of the frontend bench")
     ap.add_argument("--netlist", required=True, type=Path, help="netlist that holds edgetherm_hv__frontend_ss16")
@@ -229,12 +260,21 @@ def main(argv=None) -> int:
             results[name] = check_corner(name, known[name], netlist, args.build.resolve(), Path(os.environ["PDK_ROOT"]))
             for row in results[name]:
                 print(f"{row.line()}  ({name})")
-    except (HandError, bench.BenchError, RuleError, OSError, KeyError, tomllib.TOMLDecodeError) as e:
+
+        # pin the window study outside the window
+        if WINDOW_CORNER not in known:
+            raise HandError(f"{LIMITS}: no corner {WINDOW_CORNER}, at which the window study is pinned")
+        label = f"window {WINDOW_T_SAMPLE_US:g} us, {WINDOW_CORNER}"
+        results[label] = check_window(WINDOW_CORNER, known[WINDOW_CORNER], netlist, args.build.resolve(),
+                                      Path(os.environ["PDK_ROOT"]))
+        for row in results[label]:
+            print(f"{row.line()}  ({label})")
+    except (HandError, ModelError, study.StudyError, bench.BenchError, RuleError, OSError, KeyError, tomllib.TOMLDecodeError) as e:
         print(f"frontend-hand: cannot run: {e}", file=sys.stderr)
         return 2
     rows = [r for rs in results.values() for r in rs]
     fails = [r for r in rows if not r.ok]
-    print(f"frontend-hand: {len(rows)} comparisons at {len(results)} corners on {args.netlist}, {len(fails)} failures")
+    print(f"frontend-hand: {len(rows)} comparisons in {len(results)} runs on {args.netlist}, {len(fails)} failures")
     return 1 if fails else 0
 
 

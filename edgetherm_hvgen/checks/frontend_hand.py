@@ -25,6 +25,9 @@ CURRENT_REL = 0.05
 CURRENT_ABS_PA = 0.01
 # The bench's CSV holds residuals to 1e-6 C and voltages to 1e-9 V.
 RESIDUAL_ABS_C = 0.001
+# The window study's nonlinearity outside the window against separate runs of the hand deck. Both simulate
+# one circuit, so they agree within a few per cent, and 10 % still fails a figure twice or half as large.
+NONLINEARITY_REL = 0.10
 
 PRINTED = re.compile(r"^(\w+) = (\S+)$")
 
@@ -80,6 +83,35 @@ def judge_residual(name: str, hand_c: float, bench_c: float) -> Row:
     diff = bench_c - hand_c
     return Row(name, f"hand {hand_c:+.6f} C  bench {bench_c:+.6f} C  diff {diff:+.2g} C  bound {RESIDUAL_ABS_C:g} C",
                abs(diff) <= RESIDUAL_ABS_C)
+
+
+def nonlinearity_by_hand(points: dict[float, float]) -> tuple[float, float]:
+    """The least-squares slope in V/C through (temperature, voltage) POINTS, and the largest distance of a
+    point from that line divided by the slope's magnitude, in C."""
+    _finite("nonlinearity", **{f"{t:g} C": v for t, v in points.items()})
+    if len(points) < 3:
+        raise HandError(f"nonlinearity: {len(points)} points, at least three are needed")
+    n = len(points)
+    mean_t = sum(points) / n
+    mean_v = sum(points.values()) / n
+    spread = sum((t - mean_t) ** 2 for t in points)
+    if spread == 0:
+        raise HandError("nonlinearity: every point lies at one temperature")
+    slope = sum((t - mean_t) * (v - mean_v) for t, v in points.items()) / spread
+    if slope == 0:
+        raise HandError("nonlinearity: the slope is zero, so no deviation in C can be given")
+    bow = max(abs(v - (mean_v + slope * (t - mean_t))) for t, v in points.items())
+    return slope, bow / abs(slope)
+
+
+def judge_nonlinearity(name: str, hand_c: float, study_c: float) -> Row:
+    """The window study's nonlinearity against the hand deck's, both in C."""
+    _finite(name, hand=hand_c, study=study_c)
+    if hand_c <= 0:
+        raise HandError(f"{name}: the hand deck's nonlinearity {hand_c:g} C gives no bound")
+    diff = study_c - hand_c
+    return Row(name, f"hand {hand_c:.4f} C  study {study_c:.4f} C  diff {diff:+.4f} C ({diff / hand_c * 100:+.2f} %)  "
+                     f"bound {NONLINEARITY_REL * 100:g} %", abs(diff) <= NONLINEARITY_REL * hand_c)
 
 
 def hold_current_pa(v_first: float, v_last: float, seconds: float, c_farad: float) -> float:

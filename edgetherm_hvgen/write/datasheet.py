@@ -39,6 +39,9 @@ LIGHT_LOAD = 0
 STUDY_PLOTS = {"frontend_ss16": "../studies/frontend-ss16-folded.png",
                "frontend_ss4": "../studies/frontend-types.png"}
 
+# the linear window study of both frontend types, relative to doc/datasheets
+WINDOW_STUDY = "../studies/linear-window.md"
+
 # the bench figures of a frontend sheet: key, name and unit. The bench prints every key to its log, and
 # signoff writes those of a spec row to values.csv.
 BENCH_FIGURES = (("slope_mv_per_c", "slope", "mV/C"), ("r2", "R2", ""), ("nonlinearity_c", "nonlinearity", "C"),
@@ -712,6 +715,10 @@ def frontend_sheet(cell: str, release: Release, src: Sources, r: Rules, out_dir:
     lines += table(["figure", "unit", "source", *release.corners, "limit"], rows) + [""]
     if plot:
         lines += [f"The study plot of V_SENSOR against temperature is [{Path(plot).name}]({plot}).", ""]
+    lines += ["The stated TC belongs to the bench's t_sample alone, because P1's slope moves with the sampling "
+              f"time. The linear window study, [{Path(WINDOW_STUDY).name}]({WINDOW_STUDY}), gives the range of "
+              "t_sample over which the nonlinearity stays within its limit, and the TC that a readout must store "
+              "at each t_sample.", ""]
     lines += ["## Power", "", "Leakage is given for each input state, with V_SENSOR open.", ""]
     lines += leakage_table(release, cell) + [""]
     logs = bench_log(src, release, release.benches[cell], "CORNER", vdd)

@@ -65,7 +65,7 @@ picture of its layout, and `doc/datasheets/README.md` indexes them.
 logic cells also pass original and logic at tt, ss and ff, liberty at tt and ss, and their area goals, and
 every one but conb_1 passes arcs at tt and ss. conb_1 has no arc, and its leakage is pinned by
 `make hand-check`. frontend_ss16 passes original and every binding spec row of its bench at tt, ss and ff,
-which stands in for its logic and arcs, and its three faults are caught. signoff compares no cell without
+which stands in for its logic and arcs, and its faults are caught. signoff compares no cell without
 devices with the kit's cells, so tap_1 and fill_1 have no original item, and they have no logic to judge.
 frontend_ss16's Liberty cell holds its SEL and V_SENSOR capacitances and its leakage, and no arcs
 (`doc/characterisation.md`). The areas are that run's.
@@ -76,6 +76,11 @@ process corners (`doc/studies/frontend-unit.md`). After the 27 C trim with its s
 -2.0283 mV/C, the worst residual over tt, ss and ff is 0.380 C at ss and 100 C, against 1.235 C of the
 first cell (`doc/studies/frontend-ss16.md`). signoff's spec row on its area stays in `signoff/pending`,
 because signoff measures it on the layout's bounding box.
+
+frontend_ss16 reads linearly from t_sample 0.1 us or less, and frontend_ss4 from 0.4642 us. Both windows
+reach 100 us and end before 215.4 us, where the nonlinearity at ff passes its limit. The stated TC
+holds at the bench's 10 us. A readout that samples at another time stores the tt slope of that time
+(`doc/studies/linear-window.md`).
 
 No logic cell is larger than the kit's own 3.3 V cell of the same function and drive. The goals in
 `signoff/edgetherm_hv.library.toml` hold each logic cell's area to that bound, and each of the seven logic

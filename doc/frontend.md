@@ -13,7 +13,9 @@ V_SENSOR line and lie outside the cell. In a bench they are a pfet_g5v0d10v5 and
 fixture.
 
 The bench pre-charges V_SENSOR, discharges it through P1 and samples it at t_sample 10 us. It runs 0 to
-100 C in 10 C steps and the 27 C calibration point in one ngspice session a corner.
+100 C in 10 C steps and the 27 C calibration point in one ngspice session a corner. The stated TC holds
+at that t_sample alone. `doc/studies/linear-window.md` gives the window of t_sample over which both types
+stay linear, and the TC to store at each t_sample.
 
 | port | direction | LEF use | what |
 |---|---|---|---|

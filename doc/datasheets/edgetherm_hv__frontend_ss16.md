@@ -56,6 +56,8 @@ The spec rows are in `signoff/edgetherm_hv.limits.toml`. A figure with no row is
 
 The study plot of V_SENSOR against temperature is [frontend-ss16-folded.png](../studies/frontend-ss16-folded.png).
 
+The stated TC belongs to the bench's t_sample alone, because P1's slope moves with the sampling time. The linear window study, [linear-window.md](../studies/linear-window.md), gives the range of t_sample over which the nonlinearity stays within its limit, and the TC that a readout must store at each t_sample.
+
 ## Power
 
 Leakage is given for each input state, with V_SENSOR open.
