@@ -15,6 +15,10 @@
 #                        against the hand calculations and second simulations in benches/hand, and the drive check
 #   make frontend-hand   the frontend bench against its second simulations and hand calculation, at every corner,
 #                        and the linear window study at the t_sample fault's point, on the extracted frontend_ss16
+#   make frontend-mc MC_RUN=NAME
+#                        both frontend types at VPWR 3.0, 3.3 and 3.6 V at every corner and with 30 mismatch
+#                        samples at tt, through signoff sim into build/study/frontend_mc, and the study page
+#                        doc/studies/frontend-mc.md and its histogram from them, never part of make test
 #   make kit-context     our characteriser on the kit's nearest sky130_fd_sc_hd cells, for information only;
 #                        writes doc/kit-context.md and is never part of make test
 #   make block           the central select block through the OpenROAD flow in $FLOW_HOME, into build/block/central,
@@ -181,9 +185,20 @@ block-picture: $(VENV)/.stamp
 	$(STAMP)
 	$(PY) flow/central_select/picture.py $(BUILD)/block/central/6_final.gds doc/central-select.png
 
-frontend-mc:
-	@echo "make $@: not built yet; see signoff/pending" >&2
-	@exit 1
+# run the four signoff sim calls of the frontend supply and mismatch study, then write its page and histogram.
+# MC_RUN names the run on the page. matplotlib, the optional plot dependency, is installed when it is missing.
+ifneq ($(filter frontend-mc,$(MAKECMDGOALS)),)
+ifeq ($(MC_RUN),)
+$(error make frontend-mc needs a run name, as in make frontend-mc MC_RUN=frontend-mc-first)
+endif
+endif
+
+frontend-mc: extract
+	$(STAMP)
+	$(PY) -c 'import matplotlib' 2>/dev/null || \
+	  $(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[plot]'
+	$(PY) benches/frontend_mc.py sim --run $(MC_RUN)
+	$(PY) benches/frontend_mc.py page
 
 clean:
 	rm -rf $(BUILD)

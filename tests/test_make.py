@@ -6,9 +6,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def dry(target: str) -> str:
+def dry(target: str, *variables: str) -> str:
     assert shutil.which("make"), "make is needed and missing"
-    p = subprocess.run(["make", "-n", "-B", target], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    p = subprocess.run(["make", "-n", "-B", target, *variables], cwd=ROOT, capture_output=True, text=True,
+                       timeout=60)
     assert p.returncode == 0, p.stderr
     return p.stdout
 
@@ -83,6 +84,22 @@ def test_make_test_runs_the_frontend_hand_check_on_the_extracted_cell_before_sig
     assert out.index("signoff extract") < out.index("frontend_run.py")
     test = dry("test")
     assert test.index("frontend_run.py") < test.index("signoff run signoff/central.toml")
+
+
+def test_make_frontend_mc_runs_the_study_after_extraction_and_stays_out_of_make_test():
+    out = dry("frontend-mc", "MC_RUN=probe")
+    steps = ["signoff extract", "benches/frontend_mc.py sim --run probe", "benches/frontend_mc.py page"]
+    at = [out.index(step) for step in steps]
+    print(dict(zip(steps, at)))
+    assert at == sorted(at)
+    assert "pip install --quiet --disable-pip-version-check -e '.[plot]'" in out
+    assert "frontend_mc.py" not in dry("test")
+
+
+def test_make_frontend_mc_needs_a_run_name():
+    p = subprocess.run(["make", "-n", "frontend-mc"], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    print(p.stderr)
+    assert p.returncode != 0 and "needs a run name" in p.stderr
 
 
 def test_make_test_routes_the_block_before_the_central_signoff():
