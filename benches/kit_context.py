@@ -180,7 +180,7 @@ def document(rows: list[dict], run: dict, ties: list[dict] = ()) -> str:
         f"| kit netlist | `$PDK_ROOT/{KIT_SPICE}` |",
         f"| kit Liberty | `$PDK_ROOT/{KIT_LIB}` |",
         f"| kit corner | {KIT_CORNER[0]}: process {KIT_CORNER[1]}, {KIT_CORNER[2]:g} V, {KIT_CORNER[3]:g} C |",
-        f"| our corner | {OUR_CORNER}, from `signoff/edgetherm_hv.limits.toml` |",
+        f"| our corner | {OUR_CORNER}, from `{LIMITS.relative_to(ROOT)}` |",
         f"| input slew | index_1[{SLEW_INDEX}] of each kit cell's delay tables, given in each row |",
         f"| output load | {LOAD_PF:g} pF, index_2[0], the lightest load of every kit cell's tables |",
         "| method | the characteriser's own: straight input ramp, delay 50 % to 50 %, transition 20 % to 80 % |",

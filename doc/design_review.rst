@@ -277,7 +277,7 @@ Both cases held. In both, the probe's figures are larger than the review's.
      - costs area or margin
      - The rule table stores one TC per frontend type, and the bench and its rows run on both types.
      - The rows frontend_ss4_slope_mv_per_c, frontend_ss4_nonlinearity_c, frontend_ss4_residual_c and
-       frontend_ss4_deselected_current_pa in signoff/edgetherm_hv.library.toml, beside frontend_ss16's. In
+       frontend_ss4_deselected_current_pa in signoff/edgetherm_hv.limits.toml, beside frontend_ss16's. In
        the first run of frontend_ss4, trimmed with frontend_ss16's TC, its residual was 5.0 to 5.5 C. With
        its own TC it is 0.45 C at worst (``doc/studies/frontend-ss16.md``).
 

@@ -13,7 +13,7 @@ from edgetherm_hvgen.checks import rebuilt
 from edgetherm_hvgen.libread import read
 from edgetherm_hvgen.markdown import cells, line, tables
 from edgetherm_hvgen.rules import load
-from edgetherm_hvgen.write.datasheet import Sources, write_all
+from edgetherm_hvgen.write.datasheet import DatasheetError, Sources, read_release, write_all
 from edgetherm_hvgen.write.liberty import num
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -225,6 +225,18 @@ def test_a_missing_input_stops_the_writer(tmp_path, case, cells, match):
     p = run_writer(build, *cells)
     assert p.returncode == 2
     assert match in p.stderr and "Traceback" not in p.stderr
+
+
+def test_a_configuration_of_two_included_files_stops_the_writer(tmp_path):
+    config = tmp_path / "signoff" / "edgetherm_hv.toml"
+    config.parent.mkdir()
+    text = (ROOT / "signoff" / "edgetherm_hv.toml").read_text()
+    old = 'include = "signoff/edgetherm_hv.limits.toml"'
+    assert old in text
+    config.write_text(text.replace(old, 'include = ["signoff/edgetherm_hv.limits.toml", "signoff/more.toml"]'))
+    print(f"datasheet: {config} includes two files")
+    with pytest.raises(DatasheetError, match="2 included files, expected its one limits file"):
+        read_release(Sources(tmp_path / "build", config=config))
 
 
 def test_the_writer_gives_the_same_bytes_twice(tmp_path):

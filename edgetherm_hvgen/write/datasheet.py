@@ -185,9 +185,9 @@ class Release:
     corners: list[str]                  # every corner, in the order of the limits file
     libs: dict[str, Group]              # the corners with a Liberty
     lib_paths: dict[str, Path]
+    limits: Path                        # the limits file, as the configuration includes it
     specs: list[dict]
-    spec_files: dict[str, Path]         # spec row name -> the file that holds it
-    goals: dict[str, tuple[float, Path]]
+    goals: dict[str, float]             # figure -> max
     benches: dict[str, str]             # cell -> bench
     name: str
 
@@ -202,24 +202,22 @@ def _toml(path: Path) -> dict:
 
 
 def read_release(src: Sources) -> Release:
-    """The configuration and its included files, and the Liberty of every corner that has one."""
+    """The configuration and its limits file, and the Liberty of every corner that has one."""
     config = _toml(src.config)
     include = config.get("include", [])
     include = [include] if isinstance(include, str) else include
-    corners, specs, spec_files, goals = [], [], {}, {}
-    root = src.config.resolve().parent.parent
-    for name in include:
-        data = _toml(root / name)
-        corners += [c["name"] for c in data.get("corner", [])]
-        for row in data.get("spec", []):
-            specs.append(row)
-            spec_files[row["name"]] = Path(name)
-        for goal in data.get("goal", []):
-            if "max" not in goal:
-                raise DatasheetError(f"{name}: the goal {goal.get('figure')} has no max")
-            goals[goal["figure"]] = (goal["max"], Path(name))
+    if len(include) != 1:
+        raise DatasheetError(f"{src.config}: {len(include)} included files, expected its one limits file")
+    limits = Path(include[0])
+    data = _toml(src.config.resolve().parent.parent / limits)
+    corners = [c["name"] for c in data.get("corner", [])]
     if not corners:
-        raise DatasheetError(f"{src.config}: no corner in its included files")
+        raise DatasheetError(f"{limits}: no corner")
+    goals = {}
+    for goal in data.get("goal", []):
+        if "max" not in goal:
+            raise DatasheetError(f"{limits}: the goal {goal.get('figure')} has no max")
+        goals[goal["figure"]] = goal["max"]
     libs, lib_paths = {}, {}
     for corner in config.get("corner", []):
         if corner.get("lib"):
@@ -232,7 +230,7 @@ def read_release(src: Sources) -> Release:
         except LibertyError as e:
             raise DatasheetError(f"{e}; make lib writes it") from None
     benches = {b["cell"].removeprefix(f"{LIBRARY}__"): b["name"] for b in config.get("bench", [])}
-    return Release(corners, libs, lib_paths, specs, spec_files, goals, benches,
+    return Release(corners, libs, lib_paths, limits, data.get("spec", []), goals, benches,
                    config.get("name", src.config.stem))
 
 
@@ -411,7 +409,7 @@ def size_table(cell: str, macro: Macro, r: Rules, release: Release) -> list[str]
             ["area", f"{area(macro)} um2", "LEF SIZE"]]
     goal = release.goals.get(f"{full_name(cell)}.area_um2")
     if goal:
-        rows.append(["area bound", f"{num(goal[0])} um2", f"goal {full_name(cell)}.area_um2 in {in_code(goal[1])}"])
+        rows.append(["area bound", f"{num(goal)} um2", f"goal {full_name(cell)}.area_um2 in {in_code(release.limits)}"])
     return table(["figure", "value", "source"], rows)
 
 
@@ -457,7 +455,7 @@ def view_sources(src: Sources, release: Release, cell: str) -> list[list[str]]:
              f"`{COMMAND}`, with KLayout"]]
     goal = release.goals.get(f"{full_name(cell)}.area_um2")
     if goal:
-        rows.append(["area bound", in_code(goal[1]), "the project's goals"])
+        rows.append(["area bound", in_code(release.limits), "the project's goals"])
     return rows
 
 
@@ -628,9 +626,9 @@ def _limit(row: dict) -> str:
     return f"at least {low:g}" if low is not None else f"at most {high:g}"
 
 
-def bench_rows(cell: str, release: Release, src: Sources, values: dict) -> tuple[list[list[str]], set[Path], float]:
-    """The bench figures of a frontend at each corner, with their sources and limits, the spec files they
-    name and the supply of the bench's rows."""
+def bench_rows(cell: str, release: Release, src: Sources, values: dict) -> tuple[list[list[str]], float]:
+    """The bench figures of a frontend at each corner, with their sources and limits, and the supply of the
+    bench's rows."""
     bench = release.benches.get(cell)
     if bench is None:
         raise DatasheetError(f"{src.config}: no bench of {full_name(cell)}")
@@ -640,7 +638,6 @@ def bench_rows(cell: str, release: Release, src: Sources, values: dict) -> tuple
     if len(supplies) != 1 or None in supplies:
         raise DatasheetError(f"{full_name(cell)}: the rows of bench {bench} give the supplies {supplies}, expected one")
     vdd = supplies.pop()
-    files: set[Path] = set()
     rows = []
     for key, name, unit in BENCH_FIGURES:
         figure = f"{bench}.{key}"
@@ -664,9 +661,8 @@ def bench_rows(cell: str, release: Release, src: Sources, values: dict) -> tuple
         limit = _limit(bound[0]) if bound else NONE
         if stretch:
             limit += "".join(f" (stretch {_limit(s)}, row {s['name']})" for s in stretch)
-        files |= {release.spec_files[s["name"]] for s in bound + stretch}
         rows.append([name, unit, source, *cells, limit])
-    return rows, files, vdd
+    return rows, vdd
 
 
 def bench_log(src: Sources, release: Release, bench: str, corner: str, vdd: float) -> Path:
@@ -688,7 +684,7 @@ def frontend_sheet(cell: str, release: Release, src: Sources, r: Rules, out_dir:
         tc = r.frontend(key)
     except (KeyError, ValueError) as e:
         raise DatasheetError(f"{src.rules}: {e}") from None
-    rows, spec_files, vdd = bench_rows(cell, release, src, values)
+    rows, vdd = bench_rows(cell, release, src, values)
     function = f"thermal-sensor frontend, P1 of {p1.m} fingers"
     lines = head(cell)
     lines += [f"{full_name(cell)} is a thermal-sensor frontend of {sites(macro, r, cell)} sites. Its P1, device "
@@ -710,8 +706,8 @@ def frontend_sheet(cell: str, release: Release, src: Sources, r: Rules, out_dir:
               f"{vdd:g} V at every corner, with the corner's process models, and sweeps 0 to 100 C itself. The "
               "residual is the worst error over 0 to 100 C after the 27 C trim with the stated TC. The "
               "deselected current is signed, positive when it charges V_SENSOR.", "",
-              f"The spec rows are in {' and '.join(in_code(p) for p in sorted(spec_files))}. A figure with no "
-              "row is read from the bench's log.", ""]
+              f"The spec rows are in {in_code(release.limits)}. A figure with no row is read from the bench's "
+              "log.", ""]
     lines += table(["figure", "unit", "source", *release.corners, "limit"], rows) + [""]
     if plot:
         lines += [f"The study plot of V_SENSOR against temperature is [{Path(plot).name}]({plot}).", ""]
@@ -725,7 +721,7 @@ def frontend_sheet(cell: str, release: Release, src: Sources, r: Rules, out_dir:
     lines += sources_table(release, view_sources(src, release, cell) + [
         ["bench figures with a row", in_code(values_path(src, release)), "`signoff run signoff/edgetherm_hv.toml`"],
         ["bench figures with no row", in_code(logs), "the same run, bench `benches/frontend.py`"],
-        ["limits", ", ".join(in_code(p) for p in sorted(spec_files)), "the project's spec rows"],
+        ["limits", in_code(release.limits), "the project's spec rows"],
         ["stated TC", in_code(src.rules), "the rule table"]])
     return "\n".join(lines), Summary(function)
 

@@ -83,7 +83,7 @@ holds at the bench's 10 us. A readout that samples at another time stores the tt
 (`doc/studies/linear-window.md`).
 
 No logic cell is larger than the kit's own 3.3 V cell of the same function and drive. The goals in
-`signoff/edgetherm_hv.library.toml` hold each logic cell's area to that bound, and each of the seven logic
+`signoff/edgetherm_hv.limits.toml` hold each logic cell's area to that bound, and each of the seven logic
 cells meets it, inv_2, inv_4, buf_8 and nand2_1 at exactly their bound. buf_8's first stage has three
 fingers, the least delay behind inv_1 of the one to four fingers swept (`benches/buf8_first_stage.py`).
 
@@ -193,14 +193,15 @@ in `signoff/pending`, and it is not a sign-off. The release is cut only when `si
 
 ## Reading signoff/pending
 
-Each row is one item, a key followed by its reason. The keys `central:CHECK:ITEM` and
-`edgetherm_hv:CHECK:ITEM` name signoff's items in the two configurations. For example,
-`edgetherm_hv:drc:edgetherm_hv__frontend_ss4` stands there because that cell is not drawn yet. Keys under
-`plan:` are the project's own, for parts of the library that no signoff item covers yet (the supply and
-per-type spec rows, the linear window study, the block, the fourth fault and the later ring-oscillator
-pair). A reason that starts with `tool:` says what signoff was seen doing wrong, and what of the project's
-own stands in meanwhile. One row has such a reason, the frontend_ss16 area row, because signoff measures a
-spec row's area on the layout's bounding box.
+Each row is one item, a key followed by its reason. The keys `NAME:CHECK` and `NAME:CHECK:ITEM`, with NAME
+`central` or `edgetherm_hv`, name signoff's items in the two configurations. For example,
+`edgetherm_hv:routed` stands there because the full block, flow/sensor_select with its shielded routing, is
+not built yet. Keys under `plan:` are the project's own, for parts of the library that no signoff item
+covers yet (the supply row, the mismatch Monte Carlo, the sensor select study with its coupling bench and
+hand calculation, and the later ring-oscillator pair with its cubic two-point fit). A reason that starts
+with `tool:` says what signoff was seen doing wrong, and what of the project's own stands in meanwhile. One
+row has such a reason, the frontend_ss16 area row, because signoff measures a spec row's area on the
+layout's bounding box.
 
 ## Layout
 
@@ -208,7 +209,7 @@ spec row's area on the layout's bounding box.
 |---|---|
 | `rules/sky130_hv.toml` | the rule table, with every kit rule the drawing uses (and its rule name) and the template decisions |
 | `edgetherm_hvgen/` | the generator, with `rules.py`, `libread.py` (the Liberty reader that the views and the checks share), `markdown.py` (the table reader and writer of the datasheets), `draw/` (template, MOS rows, placement, wiring), `cells/` (CIRCUIT and draw() of a family), `characterise/` (ngspice characterisation), `analysis/` (the frontend's straight fit and one-point calibration), `write/` (CDL, LEF, Liberty, Verilog, datasheets and their layout pictures) and `checks/` (template, specify, hand and datasheet checks, and the comparison of rebuilt files) |
-| `signoff/` | `edgetherm_hv.limits.toml`, `edgetherm_hv.library.toml` (area bounds), `central.toml`, `edgetherm_hv.toml`, `pending` |
+| `signoff/` | the sign-off configurations `central.toml` and `edgetherm_hv.toml`, their limits files `central.limits.toml` (corners and frontend_ss16's spec rows) and `edgetherm_hv.limits.toml` (corners, all spec rows of the library and the area goals), and `pending` |
 | `views/cdl`, `views/lef`, `views/lib`, `views/verilog` | committed views, copies of build/ made by `make views` |
 | `doc/datasheets/` | committed datasheets, one a release cell with its layout picture, and their index `README.md`, copies of build/datasheets made by `make views` |
 | `tests/` | pytest, with the inputs written here in `tests/cases/` |

@@ -8,7 +8,8 @@ simulate the cells again and compare. This page tells you how the figures are ma
 
 `make lib verilog` extracts the cells, characterises every logic and frontend cell of the Makefile's CELLS
 at the corners of `signoff/central.toml` and writes the views. The process, vdd and temperature of each corner
-come from `signoff/edgetherm_hv.limits.toml`. You can run one cell or one corner by hand.
+come from `signoff/central.limits.toml`, the limits file that it includes. You can run one cell or one corner
+by hand.
 
 ```sh
 .venv/bin/python -m edgetherm_hvgen.characterise --build build --corner tt_025C_3v30 inv_1

@@ -53,10 +53,10 @@ specify point, or "none" for a cell with no arc.
 | sites, width, area, pin direction and LEF use | `build/lef/CELL.lef` | `make gds` |
 | devices, and a frontend's finger count | `build/cdl/CELL.cdl` | `make gds` |
 | picture and a tap or filler's layers | `build/gds/CELL.gds` | `make gds` |
-| area bound | `signoff/edgetherm_hv.library.toml` | the project's goals |
+| area bound | `signoff/edgetherm_hv.limits.toml` | the project's goals |
 | bench figures with a spec row | `build/signoff/edgetherm_hv/spec/values.csv` | `signoff run signoff/edgetherm_hv.toml` |
 | R2 and V_SENSOR at 27 C | `build/signoff/edgetherm_hv/spec/BENCH/CORNER_vdd_3.3/command.log` | the same run |
-| limits | `signoff/edgetherm_hv.limits.toml` (frontend_ss16), `signoff/edgetherm_hv.library.toml` (frontend_ss4) | the project's spec rows |
+| limits | `signoff/edgetherm_hv.limits.toml` | the project's spec rows |
 | stated TC, tap spacing | `rules/sky130_hv.toml` | the rule table |
 | kit context | `doc/kit-context.md` | `make kit-context` |
 

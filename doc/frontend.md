@@ -155,9 +155,10 @@ the type's first recorded run on its extracted cell.
 | frontend_ss16 | -2.0283 mV/C | frontend-redrawn-first |
 | frontend_ss4 | -1.8873 mV/C | frontend-ss4-first |
 
-The per-temperature values go to `frontend.csv` in the run folder. frontend_ss16's spec rows are in
-`signoff/edgetherm_hv.limits.toml`, and frontend_ss4's in `signoff/edgetherm_hv.library.toml`, because
-`signoff/central.toml` holds frontend_ss16 alone. You find the worst residual over several tables with
+The per-temperature values go to `frontend.csv` in the run folder. The spec rows of both types are in
+`signoff/edgetherm_hv.limits.toml`. `signoff/central.toml` signs off frontend_ss16 alone, so its limits
+file, `signoff/central.limits.toml`, repeats frontend_ss16's rows and holds none of frontend_ss4's. You find
+the worst residual over several tables with
 `.venv/bin/python -m edgetherm_hvgen.analysis.calibration CSV ...`, which names the bench, and so the type,
 and the corner of each table that signoff wrote. You plot V_SENSOR with `benches/plot_frontend.py`, which
 needs the optional `plot` dependencies.

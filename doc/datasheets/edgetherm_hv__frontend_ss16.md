@@ -29,7 +29,7 @@ Note that ff_n40C_3v60 has no Liberty in this release, so its column says "no Li
 | width | 12 um | LEF SIZE |
 | height | 4.07 um | LEF SIZE, the row height |
 | area | 48.84 um2 | LEF SIZE |
-| area bound | 50 um2 | goal edgetherm_hv__frontend_ss16.area_um2 in `signoff/edgetherm_hv.library.toml` |
+| area bound | 50 um2 | goal edgetherm_hv__frontend_ss16.area_um2 in `signoff/edgetherm_hv.limits.toml` |
 
 ## Devices
 
@@ -77,7 +77,7 @@ Leakage is given for each input state, with V_SENSOR open.
 | size, pins and LEF use | `build/lef/edgetherm_hv__frontend_ss16.lef` | `make gds`, Magic `lef write` |
 | devices | `build/cdl/edgetherm_hv__frontend_ss16.cdl` | `make gds`, from the cell's CIRCUIT |
 | picture | `edgetherm_hv__frontend_ss16.png` from `build/gds/edgetherm_hv__frontend_ss16.gds` | `make datasheets`, with KLayout |
-| area bound | `signoff/edgetherm_hv.library.toml` | the project's goals |
+| area bound | `signoff/edgetherm_hv.limits.toml` | the project's goals |
 | bench figures with a row | `build/signoff/edgetherm_hv/spec/values.csv` | `signoff run signoff/edgetherm_hv.toml` |
 | bench figures with no row | `build/signoff/edgetherm_hv/spec/frontend/CORNER_vdd_3.3/command.log` | the same run, bench `benches/frontend.py` |
 | limits | `signoff/edgetherm_hv.limits.toml` | the project's spec rows |

@@ -29,7 +29,7 @@ Note that ff_n40C_3v60 has no Liberty in this release, so its column says "no Li
 | width | 5.76 um | LEF SIZE |
 | height | 4.07 um | LEF SIZE, the row height |
 | area | 23.4432 um2 | LEF SIZE |
-| area bound | 50 um2 | goal edgetherm_hv__frontend_ss4.area_um2 in `signoff/edgetherm_hv.library.toml` |
+| area bound | 50 um2 | goal edgetherm_hv__frontend_ss4.area_um2 in `signoff/edgetherm_hv.limits.toml` |
 
 ## Devices
 
@@ -43,7 +43,7 @@ Note that ff_n40C_3v60 has no Liberty in this release, so its column says "no Li
 
 The stated TC of frontend_ss4 is -1.8873 mV/C, `tc_frontend_ss4_mv_per_c` in [frontend] of `rules/sky130_hv.toml`. A readout trims each instance at 27 C with it. The bench runs at VPWR 3.3 V at every corner, with the corner's process models, and sweeps 0 to 100 C itself. The residual is the worst error over 0 to 100 C after the 27 C trim with the stated TC. The deselected current is signed, positive when it charges V_SENSOR.
 
-The spec rows are in `signoff/edgetherm_hv.library.toml`. A figure with no row is read from the bench's log.
+The spec rows are in `signoff/edgetherm_hv.limits.toml`. A figure with no row is read from the bench's log.
 
 | figure | unit | source | tt_025C_3v30 | ss_100C_3v00 | ff_n40C_3v60 | limit |
 |---|---|---|---|---|---|---|
@@ -77,8 +77,8 @@ Leakage is given for each input state, with V_SENSOR open.
 | size, pins and LEF use | `build/lef/edgetherm_hv__frontend_ss4.lef` | `make gds`, Magic `lef write` |
 | devices | `build/cdl/edgetherm_hv__frontend_ss4.cdl` | `make gds`, from the cell's CIRCUIT |
 | picture | `edgetherm_hv__frontend_ss4.png` from `build/gds/edgetherm_hv__frontend_ss4.gds` | `make datasheets`, with KLayout |
-| area bound | `signoff/edgetherm_hv.library.toml` | the project's goals |
+| area bound | `signoff/edgetherm_hv.limits.toml` | the project's goals |
 | bench figures with a row | `build/signoff/edgetherm_hv/spec/values.csv` | `signoff run signoff/edgetherm_hv.toml` |
 | bench figures with no row | `build/signoff/edgetherm_hv/spec/frontend_ss4/CORNER_vdd_3.3/command.log` | the same run, bench `benches/frontend.py` |
-| limits | `signoff/edgetherm_hv.library.toml` | the project's spec rows |
+| limits | `signoff/edgetherm_hv.limits.toml` | the project's spec rows |
 | stated TC | `rules/sky130_hv.toml` | the rule table |

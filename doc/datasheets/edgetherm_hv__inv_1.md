@@ -37,7 +37,7 @@ Note that ff_n40C_3v60 has no Liberty in this release, so its column says "no Li
 | width | 1.44 um | LEF SIZE |
 | height | 4.07 um | LEF SIZE, the row height |
 | area | 5.8608 um2 | LEF SIZE |
-| area bound | 5.8608 um2 | goal edgetherm_hv__inv_1.area_um2 in `signoff/edgetherm_hv.library.toml` |
+| area bound | 5.8608 um2 | goal edgetherm_hv__inv_1.area_um2 in `signoff/edgetherm_hv.limits.toml` |
 
 ## Devices
 
@@ -106,5 +106,5 @@ For context only, the table sets the kit's nearest sky130_fd_sc_hd cell at 1.8 V
 | size, pins and LEF use | `build/lef/edgetherm_hv__inv_1.lef` | `make gds`, Magic `lef write` |
 | devices | `build/cdl/edgetherm_hv__inv_1.cdl` | `make gds`, from the cell's CIRCUIT |
 | picture | `edgetherm_hv__inv_1.png` from `build/gds/edgetherm_hv__inv_1.gds` | `make datasheets`, with KLayout |
-| area bound | `signoff/edgetherm_hv.library.toml` | the project's goals |
+| area bound | `signoff/edgetherm_hv.limits.toml` | the project's goals |
 | kit context | `doc/kit-context.md` | `make kit-context` |
