@@ -16,7 +16,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from edgetherm_hvgen.analysis.calibration import T_CAL, CalibrationError, residuals  # noqa: E402
+from edgetherm_hvgen.analysis.calibration import (T_CAL, V_TRIM, CalibrationError, residuals,  # noqa: E402
+                                                  supply_residuals)
 from edgetherm_hvgen.analysis.linearity import LinearityError, fit  # noqa: E402
 from edgetherm_hvgen.rules import RuleError, load  # noqa: E402
 
@@ -73,14 +74,17 @@ class Setup:
     p2_w_um: float
     p2_l_um: float
     tc_v_per_c: float
+    sv_v_per_v: float = 0.0
 
 
 def setup_of(vdd: float, rules_path: Path | None = None, cell: str = CELL) -> Setup:
-    """The bench's constants for CELL, whose stated TC is the rule table's tc_TYPE_mv_per_c."""
+    """The bench's constants for CELL, whose stated TC and supply coefficient are the rule table's
+    tc_TYPE_mv_per_c and sv_TYPE_v_per_v."""
     r = load(rules_path)
     kind = cell.removeprefix("edgetherm_hv__")
     return Setup(cell, vdd, r.frontend("t_sample_us") * 1e-6, r.frontend("c_sample_pf") * 1e-12,
-                 r.frontend("p2_w_um"), r.frontend("p2_l_um"), r.frontend(f"tc_{kind}_mv_per_c") * 1e-3)
+                 r.frontend("p2_w_um"), r.frontend("p2_l_um"), r.frontend(f"tc_{kind}_mv_per_c") * 1e-3,
+                 r.frontend(f"sv_{kind}_v_per_v"))
 
 
 # netlist
@@ -129,10 +133,12 @@ def deck(s: Setup, header: Path, netlist: Path, ports: list[str], corner: str, s
     """One ngspice deck that runs every temperature in turn.
 
     With EARLY, a fraction of t_sample, it also reads V_SENSOR that long after the discharge starts, for the
-    linear window study. The bench itself never sets it."""
+    linear window study. The bench itself never sets it. At a VPWR other than the trim supply the deck
+    ends with one more run at the trim supply and 27 C, in the same session, so that a mismatch sample
+    is trimmed with its own V27."""
     t = timing(s, steps)
     g = lambda x: f"{x:.9g}"  # noqa: E731
-    hi, on, off = g(s.vdd), g(t["t0"]), g(t["t0"] + t["edge"])
+    hi, on, off = "{vpwr_run}", g(t["t0"]), g(t["t0"] + t["edge"])
     down, low = g(t["sample"]), g(t["sample"] + t["edge"])
     loop = " ".join(f"{x:g}" for x in temps)
     read_early, print_early = "", ""
@@ -141,11 +147,27 @@ def deck(s: Setup, header: Path, netlist: Path, ports: list[str], corner: str, s
             raise BenchError(f"the early read at {early:g} of t_sample does not lie inside the discharge")
         read_early = f"\n  meas tran fe_early find v(vsensor) at={g(t['t0'] + early * s.t_sample_s)}"
         print_early = " fe_early"
+    trim = ""
+    if s.vdd != V_TRIM:
+        trim = f"""* trim reference of the same sample at {V_TRIM:g} V and {T_CAL:g} C
+alterparam vpwr_run={g(V_TRIM)}
+reset
+option temp={T_CAL:g}
+tran {g(t["step"])} {g(t["sample"] + t["edge"])} 0 {g(t["step"])}
+meas tran fe_trim_vsample find v(vsensor) at={g(t["sample"])}
+meas tran fe_trim_temp find v(tread) at={g(t["sample"])}
+echo TRIM
+print fe_trim_vsample fe_trim_temp
+echo ENDTRIM
+"""
     return f"""* frontend bench of {s.cell} at {corner}, written by benches/frontend.py
 .include {header}
 .include {netlist}
 * gear and a small gmin, to avoid ringing on the held V_SENSOR and shunts across P1's junctions
 .option {OPTIONS}
+
+* VPWR as a parameter, which the trim reference alters
+.param vpwr_run={g(s.vdd)}
 
 * drive SEL high from t0 to the sample point, P2 off from t0, and P2's switch open from the sample point
 vpwr vpwr 0 dc {hi}
@@ -160,7 +182,7 @@ vsw sw 0 pwl(0 {hi} {down} {hi} {low} 0)
 * ammeter. A switch therefore parts P2 from V_SENSOR once the sample is taken.
 xp2 pre g2 vpwr vpwr sky130_fd_pr__pfet_g5v0d10v5 w={g(s.p2_w_um)} l={g(s.p2_l_um)}
 sp2 pre vsensor sw 0 p2switch
-.model p2switch sw vt={g(s.vdd / 2)} vh=0.1 ron=1 roff=1e18
+.model p2switch sw vt={{vpwr_run/2}} vh=0.1 ron=1 roff=1e18
 csample vsensor vgnd {g(s.c_sample_f)}
 * current from the cell's V_SENSOR port into the V_SENSOR node
 vport port vsensor dc 0
@@ -185,7 +207,7 @@ foreach t {loop}
   echo ENDPOINT
   destroy all
 end
-echo DONE
+{trim}echo DONE
 .endc
 .end
 """
@@ -272,6 +294,33 @@ def settle(points: dict[float, Point]) -> tuple[dict[float, Point], list[str]]:
     return out, notes
 
 
+TRIM_FIELDS = ("fe_trim_vsample", "fe_trim_temp")
+
+
+def read_trim(text: str) -> float:
+    """V_SENSOR of the trim reference run, which must have run at T_CAL."""
+    values, inside, seen = {}, False, 0
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["TRIM"]:
+            inside, seen = True, seen + 1
+        elif words[:1] == ["ENDTRIM"]:
+            inside = False
+        elif inside and len(words) == 3 and words[1] == "=" and words[0].lower() in TRIM_FIELDS:
+            try:
+                values[words[0].lower()] = float(words[2])
+            except ValueError:
+                raise BenchError(f"trim reference: {words[0]} = {words[2]} is not a number") from None
+    if seen != 1:
+        raise BenchError(f"{seen} trim reference runs in the log, expected one")
+    missing = [f for f in TRIM_FIELDS if f not in values or not math.isfinite(values[f])]
+    if missing:
+        raise BenchError(f"trim reference: no value of {', '.join(missing)}")
+    if abs(values["fe_trim_temp"] - T_CAL) > TEMP_READ_C:
+        raise BenchError(f"the trim reference ran at {values['fe_trim_temp']:g} C, not {T_CAL:g} C")
+    return values["fe_trim_vsample"]
+
+
 def worst_current(points: dict[float, Point]) -> Point:
     """The point whose deselected current has the largest magnitude."""
     return max(points.values(), key=lambda p: abs(p.current_pa))
@@ -279,10 +328,15 @@ def worst_current(points: dict[float, Point]) -> Point:
 
 # figures
 
-def figures(points: dict[float, Point], tc_v_per_c: float) -> tuple[dict[str, float], dict[float, float]]:
-    """The printed figures, and the residual of every point."""
+def figures(points: dict[float, Point], s: Setup, v27_trim: float) -> tuple[dict[str, float], dict, dict]:
+    """The printed figures, the residual of every point after its own 27 C trim, and the residual of every
+    point read with the trim at V_TRIM and the supply correction."""
+    tc_v_per_c = s.tc_v_per_c
     line = fit([(t, points[float(t)].vsample_v) for t in FIT_TEMPS])
     res = dict(residuals([(p.temp_c, p.vsample_v) for p in points.values()], tc_v_per_c, T_CAL))
+    pairs = [(p.temp_c, p.vsample_v) for p in points.values()]
+    corrected = dict(supply_residuals(pairs, v27_trim, tc_v_per_c, s.sv_v_per_v, s.vdd))
+    uncorrected = dict(supply_residuals(pairs, v27_trim, tc_v_per_c, 0.0, s.vdd))
     worst = worst_current(points)
     return {
         "slope_mv_per_c": line.slope * 1e3,
@@ -291,16 +345,21 @@ def figures(points: dict[float, Point], tc_v_per_c: float) -> tuple[dict[str, fl
         "residual_c": max(abs(res[float(t)]) for t in FIT_TEMPS),
         "vsample_27_v": points[T_CAL].vsample_v,
         "deselected_current_pa": worst.current_pa,
-    }, res
+        "residual_supply_c": max(abs(corrected[float(t)]) for t in FIT_TEMPS),
+        "residual_no_correction_c": max(abs(uncorrected[float(t)]) for t in FIT_TEMPS),
+        "supply_shift_27_v": points[T_CAL].vsample_v - v27_trim,
+        "vsample_27_trim_v": v27_trim,
+    }, res, corrected
 
 
-def write_csv(path: Path, points: dict[float, Point], res: dict[float, float]) -> None:
+def write_csv(path: Path, points: dict[float, Point], res: dict[float, float], corrected: dict[float, float]) -> None:
     with open(path, "w", newline="") as f:
         w = csv.writer(f)
-        w.writerow(["temp_c", "vsample_v", "deselected_current_pa", "residual_c"])
+        w.writerow(["temp_c", "vsample_v", "deselected_current_pa", "residual_c", "residual_supply_c"])
         for t in sorted(points):
             p = points[t]
-            w.writerow([f"{t:g}", f"{p.vsample_v:.9f}", f"{p.current_pa:.6g}", f"{res[t]:.6f}"])
+            w.writerow([f"{t:g}", f"{p.vsample_v:.9f}", f"{p.current_pa:.6g}", f"{res[t]:.6f}",
+                        f"{corrected[t]:.6f}"])
 
 
 # run
@@ -361,14 +420,15 @@ def main(argv=None) -> int:
         log = run_ngspice(folder, "frontend", deck(s, header, netlist, ports, env["SIGNOFF_CORNER"], seed))
         print(f"frontend: ngspice ran {len(TEMPS)} transients in {time.monotonic() - start:.1f} s")
         points = read_points(log)
+        v27_trim = points[T_CAL].vsample_v if vdd == V_TRIM else read_trim(log)
 
         # check the run, then reduce it
         check_temperatures(points, s.tc_v_per_c)
         points, notes = settle(points)
         for note in notes:
             print(f"frontend: note: {note}")
-        figs, res = figures(points, s.tc_v_per_c)
-        write_csv(folder / "frontend.csv", points, res)
+        figs, res, corrected = figures(points, s, v27_trim)
+        write_csv(folder / "frontend.csv", points, res, corrected)
     except (BenchError, RuleError, LinearityError, CalibrationError, OSError) as e:
         print(f"frontend: cannot run: {e}", file=sys.stderr)
         return 2
@@ -377,7 +437,8 @@ def main(argv=None) -> int:
         print(f"frontend: {temp:5g} C  vsample {p.vsample_v:.6f} V  deselected {p.current_pa:+.4f} pA  "
               f"residual {res[temp]:+.3f} C")
     print(f"frontend: worst deselected current at {worst_current(points).temp_c:g} C, stated TC "
-          f"{s.tc_v_per_c * 1e3:g} mV/C, table in {folder / 'frontend.csv'}")
+          f"{s.tc_v_per_c * 1e3:g} mV/C, supply coefficient {s.sv_v_per_v:g} V/V, V27 trimmed at {V_TRIM:g} V "
+          f"{v27_trim:.6f} V, table in {folder / 'frontend.csv'}")
     for name, value in figs.items():
         print(f"{name} = {value:.8g}")
     return 0

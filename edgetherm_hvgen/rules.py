@@ -10,7 +10,7 @@ DEFAULT = Path(__file__).resolve().parent.parent / "rules" / "sky130_hv.toml"
 # Every key the generator reads. Section -> key -> kind of entry.
 #   "um": {um = number, rule|why = text}   "um2": {um2 = number, rule = text}
 #   "layer": {layer = name, why = text}    "gds": [layer, datatype]   "str": text
-#   "mv_per_c", "us", "pf": {unit = number, why = text}, the frontend's design constants
+#   "mv_per_c", "v_per_v", "us", "pf": {unit = number, why = text}, the frontend's design constants
 SCHEMA: dict[str, dict[str, str]] = {
     "meta": {"library": "str", "grid_um": "num", "dbu_um": "num"},
     "layers": {k: "gds" for k in (
@@ -45,14 +45,15 @@ SCHEMA: dict[str, dict[str, str]] = {
             "island_space")},
         "rail_layer": "layer", "pin_layer": "layer", "v_sensor_layer": "layer"},
     "frontend": {"tc_frontend_ss16_mv_per_c": "mv_per_c", "tc_frontend_ss4_mv_per_c": "mv_per_c",
+                 "sv_frontend_ss16_v_per_v": "v_per_v", "sv_frontend_ss4_v_per_v": "v_per_v",
                  "t_sample_us": "us", "c_sample_pf": "pf", "p2_w_um": "um", "p2_l_um": "um"},
     "policy": {"taps": "str", "tap_cell": "str"},
 }
 
 ENTRY_KEYS = {"um": ({"um"}, {"rule", "why"}), "um2": ({"um2"}, {"rule", "why"}),
               "layer": ({"layer"}, {"why"}), "mv_per_c": ({"mv_per_c"}, {"why"}), "us": ({"us"}, {"why"}),
-              "pf": ({"pf"}, {"why"})}
-NUMERIC = ("um", "um2", "mv_per_c", "us", "pf")
+              "v_per_v": ({"v_per_v"}, {"why"}), "pf": ({"pf"}, {"why"})}
+NUMERIC = ("um", "um2", "mv_per_c", "v_per_v", "us", "pf")
 KNOWN_ROUTING_LAYERS = {"li1", "met1", "met2"}
 
 

@@ -146,3 +146,21 @@ def test_command_line_names_the_type_of_the_worst_in_either_order(tmp_path, caps
     print(out)
     assert "at frontend_ss4/ss_100C_3v00_vdd_3.3 and 100 C" in out
     assert "frontend/ss_100C_3v00_vdd_3.3: worst residual -0.3800 C" in out
+
+
+def test_supply_residuals_of_three_points_worked_by_hand():
+    # read at 3.0 V, trimmed at 27 C and 3.3 V with V27 1.158 V, TC -2 mV/C and SV 0.16 V/V:
+    # 0 C: 27 + (1.1592 - 1.158 + 0.048) / -0.002 = 27 - 24.6 = 2.4 C, so +2.4 C
+    # 27 C: 27 + (1.110 - 1.158 + 0.048) / -0.002 = 27 C, so 0
+    # 100 C: 27 + (0.9630 - 1.158 + 0.048) / -0.002 = 27 + 73.5 = 100.5 C, so +0.5 C
+    from edgetherm_hvgen.analysis.calibration import supply_residuals
+    got = dict(supply_residuals([(0.0, 1.1592), (27.0, 1.110), (100.0, 0.9630)], 1.158, -2e-3, 0.16, 3.0))
+    assert got[0.0] == pytest.approx(2.4) and got[27.0] == pytest.approx(0.0, abs=1e-9)
+    assert got[100.0] == pytest.approx(0.5)
+
+
+def test_supply_residuals_with_the_sign_of_the_coefficient_swapped_read_wrong():
+    from edgetherm_hvgen.analysis.calibration import supply_residuals
+    good = dict(supply_residuals([(27.0, 1.110)], 1.158, -2e-3, 0.16, 3.0))
+    swapped = dict(supply_residuals([(27.0, 1.110)], 1.158, -2e-3, -0.16, 3.0))
+    assert good[27.0] == pytest.approx(0.0, abs=1e-9) and swapped[27.0] == pytest.approx(48.0)

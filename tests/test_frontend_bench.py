@@ -130,17 +130,112 @@ def test_worst_current_keeps_its_sign_in_either_order(currents, worst):
     assert (w.temp_c, w.current_pa) == worst
 
 
+def setup(vdd=3.3, sv=0.16):
+    return bench.Setup(bench.CELL, vdd, 10e-6, 1e-12, 0.84, 0.5, TC, sv)
+
+
 def test_figures_and_csv(tmp_path):
     current = {0: -0.2e-12, 100: 0.9e-12}
     points = bench.read_points(log_of(clean(lambda t: current.get(t, 0.1e-12))))
-    figs, res = bench.figures(points, TC)
+    figs, res, corrected = bench.figures(points, setup(), points[27.0].vsample_v)
     print(figs)
     assert figs["slope_mv_per_c"] == pytest.approx(-2.071)
     assert figs["residual_c"] == pytest.approx(0, abs=1e-9) and figs["r2"] == pytest.approx(1)
     assert figs["deselected_current_pa"] == pytest.approx(0.9)
-    bench.write_csv(tmp_path / "frontend.csv", points, res)
+    assert figs["residual_supply_c"] == pytest.approx(0, abs=1e-9) and figs["supply_shift_27_v"] == 0
+    bench.write_csv(tmp_path / "frontend.csv", points, res, corrected)
     lines = (tmp_path / "frontend.csv").read_text().splitlines()
-    assert lines[0] == "temp_c,vsample_v,deselected_current_pa,residual_c" and len(lines) == 13
+    assert lines[0] == "temp_c,vsample_v,deselected_current_pa,residual_c,residual_supply_c" and len(lines) == 13
+
+
+# the supply correction
+
+def shifted(vdd, sv=0.16, error_at=None):
+    """A part read at VDD whose voltages follow VPWR by SV from a trim at 3.3 V, with ERROR_AT {temp: C} of
+    reading error added."""
+    error_at = error_at or {}
+    rows = [(t, 1.068 + TC * t + sv * (vdd - 3.3) + TC * error_at.get(t, 0.0), 1e-13, 1e-13, 1e-13, float(t))
+            for t in bench.TEMPS]
+    return bench.read_points(log_of(rows))
+
+
+@pytest.mark.parametrize("vdd", [3.0, 3.6])
+def test_a_part_that_follows_the_stored_coefficient_reads_true(vdd):
+    points = shifted(vdd)
+    figs, _, corrected = bench.figures(points, setup(vdd), 1.068 + TC * 27)
+    print(f"{vdd} V: {figs}")
+    assert figs["residual_supply_c"] == pytest.approx(0, abs=1e-9)
+    assert figs["supply_shift_27_v"] == pytest.approx(0.16 * (vdd - 3.3))
+    # with no correction, 0.3 V at 0.16 V/V reads 48 mV / 2.071 mV/C = 23.2 C wrong
+    assert figs["residual_no_correction_c"] == pytest.approx(0.16 * 0.3 / 2.071e-3)
+
+
+@pytest.mark.parametrize("errors, worst", [({0: 0.5, 100: -0.8}, 0.8), ({0: -0.8, 100: 0.5}, 0.8),
+                                           ({10: 0.3, 90: 0.2}, 0.3), ({10: 0.2, 90: 0.3}, 0.3)])
+def test_the_worst_supply_error_over_temperature_in_either_order(errors, worst):
+    figs, _, corrected = bench.figures(shifted(3.0, error_at=errors), setup(3.0), 1.068 + TC * 27)
+    assert figs["residual_supply_c"] == pytest.approx(worst)
+    assert corrected[0.0] == pytest.approx(errors.get(0, 0.0))
+
+
+@pytest.mark.parametrize("vdd, other", [(3.0, 3.6), (3.6, 3.0)])
+def test_a_part_off_the_coefficient_errs_at_one_supply_and_not_the_other(vdd, other):
+    # a part whose V_SENSOR moves 0.17 V/V reads 0.01 x 0.3 V / TC wrong at VDD, and a stored 0.16 V/V
+    # that matches it at OTHER reads true there
+    near, _, _ = bench.figures(shifted(other, sv=0.16), setup(other), 1.068 + TC * 27)
+    far, _, _ = bench.figures(shifted(vdd, sv=0.17), setup(vdd), 1.068 + TC * 27)
+    assert near["residual_supply_c"] == pytest.approx(0, abs=1e-9)
+    assert far["residual_supply_c"] == pytest.approx(0.01 * 0.3 / 2.071e-3)
+
+
+def test_a_residual_just_past_the_supply_limit_reads_past_it():
+    import tomllib
+    rows = tomllib.loads((ROOT / "signoff" / "edgetherm_hv.limits.toml").read_text())["spec"]
+    limit = next(r["max"] for r in rows if r["name"] == "residual_supply_c")
+    for error, past in ((limit * 0.999, False), (limit * 1.001, True)):
+        figs, _, _ = bench.figures(shifted(3.6, error_at={100: error}), setup(3.6), 1.068 + TC * 27)
+        print(f"error {error} C reads {figs['residual_supply_c']} C against {limit} C")
+        assert (figs["residual_supply_c"] > limit) is past
+
+
+def test_the_deck_trims_at_3v3_in_the_same_session_below_and_above_it():
+    for vdd in (3.0, 3.6):
+        text = bench.deck(setup(vdd), Path("/h.spice"), Path("/n.spice"), ["SEL", "V_SENSOR", "VPWR", "VGND"], "tt")
+        assert f".param vpwr_run={vdd:g}" in text and "vpwr vpwr 0 dc {vpwr_run}" in text
+        trim = text.index("alterparam vpwr_run=3.3")
+        assert text.index("end\n") < trim < text.index("echo DONE")
+        assert "reset\noption temp=27\n" in text[trim:]
+
+
+def test_the_deck_at_3v3_has_no_trim_run():
+    text = bench.deck(setup(3.3), Path("/h.spice"), Path("/n.spice"), ["SEL", "V_SENSOR", "VPWR", "VGND"], "tt")
+    assert "alterparam" not in text and "TRIM" not in text
+
+
+def trim_log(value="1.158176", temp="27", blocks=1):
+    return log_of(clean()) + ("TRIM\nfe_trim_vsample = " + value + "\nfe_trim_temp = " + temp + "\nENDTRIM\n") * blocks
+
+
+def test_the_trim_run_is_read():
+    assert bench.read_trim(trim_log()) == pytest.approx(1.158176)
+
+
+@pytest.mark.parametrize("text, match", [(trim_log(blocks=0), "0 trim reference runs"),
+                                         (trim_log(blocks=2), "2 trim reference runs"),
+                                         (trim_log(value="1.1x"), "is not a number"),
+                                         (trim_log(value="nan"), "no value of fe_trim_vsample"),
+                                         (trim_log(temp="25"), "ran at 25 C")])
+def test_a_missing_or_garbled_trim_run_fails(text, match):
+    with pytest.raises(bench.BenchError, match=match):
+        bench.read_trim(text)
+
+
+def test_a_missing_supply_coefficient_or_vpwr_fails():
+    from edgetherm_hvgen.analysis.calibration import CalibrationError, supply_residuals
+    with pytest.raises(CalibrationError, match="VPWR"):
+        supply_residuals([(27.0, 1.1)], 1.1, TC, 0.16, None)
+    with pytest.raises(CalibrationError, match="supply coefficient"):
+        supply_residuals([(27.0, 1.1)], 1.1, TC, float("nan"), 3.0)
 
 
 def test_bench_without_signoff_environment_cannot_run(monkeypatch, capsys):

@@ -131,3 +131,20 @@ def test_nonlinearity_bound_catches_a_factor_of_two(study, ok):
 def test_a_hand_nonlinearity_of_zero_gives_no_bound():
     with pytest.raises(HandError, match="gives no bound"):
         fh.judge_nonlinearity("window_nonlinearity_c", 0.0, 0.1)
+
+
+# the supply coefficient
+
+@pytest.mark.parametrize("stored, ok", [(0.1607 * (1 + fh.SUPPLY_REL * 0.99), True),
+                                        (0.1607 * (1 + fh.SUPPLY_REL * 1.01), False),
+                                        (0.1607 * (1 - fh.SUPPLY_REL * 1.01), False),
+                                        (0.3214, False), (0.08035, False), (-0.1607, False)])
+def test_supply_coefficient_bound_catches_a_factor_of_two_and_a_sign(stored, ok):
+    row = fh.judge_supply_coefficient(0.1607, stored)
+    print(row.line())
+    assert row.ok is ok
+
+
+def test_a_zero_supply_chord_cannot_be_judged():
+    with pytest.raises(HandError, match="chord is zero"):
+        fh.judge_supply_coefficient(0.0, 0.1607)

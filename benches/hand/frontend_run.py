@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 
 from edgetherm_hvgen.checks.frontend_hand import (HandError, hold_current_pa, judge_current,  # noqa: E402
                                                   judge_nonlinearity, judge_reading, judge_residual, judge_slope,
-                                                  nonlinearity_by_hand, read_printed)
+                                                  judge_supply_coefficient, nonlinearity_by_hand, read_printed)
 from edgetherm_hvgen.modelcards import COMBINED, ModelError, section_cards  # noqa: E402
 from edgetherm_hvgen.rules import RuleError  # noqa: E402
 
@@ -47,12 +47,17 @@ HALVED_STEPS = 2 * bench.STEPS
 # upper end, at the corner that fails there
 WINDOW_CORNER = "ff_n40C_3v60"
 WINDOW_T_SAMPLE_US = 215.4
+# The supply coefficient is stored at tt and 27 C, and the corrected reading is worked out by hand at the
+# two supplies of the residual_supply_c rows
+SUPPLY_CORNER = "tt_025C_3v30"
+SUPPLIES = (3.0, 3.6)
 
 
 def corners() -> dict[str, dict]:
     """Every corner of the limits file, with the VPWR at which signoff runs the frontend bench there."""
     data = tomllib.loads(LIMITS.read_text())
-    rows = [r for r in data.get("spec", []) if str(r.get("figure", "")).startswith("frontend.")]
+    rows = [r for r in data.get("spec", []) if str(r.get("figure", "")).startswith("frontend.")
+            and str(r["figure"]).removeprefix("frontend.") in FIGURES and "samples" not in r]
     at = {r.get("at", {}).get("vdd") for r in rows}
     if len(at) != 1:
         raise HandError(f"{LIMITS}: the frontend rows run at VPWR {sorted(at, key=str)}, expected one value")
@@ -101,6 +106,25 @@ def read_table(path: Path) -> dict[float, dict[str, float]]:
             raise HandError(f"{path}: garbled row ({e})") from None
 
 
+def run_bench(folder: Path, name: str, corner: dict, vdd: float, cards: list[str], netlist: Path,
+              names: tuple[str, ...]) -> tuple[dict[str, float], dict[float, dict[str, float]]]:
+    """Run benches/frontend.py in FOLDER as signoff would, at VDD; its printed NAMES and its CSV."""
+    folder.mkdir(parents=True)
+    header = folder / "header.spice"
+    header.write_text(f"* {name}, written by benches/hand/frontend_run.py\n" + "\n".join(cards)
+                      + f"\n.option seed=1\n.temp {corner['temp']}\n.param vdd={vdd:g}\n")
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
+               SIGNOFF_CORNER=name, SIGNOFF_PROCESS=corner["process"], SIGNOFF_VDD=f"{vdd:g}",
+               SIGNOFF_TEMP=f"{corner['temp']:g}", SIGNOFF_SEED="")
+    print(f"frontend-hand: running benches/frontend.py at {name} and VPWR {vdd:g} V in {folder}")
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "frontend.py")], env=env, capture_output=True,
+                          text=True)
+    (folder / "stdout.txt").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise HandError(f"the bench exited {done.returncode}: {done.stderr.strip()}")
+    return read_printed(done.stdout, names), read_table(folder / "frontend.csv")
+
+
 def check_corner(name: str, corner: dict, netlist: Path, build: Path, pdk_root: Path) -> list:
     run = build / "hand" / "frontend" / name
     if run.exists():
@@ -113,21 +137,8 @@ def check_corner(name: str, corner: dict, netlist: Path, build: Path, pdk_root: 
     wrapper = bench.instance(ports, name="xcell", nodes=WRAPPER)
 
     # run the bench as signoff would
-    header = run / "header.spice"
-    header.write_text(f"* {name}, written by benches/hand/frontend_run.py\n" + "\n".join(cards)
-                      + f"\n.option seed=1\n.temp {corner['temp']}\n.param vdd={vdd:g}\n")
-    env = dict(os.environ, SIGNOFF_DIR=str(run / "bench"), SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
-               SIGNOFF_CORNER=name, SIGNOFF_PROCESS=corner["process"], SIGNOFF_VDD=f"{vdd:g}",
-               SIGNOFF_TEMP=f"{corner['temp']:g}", SIGNOFF_SEED="")
-    (run / "bench").mkdir()
-    print(f"frontend-hand: running benches/frontend.py at {name} in {run / 'bench'}")
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "frontend.py")], env=env, capture_output=True,
-                          text=True)
-    (run / "bench" / "stdout.txt").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise HandError(f"the bench exited {done.returncode}: {done.stderr.strip()}")
-    figs = read_printed(done.stdout, FIGURES)
-    table = read_table(run / "bench" / "frontend.csv")
+    figs, table = run_bench(run / "bench", name, corner, vdd, cards, netlist, FIGURES)
+    header = run / "bench" / "header.spice"
     missing = [t for t in (*THREE, *ENDS) if t not in table]
     if missing:
         raise HandError(f"the bench's CSV has no row at {missing} C")
@@ -187,6 +198,54 @@ def check_corner(name: str, corner: dict, netlist: Path, build: Path, pdk_root: 
     rows += [judge_residual(f"residual_{t:g}c", residuals[t], table[t]["residual_c"]) for t in THREE]
     rows.append(judge_reading("vsample_27_v_halved_step", halved_point.vsample_v, figs["vsample_27_v"], tc))
     return rows
+
+
+def check_supply(name: str, corner: dict, netlist: Path, build: Path, pdk_root: Path) -> list:
+    """The stored supply coefficient against two runs of the hand deck at 27 C, and the bench's corrected
+    reading at each supply against a hand calculation at three temperatures."""
+    run = build / "hand" / "frontend" / f"supply_{name}"
+    if run.exists():
+        shutil.rmtree(run)
+    run.mkdir(parents=True)
+    cards = section_cards(pdk_root / COMBINED, corner["process"])
+    wrapper = bench.instance(bench.subckt_ports(netlist), name="xcell", nodes=WRAPPER)
+    s = bench.setup_of(bench.V_TRIM)
+
+    # start the hand deck at 27 C at both supplies
+    jobs = {}
+    for vdd in SUPPLIES:
+        folder = run / f"sample_{vdd:g}V"
+        point_file(folder, cards, netlist, wrapper, bench.T_CAL,
+                   {"vdd": vdd, "tsample": s.t_sample_s, "tstep": s.t_sample_s / bench.STEPS,
+                    "csample": s.c_sample_f, "p2w": s.p2_w_um, "p2l": s.p2_l_um})
+        jobs[vdd] = (folder, *run_spice(folder, "frontend_sample.sp"))
+
+    # run the bench at both supplies and work out three corrected readings by hand
+    rows = []
+    for vdd in SUPPLIES:
+        figs, table = run_bench(run / f"bench_{vdd:g}V", name, corner, vdd, cards, netlist,
+                                ("residual_supply_c", "vsample_27_trim_v"))
+        missing = [t for t in THREE if t not in table or "residual_supply_c" not in table[t]]
+        if missing:
+            raise HandError(f"the bench's CSV at {vdd:g} V has no residual_supply_c at {missing} C")
+        v27 = figs["vsample_27_trim_v"]
+        shift = s.sv_v_per_v * (vdd - bench.V_TRIM)
+        for t in THREE:
+            v = table[t]["vsample_v"]
+            t_est = bench.T_CAL + (v - v27 - shift) / s.tc_v_per_c
+            print(f"frontend-hand: at {vdd:g} V and {t:g} C: T_est = 27 + ({v:.9f} - {v27:.9f} - {s.sv_v_per_v:g} x "
+                  f"({vdd:g} - {bench.V_TRIM:g})) V / ({s.tc_v_per_c * 1e3:g} mV/C) = {t_est:.6f} C")
+            rows.append(judge_residual(f"supply_{vdd:g}v_{t:g}c", t_est - t, table[t]["residual_supply_c"]))
+
+    # compare the hand deck's chord with the stored coefficient
+    got = {}
+    for vdd, (folder, proc, log) in jobs.items():
+        got[vdd] = finish(proc, log, folder, "frontend_sample.sp", ("hand_vsample", "hand_temp"))["hand_vsample"]
+    lo, hi = SUPPLIES
+    chord = (got[hi] - got[lo]) / (hi - lo)
+    print(f"frontend-hand: V_SENSOR at 27 C {got[lo]:.6f} V at {lo:g} V and {got[hi]:.6f} V at {hi:g} V, chord "
+          f"{chord:.6f} V/V")
+    return [judge_supply_coefficient(chord, s.sv_v_per_v)] + rows
 
 
 def check_window(name: str, corner: dict, netlist: Path, build: Path, pdk_root: Path) -> list:
@@ -260,6 +319,15 @@ def main(argv=None) -> int:
             results[name] = check_corner(name, known[name], netlist, args.build.resolve(), Path(os.environ["PDK_ROOT"]))
             for row in results[name]:
                 print(f"{row.line()}  ({name})")
+
+        # pin the supply coefficient and the corrected reading
+        if SUPPLY_CORNER not in known:
+            raise HandError(f"{LIMITS}: no corner {SUPPLY_CORNER}, at which the supply coefficient is stored")
+        label = f"supply, {SUPPLY_CORNER}"
+        results[label] = check_supply(SUPPLY_CORNER, known[SUPPLY_CORNER], netlist, args.build.resolve(),
+                                      Path(os.environ["PDK_ROOT"]))
+        for row in results[label]:
+            print(f"{row.line()}  ({label})")
 
         # pin the window study outside the window
         if WINDOW_CORNER not in known:

@@ -9,6 +9,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 T_CAL = 27.0
+# the supply at which every part is trimmed
+V_TRIM = 3.3
 COLUMNS = ("temp_c", "vsample_v", "deselected_current_pa", "residual_c")
 
 
@@ -42,6 +44,23 @@ def residuals(points: list[tuple[float, float]], tc_v_per_c: float, t_cal: float
     if len(at_cal) != 1:
         raise CalibrationError(f"{len(at_cal)} points at the calibration temperature {t_cal:g} C, expected one")
     return [(t, t_cal + (v - at_cal[0]) / tc - t) for t, v in points]
+
+
+def supply_residuals(points: list[tuple[float, float]], v27_trim: float, tc_v_per_c: float, sv_v_per_v: float,
+                     vpwr: float, v_trim: float = V_TRIM, t_cal: float = T_CAL) -> list[tuple[float, float]]:
+    """T_est - T at each (temperature, voltage) point read at VPWR, for a part trimmed at t_cal and V_TRIM.
+
+    T_est = t_cal + (V(T) - V27_trim - SV (VPWR - V_TRIM)) / TC, where V27_trim is the part's voltage at t_cal
+    and V_TRIM and SV the stored supply coefficient.
+    """
+    tc = _number(tc_v_per_c, "TC")
+    if tc == 0:
+        raise CalibrationError("the stated TC is zero")
+    v27 = _number(v27_trim, "V27 at the trim supply")
+    sv = _number(sv_v_per_v, "supply coefficient")
+    shift = sv * (_number(vpwr, "VPWR") - _number(v_trim, "trim supply"))
+    points = [(_number(t, "temperature"), _number(v, "voltage")) for t, v in points]
+    return [(t, t_cal + (v - v27 - shift) / tc - t) for t, v in points]
 
 
 def worst(rows: list[tuple[float, float]], corner: str = "") -> Worst:

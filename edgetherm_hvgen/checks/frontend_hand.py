@@ -25,6 +25,10 @@ CURRENT_REL = 0.05
 CURRENT_ABS_PA = 0.01
 # The bench's CSV holds residuals to 1e-6 C and voltages to 1e-9 V.
 RESIDUAL_ABS_C = 0.001
+# The stored supply coefficient against the chord of two runs of the hand deck at 3.0 and 3.6 V and 27 C.
+# The coefficient is that chord at tt of the bench's first recorded run, rounded to four digits, so only the
+# rounding and the change of deck separate the two.
+SUPPLY_REL = 0.03
 # The window study's nonlinearity outside the window against separate runs of the hand deck. Both simulate
 # one circuit, so they agree within a few per cent, and 10 % still fails a figure twice or half as large.
 NONLINEARITY_REL = 0.10
@@ -102,6 +106,17 @@ def nonlinearity_by_hand(points: dict[float, float]) -> tuple[float, float]:
         raise HandError("nonlinearity: the slope is zero, so no deviation in C can be given")
     bow = max(abs(v - (mean_v + slope * (t - mean_t))) for t, v in points.items())
     return slope, bow / abs(slope)
+
+
+def judge_supply_coefficient(chord_v_per_v: float, stored_v_per_v: float) -> Row:
+    """The rule table's supply coefficient against the hand deck's chord, both in V/V."""
+    _finite("supply coefficient", hand=chord_v_per_v, stored=stored_v_per_v)
+    if chord_v_per_v == 0:
+        raise HandError("supply coefficient: the chord is zero, so nothing can be judged")
+    diff = stored_v_per_v - chord_v_per_v
+    return Row("sv_v_per_v", f"hand {chord_v_per_v:.6f} V/V  stored {stored_v_per_v:.6f} V/V  diff {diff:+.3g} "
+                             f"({diff / abs(chord_v_per_v) * 100:+.2f} %)  bound {SUPPLY_REL * 100:g} %",
+               abs(diff) <= SUPPLY_REL * abs(chord_v_per_v))
 
 
 def judge_nonlinearity(name: str, hand_c: float, study_c: float) -> Row:

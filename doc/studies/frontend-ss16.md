@@ -15,6 +15,9 @@ bench are described in `doc/frontend.md`, and the choice of the folded cell's un
 | frontend-ss4-first | `signoff sim signoff/edgetherm_hv.toml frontend_ss4 --out build/study/frontend-ss4-first` on the extracted frontend_ss4, trimmed with frontend_ss16's TC. Its tt slope, -1.8873373 mV/C, became frontend_ss4's stated TC. |
 | frontend-ss4-tc | the same command into `build/study/frontend-ss4-tc` with frontend_ss4's own TC |
 | sign-off run F | `signoff run signoff/edgetherm_hv.toml` in the CI run of commit 31a9bb1 on 2 cores, both types with their own TCs |
+| frontend-supply-first | `signoff sim signoff/edgetherm_hv.toml frontend frontend_ss4 --corner tt_025C_3v30 --at vdd=3.0,3.3,3.6 --out build/study/frontend-supply-first` on the extracted cells of the commit that added the supply rows, before the supply coefficients were stored. The chord of V_SENSOR at 27 C from 3.0 to 3.6 V, 0.1606633 V/V for frontend_ss16 and 0.1600150 V/V for frontend_ss4, became each type's stored coefficient. |
+| frontend-supply-sv | `signoff sim signoff/edgetherm_hv.toml frontend frontend_ss4 --at vdd=3.0,3.6 --out build/study/frontend-supply-sv` with the stored coefficients, whose spread set the limit of the supply rows |
+| frontend-mc-first | `signoff sim signoff/edgetherm_hv.toml frontend --samples 30` and the same for frontend_ss4 at tt_025C_3v30, the first mismatch runs, whose spread set the limits of the mismatch rows |
 
 ## The first cell and the folded cell
 
@@ -161,9 +164,13 @@ coefficient. The first cell is 1.8 times the paper's SS16, and most of its width
 one diffusion of the p-row. The folded cell is 1.47 times it, inside the paper's 50 um2. The row height is
 the library's 4.07 um.
 
+## Supplies, mismatch and t_sample
+
+The supply rows, the mismatch rows and their tables are in `doc/studies/frontend-mc.md`, which
+`make frontend-mc` writes. Their limits are set in `signoff/edgetherm_hv.limits.toml` from runs
+frontend-supply-sv and frontend-mc-first. Other sampling times are studied in
+`doc/studies/linear-window.md`.
+
 ## What was not run
 
-- Mismatch (Monte Carlo), VPWR of 3.0 and 3.6 V without a new trim, and other t_sample values. The linear
-  window sweep is pending.
-- frontend_ss4, which is not drawn.
 - A wire capacitance on V_SENSOR beyond the cell's own, and several deselected frontends on one line.

@@ -133,6 +133,17 @@ some overdrive at the sample. The discharge limit of 3 kT/q is passed only at 0.
 frontend_ss4 has a quarter of frontend_ss16's P1 width, so it takes about four times as long to reach
 the same current density.
 
+## Beside the frontend paper
+
+Section 2.2 of "A Sub-50 um2, Voltage-Scalable, Digital-Standard-Cell-Compatible Thermal Sensor Frontend
+for On-Chip Thermal Monitoring" sets its window from 1 us to 80 us in a 65 nm process. Its upper end is
+where leakage bends V_SENSOR against temperature, judged by R2 above 0.9999 at the worst process corner,
+and its lower end is where P1 has surely entered weak inversion, a discharge rate under 30 uV/ns. Both
+ends have the same causes here. frontend_ss16 falls by 1.36 to 1.40 kT/q per e-fold at 1 us at ss, a
+discharge rate of 33 uV/ns at 0 C to 44 uV/ns at 100 C (`vsample.csv` of run window-first). The same section explains why the TC moves with t_sample. The
+sampled voltage is a threshold term plus a weak-inversion current term that grows with t_sample, and so
+does that term's share of the TC. The paper samples at 10 us to keep that share small, as the bench does.
+
 ## The TC to store
 
 The column "TC to store" is the TC that a readout must store for each type at each t_sample. With that
