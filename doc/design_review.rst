@@ -304,8 +304,14 @@ Case 1: supply shift after a 3.3 V trim
 :Rule: the frontend bench has a spec row that trims each frontend at 27 C and VPWR 3.3 V with the stored
    TC, then reads it at VPWR 3.0 V and 3.6 V without a new trim, and prints the worst residual in C. Its
    limit is not set by this probe.
-:Status: not built yet. The frontend bench runs at VPWR 3.3 V only and has no such row. Pending row:
-   ``plan:spec:residual_supply_c`` in ``signoff/pending``.
+:Status: built. The readout corrects with a stored supply coefficient of each type,
+   ``sv_frontend_ss16_v_per_v`` (0.1607 V/V) and ``sv_frontend_ss4_v_per_v`` (0.1600 V/V) in the rule
+   table, from run frontend-supply-first of ``doc/studies/frontend-ss16.md``. The rows
+   ``residual_supply_c`` and ``frontend_ss4_residual_supply_c`` judge the corrected reading at 3.0 and
+   3.6 V at every corner. Without the correction the bench reads 23.3 to 26.1 C wrong, and with it at
+   most 0.79 C (``doc/studies/frontend-mc.md``, run mc-1). ``make frontend-hand`` compares the stored
+   coefficient with two runs of the hand deck at 3.0 and 3.6 V, and the corrected reading with a hand
+   calculation at three temperatures.
 
 Case 2: one TC for frontend_ss16 and frontend_ss4
 -------------------------------------------------

@@ -82,6 +82,19 @@ reach 100 us and end before 215.4 us, where the nonlinearity at ff passes its li
 holds at the bench's 10 us. A readout that samples at another time stores the tt slope of that time
 (`doc/studies/linear-window.md`).
 
+V_SENSOR follows VPWR by about 0.16 V/V, because P1's body is on VPWR, so a readout that trims at 3.3 V
+and reads at 3.0 V without a correction is about 24 C off. The readout measures VPWR and corrects with
+each type's stored supply coefficient,
+
+```
+T = 27 + (V - V27 - SV x (VPWR - 3.3)) / TC
+```
+
+where V27 is trimmed at 27 C and 3.3 V. With it the worst residual at 3.0 and 3.6 V over tt, ss and ff is
+0.72 C for frontend_ss16 and 0.79 C for frontend_ss4. Over 30 mismatch samples at tt the residual reaches
+0.55 C and 0.85 C. `doc/studies/frontend-mc.md` gives the tables of run mc-1, and `make frontend-mc`
+makes it again.
+
 No logic cell is larger than the kit's own 3.3 V cell of the same function and drive. The goals in
 `signoff/edgetherm_hv.limits.toml` hold each logic cell's area to that bound, and each of the seven logic
 cells meets it, inv_2, inv_4, buf_8 and nand2_1 at exactly their bound. buf_8's first stage has three
@@ -197,8 +210,8 @@ Each row is one item, a key followed by its reason. The keys `NAME:CHECK` and `N
 `central` or `edgetherm_hv`, name signoff's items in the two configurations. For example,
 `edgetherm_hv:routed` stands there because the full block, flow/sensor_select with its shielded routing, is
 not built yet. Keys under `plan:` are the project's own, for parts of the library that no signoff item
-covers yet (the supply row, the mismatch Monte Carlo, the sensor select study with its coupling bench and
-hand calculation, and the later ring-oscillator pair with its cubic two-point fit). A reason that starts
+covers yet (the sensor select study with its coupling bench and hand calculation, and the later
+ring-oscillator pair with its cubic two-point fit). A reason that starts
 with `tool:` says what signoff was seen doing wrong, and what of the project's own stands in meanwhile. One
 row has such a reason, the frontend_ss16 area row, because signoff measures a spec row's area on the
 layout's bounding box.

@@ -134,8 +134,11 @@ stated TC. Where the two halves of the current window differ by more than 5 % or
 larger magnitude stands and the bench prints a note, so an unsettled current can only read worse. A
 failed simulation, measure or check stops the bench with exit code 2 and no figure.
 
-The spec rows run the bench at VPWR 3.3 V at every corner, the supply at which the readout trims. The
-corner sets the process models only, because the bench sweeps its own temperatures.
+Most spec rows run the bench at VPWR 3.3 V at every corner, the supply at which the readout trims. The
+corner sets the process models only, because the bench sweeps its own temperatures. The supply rows run
+it at 3.0 and 3.6 V. There the deck ends with one more run at 3.3 V and 27 C in the same ngspice session,
+after `alterparam` and `reset`, so that every part, and every mismatch sample, is trimmed with its own
+V27 at 3.3 V. The mismatch rows run it on 30 samples at the typical corner.
 
 | figure | meaning |
 |---|---|
@@ -145,6 +148,10 @@ corner sets the process models only, because the bench sweeps its own temperatur
 | `residual_c` | worst \|T_est - T\| over 0 to 100 C, with T_est = 27 + (V(T) - V(27)) / TC and the stated TC |
 | `vsample_27_v` | V_SENSOR at 27 C |
 | `deselected_current_pa` | the deselected current at the temperature where its magnitude is largest, sign kept, positive when it charges V_SENSOR |
+| `residual_supply_c` | worst \|T_est - T\| over 0 to 100 C with T_est = 27 + (V(T) - V27 - SV (VPWR - 3.3)) / TC, V27 from the 3.3 V run and SV the stored supply coefficient |
+| `residual_no_correction_c` | the same with SV taken as 0 |
+| `supply_shift_27_v` | V_SENSOR at 27 C less V27 at 3.3 V |
+| `vsample_27_trim_v` | V27 at 3.3 V, the trim |
 
 Each type is trimmed with its own stated TC, `tc_frontend_ss16_mv_per_c` or `tc_frontend_ss4_mv_per_c` in
 `[frontend]` of the rule table, because a readout stores one TC per type. The stated TC is the tt slope of
@@ -155,6 +162,11 @@ the type's first recorded run on its extracted cell.
 | frontend_ss16 | -2.0283 mV/C | frontend-redrawn-first |
 | frontend_ss4 | -1.8873 mV/C | frontend-ss4-first |
 
+The supply coefficient is stored in the same way, `sv_frontend_ss16_v_per_v` or `sv_frontend_ss4_v_per_v`.
+It is the chord of V_SENSOR at 27 C from 3.0 to 3.6 V at tt of run frontend-supply-first, 0.1607 V/V for
+frontend_ss16 and 0.1600 V/V for frontend_ss4. At 3.3 V both supply residuals equal `residual_c`, the
+shift is 0 and the trim V27 is `vsample_27_v`. `doc/studies/frontend-mc.md` gives the supply and mismatch tables.
+
 The per-temperature values go to `frontend.csv` in the run folder. The spec rows of both types are in
 `signoff/edgetherm_hv.limits.toml`. `signoff/central.toml` signs off frontend_ss16 alone, so its limits
 file, `signoff/central.limits.toml`, repeats frontend_ss16's rows and holds none of frontend_ss4's. You find
@@ -164,8 +176,9 @@ and the corner of each table that signoff wrote. You plot V_SENSOR with `benches
 needs the optional `plot` dependencies.
 
 `make frontend-hand` checks the bench at every corner against two separate runs at 0 C and 100 C, a hold run
-at the worst temperature, a hand calculation of three residuals and the bench's own deck with the step halved
-(`doc/hand-checks.md`).
+at the worst temperature, a hand calculation of three residuals and the bench's own deck with the step halved.
+It also checks the stored supply coefficient with two runs at 3.0 and 3.6 V, and the corrected reading with a
+hand calculation at three temperatures (`doc/hand-checks.md`).
 
 Note that a schematic netlist gives its devices no junction area. The models then give every source junction
 a fixed reverse current of 10 fA, so the schematic's deselected current is 0.16 pA at every temperature and

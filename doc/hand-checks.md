@@ -159,6 +159,8 @@ The exit code is 0 when every line passes, 1 when a comparison fails and 2 when 
 | `deselected_current_pa` | C_sample dV/dt of the hold run, from the bench's V_SENSOR at the worst temperature, over 0.1 to 1 ms | 5 % or 0.01 pA |
 | `residual_c` at 0, 27 and 100 C | T_est - T worked out from the bench's CSV voltages and the stated TC | 0.001 C |
 | `vsample_27_v` | the bench's deck at 27 C with the maximum step t_sample / 2000 (review finding DR8) | 0.05 C of reading at the stated TC |
+| stored supply coefficient, `sv_frontend_ss16_v_per_v` | chord of V_SENSOR at 27 C from two separate runs at VPWR 3.0 and 3.6 V, at tt | 3 % |
+| `residual_supply_c` at 0, 27 and 100 C, at 3.0 and 3.6 V | T_est - T worked out from the bench's CSV voltages, its trim V27 at 3.3 V, the stored coefficient and the stated TC | 0.001 C |
 | window study's slope at 215.4 us and ff | least squares by hand through the sample deck's V(T), one process a temperature from 0 to 100 C, at that t_sample | 3 % |
 | window study's nonlinearity at 215.4 us and ff | largest distance from that line over its slope, from the same runs | 10 % |
 
@@ -174,6 +176,9 @@ The bounds have these reasons.
   the current hardly changes over the hold's 0.1 mV to 3 mV. The bench parts P2 from V_SENSOR once the
   sample is taken, so P2's off-current (about 2 pA at 100 C) moves neither figure.
 - The CSV holds residuals to 1e-6 C.
+- The stored supply coefficient is the chord of the bench's first recorded run at tt, rounded to four
+  digits, so the hand deck's chord must agree with it far inside 3 %. A coefficient twice as large, half
+  as large or of the other sign fails.
 - The window point is the t_sample fault's point, outside the window, where the nonlinearity is large enough
   that 10 % separates a correct study from one that is off by a factor of 2 (`doc/studies/linear-window.md`).
   The study and the hand deck simulate one circuit, and the sample deck keeps P2 on V_SENSOR through the
