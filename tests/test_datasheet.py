@@ -1,4 +1,5 @@
 """Datasheet writer, figure check and comparison tests."""
+import csv
 import shutil
 import subprocess
 import sys
@@ -306,3 +307,149 @@ def test_comparison_of_a_missing_folder_cannot_run(tmp_path, capsys):
     (tmp_path / "built" / "README.md").write_text("x\n")
     assert rebuilt.main([str(tmp_path / "committed"), str(tmp_path / "built")]) == 2
     assert "no such folder" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------- supply and mismatch rows
+
+SUPPLY_ROW, MISMATCH_ROW, PAPER_ROW = "residual_supply_c", "residual_mismatch_c", "residual_mismatch_paper"
+
+
+def case_values(name: str = "values.csv") -> list[dict[str, str]]:
+    with open(CASES / name, newline="") as f:
+        return list(csv.DictReader(f))
+
+
+def write_values(build: Path, rows: list[dict[str, str]]) -> None:
+    path = build / "signoff" / "edgetherm_hv" / "spec" / "values.csv"
+    with open(path, "w", newline="") as f:
+        writer = csv.DictWriter(f, fieldnames=["row", "where", "value", "unit", "netlist"], lineterminator="\n")
+        writer.writeheader()
+        writer.writerows(rows)
+    print(f"datasheet: {len(rows)} rows in {path}")
+
+
+def frontend_tables(text: str) -> tuple:
+    """The supply table and the mismatch table of a frontend sheet."""
+    supply = sheet_table(text, "VPWR, V")[0]
+    mismatch = [t for t in sheet_table(text, "source") if t.header[-2:] == [TT, "limit"]]
+    assert len(mismatch) == 1, "no mismatch table"
+    return supply, mismatch[0]
+
+
+def test_the_frontend_sheet_gives_each_supply_point_and_the_greatest_sample(sheets):
+    text = (sheets / f"{full_name('frontend_ss16')}.md").read_text()
+    values = case_values()
+    supply, mismatch = frontend_tables(text)
+    for t in (supply, mismatch):
+        print("\n".join(" | ".join(row) for row in t.rows))
+
+    # each supply point at each corner, as values.csv writes it
+    assert [row[1] for row in supply.rows] == ["3.0", "3.6"]
+    for row in supply.rows:
+        assert row[supply.column("source")] == f"values.csv row {SUPPLY_ROW} at vdd={row[1]}"
+        assert row[supply.column("limit")] == "at most 1.05"
+        for corner in (TT, SS, FF):
+            want = [v["value"] for v in values if v["row"] == SUPPLY_ROW and v["where"] == f"{corner} vdd={row[1]}"]
+            assert [row[supply.column(corner)]] == want
+
+    # the greatest sample, and the paper's span as its two ends
+    samples = [v["value"] for v in values if v["row"] == MISMATCH_ROW]
+    assert len(samples) == 30
+    greatest, paper = mismatch.rows
+    assert greatest[mismatch.column(TT)] == max(samples, key=float) == samples[0]
+    assert greatest[mismatch.column("source")] == f"greatest of values.csv row {MISMATCH_ROW} at vdd=3.3 sample 1 to 30"
+    assert greatest[mismatch.column("limit")] == "at most 0.8"
+    ends = [v["value"] for v in values if v["row"] == PAPER_ROW]
+    assert paper[mismatch.column(TT)] == f"{ends[0]} to {ends[1]}"
+    assert paper[mismatch.column("limit")] == "at most 1.1 (stretch)"
+
+    # the stored supply coefficient, named as the stated TC is
+    r = load(ROOT / "rules" / "sky130_hv.toml")
+    sv = num(r.frontend("sv_frontend_ss16_v_per_v"))
+    assert f"is {sv} V/V, `sv_frontend_ss16_v_per_v` in [frontend] of `{ROOT / 'rules' / 'sky130_hv.toml'}`" in text
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_the_greatest_of_unequal_samples_is_picked_in_either_order(tmp_path, order):
+    # samples_unequal.csv rises to its greatest at sample 30, and its sample 5 is written with an exponent,
+    # so that the greatest text would be the wrong sample
+    unequal = case_values("samples_unequal.csv")
+    if order == "falling":
+        for k, row in enumerate(reversed(unequal)):
+            row["where"] = f"{TT} vdd=3.3 sample {k + 1}"
+    want = max(unequal, key=lambda v: float(v["value"]))
+    print(f"datasheet: {order}, the greatest is {want['value']} at {want['where']}")
+    build = make_build(tmp_path / "build", ["frontend_ss16"])
+    write_values(build, [v for v in case_values() if v["row"] != MISMATCH_ROW] + unequal)
+    write_all(["frontend_ss16"], {n: REG[n][0] for n in REG}, sources(build), load(), tmp_path / "sheets")
+    sheet = tmp_path / "sheets" / f"{full_name('frontend_ss16')}.md"
+    _, mismatch = frontend_tables(sheet.read_text())
+    assert mismatch.rows[0][mismatch.column(TT)] == want["value"] == "0.61"
+    assert want["where"].endswith("sample 30" if order == "rising" else "sample 1")
+    count, fails = check.Checker().sheet(sheet)
+    print(f"datasheet: {count} figures, {fails}")
+    assert not fails
+
+
+@pytest.mark.parametrize("case, drop, match", [
+    ("no sample", f"{MISMATCH_ROW} {TT} vdd=3.3 sample 17",
+     f"{MISMATCH_ROW} at {TT} vdd=3.3 has no sample 17, expected samples 1 to 30"),
+    ("no supply point", f"{SUPPLY_ROW} {SS} vdd=3.6", f"no points of {SUPPLY_ROW} at {SS} vdd=3.6, expected one"),
+    ("no supply row", SUPPLY_ROW, f"no row {SUPPLY_ROW}"),
+    ("one end of the span", f"{PAPER_ROW} {TT} vdd=3.3, 3sigma of 30 samples",
+     f"{PAPER_ROW} at {TT} vdd=3.3, 3sigma of 30 samples gives 1 values, expected 2 over 30 samples"),
+], ids=["no sample", "no supply point", "no supply row", "one end of the span"])
+def test_a_missing_supply_or_mismatch_value_stops_the_writer(tmp_path, case, drop, match):
+    values = case_values()
+    row, _, where = drop.partition(" ")
+    kept = [v for v in values if not (v["row"] == row and v["where"].startswith(where))]
+    # the span drops one of its two ends alone
+    if case == "one end of the span":
+        kept.append(next(v for v in values if v["row"] == row))
+    print(f"datasheet: {case}, {len(values) - len(kept)} rows dropped")
+    build = make_build(tmp_path / "build", ["frontend_ss16"])
+    write_values(build, kept)
+    p = run_writer(build, "frontend_ss16")
+    assert p.returncode == 2
+    assert match in p.stderr and "Traceback" not in p.stderr
+
+
+@pytest.mark.parametrize("source, column, value", [
+    # the second greatest sample, sample 25
+    (f"greatest of values.csv row {MISMATCH_ROW} at vdd=3.3 sample 1 to 30", TT, "0.53833259"),
+    # ss at 3.6 V in the row of 3.0 V
+    (f"values.csv row {SUPPLY_ROW} at vdd=3.0", SS, "0.31302076"),
+    # the upper end of the span alone
+    (f"values.csv row {PAPER_ROW} at vdd=3.3, 3sigma of 30 samples", TT, "0.6180622484795142"),
+], ids=["second greatest sample", "other supply", "one end of the span"])
+def test_a_supply_or_mismatch_figure_that_is_not_its_source_fails(sheets, tmp_path, source, column, value):
+    path = plant(sheets / f"{full_name('frontend_ss16')}.md", tmp_path, source, column, value)
+    _, fails = check.Checker().sheet(path)
+    print(fails)
+    assert len(fails) == 1 and f"{column}: {value}, but the source gives" in fails[0]
+
+
+def test_a_supply_coefficient_that_is_not_the_rule_table_fails(sheets, tmp_path):
+    text = (sheets / f"{full_name('frontend_ss16')}.md").read_text()
+    old = "is 0.1607 V/V, `sv_frontend_ss16_v_per_v`"
+    assert old in text
+    path = tmp_path / f"{full_name('frontend_ss16')}.md"
+    path.write_text(text.replace(old, "is 0.16 V/V, `sv_frontend_ss16_v_per_v`"))
+    _, fails = check.Checker().sheet(path)
+    print(fails)
+    assert len(fails) == 1 and "sv_frontend_ss16_v_per_v is 0.16 V/V" in fails[0]
+
+
+def test_check_of_a_sample_missing_from_the_values_cannot_run(sheets, tmp_path):
+    sheet = sheets / f"{full_name('frontend_ss16')}.md"
+    values = tmp_path / "values.csv"
+    text = (CASES / "values.csv").read_text()
+    line = f"{MISMATCH_ROW},{TT} vdd=3.3 sample 30,"
+    assert line in text
+    values.write_text("".join(x for x in text.splitlines(keepends=True) if not x.startswith(line)))
+    path = tmp_path / sheet.name
+    path.write_text(sheet.read_text().replace(str(sheet.parent.parent / "build" / "signoff" / "edgetherm_hv" / "spec"
+                                                  / "values.csv"), str(values)))
+    assert str(values) in path.read_text()
+    with pytest.raises(check.CheckError, match=f"has no row {MISMATCH_ROW} at {TT} vdd=3.3 sample 30"):
+        check.Checker().sheet(path)

@@ -8,14 +8,24 @@ slew and load columns must be that entry's index values too. A corner with no Li
 and an entry of "none" must have no figure. The sheet's own cell is named in its title, and the index names
 one in each row's cell column.
 
-A frontend's bench figures name their source instead, a row of signoff's values.csv or a figure of the
-bench's log, and are compared with the files that the Sources table names for them.
+A frontend's bench figures name their source instead, and are compared with the files that the Sources
+table names for them. A source is one of these.
+
+    values.csv row NAME                                      the row's one value at the column's corner
+    values.csv row NAME at POINT                             the values at "CORNER POINT", such as vdd=3.0,
+                                                             two of them written as "LOW to HIGH"
+    greatest of values.csv row NAME at POINT sample 1 to N   the greatest of samples 1 to N at that point
+    command.log KEY                                          the bench log's line "KEY = number"
+
+A frontend's constants, written as "is VALUE UNIT, `KEY` in [SECTION] of `RULES`", are compared with the
+rule table entry that they name, and a sheet with bench figures must state at least one.
 """
 from __future__ import annotations
 
 import csv
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 from ..libread import Group, LibertyError, entry, read
@@ -25,7 +35,9 @@ ENTRY = "Liberty entry"
 NONE = "none"
 NO_LIBERTY = "no Liberty"
 SOURCE = re.compile(r"Liberty at (\S+)")
-BENCH_SOURCE = re.compile(r"values\.csv row (\w+)|command\.log (\w+)")
+BENCH_SOURCE = re.compile(r"(greatest of )?values\.csv row (\w+)(?: at (.+))?|command\.log (\w+)")
+SAMPLES = re.compile(r"(.+) sample 1 to (\d+)")
+CONSTANT = re.compile(r"is (\S+) (\S+), `(\w+)` in \[(\w+)\] of `([^`]+)`")
 VALUES = "bench figures with a row"
 LOGS = "bench figures with no row"
 TITLE = re.compile(r"# (\w+__\w+)\n")
@@ -69,18 +81,46 @@ def bench_sources(found: list[Table], sheet: Path) -> dict[str, str]:
     return out
 
 
-def read_values(path: Path) -> dict[tuple[str, str], float]:
-    """(row, corner) -> value of signoff's values.csv."""
+def read_values(path: Path) -> dict[tuple[str, str], list[float]]:
+    """(row, point) -> every value of signoff's values.csv at that point, in the file's order."""
     if not path.is_file():
         raise CheckError(f"{path}: no values file")
-    out = {}
+    out: dict[tuple[str, str], list[float]] = {}
     with open(path, newline="") as f:
         for k, row in enumerate(csv.DictReader(f), 2):
             try:
-                out[(row["row"], row["where"].split()[0])] = float(row["value"])
-            except (KeyError, AttributeError, IndexError, TypeError, ValueError):
+                out.setdefault((row["row"], row["where"]), []).append(float(row["value"]))
+            except (KeyError, TypeError, ValueError):
                 raise CheckError(f"{path}: cannot read line {k}") from None
     return out
+
+
+def at_point(values: dict, path: str, row: str, where: str) -> list[float]:
+    if (row, where) not in values:
+        raise CheckError(f"{path} has no row {row} at {where}")
+    return values[(row, where)]
+
+
+def at_corner(values: dict, path: str, row: str, corner: str) -> float:
+    """The one value of ROW at any point of CORNER."""
+    found = [v for (name, where), v in values.items() if name == row and where.split(" ", 1)[0] == corner]
+    if len(found) != 1 or len(found[0]) != 1:
+        raise CheckError(f"{path} has {sum(map(len, found)) or 'no'} values of {row} at {corner}, expected one")
+    return found[0][0]
+
+
+def read_constant(path: Path, section: str, key: str, unit: str) -> float:
+    """The number of a rule table entry such as {mv_per_c = -2.0283, why = ...}, whose key is UNIT's."""
+    if not path.is_file():
+        raise CheckError(f"{path}: no rule table")
+    try:
+        entry = tomllib.loads(path.read_text()).get(section, {}).get(key)
+    except tomllib.TOMLDecodeError as e:
+        raise CheckError(f"{path}: not a readable TOML file: {e}") from None
+    name = unit.lower().replace("/", "_per_")
+    if not isinstance(entry, dict) or not isinstance(entry.get(name), (int, float)):
+        raise CheckError(f"{path}: no entry {key} with a number {name} in [{section}]")
+    return float(entry[name])
 
 
 def read_log(path: Path, key: str) -> float:
@@ -156,28 +196,56 @@ class Checker:
         for k, row in enumerate(t.rows):
             source = row[t.column("source")]
             m = BENCH_SOURCE.fullmatch(source)
-            if not m:
+            if not m or (m[1] and not (m[3] and SAMPLES.fullmatch(m[3]))):
                 raise CheckError(f"{sheet} line {t.line + 2 + k}: cannot read the source {source!r}")
             for column, head in enumerate(t.header):
                 if head not in corners:
                     continue
                 where = f"{sheet} line {t.line + 2 + k}, {source} at {head}"
-                if m.group(1):
-                    if VALUES not in files:
-                        raise CheckError(f"{sheet}: its Sources name no values file")
-                    if files[VALUES] not in self.values:
-                        self.values[files[VALUES]] = read_values(Path(files[VALUES]))
-                    values = self.values[files[VALUES]]
-                    if (m.group(1), head) not in values:
-                        raise CheckError(f"{where}: {files[VALUES]} has no such row")
-                    want = values[(m.group(1), head)]
-                else:
+                if m[4]:
                     if LOGS not in files:
                         raise CheckError(f"{sheet}: its Sources name no bench log")
-                    want = read_log(Path(files[LOGS].replace("CORNER", head)), m.group(2))
+                    want = [read_log(Path(files[LOGS].replace("CORNER", head)), m[4])]
+                else:
+                    want = self.from_values(sheet, files, m, head, where)
+                got = [_number(text, where) for text in row[column].split(" to ")]
                 count += 1
-                if _number(row[column], where) != want:
-                    fails.append(f"{where}: {row[column]}, but the source gives {want:.8g}")
+                if got != want:
+                    fails.append(f"{where}: {row[column]}, but the source gives "
+                                 f"{' to '.join(f'{w:.8g}' for w in want)}")
+        return count, fails
+
+    def from_values(self, sheet: Path, files: dict[str, str], m: re.Match, corner: str, where: str) -> list[float]:
+        """The values of a values.csv source at CORNER, lowest first."""
+        if VALUES not in files:
+            raise CheckError(f"{sheet}: its Sources name no values file")
+        path = files[VALUES]
+        if path not in self.values:
+            self.values[path] = read_values(Path(path))
+        values = self.values[path]
+        try:
+            if m[1]:
+                point, samples = SAMPLES.fullmatch(m[3]).groups()
+                found = [at_point(values, path, m[2], f"{corner} {point} sample {n}")
+                         for n in range(1, int(samples) + 1)]
+                if any(len(f) != 1 for f in found):
+                    raise CheckError(f"{path} has a sample of {m[2]} at {corner} {point} with several values")
+                return [max(f[0] for f in found)]
+            if m[3]:
+                return sorted(at_point(values, path, m[2], f"{corner} {m[3]}"))
+            return [at_corner(values, path, m[2], corner)]
+        except CheckError as e:
+            raise CheckError(f"{where}: {e}") from None
+
+    def constants(self, sheet: Path, text: str) -> tuple[int, list[str]]:
+        """Constants compared and failures of the rule table constants that a sheet states."""
+        count, fails = 0, []
+        for m in CONSTANT.finditer(text):
+            value, unit, key, section, path = m.groups()
+            want = read_constant(Path(path), section, key, unit)
+            count += 1
+            if _number(value, f"{sheet}, {key}") != want:
+                fails.append(f"{sheet}: {key} is {value} {unit}, but {path} gives {want:.8g}")
         return count, fails
 
     def sheet(self, path: Path) -> tuple[int, list[str]]:
@@ -191,12 +259,13 @@ class Checker:
             raise CheckError(f"{path}: {e}") from None
         corners = liberty_sources(found, path)
         title = TITLE.match(text)
-        count, fails = 0, []
+        count, fails, benches = 0, [], 0
         for t in found:
             if "source" in t.header and any(h in corners for h in t.header):
                 n, f = self.bench(path, t, bench_sources(found, path), corners)
                 count += n
                 fails += f
+                benches += 1
             if ENTRY not in t.header:
                 continue
             columns = [h for h in t.header if corner_of(h, corners)]
@@ -215,7 +284,10 @@ class Checker:
                 fails += f
         if count == 0 and any(corners.values()):
             raise CheckError(f"{path}: its Sources name a Liberty but it holds no figure of a Liberty entry")
-        return count, fails
+        n, f = self.constants(path, text)
+        if benches and n == 0:
+            raise CheckError(f"{path}: it has bench figures but states no rule table constant")
+        return count + n, fails + f
 
 
 def main(argv=None) -> int:

@@ -20,8 +20,9 @@ from .verilog import SPECIFY_POINT
 
 # Every sheet is made from the built views, signoff's results and committed files, and names each file and
 # the command that writes it by path, never by commit or date, so that a rebuild from the same files gives
-# the same bytes. Each figure taken from a Liberty names its entry in the libread.ENTRY
-# form, and `python -m edgetherm_hvgen.checks.datasheet` reads it back.
+# the same bytes. Each figure taken from a Liberty names its entry in the libread.ENTRY form, each bench
+# figure its values.csv row and point or its log line, and each frontend constant its rule table key, and
+# `python -m edgetherm_hvgen.checks.datasheet` reads every one back.
 
 WRITER = "edgetherm_hvgen/write/datasheet.py"
 COMMAND = "make datasheets"
@@ -48,6 +49,17 @@ BENCH_FIGURES = (("slope_mv_per_c", "slope", "mV/C"), ("r2", "R2", ""), ("nonlin
                  ("residual_c", "residual after the 27 C trim", "C"), ("vsample_27_v", "V_SENSOR at 27 C", "V"),
                  ("deselected_current_pa", "deselected current", "pA"))
 BENCH_LOG = "command.log"
+
+# the figures of the supply rows, at each VPWR other than the trim supply: key, name and unit
+SUPPLY_FIGURES = (("residual_supply_c", "residual after the trim and supply correction", "C"),)
+
+# each statistic of a sample row that a sheet gives: its name and the count of values that signoff writes
+# to values.csv for it. 3sigma is a span about the mean, so values.csv gives its two ends.
+STATISTICS = {"3sigma": ("mean - 3 sigma to mean + 3 sigma", 2)}
+
+# a point of values.csv as signoff spells it, such as "tt_025C_3v30 vdd=3.0", "tt_025C_3v30 vdd=3.3 sample 7"
+# or "tt_025C_3v30 vdd=3.3, 3sigma of 30 samples"
+WHERE = re.compile(r"(\S+) vdd=([^\s,]+)(?: sample (\d+))?(?:, (\S+) of (\d+) samples)?")
 
 TIMING = (("cell_rise", "delay, {out} rising"), ("cell_fall", "delay, {out} falling"),
           ("rise_transition", "transition, {out} rising"), ("fall_transition", "transition, {out} falling"))
@@ -190,6 +202,7 @@ class Release:
     goals: dict[str, float]             # figure -> max
     benches: dict[str, str]             # cell -> bench
     name: str
+    typical: list[str]                  # the corners of process tt, where signoff runs the sample rows
 
 
 def _toml(path: Path) -> dict:
@@ -213,6 +226,7 @@ def read_release(src: Sources) -> Release:
     corners = [c["name"] for c in data.get("corner", [])]
     if not corners:
         raise DatasheetError(f"{limits}: no corner")
+    typical = [c["name"] for c in data.get("corner", []) if c.get("process") == "tt"]
     goals = {}
     for goal in data.get("goal", []):
         if "max" not in goal:
@@ -231,7 +245,7 @@ def read_release(src: Sources) -> Release:
             raise DatasheetError(f"{e}; make lib writes it") from None
     benches = {b["cell"].removeprefix(f"{LIBRARY}__"): b["name"] for b in config.get("bench", [])}
     return Release(corners, libs, lib_paths, limits, data.get("spec", []), goals, benches,
-                   config.get("name", src.config.stem))
+                   config.get("name", src.config.stem), typical)
 
 
 def lib_cell(release: Release, corner: str, cell: str) -> Group:
@@ -245,8 +259,9 @@ def values_path(src: Sources, release: Release) -> Path:
     return src.build / "signoff" / release.name / "spec" / "values.csv"
 
 
-def read_values(path: Path) -> dict[tuple[str, str], tuple[str, str]]:
-    """(row, where) -> (value as written, unit) of signoff's values.csv."""
+def read_values(path: Path) -> dict[tuple[str, str], list[tuple[str, str]]]:
+    """(row, where) -> every (value as written, unit) of signoff's values.csv, in the file's order. A point
+    of a statistic may hold two values."""
     if not path.is_file():
         raise DatasheetError(f"{path}: no values file; signoff run signoff/edgetherm_hv.toml writes it")
     out = {}
@@ -259,7 +274,7 @@ def read_values(path: Path) -> dict[tuple[str, str], tuple[str, str]]:
                 float(row["value"])
             except (TypeError, ValueError):
                 raise DatasheetError(f"{path}: line {k}: {row['value']!r} is not a number") from None
-            out[(row["row"], row["where"])] = (row["value"], row["unit"])
+            out.setdefault((row["row"], row["where"]), []).append((row["value"], row["unit"]))
     return out
 
 
@@ -626,47 +641,234 @@ def _limit(row: dict) -> str:
     return f"at least {low:g}" if low is not None else f"at most {high:g}"
 
 
-def bench_rows(cell: str, release: Release, src: Sources, values: dict) -> tuple[list[list[str]], float]:
-    """The bench figures of a frontend at each corner, with their sources and limits, and the supply of the
-    bench's rows."""
+def row_limit(row: dict) -> str:
+    return f"{_limit(row)} (stretch)" if row.get("stretch") else _limit(row)
+
+
+@dataclass(frozen=True)
+class BenchRows:
+    """The spec rows of a frontend's bench, by the table of the sheet that gives them."""
+    bench: str
+    main: list[dict]        # one vdd and no samples, the trim supply
+    supply: list[dict]      # a list of vdd
+    mismatch: list[dict]    # samples, at the typical corner
+    vdd: float              # the trim supply
+
+
+def bench_spec_rows(cell: str, release: Release, src: Sources) -> BenchRows:
+    """The spec rows of CELL's bench, each in exactly one table."""
     bench = release.benches.get(cell)
     if bench is None:
         raise DatasheetError(f"{src.config}: no bench of {full_name(cell)}")
-    rows_of = [s for s in release.specs if s.get("figure", "").startswith(f"{bench}.")]
-    binding = [s for s in rows_of if not s.get("stretch")]
-    supplies = {s.get("at", {}).get("vdd") for s in binding}
-    if len(supplies) != 1 or None in supplies:
-        raise DatasheetError(f"{full_name(cell)}: the rows of bench {bench} give the supplies {supplies}, expected one")
-    vdd = supplies.pop()
-    rows = []
+    main, supply, mismatch = [], [], []
+    for s in release.specs:
+        if not s.get("figure", "").startswith(f"{bench}."):
+            continue
+        at = s.get("at", {})
+        if set(at) != {"vdd"}:
+            raise DatasheetError(f"{release.limits}: the row {s['name']} sets {sorted(at)} in its at, and a "
+                                 "frontend sheet takes vdd alone")
+        several = isinstance(at["vdd"], list)
+        if s.get("samples") and several:
+            raise DatasheetError(f"{release.limits}: the row {s['name']} has samples at several supplies")
+        if s.get("samples"):
+            mismatch.append(s)
+        elif several:
+            supply.append(s)
+        else:
+            main.append(s)
+    supplies = {s["at"]["vdd"] for s in main}
+    if len(supplies) != 1:
+        raise DatasheetError(f"{full_name(cell)}: the rows of bench {bench} with one vdd and no samples give the "
+                             f"supplies {sorted(supplies)}, expected one")
+    if not supply or not mismatch:
+        raise DatasheetError(f"{release.limits}: bench {bench} has {len(supply)} rows at several supplies and "
+                             f"{len(mismatch)} rows with samples, expected at least one of each")
+    return BenchRows(bench, main, supply, mismatch, supplies.pop())
+
+
+@dataclass(frozen=True)
+class Point:
+    """One point of a row in values.csv, with its values as written."""
+    corner: str
+    vdd: float
+    sample: int | None
+    statistic: str | None
+    count: int | None           # the samples of a statistic
+    where: str                  # as signoff spells it
+    values: tuple[str, ...]
+
+    @property
+    def spelled(self) -> str:
+        """The point without its corner, as a sheet's source names it."""
+        return self.where.split(" ", 1)[1]
+
+
+def row_points(values: dict, path: Path, row: str, unit: str) -> list[Point]:
+    """Every point of ROW in values.csv, whose values must be in UNIT."""
+    found = []
+    for (name, where), entries in values.items():
+        if name != row:
+            continue
+        m = WHERE.fullmatch(where)
+        try:
+            vdd = float(m[2]) if m else None
+        except ValueError:
+            vdd = None
+        if vdd is None:
+            raise DatasheetError(f"{path}: cannot read the point {where!r} of {row}")
+        units = sorted({u for _, u in entries})
+        if units != [unit]:
+            raise DatasheetError(f"{path}: {row} at {where} in {units}, not {unit!r}")
+        found.append(Point(m[1], vdd, int(m[3]) if m[3] else None, m[4], int(m[5]) if m[5] else None, where,
+                           tuple(v for v, _ in entries)))
+    if not found:
+        raise DatasheetError(f"{path}: no row {row}; signoff run signoff/edgetherm_hv.toml writes it")
+    return found
+
+
+def one_point(found: list[Point], path: Path, row: str, corner: str, vdd: float,
+              statistic: str | None = None) -> Point:
+    """The one point of ROW at CORNER and VDD, outside any sample, or of STATISTIC."""
+    match = [p for p in found if (p.corner, p.vdd, p.sample, p.statistic) == (corner, vdd, None, statistic)]
+    label = f"{corner} vdd={vdd:g}" + (f", {statistic}" if statistic else "")
+    if len(match) != 1:
+        raise DatasheetError(f"{path}: {len(match) or 'no'} points of {row} at {label}, expected one")
+    return match[0]
+
+
+def one_value(p: Point, path: Path, row: str) -> str:
+    if len(p.values) != 1:
+        raise DatasheetError(f"{path}: {len(p.values)} values of {row} at {p.where}, expected one")
+    return p.values[0]
+
+
+def sample_points(found: list[Point], path: Path, row: str, corner: str, vdd: float, count: int) -> list[Point]:
+    """The points of samples 1 to COUNT of ROW at CORNER and VDD, each with one value."""
+    by_sample: dict[int, Point] = {}
+    for p in found:
+        if (p.corner, p.vdd, p.statistic) != (corner, vdd, None) or p.sample is None:
+            continue
+        if p.sample in by_sample or not 1 <= p.sample <= count:
+            raise DatasheetError(f"{path}: {row} has a second or an extra sample {p.sample} at {p.where}, "
+                                 f"expected samples 1 to {count}")
+        one_value(p, path, row)
+        by_sample[p.sample] = p
+    missing = [str(k) for k in range(1, count + 1) if k not in by_sample]
+    if missing:
+        raise DatasheetError(f"{path}: {row} at {corner} vdd={vdd:g} has no sample {', '.join(missing)}, "
+                             f"expected samples 1 to {count}")
+    points = [by_sample[k] for k in range(1, count + 1)]
+    spelled = {p.spelled.rsplit(" sample ", 1)[0] for p in points}
+    if len(spelled) != 1:
+        raise DatasheetError(f"{path}: the samples of {row} name their point as {sorted(spelled)}")
+    return points
+
+
+def figure_name(row: dict, figures: tuple, release: Release) -> tuple[str, str]:
+    """The name and unit of the figure of a spec row, from FIGURES."""
+    key = row["figure"].split(".", 1)[1]
+    names = {k: (name, unit) for k, name, unit in figures}
+    if key not in names:
+        raise DatasheetError(f"{release.limits}: the row {row['name']} gives {row['figure']}, which its table "
+                             "of a frontend sheet does not name")
+    return names[key]
+
+
+def sensor_rows(cell: str, rows: BenchRows, release: Release, src: Sources, values: dict) -> list[list[str]]:
+    """The bench figures of a frontend at the trim supply at each corner, with their sources and limits."""
+    path = values_path(src, release)
+
+    # refuse a row that no figure names
+    for s in rows.main:
+        figure_name(s, BENCH_FIGURES, release)
+
+    out = []
     for key, name, unit in BENCH_FIGURES:
-        figure = f"{bench}.{key}"
-        bound = [s for s in binding if s["figure"] == figure]
-        stretch = [s for s in rows_of if s["figure"] == figure and s.get("stretch")]
+        figure = f"{rows.bench}.{key}"
+        bound = [s for s in rows.main if s["figure"] == figure and not s.get("stretch")]
+        stretch = [s for s in rows.main if s["figure"] == figure and s.get("stretch")]
         if len(bound) > 1:
             raise DatasheetError(f"{full_name(cell)}: {len(bound)} binding rows of {figure}")
+        found = row_points(values, path, bound[0]["name"], unit) if bound else []
         cells = []
         for corner in release.corners:
             if bound:
-                where = f"{corner} vdd={vdd:g}"
-                if (bound[0]["name"], where) not in values:
-                    raise DatasheetError(f"{values_path(src, release)}: no row {bound[0]['name']} at {where}")
-                value, got = values[(bound[0]["name"], where)]
-                if got != unit:
-                    raise DatasheetError(f"{values_path(src, release)}: {bound[0]['name']} in {got!r}, not {unit!r}")
-                cells.append(value)
+                cells.append(one_value(one_point(found, path, bound[0]["name"], corner, rows.vdd), path,
+                                       bound[0]["name"]))
             else:
-                cells.append(read_log(bench_log(src, release, bench, corner, vdd), key))
+                cells.append(read_log(bench_log(src, release, rows.bench, corner, rows.vdd), key))
         source = f"values.csv row {bound[0]['name']}" if bound else f"{BENCH_LOG} {key}"
         limit = _limit(bound[0]) if bound else NONE
         if stretch:
             limit += "".join(f" (stretch {_limit(s)}, row {s['name']})" for s in stretch)
-        rows.append([name, unit, source, *cells, limit])
-    return rows, vdd
+        out.append([name, unit, source, *cells, limit])
+    return out
+
+
+def supply_rows(rows: BenchRows, release: Release, src: Sources, values: dict) -> list[list[str]]:
+    """The figures of the supply rows at each of their supplies and each corner."""
+    path = values_path(src, release)
+    out = []
+    for s in rows.supply:
+        name, unit = figure_name(s, SUPPLY_FIGURES, release)
+        found = row_points(values, path, s["name"], unit)
+        for vdd in s["at"]["vdd"]:
+            points = [one_point(found, path, s["name"], corner, vdd) for corner in release.corners]
+            spelled = {p.spelled for p in points}
+            if len(spelled) != 1:
+                raise DatasheetError(f"{path}: {s['name']} names its point at VPWR {vdd:g} V as {sorted(spelled)}")
+            point = spelled.pop()
+            out.append([name, point.removeprefix("vdd="), unit, f"values.csv row {s['name']} at {point}",
+                        *(one_value(p, path, s["name"]) for p in points), row_limit(s)])
+    return out
+
+
+def mismatch_rows(rows: BenchRows, release: Release, src: Sources, values: dict) -> list[list[str]]:
+    """The greatest sample or the statistic of each row with samples, at each typical corner."""
+    path = values_path(src, release)
+    if not release.typical:
+        raise DatasheetError(f"{release.limits}: no corner of process tt, where signoff runs the rows with samples")
+    out = []
+    for s in rows.mismatch:
+        name, unit = figure_name(s, BENCH_FIGURES, release)
+        found = row_points(values, path, s["name"], unit)
+        count, vdd, statistic = int(s["samples"]), s["at"]["vdd"], s.get("statistic")
+        if statistic is not None and statistic not in STATISTICS:
+            raise DatasheetError(f"{release.limits}: the row {s['name']} takes the statistic {statistic}, which "
+                                 "a frontend sheet does not give")
+        cells, sources = [], set()
+        for corner in release.typical:
+            if statistic is None:
+                # compare the samples by value
+                points = sample_points(found, path, s["name"], corner, vdd, count)
+                cells.append(max((p.values[0] for p in points), key=float))
+                sources.add(f"greatest of values.csv row {s['name']} at "
+                            f"{points[0].spelled.rsplit(' sample ', 1)[0]} sample 1 to {count}")
+                continue
+            label, written = STATISTICS[statistic]
+            p = one_point(found, path, s["name"], corner, vdd, statistic)
+            if p.count != count or len(p.values) != written:
+                raise DatasheetError(f"{path}: {s['name']} at {p.where} gives {len(p.values)} values, expected "
+                                     f"{written} over {count} samples")
+            cells.append(" to ".join(sorted(p.values, key=float)))
+            sources.add(f"values.csv row {s['name']} at {p.spelled}")
+        if len(sources) != 1:
+            raise DatasheetError(f"{path}: {s['name']} names its points as {sorted(sources)} over the corners")
+        what = f"greatest of {count} samples" if statistic is None else f"{STATISTICS[statistic][0]} of {count} samples"
+        out.append([f"{name}, {what}", unit, sources.pop(), *cells, row_limit(s)])
+    return out
 
 
 def bench_log(src: Sources, release: Release, bench: str, corner: str, vdd: float) -> Path:
     return src.build / "signoff" / release.name / "spec" / bench / f"{corner}_vdd_{vdd:g}" / BENCH_LOG
+
+
+def rule_constant(r: Rules, src: Sources, key: str) -> float:
+    try:
+        return r.frontend(key)
+    except (KeyError, ValueError) as e:
+        raise DatasheetError(f"{src.rules}: {e}") from None
 
 
 def frontend_sheet(cell: str, release: Release, src: Sources, r: Rules, out_dir: Path,
@@ -679,12 +881,13 @@ def frontend_sheet(cell: str, release: Release, src: Sources, r: Rules, out_dir:
     if len(sensor) != 1 or not analog:
         raise DatasheetError(f"{src.view('cdl', cell)}: {len(sensor)} devices on an analog port, expected one (P1)")
     p1 = sensor[0]
-    key = f"tc_{cell}_mv_per_c"
-    try:
-        tc = r.frontend(key)
-    except (KeyError, ValueError) as e:
-        raise DatasheetError(f"{src.rules}: {e}") from None
-    rows, vdd = bench_rows(cell, release, src, values)
+    tc_key, sv_key = f"tc_{cell}_mv_per_c", f"sv_{cell}_v_per_v"
+    tc, sv = rule_constant(r, src, tc_key), rule_constant(r, src, sv_key)
+    rows = bench_spec_rows(cell, release, src)
+    vdd = rows.vdd
+    sensor_table = sensor_rows(cell, rows, release, src, values)
+    supply_table = supply_rows(rows, release, src, values)
+    mismatch_table = mismatch_rows(rows, release, src, values)
     function = f"thermal-sensor frontend, P1 of {p1.m} fingers"
     lines = head(cell)
     lines += [f"{full_name(cell)} is a thermal-sensor frontend of {sites(macro, r, cell)} sites. Its P1, device "
@@ -701,28 +904,44 @@ def frontend_sheet(cell: str, release: Release, src: Sources, r: Rules, out_dir:
     lines += ["## Devices", "", *devices_table(devices), ""]
     plot = STUDY_PLOTS.get(cell)
     lines += ["## Sensor figures", "",
-              f"The stated TC of {cell} is {num(tc)} mV/C, `{key}` in [frontend] of {in_code(src.rules)}. A "
-              "readout trims each instance at 27 C with it. The bench runs at VPWR "
+              f"The stated TC of {cell} is {num(tc)} mV/C, `{tc_key}` in [frontend] of {in_code(src.rules)}. A "
+              f"readout trims each instance at 27 C and VPWR {vdd:g} V with it. The bench runs at VPWR "
               f"{vdd:g} V at every corner, with the corner's process models, and sweeps 0 to 100 C itself. The "
               "residual is the worst error over 0 to 100 C after the 27 C trim with the stated TC. The "
               "deselected current is signed, positive when it charges V_SENSOR.", "",
               f"The spec rows are in {in_code(release.limits)}. A figure with no row is read from the bench's "
               "log.", ""]
-    lines += table(["figure", "unit", "source", *release.corners, "limit"], rows) + [""]
+    lines += table(["figure", "unit", "source", *release.corners, "limit"], sensor_table) + [""]
     if plot:
         lines += [f"The study plot of V_SENSOR against temperature is [{Path(plot).name}]({plot}).", ""]
     lines += ["The stated TC belongs to the bench's t_sample alone, because P1's slope moves with the sampling "
               f"time. The linear window study, [{Path(WINDOW_STUDY).name}]({WINDOW_STUDY}), gives the range of "
               "t_sample over which the nonlinearity stays within its limit, and the TC that a readout must store "
               "at each t_sample.", ""]
+    supplies = sorted({row[1] for row in supply_table}, key=float)
+    lines += ["## Supply", "",
+              f"The supply coefficient of {cell} is {num(sv)} V/V, `{sv_key}` in [frontend] of "
+              f"{in_code(src.rules)}. P1's body is on VPWR, so V_SENSOR follows VPWR. A readout measures VPWR "
+              f"and corrects the reading with the coefficient, as T = 27 + (V - V27 - SV x (VPWR - {vdd:g})) / TC, "
+              f"where V27 is the trim at 27 C and VPWR {vdd:g} V. The bench runs at VPWR "
+              f"{' and '.join(supplies)} V at every corner and takes V27 from its own run at {vdd:g} V. The "
+              "residual is the worst error over 0 to 100 C after the trim and the correction.", ""]
+    lines += table(["figure", "VPWR, V", "unit", "source", *release.corners, "limit"], supply_table) + [""]
+    counts = sorted({int(s["samples"]) for s in rows.mismatch})
+    lines += ["## Mismatch", "",
+              f"The rows with samples run the bench with {' and '.join(map(str, counts))} mismatch samples at "
+              f"{' and '.join(release.typical)} alone, and each sample is trimmed at 27 C with the stated TC. Every "
+              "sample must hold its row's limit, so the table gives the greatest. A stretch row's statistic is "
+              "given as values.csv gives it, and 3 sigma as the two ends of its span about the mean.", ""]
+    lines += table(["figure", "unit", "source", *release.typical, "limit"], mismatch_table) + [""]
     lines += ["## Power", "", "Leakage is given for each input state, with V_SENSOR open.", ""]
     lines += leakage_table(release, cell) + [""]
-    logs = bench_log(src, release, release.benches[cell], "CORNER", vdd)
+    logs = bench_log(src, release, rows.bench, "CORNER", vdd)
     lines += sources_table(release, view_sources(src, release, cell) + [
         ["bench figures with a row", in_code(values_path(src, release)), "`signoff run signoff/edgetherm_hv.toml`"],
         ["bench figures with no row", in_code(logs), "the same run, bench `benches/frontend.py`"],
         ["limits", in_code(release.limits), "the project's spec rows"],
-        ["stated TC", in_code(src.rules), "the rule table"]])
+        ["stated TC and supply coefficient", in_code(src.rules), "the rule table"]])
     return "\n".join(lines), Summary(function)
 
 

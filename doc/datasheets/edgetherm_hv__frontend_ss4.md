@@ -41,7 +41,7 @@ Note that ff_n40C_3v60 has no Liberty in this release, so its column says "no Li
 
 ## Sensor figures
 
-The stated TC of frontend_ss4 is -1.8873 mV/C, `tc_frontend_ss4_mv_per_c` in [frontend] of `rules/sky130_hv.toml`. A readout trims each instance at 27 C with it. The bench runs at VPWR 3.3 V at every corner, with the corner's process models, and sweeps 0 to 100 C itself. The residual is the worst error over 0 to 100 C after the 27 C trim with the stated TC. The deselected current is signed, positive when it charges V_SENSOR.
+The stated TC of frontend_ss4 is -1.8873 mV/C, `tc_frontend_ss4_mv_per_c` in [frontend] of `rules/sky130_hv.toml`. A readout trims each instance at 27 C and VPWR 3.3 V with it. The bench runs at VPWR 3.3 V at every corner, with the corner's process models, and sweeps 0 to 100 C itself. The residual is the worst error over 0 to 100 C after the 27 C trim with the stated TC. The deselected current is signed, positive when it charges V_SENSOR.
 
 The spec rows are in `signoff/edgetherm_hv.limits.toml`. A figure with no row is read from the bench's log.
 
@@ -57,6 +57,24 @@ The spec rows are in `signoff/edgetherm_hv.limits.toml`. A figure with no row is
 The study plot of V_SENSOR against temperature is [frontend-types.png](../studies/frontend-types.png).
 
 The stated TC belongs to the bench's t_sample alone, because P1's slope moves with the sampling time. The linear window study, [linear-window.md](../studies/linear-window.md), gives the range of t_sample over which the nonlinearity stays within its limit, and the TC that a readout must store at each t_sample.
+
+## Supply
+
+The supply coefficient of frontend_ss4 is 0.16 V/V, `sv_frontend_ss4_v_per_v` in [frontend] of `rules/sky130_hv.toml`. P1's body is on VPWR, so V_SENSOR follows VPWR. A readout measures VPWR and corrects the reading with the coefficient, as T = 27 + (V - V27 - SV x (VPWR - 3.3)) / TC, where V27 is the trim at 27 C and VPWR 3.3 V. The bench runs at VPWR 3.0 and 3.6 V at every corner and takes V27 from its own run at 3.3 V. The residual is the worst error over 0 to 100 C after the trim and the correction.
+
+| figure | VPWR, V | unit | source | tt_025C_3v30 | ss_100C_3v00 | ff_n40C_3v60 | limit |
+|---|---|---|---|---|---|---|---|
+| residual after the trim and supply correction | 3.0 | C | values.csv row frontend_ss4_residual_supply_c at vdd=3.0 | 0.50553701 | 0.68727812 | 0.39161765 | at most 1.05 |
+| residual after the trim and supply correction | 3.6 | C | values.csv row frontend_ss4_residual_supply_c at vdd=3.6 | 0.4583797 | 0.36660838 | 0.78689133 | at most 1.05 |
+
+## Mismatch
+
+The rows with samples run the bench with 30 mismatch samples at tt_025C_3v30 alone, and each sample is trimmed at 27 C with the stated TC. Every sample must hold its row's limit, so the table gives the greatest. A stretch row's statistic is given as values.csv gives it, and 3 sigma as the two ends of its span about the mean.
+
+| figure | unit | source | tt_025C_3v30 | limit |
+|---|---|---|---|---|
+| residual after the 27 C trim, greatest of 30 samples | C | greatest of values.csv row frontend_ss4_residual_mismatch_c at vdd=3.3 sample 1 to 30 | 0.84612939 | at most 1.1 |
+| residual after the 27 C trim, mean - 3 sigma to mean + 3 sigma of 30 samples | C | values.csv row frontend_ss4_residual_mismatch_paper at vdd=3.3, 3sigma of 30 samples | -0.06239255718404996 to 0.8222788151840499 | at most 1.1 (stretch) |
 
 ## Power
 
@@ -81,4 +99,4 @@ Leakage is given for each input state, with V_SENSOR open.
 | bench figures with a row | `build/signoff/edgetherm_hv/spec/values.csv` | `signoff run signoff/edgetherm_hv.toml` |
 | bench figures with no row | `build/signoff/edgetherm_hv/spec/frontend_ss4/CORNER_vdd_3.3/command.log` | the same run, bench `benches/frontend.py` |
 | limits | `signoff/edgetherm_hv.limits.toml` | the project's spec rows |
-| stated TC | `rules/sky130_hv.toml` | the rule table |
+| stated TC and supply coefficient | `rules/sky130_hv.toml` | the rule table |
