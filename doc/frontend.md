@@ -192,7 +192,7 @@ says nothing about the drawn cell.
 | The cell's own p-tap and n-tap are strips on the rail lines, as in tap_1, and its diffusions keep the template's floor, ceiling and side inset. | The template check judges every cell by the same bands, and rows flip about either rail. | same |
 | V_SENSOR runs on its own full-height met2 strip at a fixed x, never on a rail. The template check enforces it. | Frontends stacked in a column join their V_SENSOR by abutment. | same |
 | P1 stands in one n-well island from `island_bottom` up to `nwell_bottom`, under psdm and clear of hvntm. Below `nwell_bottom` each side edge keeps `island_side_inset` and half of `island_space` from it. The template check enforces it. | Frontends mirrored about VGND, and frontends side by side in either flip, keep nwell.8 between their islands (review findings FL1 and FL2). | same |
-| A spec row trims each frontend at 27 C and VPWR 3.3 V with the stored TC and reads it at VPWR 3.0 V and 3.6 V with no new trim. It prints the worst residual in C. | Second review case 1 in doc/design_review.rst. | `plan:spec:residual_supply_c` |
+| The supply rows trim each frontend at 27 C and VPWR 3.3 V with the stated TC and read it at VPWR 3.0 V and 3.6 V with no new trim, corrected with the type's stored supply coefficient. They print the worst residual in C. | Second review case 1 in doc/design_review.rst. | none, both types have their rows |
 | The rule table stores one TC per frontend type. Each instance is trimmed at 27 C with its own type's TC. The bench and its spec rows run on frontend_ss16 and frontend_ss4. | Second review case 2 in doc/design_review.rst. | none, both types have their rows |
 
 The probe figures behind the two cases come from run `second-review-probe` at tt, on the schematic fixture
