@@ -21,10 +21,10 @@
 #                        doc/studies/frontend-mc.md and its histogram from them, never part of make test
 #   make kit-context     our characteriser on the kit's nearest sky130_fd_sc_hd cells, for information only;
 #                        writes doc/kit-context.md and is never part of make test
-#   make block           the central select block through the OpenROAD flow in $FLOW_HOME, into build/block/central,
-#                        with the flow's output in flow.log there; SHIELD=0 leaves the tracks beside V_SENSOR
-#                        to the router
-#   make block-picture   doc/central-select.png from the routed block
+#   make block           the central select block and both routings of the sensor select block through the
+#                        OpenROAD flow in $FLOW_HOME, into build/block/central, shielded and unshielded, with
+#                        the flow's output in flow.log in each, then V_SENSOR's coupling table of both routings
+#   make block-picture   doc/central-select.png and doc/sensor-select-*.png from the routed blocks
 #
 # Everything is written under build/. Python runs in .venv, made from pyproject.toml's pinned versions.
 
@@ -162,28 +162,36 @@ pending:
 test: unit template-check specify-check hand-check frontend-hand block signoff-library datasheet-check pending
 	@echo "[$@ end $$(date -u +%T)]"
 
-# run the flow on the central select block, with V_SENSOR shielded. The flow's output goes to
-# build/block/central/flow.log, and the runner prints one line a step with its time, or the log's last
-# 40 lines when the flow fails.
+# run the flow on the central select block, with V_SENSOR shielded, then on the sensor select block with
+# SHIELD=1 and SHIELD=0, each into its own folder under build/block. The flow's output goes to flow.log in
+# that folder, and the runner prints one line a step with its time, or the log's last 40 lines when the
+# flow fails. The coupling table of both routings goes to build/block/coupling.md.
 # The cores are counted without OMP_NUM_THREADS, which nproc obeys and which is 1 here for ngspice.
-BLOCK_DIR   := $(abspath $(BUILD)/block/central)
+BLOCK_DIR   := $(abspath $(BUILD)/block)
 BLOCK_CORES := $(shell env -u OMP_NUM_THREADS nproc)
-SHIELD      ?= 1
-ORFS_ARGS    = DESIGN_CONFIG=$(abspath flow/central_select/config.mk) WORK_HOME=$(BLOCK_DIR) \
-               RESULTS_DIR=$(BLOCK_DIR) LOG_DIR=$(BLOCK_DIR)/logs REPORTS_DIR=$(BLOCK_DIR)/reports \
-               OBJECTS_DIR=$(BLOCK_DIR)/objects SHIELD=$(SHIELD) NUM_CORES=$(BLOCK_CORES)
 # The flow is called through FLOW_MAKE, so that make -n prints the call and does not dry-run the flow,
 # which reads the built Liberty while it parses.
 FLOW_MAKE    = $(MAKE) --no-print-directory --file=$(FLOW_HOME)/Makefile
+# one flow run: $(call FLOW_RUN,design folder under flow/,results folder under build/block/,SHIELD)
+FLOW_RUN     = $(PY) flow/run_flow.py --dir $(BLOCK_DIR)/$(2) -- $(FLOW_MAKE) \
+               DESIGN_CONFIG=$(abspath flow/$(1)/config.mk) WORK_HOME=$(BLOCK_DIR)/$(2) \
+               RESULTS_DIR=$(BLOCK_DIR)/$(2) LOG_DIR=$(BLOCK_DIR)/$(2)/logs REPORTS_DIR=$(BLOCK_DIR)/$(2)/reports \
+               OBJECTS_DIR=$(BLOCK_DIR)/$(2)/objects SHIELD=$(3) NUM_CORES=$(BLOCK_CORES) finish
 
 block: lib
 	$(STAMP)
-	$(PY) flow/run_flow.py --dir $(BLOCK_DIR) -- $(FLOW_MAKE) $(ORFS_ARGS) finish
+	$(call FLOW_RUN,central_select,central,1)
+	$(call FLOW_RUN,sensor_select,shielded,1)
+	$(call FLOW_RUN,sensor_select,unshielded,0)
+	$(PY) flow/sensor_select/coupling.py --shielded $(BUILD)/block/shielded/sensor_line.spef \
+	  --unshielded $(BUILD)/block/unshielded/sensor_line.spef --out $(BUILD)/block/coupling.md
 
-# draw the routed block with its V_SENSOR column into doc/central-select.png
+# draw each routed block with its V_SENSOR column
 block-picture: $(VENV)/.stamp
 	$(STAMP)
 	$(PY) flow/central_select/picture.py $(BUILD)/block/central/6_final.gds doc/central-select.png
+	$(PY) flow/central_select/picture.py $(BUILD)/block/shielded/6_final.gds doc/sensor-select-shielded.png
+	$(PY) flow/central_select/picture.py $(BUILD)/block/unshielded/6_final.gds doc/sensor-select-unshielded.png
 
 # run the four signoff sim calls of the frontend supply and mismatch study, then write its page and histogram.
 # MC_RUN names the run on the page. matplotlib, the optional plot dependency, is installed when it is missing.

@@ -108,6 +108,21 @@ def test_make_test_routes_the_block_before_the_central_signoff():
     assert out.index("/Makefile DESIGN_CONFIG=") < out.index("signoff run signoff/central.toml")
 
 
+def test_make_block_routes_three_blocks_each_into_its_own_folder_then_the_coupling_table():
+    out = dry("block")
+    runs = [line for line in out.splitlines() if "flow/run_flow.py" in line]
+    print("\n".join(runs))
+    expected = [("central_select", "central", "1"), ("sensor_select", "shielded", "1"),
+                ("sensor_select", "unshielded", "0")]
+    assert len(runs) == len(expected)
+    for line, (design, folder, shield) in zip(runs, expected):
+        assert f"--dir {ROOT}/build/block/{folder} -- " in line
+        assert f"DESIGN_CONFIG={ROOT}/flow/{design}/config.mk" in line
+        assert f"RESULTS_DIR={ROOT}/build/block/{folder} " in line and f" SHIELD={shield} " in line
+    table = out.index("flow/sensor_select/coupling.py --shielded build/block/shielded/sensor_line.spef")
+    assert all(out.index(line) < table for line in runs)
+
+
 def test_central_liberty_holds_exactly_the_cells_of_central_toml():
     import tomllib
     cells = tomllib.loads((ROOT / "signoff" / "central.toml").read_text())["library"]["cells"]
@@ -136,9 +151,12 @@ def filler(tmp_path: Path, design: Path | None, *overrides: str) -> str:
 
 def test_platform_fills_with_fill_1_and_the_central_block_with_tap_1(tmp_path):
     central = ROOT / "flow" / "central_select" / "config.mk"
+    sensor = ROOT / "flow" / "sensor_select" / "config.mk"
     found = {"a design of its own": filler(tmp_path, None), "central select": filler(tmp_path, central),
-             "central select, FILL_CELLS given": filler(tmp_path, central, "FILL_CELLS=edgetherm_hv__fill_1")}
+             "central select, FILL_CELLS given": filler(tmp_path, central, "FILL_CELLS=edgetherm_hv__fill_1"),
+             "sensor select": filler(tmp_path, sensor)}
     for design, cell in found.items():
         print(f"filler of {design}: {cell}")
     assert found == {"a design of its own": "edgetherm_hv__fill_1", "central select": "edgetherm_hv__tap_1",
-                     "central select, FILL_CELLS given": "edgetherm_hv__fill_1"}
+                     "central select, FILL_CELLS given": "edgetherm_hv__fill_1",
+                     "sensor select": "edgetherm_hv__fill_1"}

@@ -1,8 +1,8 @@
 # Keep the hand netlist
 #
 # Marks every instance and net dont_touch before the floorplan, so that dead-logic removal, buffer
-# removal and repair leave central_select.v as written. The frontends drive no output port, so dead-logic
-# removal would otherwise take them out.
+# removal and repair leave the block's hand netlist as written. The frontends drive no output port, so
+# dead-logic removal would otherwise take them out.
 #
 # global_connect skips a dont_touch instance, so the supplies are connected here first, by the rules of
 # the platform's pdn.tcl.

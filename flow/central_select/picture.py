@@ -1,8 +1,8 @@
-"""Central select picture.
+"""Select block picture.
 
-Writes a PNG of the routed central select block with the V_SENSOR column, its VGND shields and the
-lead to the pin emphasised on met2. Run it with $PYTHON_EXE or the repository's .venv, which both hold
-klayout:
+Writes a PNG of a routed select block, the central one or a routing of the sensor select block, with the
+V_SENSOR column, its VGND shields and the lead to the pin emphasised on met2. Run it with $PYTHON_EXE or
+the repository's .venv, which both hold klayout:
 
     python flow/central_select/picture.py build/block/central/6_final.gds doc/central-select.png
 """

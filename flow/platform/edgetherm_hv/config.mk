@@ -35,7 +35,8 @@ export TAPCELL_TCL ?= $(PLATFORM_DIR)/tapcell.tcl
 export FILL_CELLS ?= edgetherm_hv__fill_1
 
 # leave out the tie-cell repair
-# The library has no tie cell until conb_1 is drawn, so a netlist on this platform must hold no constant.
+# The blocks on this platform keep their hand netlists as written, so a netlist holds no constant, and
+# a block ties an unused input through a conb_1 instance of its own.
 export SKIP_REPAIR_TIE_FANOUT = 1
 export MIN_BUF_CELL_AND_PORTS = edgetherm_hv__buf_2 A X
 

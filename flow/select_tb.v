@@ -1,10 +1,15 @@
-// Central select decoder testbench
+// Select decoder testbench
 //
-// Applies every value of EN and A[2:0] and compares the SEL inputs of the eight frontends with the table
-// in central_select.v. It prints one line a vector and ends with $fatal on any mismatch.
+// Applies every value of EN and A[2:0] to the select block that the macro BLOCK names, central_select or
+// sensor_select, and compares the SEL inputs of its eight frontends with the table in the block's
+// netlist, which both blocks share. It prints one line a vector and ends with $fatal on any mismatch.
+// Without BLOCK it does not compile.
+//
+//   iverilog -g2012 -DBLOCK=sensor_select flow/select_tb.v flow/sensor_select/sensor_select.v CELLS...
 
 `timescale 1ns / 1ps
-module central_select_tb;
+
+module select_tb;
   reg  [2:0] a;
   reg        en;
   wire       v_sensor;
@@ -13,7 +18,7 @@ module central_select_tb;
   integer    vector;
   integer    errors;
 
-  central_select dut (.A(a), .EN(en), .V_SENSOR(v_sensor));
+  `BLOCK dut (.A(a), .EN(en), .V_SENSOR(v_sensor));
 
   // read each frontend's own SEL pin
   assign sel = {dut.frontend7.SEL, dut.frontend6.SEL, dut.frontend5.SEL, dut.frontend4.SEL,
@@ -37,8 +42,8 @@ module central_select_tb;
 
     // report the verdict
     if (errors != 0)
-      $fatal(1, "central_select: %0d of 16 vectors failed", errors);
-    $display("central_select: 16 vectors, 0 failed");
+      $fatal(1, "select decoder: %0d of 16 vectors failed", errors);
+    $display("select decoder: 16 vectors, 0 failed");
     $finish;
   end
 endmodule

@@ -119,8 +119,9 @@ this slew its B is faster, and a21oi_1's A2 and A1 behave alike (`edgetherm_hvge
 
 The central select block places eight frontend_ss16 cells on one shielded V_SENSOR line with a decoder
 of inv_1, buf_2 and a21oi_1 and routes it on the library's own OpenROAD platform
-(`doc/central-select.md`). `doc/studies/frontend-ss16.md` gives the frontend's
-slope, linearity and residual at each corner.
+(`doc/central-select.md`). The sensor select block uses every row cell, with six frontend_ss16 and two
+frontend_ss4 cells, and is routed twice, with V_SENSOR shielded and unshielded (`doc/sensor-select.md`).
+`doc/studies/frontend-ss16.md` gives the frontend's slope, linearity and residual at each corner.
 
 ## Commands
 
@@ -148,8 +149,8 @@ datasheets, reads every figure back from its source and compares the sheets with
 | `make hand-check` | compares inv_1's Liberty, frontend_ss16's capacitances and leakage, and conb_1's leakage with the hand calculations and second simulations in benches/hand, and the stronger cells' input capacitance with inv_1's by gate area (`doc/hand-checks.md`) |
 | `make frontend-hand` | compares the frontend bench with its second simulations and hand calculation at every corner, on the extracted frontend_ss16 (`doc/hand-checks.md`) |
 | `make kit-context` | runs the characteriser on the kit's nearest sky130_fd_sc_hd cells and writes `doc/kit-context.md`, for information only |
-| `make block` | places and routes the central select block with the OpenROAD-flow-scripts into `build/block/central` (`doc/central-select.md`) |
-| `make block-picture` | writes `doc/central-select.png` from the routed block |
+| `make block` | places and routes the central select block with the OpenROAD-flow-scripts into `build/block/central` (`doc/central-select.md`), and the sensor select block into `build/block/shielded` and `build/block/unshielded`, then writes V_SENSOR's coupling table to `build/block/coupling.md` (`doc/sensor-select.md`) |
+| `make block-picture` | writes `doc/central-select.png`, `doc/sensor-select-shielded.png` and `doc/sensor-select-unshielded.png` from the routed blocks |
 
 `make frontend-mc` is not built yet and fails with that message.
 Python runs in `.venv`, which the Makefile makes from the pinned versions in `pyproject.toml`.
@@ -198,7 +199,7 @@ and two conb_1, and all 256 inputs gave the RTL's outputs.
 | ngspice | the characteriser, and signoff |
 | netgen | run by signoff |
 | OpenROAD-flow-scripts (OpenROAD, Yosys), with `FLOW_HOME` set | `make block`, and Yosys with ABC for the synthesis test |
-| Icarus Verilog | the central select decoder's testbench, and the synthesis test |
+| Icarus Verilog | the select decoders' testbench, and the synthesis test |
 | make, python3 with venv | the build |
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands
@@ -207,14 +208,12 @@ in `signoff/pending`, and it is not a sign-off. The release is cut only when `si
 ## Reading signoff/pending
 
 Each row is one item, a key followed by its reason. The keys `NAME:CHECK` and `NAME:CHECK:ITEM`, with NAME
-`central` or `edgetherm_hv`, name signoff's items in the two configurations. For example,
-`edgetherm_hv:routed` stands there because the full block, flow/sensor_select with its shielded routing, is
-not built yet. Keys under `plan:` are the project's own, for parts of the library that no signoff item
-covers yet (the sensor select study with its coupling bench and hand calculation, and the later
-ring-oscillator pair with its cubic two-point fit). A reason that starts
-with `tool:` says what signoff was seen doing wrong, and what of the project's own stands in meanwhile. One
-row has such a reason, the frontend_ss16 area row, because signoff measures a spec row's area on the
-layout's bounding box.
+`central` or `edgetherm_hv`, name signoff's items in the two configurations. Keys under `plan:` are the
+project's own, for parts of the library that no signoff item covers yet (the sensor select study with its
+coupling bench and hand calculation, and the later ring-oscillator pair with its cubic two-point fit). A
+reason that starts with `tool:` says what signoff was seen doing wrong, and what of the project's own
+stands in meanwhile. One row has such a reason, `edgetherm_hv:spec:frontend_ss16_area`, because signoff
+measures a spec row's area on the layout's bounding box.
 
 ## Layout
 
@@ -226,12 +225,14 @@ layout's bounding box.
 | `views/cdl`, `views/lef`, `views/lib`, `views/verilog` | committed views, copies of build/ made by `make views` |
 | `doc/datasheets/` | committed datasheets, one a release cell with its layout picture, and their index `README.md`, copies of build/datasheets made by `make views` |
 | `tests/` | pytest, with the inputs written here in `tests/cases/` |
-| `doc/` | `design_review.rst` (review findings and cases, with the test or run that shows each fix holds), `characterisation.md`, `hand-checks.md`, `kit-context.md`, `template-check.md`, `frontend.md` (the frontend cells and their rules), `central-select.md` (the routed block), `datasheets.md` (how the datasheets are made), `ci-times.md`, `studies/` |
+| `doc/` | `design_review.rst` (review findings and cases, with the test or run that shows each fix holds), `characterisation.md`, `hand-checks.md`, `kit-context.md`, `template-check.md`, `frontend.md` (the frontend cells and their rules), `central-select.md` and `sensor-select.md` (the routed blocks), `datasheets.md` (how the datasheets are made), `ci-times.md`, `studies/` |
 | `benches/probes/` | plain ngspice decks of the second review probe |
 | `benches/hand/` | hand-written ngspice decks and hand calculations that pin inv_1's and frontend_ss16's Liberty figures and the frontend bench's figures, and their runners |
 | `benches/kit_context.py` | the script that writes `doc/kit-context.md` |
 | `benches/buf8_first_stage.py` | the sweep that sized buf_8's first stage |
 | `benches/frontend.py` | the frontend bench that signoff runs (`doc/frontend.md`), with `benches/plot_frontend.py` to plot its tables |
 | `flow/platform/edgetherm_hv/` | the OpenROAD-flow-scripts platform for `edgetherm_hv_site` (`doc/central-select.md`) |
-| `flow/central_select/` | the central select block, its hand netlist, testbench, flow set-up and picture script |
+| `flow/central_select/` | the central select block, its hand netlist and flow set-up, the hooks that the sensor select block shares, and the picture script |
+| `flow/sensor_select/` | the sensor select block, its hand netlist, flow set-up, line extraction and coupling table |
+| `flow/select_tb.v` | the testbench of both select decoders |
 | `flow/run_flow.py` | runs the flow with its output in a log, and prints one line a step |

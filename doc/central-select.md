@@ -37,9 +37,9 @@ truth table and each net's function.
 | `edgetherm_hv__frontend_ss16` | 8 | one a row, in one column |
 | `edgetherm_hv__tap_1` | 24 taps, 198 fillers | taps, and the filler, because the block holds central cells only |
 
-The testbench `flow/central_select/central_select_tb.v` applies all 16 values of EN and A and compares
-each frontend's own SEL pin with the table. `tests/test_central_select.py` runs it with iverilog on the
-committed cell models, and also runs three faulted copies that must fail.
+The testbench `flow/select_tb.v`, which the sensor select block shares, applies all 16 values of EN and A
+and compares each frontend's own SEL pin with the table. `tests/test_central_select.py` runs it with
+iverilog on the committed cell models, and also runs three faulted copies that must fail.
 
 ## Running the flow
 
@@ -47,15 +47,14 @@ You build the block from the repository root after `make`. `FLOW_HOME` must poin
 the OpenROAD-flow-scripts.
 
 ```sh
-make block            # with SHIELD=1, into build/block/central
-make block SHIELD=0   # leaves the tracks beside V_SENSOR to the router
+make block            # with SHIELD=1, into build/block/central, then both sensor select routings
 make block-picture    # writes doc/central-select.png from build/block/central/6_final.gds
 signoff run signoff/central.toml --only routed
 ```
 
 `make block` removes `build/block/central` and runs the flow into it, so that `6_final.odb`, `6_final.gds`,
-the logs and the reports lie where `signoff/central.toml` names them. `make test` runs it before the
-sign-off runs.
+the logs and the reports lie where `signoff/central.toml` names them. It then routes the sensor select
+block twice (`doc/sensor-select.md`). `make test` runs it before the sign-off runs.
 
 The flow's own output goes to `build/block/central/flow.log`, and each step's log to the `logs/` folder
 beside it. `flow/run_flow.py` runs the flow and prints one line a step with the time from the step's log.
@@ -129,4 +128,4 @@ The flow's steps took 9.0 s in all in that run, by the step logs, and the whole 
 |---|---|
 | The shields are drawn after filler placement, in reserved tracks. | Detailed and filler placement fail a row cell that a vertical met2 special wire crosses where the cell has met2 of its own (DPL-0010, blocked layers), and the frontend's V_SENSOR strip is met2. |
 | The supplies are connected before dont_touch is set. | `global_connect` skips a dont_touch instance. |
-| No tie-cell repair runs. | The library has no tie cell until conb_1 is drawn. |
+| No tie-cell repair runs. | The hand netlists must stay as written, and the central one holds no constant. |
