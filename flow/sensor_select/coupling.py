@@ -134,10 +134,10 @@ def read_spef(text: str) -> tuple[dict[str, str], dict[str, dict], float]:
     return owner, nets, unit_ff
 
 
-def line_capacitance(text: str, divider: str | None = None) -> Line:
+def line_capacitance(text: str) -> Line:
     """V_SENSOR's total, its coupling to each routing net, and what it couples to inside cells."""
     owner, nets, _ = read_spef(text)
-    divider = divider or _header(text, "DIVIDER")
+    divider = _header(text, "DIVIDER")
     if LINE not in nets:
         raise SpefError(f"no *D_NET {LINE}")
     coupling: dict[str, float] = {}

@@ -44,8 +44,9 @@ if { [llength $boxes] == 0 } {
 }
 
 # check that they form one vertical line
+set boxes [lsort -integer -index 1 $boxes]
 lassign [lindex $boxes 0] x1 bottom x2 top
-foreach box [lsort -integer -index 1 $boxes] {
+foreach box $boxes {
   lassign $box box_x1 box_y1 box_x2 box_y2
   if { $box_x1 != $x1 || $box_x2 != $x2 } {
     utl::error FLW 9504 "V_SENSOR met2 box at x [ord::dbu_to_microns $box_x1] um is off the line"
