@@ -25,6 +25,8 @@
 #                        OpenROAD flow in $FLOW_HOME, into build/block/central, shielded and unshielded, with
 #                        the flow's output in flow.log in each, then V_SENSOR's coupling table of both routings
 #   make block-picture   doc/central-select.png and doc/sensor-select-*.png from the routed blocks
+#   make coupling-hand   the block coupling bench against a hand calculation on one frontend and one known capacitor
+#   make block-study     the block coupling bench of both routings at tt, ss and ff, into build/study/block_coupling
 #
 # Everything is written under build/. Python runs in .venv, made from pyproject.toml's pinned versions.
 
@@ -47,8 +49,8 @@ export OMP_NUM_THREADS := 1
 STAMP     = @echo "[$@ start $$(date -u +%T)]"
 
 .PHONY: all gds extract characterise lib verilog views template-check specify-check hand-check kit-context unit \
-        frontend-hand signoff-central signoff-library datasheets datasheet-check pending test block block-picture \
-        frontend-mc clean
+        frontend-hand coupling-hand signoff-central signoff-library signoff-block datasheets datasheet-check pending test block block-study \
+        block-picture frontend-mc clean
 
 all: gds extract characterise lib verilog
 
@@ -159,7 +161,8 @@ pending:
 	@echo "---- signoff/pending: what is not met or not built yet ----"
 	@cat signoff/pending
 
-test: unit template-check specify-check hand-check frontend-hand block signoff-library datasheet-check pending
+test: unit template-check specify-check hand-check frontend-hand coupling-hand block signoff-library signoff-block \
+      datasheet-check pending
 	@echo "[$@ end $$(date -u +%T)]"
 
 # run the flow on the central select block, with V_SENSOR shielded, then on the sensor select block with
@@ -168,6 +171,8 @@ test: unit template-check specify-check hand-check frontend-hand block signoff-l
 # flow fails. The coupling table of both routings goes to build/block/coupling.md.
 # The cores are counted without OMP_NUM_THREADS, which nproc obeys and which is 1 here for ngspice.
 BLOCK_DIR   := $(abspath $(BUILD)/block)
+ROUTINGS    := shielded unshielded
+BLOCK_STUDY_CORNERS := tt_025C_3v30,ss_100C_3v00,ff_n40C_3v60
 BLOCK_CORES := $(shell env -u OMP_NUM_THREADS nproc)
 # The flow is called through FLOW_MAKE, so that make -n prints the call and does not dry-run the flow,
 # which reads the built Liberty while it parses.
@@ -185,6 +190,28 @@ block: lib
 	$(call FLOW_RUN,sensor_select,unshielded,0)
 	$(PY) flow/sensor_select/coupling.py --shielded $(BUILD)/block/shielded/sensor_line.spef \
 	  --unshielded $(BUILD)/block/unshielded/sensor_line.spef --out $(BUILD)/block/coupling.md
+	$(PY) -m edgetherm_hvgen.write.block_spice flow/sensor_select/sensor_select.v --cdl $(BUILD)/cdl \
+	  -o $(BUILD)/block/sensor_select.spice
+	$(foreach r,$(ROUTINGS),$(PY) flow/sensor_select/pin_metal.py $(BUILD)/block/$(r)/6_final.gds \
+	  $(BUILD)/block/$(r)/sensor_select.gds &&) true
+
+# sign off both routings of the sensor select block as a cell at tt, then compare their coupling into
+# V_SENSOR; the comparison fails unless the shielded routing is the smaller in both figures
+signoff-block: signoff-library
+	$(STAMP)
+	$(foreach r,$(ROUTINGS),signoff run signoff/sensor_select.toml -D routing=$(r) &&) true
+	$(PY) -m edgetherm_hvgen.analysis.coupling $(foreach r,$(ROUTINGS),$(BUILD)/signoff/sensor_select-$(r)/report.json)
+
+# run the coupling bench of both routings at ss and ff as well, each into build/study/block_coupling
+block-study: block
+	$(STAMP)
+	$(foreach r,$(ROUTINGS),signoff sim signoff/sensor_select.toml coupling -D routing=$(r) \
+	  --corner $(BLOCK_STUDY_CORNERS) --out $(BUILD)/study/block_coupling/$(r) &&) true
+
+# pin the coupling bench with a hand calculation on a small fixture of one frontend and one known capacitor
+coupling-hand: extract
+	$(STAMP)
+	$(PY) benches/hand/coupling_run.py --build $(BUILD)
 
 # draw each routed block with its V_SENSOR column
 block-picture: $(VENV)/.stamp

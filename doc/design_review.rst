@@ -4,9 +4,10 @@ Design review
 
 This page is the project's review table. It lists every finding of the first design review (DR1 to DR10),
 of the template change (TR1 to TR5), of the second review (cases 1 and 2, with the probe that decided
-each), of the frontend layout review (FL1 and FL2) and of the window review (RW1). A run named in a table is ``make test`` in CI on a
-clean clone, and ``doc/ci-times.md`` gives its times. The sign-off
-runs named below are ``signoff run signoff/central.toml`` in the 8-core CI runs of these commits.
+each), of the frontend layout review (FL1 and FL2) and of the window review (RW1 to RW3). A run named
+in a table is ``make test`` in CI on a clean clone, and ``doc/ci-times.md`` gives its times, unless the
+row names a study's run. The sign-off runs named below are ``signoff run signoff/central.toml`` in the
+8-core CI runs of these commits.
 
 ============  ========  ==================================================
 run           commit    what it first held
@@ -84,7 +85,12 @@ First review
      - blocks the design
      - The coupling error is taken against a copy with its V_SENSOR coupling grounded, with toggling only
        through equal frontends, and each routing runs under a name of its own.
-     - None yet. The block coupling bench is not built (``plan:bench:block_coupling`` in signoff/pending).
+     - ``benches/block_coupling.py`` takes the coupling error against the same netlist with every
+       capacitor between V_SENSOR and a net of the block's routing moved to VGND, and moves the selection
+       between frontend0 and frontend5, both frontend_ss16. ``signoff/sensor_select.toml`` names each run
+       sensor_select-shielded or sensor_select-unshielded. In run block-coupling-first of
+       ``doc/studies/block-coupling.md`` both runs end SIGNOFF PASS, and the disturbance, which holds the
+       selection's switching, lies within 0.06 mV of the coupling error.
    * - DR6
      - The deselected-leakage row was a lone max on a figure that is negative in a clean frontend, and
        signoff fails a lone max that is met only by being negative. The gate-undriven fault then had no
@@ -390,8 +396,8 @@ Window review
 =============
 
 This review judged the plan for the linear window, the supplies, the coupling study and the ring pair by
-ngspice probes, among them the extracted frontend_ss16 at t_sample 1 us to 3 ms. Its other findings
-belong to parts that are not built yet.
+ngspice probes, among them the extracted frontend_ss16 at t_sample 1 us to 3 ms and the same cell with one
+coupling capacitor to an aggressor. Its finding on the ring pair belongs to a part that is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -417,3 +423,22 @@ belong to parts that are not built yet.
        ff_n40C_3v60. ``make frontend-hand`` compares the study's nonlinearity at 215.4 us and ff with
        separate runs of the hand deck within 10 %. tests/test_linear_window.py covers the code that
        finds the window.
+   * - RW2
+     - Each frontend's own V_SENSOR-to-gate capacitance (0.93 fF in frontend_ss16) is the same in both
+       routings, so a guard that counts it is always met. An address edge early in the discharge is mostly
+       recovered, and a net and its complement, or edges of both directions, cancel, so a stimulus that steps
+       through the codes during the discharge can hide an exposed line.
+     - blocks the design
+     - The exposure and the grounded copy count the nets of the block's routing alone. The address edges
+       come once, in one direction, 0.1 us before the sample, and again reversed, and the larger stands. The
+       shielded routing must be smaller in both |coupling error| and exposure.
+     - ``edgetherm_hvgen/analysis/coupling.py`` and tests/test_block_coupling.py (a net inside a cell does
+       not count). In run block-coupling-first the shielded routing reads 0.584 mV and 9.14 mV against
+       0.827 mV and 19.70 mV unshielded, and the comparison passes.
+   * - RW3
+     - The hand calculation dV = Cc / C_total x swing ignores P1's recovery after the edge, so a hand case
+       with an early edge would fail a correct bench by a factor of 2 or more.
+     - costs area or margin
+     - The hand case puts its edge 0.1 us before the sample, where the bench's own edges come.
+     - ``make coupling-hand``: 1 fF from A[0] gives +3.2270 mV and -3.2310 mV against the hand's 3.2876 mV,
+       within the bound of 10 % (``doc/studies/block-coupling.md``).

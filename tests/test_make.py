@@ -160,3 +160,32 @@ def test_platform_fills_with_fill_1_and_the_central_block_with_tap_1(tmp_path):
     assert found == {"a design of its own": "edgetherm_hv__fill_1", "central select": "edgetherm_hv__tap_1",
                      "central select, FILL_CELLS given": "edgetherm_hv__fill_1",
                      "sensor select": "edgetherm_hv__fill_1"}
+
+
+def test_make_test_signs_off_both_routings_after_the_library_then_compares_them():
+    out = dry("test")
+    library = out.index("signoff run signoff/edgetherm_hv.toml")
+    shielded = out.index("signoff run signoff/sensor_select.toml -D routing=shielded")
+    unshielded = out.index("signoff run signoff/sensor_select.toml -D routing=unshielded")
+    compare = out.index("-m edgetherm_hvgen.analysis.coupling build/signoff/sensor_select-shielded/report.json "
+                        "build/signoff/sensor_select-unshielded/report.json")
+    assert library < shielded < unshielded < compare
+    assert out.index("benches/hand/coupling_run.py --build build") < library
+
+
+def test_make_block_writes_the_block_schematic_and_both_routings_gds_for_their_sign_off():
+    import tomllib
+    out = dry("block")
+    config = tomllib.loads((ROOT / "signoff" / "sensor_select.toml").read_text())
+    (cell,) = config["cell"]
+    assert f"-o {cell['schematic']}" in out
+    for routing in ("shielded", "unshielded"):
+        assert f"build/block/{routing}/6_final.gds build/block/{routing}/sensor_select.gds" in out
+        assert cell["layout"].replace("$routing", routing) == f"build/block/{routing}/sensor_select.gds"
+
+
+def test_make_block_study_runs_both_routings_at_every_corner():
+    out = dry("block-study")
+    for routing in ("shielded", "unshielded"):
+        assert (f"signoff sim signoff/sensor_select.toml coupling -D routing={routing} --corner "
+                f"tt_025C_3v30,ss_100C_3v00,ff_n40C_3v60 --out build/study/block_coupling/{routing}") in out

@@ -121,6 +121,10 @@ The central select block places eight frontend_ss16 cells on one shielded V_SENS
 of inv_1, buf_2 and a21oi_1 and routes it on the library's own OpenROAD platform
 (`doc/central-select.md`). The sensor select block uses every row cell, with six frontend_ss16 and two
 frontend_ss4 cells, and is routed twice, with V_SENSOR shielded and unshielded (`doc/sensor-select.md`).
+signoff signs off both routings as analog cells in `signoff/sensor_select.toml`. On the extracted blocks
+the decoder's address edges move V_SENSOR by 0.58 mV through the shielded routing's coupling and by
+0.83 mV through the unshielded one's, 0.29 C and 0.41 C of reading, and the shielded routing's exposure
+is half the unshielded one's (`doc/studies/block-coupling.md`).
 `doc/studies/frontend-ss16.md` gives the frontend's slope, linearity and residual at each corner.
 
 ## Commands
@@ -149,8 +153,10 @@ datasheets, reads every figure back from its source and compares the sheets with
 | `make hand-check` | compares inv_1's Liberty, frontend_ss16's capacitances and leakage, and conb_1's leakage with the hand calculations and second simulations in benches/hand, and the stronger cells' input capacitance with inv_1's by gate area (`doc/hand-checks.md`) |
 | `make frontend-hand` | compares the frontend bench with its second simulations and hand calculation at every corner, on the extracted frontend_ss16 (`doc/hand-checks.md`) |
 | `make kit-context` | runs the characteriser on the kit's nearest sky130_fd_sc_hd cells and writes `doc/kit-context.md`, for information only |
-| `make block` | places and routes the central select block with the OpenROAD-flow-scripts into `build/block/central` (`doc/central-select.md`), and the sensor select block into `build/block/shielded` and `build/block/unshielded`, then writes V_SENSOR's coupling table to `build/block/coupling.md` (`doc/sensor-select.md`) |
+| `make block` | places and routes the central select block with the OpenROAD-flow-scripts into `build/block/central` (`doc/central-select.md`), and the sensor select block into `build/block/shielded` and `build/block/unshielded`, then writes V_SENSOR's coupling table to `build/block/coupling.md` (`doc/sensor-select.md`), the block's schematic and each routing's GDS with its pins drawn on metal |
 | `make block-picture` | writes `doc/central-select.png`, `doc/sensor-select-shielded.png` and `doc/sensor-select-unshielded.png` from the routed blocks |
+| `make coupling-hand` | compares the block coupling bench with a hand calculation on one frontend and one known capacitor (`doc/studies/block-coupling.md`) |
+| `make block-study` | runs the block coupling bench of both routings at tt, ss and ff into `build/study/block_coupling` |
 
 `make frontend-mc` is not built yet and fails with that message.
 Python runs in `.venv`, which the Makefile makes from the pinned versions in `pyproject.toml`.
@@ -208,9 +214,9 @@ in `signoff/pending`, and it is not a sign-off. The release is cut only when `si
 ## Reading signoff/pending
 
 Each row is one item, a key followed by its reason. The keys `NAME:CHECK` and `NAME:CHECK:ITEM`, with NAME
-`central` or `edgetherm_hv`, name signoff's items in the two configurations. Keys under `plan:` are the
-project's own, for parts of the library that no signoff item covers yet (the sensor select study with its
-coupling bench and hand calculation, and the later ring-oscillator pair with its cubic two-point fit). A
+`central`, `edgetherm_hv` or `sensor_select`, name signoff's items in the configurations. Keys under
+`plan:` are the project's own, for parts of the library that no signoff item covers yet (the later
+ring-oscillator pair with its cubic two-point fit). A
 reason that starts with `tool:` says what signoff was seen doing wrong, and what of the project's own
 stands in meanwhile. One row has such a reason, `edgetherm_hv:spec:frontend_ss16_area`, because signoff
 measures a spec row's area on the layout's bounding box.
@@ -221,7 +227,7 @@ measures a spec row's area on the layout's bounding box.
 |---|---|
 | `rules/sky130_hv.toml` | the rule table, with every kit rule the drawing uses (and its rule name) and the template decisions |
 | `edgetherm_hvgen/` | the generator, with `rules.py`, `libread.py` (the Liberty reader that the views and the checks share), `markdown.py` (the table reader and writer of the datasheets), `draw/` (template, MOS rows, placement, wiring), `cells/` (CIRCUIT and draw() of a family), `characterise/` (ngspice characterisation), `analysis/` (the frontend's straight fit and one-point calibration), `write/` (CDL, LEF, Liberty, Verilog, datasheets and their layout pictures) and `checks/` (template, specify, hand and datasheet checks, and the comparison of rebuilt files) |
-| `signoff/` | the sign-off configurations `central.toml` and `edgetherm_hv.toml`, their limits files `central.limits.toml` (corners and frontend_ss16's spec rows) and `edgetherm_hv.limits.toml` (corners, all spec rows of the library and the area goals), and `pending` |
+| `signoff/` | the sign-off configurations `central.toml`, `edgetherm_hv.toml` and `sensor_select.toml`, their limits files `central.limits.toml` (corners and frontend_ss16's spec rows), `edgetherm_hv.limits.toml` (corners, all spec rows of the library and the area goals) and `sensor_select.limits.toml` (the block's coupling rows), and `pending` |
 | `views/cdl`, `views/lef`, `views/lib`, `views/verilog` | committed views, copies of build/ made by `make views` |
 | `doc/datasheets/` | committed datasheets, one a release cell with its layout picture, and their index `README.md`, copies of build/datasheets made by `make views` |
 | `tests/` | pytest, with the inputs written here in `tests/cases/` |

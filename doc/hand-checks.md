@@ -389,3 +389,23 @@ do not, and the band leaves room for both.
 
 The table comes from the `make hand-check` step of the `make test` run of commit b32bb6b, at tt, where
 inv_1's pin A reads 4.298 fF.
+
+## Block coupling bench
+
+The coupling hand check pins the coupling error of `benches/block_coupling.py`, which signoff does not
+simulate again apart from the bench itself. `make coupling-hand` runs
+`.venv/bin/python benches/hand/coupling_run.py --build build`, which writes a small fixture into
+`build/hand/coupling/`. The fixture is a stand-in block with the block's ports, one extracted frontend_ss16
+selected by EN, one extracted inv_1 that reads A[0], and one capacitor of 1 fF from V_SENSOR to A[0]. The
+bench runs it at tt and 25 C, and the rising and the falling edge of A[0] each give the toggling run less
+the run with the capacitor moved to VGND.
+
+| figure | hand source | bound |
+|---|---|---|
+| coupling error of the rising edge | +Cc / C_total x VPWR, C_total being C_sample, Cc and the frontend's own wiring on V_SENSOR from its extracted netlist | 10 % |
+| coupling error of the falling edge | the same with the other sign | 10 % |
+
+The edge comes 0.1 us before the sample, as in the bench's own runs, so P1 pulls back only a few per cent
+of the step. A step twice as large, half as large or of the other sign fails.
+`edgetherm_hvgen/checks/coupling_hand.py` holds the bound, tested by `tests/test_block_coupling.py` without
+ngspice.

@@ -140,6 +140,10 @@ of the shielded routing with `NUM_CORES` at 2 the same steps took 0.5 s and 0.8 
 
 ## Coupling
 
+The table below is the flow's own estimate, which `make block` uses to hold the unshielded line exposed.
+The sign-off figures, from Magic's extraction of the whole GDS and the coupling bench, are in
+`doc/studies/block-coupling.md`.
+
 `extract_line.tcl` extracts each routing with OpenRCX and the sky130hd platform's rules in `$FLOW_HOME`,
 which hold because the block routes on the same kit metal stack. V_SENSOR's line in the extraction is its
 lead and the frontends' joined strips, one met2 wire 0.26 um wide from the pin up to y 52.91 um.
