@@ -4,6 +4,36 @@ The times below were measured with `bash .ci/run` on a clean clone of the commit
 an empty HOME. They are wall-clock times, taken from the start stamps that each `make` recipe prints
 (`[TARGET start HH:MM:SS]`). The whole CI run must stay within 60 minutes on 2 cores.
 
+## Run of 2026-12-20, 09:24 UTC, 2 cores, commit 75409a9
+
+The run was limited to two cores with `taskset -c 0,1`, while two other worktrees built and simulated on
+the machine's other cores, so every step ran slower than on an idle machine (the load average stood near
+13 on 8 cores). The commit adds the supply and mismatch rows of both frontend types, the limits files of
+each configuration, and the sensor select block in both routings. `signoff run signoff/central.toml` ended
+SIGNOFF PASS with four faults caught, and `signoff run signoff/edgetherm_hv.toml` left only the frontend_ss16
+area row open, in `signoff/pending`. Its routed check passed on the shielded sensor select block.
+
+| step | seconds |
+|---|---|
+| apt-get update and install (already present) | 6 |
+| .venv, python3 -m venv and pip install (empty pip cache) | 27 |
+| unit, pytest with 1230 tests | 75 |
+| gds, twelve cells | 9 |
+| template-check and extract | 7 |
+| characterise, 20 jobs on 2 workers, 22 ngspice processes | 667 |
+| lib, verilog and specify-check | 3 |
+| hand-check | 62 |
+| frontend-hand, with the supply check and the window point | 34 |
+| block, the central block and both routings of the sensor select block | 258 |
+| signoff run signoff/central.toml, with the supply and mismatch rows | 195 |
+| signoff run signoff/edgetherm_hv.toml | 152 |
+| datasheets, their figure check and the comparison of 25 files | 2 |
+| whole .ci/run | 1497 |
+
+The whole CI took 25 minutes on 2 cores under that load, inside the 60 minutes. Characterisation took 667 s,
+against 274 s in the run of 9aae61a on an idle machine with the same jobs, which gives the load's share.
+Each sensor select flow took 85 to 92 s, of which 30 to 37 s in the flow's steps.
+
 ## Run of 2026-12-20, 04:39 UTC, 2 cores, commit 9aae61a
 
 The run was limited to two cores with `taskset -c 0,1`, with nothing else running on the machine. The
