@@ -11,6 +11,7 @@ DEFAULT = Path(__file__).resolve().parent.parent / "rules" / "sky130_hv.toml"
 #   "um": {um = number, rule|why = text}   "um2": {um2 = number, rule = text}
 #   "layer": {layer = name, why = text}    "gds": [layer, datatype]   "str": text
 #   "mv_per_c", "v_per_v", "us", "pf": {unit = number, why = text}, the frontend's design constants
+#   "v", "ff", "ns": {unit = number, why = text}, the ring's design constants
 SCHEMA: dict[str, dict[str, str]] = {
     "meta": {"library": "str", "grid_um": "num", "dbu_um": "num"},
     "layers": {k: "gds" for k in (
@@ -41,19 +42,21 @@ SCHEMA: dict[str, dict[str, str]] = {
             "ntap_top", "edge_psdm_bottom", "edge_psdm_top", "edge_nsdm_bottom", "edge_nsdm_top",
             "implant_split", "tap_implant_overhang", "hvntm_bottom", "hvntm_top", "ndiff_floor",
             "ndiff_top", "pdiff_bottom", "pdiff_ceiling", "diff_side_inset", "gate_contact_bottom",
-            "gate_contact_top", "tap_pitch_max", "v_sensor_x", "island_bottom", "island_side_inset",
+            "gate_contact_top", "tap_pitch_max", "v_sensor_x", "lvpwr_x", "island_bottom", "island_side_inset",
             "island_space")},
-        "rail_layer": "layer", "pin_layer": "layer", "v_sensor_layer": "layer"},
+        "rail_layer": "layer", "pin_layer": "layer", "v_sensor_layer": "layer", "lvpwr_layer": "layer"},
     "frontend": {"tc_frontend_ss16_mv_per_c": "mv_per_c", "tc_frontend_ss4_mv_per_c": "mv_per_c",
                  "sv_frontend_ss16_v_per_v": "v_per_v", "sv_frontend_ss4_v_per_v": "v_per_v",
                  "t_sample_us": "us", "c_sample_pf": "pf", "p2_w_um": "um", "p2_l_um": "um"},
+    "ring": {"lvpwr_v": "v", "out_load_ff": "ff", "period_ro_ctat_ns": "ns", "period_ro_ptat_ns": "ns"},
     "policy": {"taps": "str", "tap_cell": "str"},
 }
 
 ENTRY_KEYS = {"um": ({"um"}, {"rule", "why"}), "um2": ({"um2"}, {"rule", "why"}),
               "layer": ({"layer"}, {"why"}), "mv_per_c": ({"mv_per_c"}, {"why"}), "us": ({"us"}, {"why"}),
-              "v_per_v": ({"v_per_v"}, {"why"}), "pf": ({"pf"}, {"why"})}
-NUMERIC = ("um", "um2", "mv_per_c", "v_per_v", "us", "pf")
+              "v_per_v": ({"v_per_v"}, {"why"}), "pf": ({"pf"}, {"why"}), "v": ({"v"}, {"why"}),
+              "ff": ({"ff"}, {"why"}), "ns": ({"ns"}, {"why"})}
+NUMERIC = ("um", "um2", "mv_per_c", "v_per_v", "us", "pf", "v", "ff", "ns")
 KNOWN_ROUTING_LAYERS = {"li1", "met1", "met2"}
 
 
@@ -104,6 +107,13 @@ class Rules:
         entry = self.data["frontend"][key]
         return float(next(entry[k] for k in NUMERIC if k in entry))
 
+    def ring(self, key: str) -> float:
+        """A ring design constant, in the unit its key names."""
+        if key not in self.data["ring"]:
+            raise RuleError(f"{self.path}: no constant '{key}' in [ring]")
+        entry = self.data["ring"][key]
+        return float(next(entry[k] for k in NUMERIC if k in entry))
+
     def rule_name(self, key: str) -> str:
         section = "kit" if key in self.data["kit"] else "template"
         e = self.data[section][key]
@@ -137,10 +147,15 @@ def _check(data: dict, path: Path) -> None:
     sites = tmpl["tap_pitch_max"]["um"] / tmpl["site_width"]["um"]
     if abs(sites - round(sites)) > 1e-6:
         raise RuleError(f"{path}: [template] tap_pitch_max is not a whole number of sites")
-    tracks = (tmpl["v_sensor_x"]["um"] - tmpl["vtrack_offset"]["um"]) / tmpl["vtrack_pitch"]["um"]
-    if tracks < 0 or abs(tracks - round(tracks)) > 1e-6:
-        raise RuleError(f"{path}: [template] v_sensor_x lies on no vertical track")
-    for key in ("rail_layer", "pin_layer", "v_sensor_layer"):
+    strips = {}
+    for key in ("v_sensor_x", "lvpwr_x"):
+        tracks = (tmpl[key]["um"] - tmpl["vtrack_offset"]["um"]) / tmpl["vtrack_pitch"]["um"]
+        if tracks < 0 or abs(tracks - round(tracks)) > 1e-6:
+            raise RuleError(f"{path}: [template] {key} lies on no vertical track")
+        strips[key] = round(tracks)
+    if strips["v_sensor_x"] == strips["lvpwr_x"]:
+        raise RuleError(f"{path}: [template] lvpwr_x and v_sensor_x lie on one vertical track")
+    for key in ("rail_layer", "pin_layer", "v_sensor_layer", "lvpwr_layer"):
         if data["template"][key]["layer"] not in KNOWN_ROUTING_LAYERS:
             raise RuleError(f"{path}: [template] {key} names no routing layer of the kit")
     if data["meta"]["library"] != "edgetherm_hv":
@@ -181,6 +196,8 @@ def _check_entry(path: Path, section: str, key: str, kind: str, value) -> None:
             # allow negative template y values, which lie below the VGND edge
             if v < 0 and section not in ("template", "frontend"):
                 raise RuleError(f"{where}: {kind} must be >= 0")
+            if section == "ring" and v == 0:
+                raise RuleError(f"{where}: {kind} must be > 0")
             # a TC may take either sign, and every other frontend constant is a size or a time
             if section == "frontend" and (v == 0 or v < 0 and kind != "mv_per_c"):
                 raise RuleError(f"{where}: {kind} must be " + ("non-zero" if kind == "mv_per_c" else "> 0"))

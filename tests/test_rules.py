@@ -150,7 +150,37 @@ def test_v_sensor_off_a_vertical_track_fails(tmp_path, value):
                  "v_sensor_x lies on no vertical track")
 
 
-@pytest.mark.parametrize("key", ["rail_layer", "pin_layer", "v_sensor_layer"])
+@pytest.mark.parametrize("value", ["1.195", "1.205", "-0.24"])
+def test_lvpwr_off_a_vertical_track_fails(tmp_path, value):
+    edited_fails(tmp_path, "lvpwr_x              = { um = 1.20,", f"lvpwr_x              = {{ um = {value},",
+                 "lvpwr_x lies on no vertical track")
+
+
+def test_lvpwr_on_the_v_sensor_track_fails(tmp_path):
+    print("rules: lvpwr_x moved onto v_sensor_x's track 1 must fail")
+    edited_fails(tmp_path, "lvpwr_x              = { um = 1.20,", "lvpwr_x              = { um = 0.72,",
+                 "lvpwr_x and v_sensor_x lie on one vertical track")
+
+
+def test_ring_constants_load():
+    r = load()
+    print(r.ring("lvpwr_v"), r.ring("out_load_ff"), r.ring("period_ro_ctat_ns"), r.ring("period_ro_ptat_ns"))
+    assert r.ring("out_load_ff") == 8.66
+    assert 1.3 <= r.ring("lvpwr_v") <= 1.8
+
+
+def test_unknown_ring_constant_fails():
+    with pytest.raises(RuleError, match="no constant 'nokit_v'"):
+        load().ring("nokit_v")
+
+
+@pytest.mark.parametrize("old, new", [("lvpwr_v     = { v = ", "lvpwr_v     = { v = -"),
+                                      ("out_load_ff = { ff = 8.66,", "out_load_ff = { ff = 0,")])
+def test_ring_constants_must_be_positive(tmp_path, old, new):
+    edited_fails(tmp_path, old, new, "must be")
+
+
+@pytest.mark.parametrize("key", ["rail_layer", "pin_layer", "v_sensor_layer", "lvpwr_layer"])
 def test_layer_choice_off_the_routing_layers_fails(tmp_path, key):
     old = re.search(rf'^{key} +=\s*{{ layer = "\w+"', TEXT, re.M).group(0)
     edited_fails(tmp_path, old, old.rsplit('"', 2)[0] + '"met9"', f"{key} names no routing layer")

@@ -26,7 +26,7 @@ class Circuit:
     ports: tuple[str, ...]    # in the order the CDL .subckt lists them
     devices: tuple[Device, ...]
     function: str = ""        # Liberty-style function of the output, "" for cells with no logic
-    kind: str = "logic"       # logic | tap | fill | frontend
+    kind: str = "logic"       # logic | tap | fill | frontend | ring
     inputs: tuple[str, ...] = ()
     outputs: tuple[str, ...] = ()
     analog: tuple[str, ...] = ()   # inout analog ports, such as a frontend's V_SENSOR
@@ -44,7 +44,7 @@ class Circuit:
             return "output", "signal"
         if port in self.analog:
             return "inout", "analog"
-        if port in ("VPWR", "VPB"):
+        if port in ("VPWR", "VPB", "LVPWR"):
             return "inout", "power"
         if port in ("VGND", "VNB"):
             return "inout", "ground"
@@ -53,9 +53,9 @@ class Circuit:
 
 def registry():
     """Short cell name -> (Circuit, draw function)."""
-    from . import a21oi, buf, conb, fill, frontend, inv, nand2, tap
+    from . import a21oi, buf, conb, fill, frontend, inv, nand2, ring, tap
     out = {}
-    for mod in (inv, buf, a21oi, nand2, conb, tap, fill, frontend):
+    for mod in (inv, buf, a21oi, nand2, conb, tap, fill, frontend, ring):
         for name, circ in mod.CIRCUITS.items():
             out[name] = (circ, mod.draw)
     return out

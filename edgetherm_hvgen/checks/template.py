@@ -11,11 +11,12 @@ from ..cells import registry
 from ..rules import RuleError, Rules, load
 
 V_SENSOR = "V_SENSOR"
+LVPWR = "LVPWR"
 BODY_PORTS = ("VPB", "VNB")
 RAILS = ("VGND", "VPWR")
-KINDS = ("logic", "fill", "tap", "frontend")
+KINDS = ("logic", "fill", "tap", "frontend", "ring")
 # kinds that leave their taps to tap_1 and carry the body ports
-TAPLESS = ("logic", "fill")
+TAPLESS = ("logic", "fill", "ring")
 
 
 class CannotCheck(Exception):
@@ -49,6 +50,7 @@ class _Cell:
         if short not in cells:
             raise CannotCheck(f"cell: {self.name} is not {prefix}<cell> for a cell of the registry")
         self.kind = cells[short][0].kind
+        self.ports = cells[short][0].ports
         if self.kind not in KINDS:
             raise CannotCheck(f"cell: registry kind {self.kind!r} is not one of {', '.join(KINDS)}")
         self.W = max(0, self.raw("prboundary").bbox().width())
@@ -444,79 +446,91 @@ def _pins(c: _Cell, out: list[str]) -> None:
                        f"landing at ({c.um(x)}, {c.um(y)}) um lies off the pin over {c.span(gap)}")
 
 
-def _v_sensor(c: _Cell, out: list[str]) -> None:
-    for layer in ("li1", "li1_label", "li1_pin", "met1", "met1_label", "met1_pin"):
-        for t in c.texts(layer):
-            if t.string == V_SENSOR:
-                out.append(f"V_SENSOR: text on {layer} at ({c.um(t.x)}, {c.um(t.y)}) um, "
-                           "V_SENSOR enters on met2 only")
-    labels = [t for t in c.texts("met2_pin") if t.string == V_SENSOR]
+def _strip(c: _Cell, out: list[str], net: str, x_key: str, layer_key: str, required: bool, who: str) -> None:
+    """NET's full-height strip on the layer LAYER_KEY names, centred on X_KEY, which a cell that WHO names
+    must carry when REQUIRED and any other cell may."""
+    layer = c.r.choice(layer_key)
+    for name in ("li1", "li1_label", "li1_pin", "met1", "met1_label", "met1_pin"):
+        if name.split("_")[0] == layer:
+            continue
+        for t in c.texts(name):
+            if t.string == net:
+                out.append(f"{net}: text on {name} at ({c.um(t.x)}, {c.um(t.y)}) um, {net} enters on {layer} only")
+    labels = [t for t in c.texts(f"{layer}_pin") if t.string == net]
     if not labels:
-        if c.kind == "frontend":
-            a, b = c.r.layer("met2_pin")
-            out.append(f"V_SENSOR: a frontend carries no V_SENSOR pin text on met2_pin {a}/{b}")
+        if required:
+            a, b = c.r.layer(f"{layer}_pin")
+            out.append(f"{net}: {who} carries no {net} pin text on {layer}_pin {a}/{b}")
         return
     W, H = c.W, c.nm("row_height")
-    met2 = c.region("met2")
+    metal = c.region(layer)
     strips = []
     for t in labels:
-        hit = [p for p in met2.each() if p.inside(kdb.Point(t.x, t.y))]
+        hit = [p for p in metal.each() if p.inside(kdb.Point(t.x, t.y))]
         if not hit:
-            out.append(f"V_SENSOR: met2 pin text at ({c.um(t.x)}, {c.um(t.y)}) um lies on no met2")
+            out.append(f"{net}: {layer} pin text at ({c.um(t.x)}, {c.um(t.y)}) um lies on no {layer}")
         strips += [p for p in hit if p not in strips]
     if not strips:
         return
     if len(strips) > 1:
-        out.append(f"V_SENSOR: texts on {len(strips)} separate met2 shapes, not one strip")
+        out.append(f"{net}: texts on {len(strips)} separate {layer} shapes, not one strip")
     strip = strips[0]
     s = strip.bbox()
     if not strip.is_box():
-        out.append(f"V_SENSOR: met2 is not one strip but a shape of {strip.num_points()} corners "
-                   f"over {c.span(s)}")
+        out.append(f"{net}: {layer} is not one strip but a shape of {strip.num_points()} corners over {c.span(s)}")
     if s.bottom > 0 or s.top < H:
-        out.append(f"V_SENSOR: met2 strip {c.span(s)} does not cover the full height 0.000..{c.um(H)} um")
+        out.append(f"{net}: {layer} strip {c.span(s)} does not cover the full height 0.000..{c.um(H)} um")
 
-    # keep the strip on the stated track at mid-row, so that stacked frontends join by abutment
-    pitch, x = c.nm("vtrack_pitch"), c.nm("v_sensor_x")
+    # keep the strip on the stated track at mid-row, so that stacked cells join by abutment
+    pitch, x = c.nm("vtrack_pitch"), c.nm(x_key)
     column = (kdb.Region(strip) & kdb.Region(kdb.Box(s.left, H // 2, s.right, H // 2 + 1))).bbox()
     middle = s if column.empty() else column
     if middle.left + middle.right != 2 * x:
         centre = (middle.left + middle.right) * c.r.dbu / 2
-        out.append(f"V_SENSOR: met2 strip {c.span(s)} is centred at x {centre:.4f} um at mid-row, not at "
-                   f"v_sensor_x {c.um(x)} um (vertical track {(x - c.nm('vtrack_offset')) // pitch})")
-    others = (met2 - kdb.Region(strip)) & kdb.Region(kdb.Box(0, 0, W, H))
+        out.append(f"{net}: {layer} strip {c.span(s)} is centred at x {centre:.4f} um at mid-row, not at "
+                   f"{x_key} {c.um(x)} um (vertical track {(x - c.nm('vtrack_offset')) // pitch})")
+    others = (metal - kdb.Region(strip)) & kdb.Region(kdb.Box(0, 0, W, H))
     near = others & kdb.Region(kdb.Box(s.left - pitch, 0, s.right + pitch, H))
     if not near.is_empty():
-        out.append(f"V_SENSOR: other met2 {c.span(near.bbox())} within one track (vtrack_pitch "
+        out.append(f"{net}: other {layer} {c.span(near.bbox())} within one track (vtrack_pitch "
                    f"{c.um(pitch)} um) of the strip x {c.um(s.left)}..{c.um(s.right)} um")
     hw = c.nm("rail_width") // 2
     vias = c.region("via") & kdb.Region(strip)
     reached = c.region(c.r.choice("rail_layer")).interacting(vias)
-    for net, y in (("VGND", 0), ("VPWR", H)):
+    for rail, y in (("VGND", 0), ("VPWR", H)):
         band = kdb.Region(kdb.Box(0, y - hw, W, y + hw))
         spread = (kdb.Region(strip) & band) - kdb.Region(kdb.Box(column.left, y - hw, column.right, y + hw))
         if not column.empty() and not spread.is_empty():
-            out.append(f"V_SENSOR: met2 {c.span(spread.bbox())} spreads from the strip along the {net} rail "
+            out.append(f"{net}: {layer} {c.span(spread.bbox())} spreads from the strip along the {rail} rail "
                        f"band y {c.um(y - hw)}..{c.um(y + hw)} um and lies on the rail")
         on = vias.interacting(band)
         if not on.is_empty():
-            out.append(f"V_SENSOR: via from the strip in the {net} rail band y {c.um(y - hw)}.."
-                       f"{c.um(y + hw)} um at {c.span(on.bbox())} merges V_SENSOR onto a rail")
+            out.append(f"{net}: via from the strip in the {rail} rail band y {c.um(y - hw)}.."
+                       f"{c.um(y + hw)} um at {c.span(on.bbox())} merges {net} onto a rail")
         touch = reached.interacting(band)
         if not touch.is_empty():
-            out.append(f"V_SENSOR: met1 reached from the strip touches the {net} rail band "
+            out.append(f"{net}: met1 reached from the strip touches the {rail} rail band "
                        f"y {c.um(y - hw)}..{c.um(y + hw)} um at {c.span(touch.bbox())} "
-                       "and merges V_SENSOR onto a rail")
+                       f"and merges {net} onto a rail")
 
 
-ITEMS = (_outline, _rails, _nwell, _hvi, _hvntm, _implants, _taps, _diffusion, _frontend_island, _pins, _v_sensor)
+def _v_sensor(c: _Cell, out: list[str]) -> None:
+    _strip(c, out, V_SENSOR, "v_sensor_x", "v_sensor_layer", c.kind == "frontend", "a frontend")
+
+
+def _lvpwr(c: _Cell, out: list[str]) -> None:
+    _strip(c, out, LVPWR, "lvpwr_x", "lvpwr_layer", LVPWR in c.ports, "a cell with an LVPWR port")
+
+
+ITEMS = (_outline, _rails, _nwell, _hvi, _hvntm, _implants, _taps, _diffusion, _frontend_island, _pins, _v_sensor,
+         _lvpwr)
 
 
 def _needed(r: Rules, kind: str) -> tuple[str, ...]:
     rail = r.choice("rail_layer")
     base = ("prboundary", rail, f"{rail}_pin", "li1", "nwell", "hvi", "hvntm", "nsdm", "psdm")
     return base + {"logic": ("diff",), "fill": (), "tap": ("tap", "licon1"),
-                   "frontend": ("tap", "licon1", "diff")}[kind]
+                   "frontend": ("tap", "licon1", "diff"), "ring": ("diff",)}[kind]
 
 
 # ---------------------------------------------------------------------------------------------- API

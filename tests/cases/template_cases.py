@@ -285,47 +285,63 @@ def past_right(name: str):
     return lambda c: c.width + nm(c, name)
 
 
-# ---------------------------------------------------------------------------------------------- V_SENSOR
-def strip(c: CellLayout) -> kdb.Box:
-    """A V_SENSOR strip, met2 at v_sensor_x from 0 to row_height, m2.1 m2_width wide."""
-    x, hw = nm(c, "v_sensor_x"), nm(c, "m2_width") // 2
+# ---------------------------------------------------------------------------------------------- strips
+# V_SENSOR and ro_ptat's LVPWR each enter on a full-height met2 strip, V_SENSOR at v_sensor_x and LVPWR at
+# lvpwr_x. Each helper takes the net and its key, V_SENSOR's by default.
+def strip(c: CellLayout, x_key: str = "v_sensor_x") -> kdb.Box:
+    """A strip, met2 at X_KEY from 0 to row_height, m2.1 m2_width wide."""
+    x, hw = nm(c, x_key), nm(c, "m2_width") // 2
     return kdb.Box(x - hw, 0, x + hw, c.height)
 
 
-def add_v_sensor(c: CellLayout) -> kdb.Box:
-    s = strip(c)
-    c.box("met2", s.left, s.bottom, s.right, s.top)
-    c.pin("met2", "V_SENSOR", s.left, s.bottom, s.right, s.top)
-    return s
+def add_strip(net: str = "V_SENSOR", x_key: str = "v_sensor_x"):
+    """An edit that adds NET's strip at X_KEY with its pin."""
+    def edit(c: CellLayout) -> kdb.Box:
+        s = strip(c, x_key)
+        c.box("met2", s.left, s.bottom, s.right, s.top)
+        c.pin("met2", net, s.left, s.bottom, s.right, s.top)
+        return s
+    return edit
 
 
-def v_sensor_gap(steps: int):
+add_v_sensor = add_strip()
+add_lvpwr = add_strip("LVPWR", "lvpwr_x")
+
+
+def strip_gap(steps: int, net: str = "V_SENSOR", x_key: str = "v_sensor_x"):
     """A second met2 (as wide as the strip, mid-row) vtrack_pitch plus STEPS grid steps right of the strip."""
     def edit(c):
-        s = add_v_sensor(c)
+        s = add_strip(net, x_key)(c)
         gap = nm(c, "vtrack_pitch") + steps * c.grid
         y = mid_row(c)
         c.box("met2", s.right + gap, y, s.right + gap + s.width(), y + s.width())
     return edit
 
 
-def v_sensor_via_on_rail(c):
+v_sensor_gap = strip_gap
+
+
+def strip_via_on_rail(net: str = "V_SENSOR", x_key: str = "v_sensor_x"):
     """A via under the strip, centred on the VGND rail (as wide as the strip)."""
-    s = add_v_sensor(c)
-    c.box("via", s.left, -s.width() // 2, s.right, s.width() // 2)
+    def edit(c):
+        s = add_strip(net, x_key)(c)
+        c.box("via", s.left, -s.width() // 2, s.right, s.width() // 2)
+    return edit
 
 
-def v_sensor_met1_to_rail(c):
+def strip_met1_to_rail(net: str = "V_SENSOR", x_key: str = "v_sensor_x"):
     """A via under the strip at mid-row and met1 from it up to the VPWR rail."""
-    s = add_v_sensor(c)
-    y = mid_row(c)
-    c.box("via", s.left, y, s.right, y + s.width())
-    c.box("met1", s.left, y, s.right, c.height)
+    def edit(c):
+        s = add_strip(net, x_key)(c)
+        y = mid_row(c)
+        c.box("via", s.left, y, s.right, y + s.width())
+        c.box("met1", s.left, y, s.right, c.height)
+    return edit
 
 
-def move_v_sensor(steps: int = 0, tracks: int = 0):
-    """An edit that moves a frontend's V_SENSOR strip, its pin and its texts right by STEPS grid steps and
-    TRACKS vertical tracks. The via stays where it is."""
+def move_strip(steps: int = 0, tracks: int = 0):
+    """An edit that moves a cell's strip, its pin and its texts right by STEPS grid steps and TRACKS vertical
+    tracks. The via stays where it is."""
     def edit(c):
         dx = steps * c.grid + tracks * nm(c, "vtrack_pitch")
         for layer in ("met2", "met2_pin", "met2_label"):
@@ -334,16 +350,21 @@ def move_v_sensor(steps: int = 0, tracks: int = 0):
     return edit
 
 
-def v_sensor_met1_down(c):
-    """met1, m1_width wide, from a frontend's V_SENSOR via down to the VGND edge."""
-    via = boxes(c, "via")[0].box
-    x, hw = nm(c, "v_sensor_x"), nm(c, "m1_width") // 2
-    c.box("met1", x - hw, 0, x + hw, via.top)
+move_v_sensor = move_strip
 
 
-def v_sensor_spread(net: str, steps: int):
-    """An edit that widens a frontend's V_SENSOR strip to the right by STEPS grid steps inside the band of
-    the NET rail only."""
+def strip_met1_down(x_key: str = "v_sensor_x"):
+    """met1, m1_width wide, from a cell's strip via down to the VGND edge."""
+    def edit(c):
+        via = boxes(c, "via")[0].box
+        x, hw = nm(c, x_key), nm(c, "m1_width") // 2
+        c.box("met1", x - hw, 0, x + hw, via.top)
+    return edit
+
+
+def strip_spread(net: str, steps: int):
+    """An edit that widens a cell's strip to the right by STEPS grid steps inside the band of the NET rail
+    only."""
     def edit(c):
         s = boxes(c, "met2")[0].box
         y, hw = (0 if net == "VGND" else c.height), nm(c, "rail_width") // 2
@@ -351,9 +372,20 @@ def v_sensor_spread(net: str, steps: int):
     return edit
 
 
-def v_sensor_met2_on_rail(c):
+v_sensor_spread = strip_spread
+
+
+def strip_met2_on_rail(net: str = "V_SENSOR", x_key: str = "v_sensor_x"):
     """The strip joined by met2 to a run along the VGND rail band."""
-    add_v_sensor(c)
+    def edit(c):
+        add_strip(net, x_key)(c)
+        hw = nm(c, "rail_width") // 2
+        c.box("met2", 0, -hw, c.width, hw)
+    return edit
+
+
+def rail_run(c):
+    """A met2 run along the VGND rail band, joined to a cell's own strip."""
     hw = nm(c, "rail_width") // 2
     c.box("met2", 0, -hw, c.width, hw)
 
@@ -468,6 +500,9 @@ def not_in_registry(r, folder):
 
 # ---------------------------------------------------------------------------------------------- cases
 L, T, F, FL = "inv_1", "tap_1", "frontend_ss16", "fill_1"
+RC, RP = "ro_ctat", "ro_ptat"
+# a logic cell wide enough to hold a met2 one track right of the LVPWR strip
+LW = "nand2_1"
 SPLIT = "implant_split"
 OVER = "tap_implant_overhang"
 BOTH = ((L, ""), (T, "tap_1 "))
@@ -631,9 +666,9 @@ CASES = [_edited(*a) for a in [
     # V_SENSOR: one full-height met2 strip, alone within vtrack_pitch, never on a rail
     ("V_SENSOR strip", L, add_v_sensor, None),
     ("V_SENSOR strip one step short of the top", L, both(add_v_sensor, edge("met2", "top", -1)), "V_SENSOR"),
-    ("V_SENSOR strip merged onto the VGND rail by a via", L, v_sensor_via_on_rail, "V_SENSOR"),
-    ("V_SENSOR strip merged onto the VPWR rail by met1", L, v_sensor_met1_to_rail, "V_SENSOR"),
-    ("V_SENSOR strip merged onto the VGND rail band by met2", L, v_sensor_met2_on_rail, "V_SENSOR"),
+    ("V_SENSOR strip merged onto the VGND rail by a via", L, strip_via_on_rail(), "V_SENSOR"),
+    ("V_SENSOR strip merged onto the VPWR rail by met1", L, strip_met1_to_rail(), "V_SENSOR"),
+    ("V_SENSOR strip merged onto the VGND rail band by met2", L, strip_met2_on_rail(), "V_SENSOR"),
     ("second met2 one step within one track of V_SENSOR", L, v_sensor_gap(-1), "V_SENSOR"),
     ("second met2 one track from V_SENSOR", L, v_sensor_gap(0), None),
     ("V_SENSOR text on met1", L, lambda c: c.text("met1_label", "V_SENSOR", 0, 0), "V_SENSOR"),
@@ -657,11 +692,40 @@ CASES = [_edited(*a) for a in [
     ("frontend_ss16 V_SENSOR one track right", F, move_v_sensor(tracks=1), "V_SENSOR"),
     ("frontend_ss16 V_SENSOR one step short of the bottom", F, edge("met2", "bottom", 1), "V_SENSOR"),
     ("frontend_ss16 V_SENSOR met1 run down onto the VGND rail", F,
-     v_sensor_met1_down, "V_SENSOR"),
+     strip_met1_down(), "V_SENSOR"),
     ("frontend_ss16 V_SENSOR one step wider in the VPWR rail band", F, v_sensor_spread("VPWR", 1), "V_SENSOR"),
-    ("frontend_ss16 V_SENSOR run along the VGND rail band", F, v_sensor_met2_on_rail, "V_SENSOR"),
+    ("frontend_ss16 V_SENSOR run along the VGND rail band", F, strip_met2_on_rail(), "V_SENSOR"),
     ("logic cell V_SENSOR one step right of v_sensor_x", L, both(add_v_sensor, edge("met2", "right", 1)),
      "V_SENSOR"),
+
+    # ring: tapless as a logic cell, and ro_ptat's LVPWR strip at lvpwr_x, alone within vtrack_pitch and never
+    # on a rail, as V_SENSOR's
+    ("clean ro_ctat", RC, None, None),
+    ("clean ro_ptat", RP, None, None),
+    ("ro_ctat with a p-tap strip", RC, strip_box("ptap_bottom", "ptap_top"), "taps"),
+    ("ro_ptat without its VPB text", RP, lambda c: drop(c, "nwell_pin", "VPB"), "taps"),
+    ("ro_ptat without LVPWR texts", RP, both(lambda c: drop(c, "met2_pin", "LVPWR"),
+                                            lambda c: drop(c, "met2_label", "LVPWR")), "LVPWR"),
+    ("ro_ptat without met2", RP, both(*(lambda c, layer=layer: drop(c, layer)
+                                        for layer in ("met2", "met2_pin", "met2_label"))), "LVPWR"),
+    ("ro_ptat LVPWR one step left of lvpwr_x", RP, move_strip(steps=-1), "LVPWR"),
+    ("ro_ptat LVPWR one step right of lvpwr_x", RP, move_strip(steps=1), "LVPWR"),
+    ("ro_ptat LVPWR one track left, on V_SENSOR's track", RP, move_strip(tracks=-1), "LVPWR"),
+    ("ro_ptat LVPWR one track right", RP, move_strip(tracks=1), "LVPWR"),
+    ("ro_ptat LVPWR one step short of the bottom", RP, edge("met2", "bottom", 1), "LVPWR"),
+    ("ro_ptat LVPWR one step short of the top", RP, edge("met2", "top", -1), "LVPWR"),
+    ("ro_ptat LVPWR met1 run down onto the VGND rail", RP, strip_met1_down("lvpwr_x"), "LVPWR"),
+    ("ro_ptat LVPWR one step wider in the VPWR rail band", RP, strip_spread("VPWR", 1), "LVPWR"),
+    ("ro_ptat LVPWR run along the VGND rail band", RP, rail_run, "LVPWR"),
+    ("ro_ptat LVPWR text on met1", RP, lambda c: c.text("met1_label", "LVPWR", 0, 0), "LVPWR"),
+    ("ro_ptat LVPWR text on li1", RP, lambda c: c.text("li1_label", "LVPWR", 0, mid_row(c)), "LVPWR"),
+    ("LVPWR strip on a logic cell", LW, add_lvpwr, None),
+    ("LVPWR strip merged onto the VGND rail by a via", LW, strip_via_on_rail("LVPWR", "lvpwr_x"), "LVPWR"),
+    ("LVPWR strip merged onto the VPWR rail by met1", LW, strip_met1_to_rail("LVPWR", "lvpwr_x"), "LVPWR"),
+    ("second met2 one step within one track of LVPWR", LW, strip_gap(-1, "LVPWR", "lvpwr_x"), "LVPWR"),
+    ("second met2 one track from LVPWR", LW, strip_gap(0, "LVPWR", "lvpwr_x"), None),
+    ("logic cell LVPWR one step right of lvpwr_x", LW, both(add_lvpwr, edge("met2", "right", 1)), "LVPWR"),
+    ("V_SENSOR and LVPWR strips on neighbouring tracks of one cell", LW, both(add_v_sensor, add_lvpwr), "LVPWR"),
 
     # frontend island: island_bottom, island_side_inset, island_space, psdm and no hvntm over P1
     ("frontend_ss16 island one step inside island_side_inset on the left", F, island_side("left", 1),
@@ -696,6 +760,7 @@ CASES = [_edited(*a) for a in [
     ("fill_1 with a signal pin", FL,
      lambda c: c.pin("li1", "A", 0, mid_row(c), c.width, mid_row(c) + nm(c, "m1_pitch")), "pin"),
     ("fill_1 with a V_SENSOR text", FL, lambda c: c.text("met2_pin", "V_SENSOR", c.width // 2, mid_row(c)), "pin"),
+    ("fill_1 with an LVPWR text", FL, lambda c: c.text("met2_pin", "LVPWR", c.width // 2, mid_row(c)), "pin"),
 ]] + [
     # Frontends mirrored about VGND face their islands across it, and an island one step low leaves 1.99 um,
     # under nwell.8. Two frontends side by side whose islands come one step inside half of island_space from

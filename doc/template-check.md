@@ -14,9 +14,10 @@ make template-check
 
 Each GDS must hold one top cell named `edgetherm_hv__CELL`, where CELL is a cell of the generator's
 registry. The check takes the cell's kind from the registry. A logic cell leaves its taps to tap_1 and
-carries the VPB and VNB ports. A fill cell, such as fill_1, is judged as a logic cell for its rails, wells
-and bands, and it carries no diffusion and no pin but its rails and body ports. A tap cell and a frontend
-draw their own tap strips and carry no body ports.
+carries the VPB and VNB ports. A ring oscillator, ro_ctat or ro_ptat, is tapless and judged as a logic
+cell. A fill cell, such as fill_1, is judged as a logic cell for its rails, wells and bands, and it carries
+no diffusion and no pin but its rails and body ports. A tap cell and a frontend draw their own tap strips
+and carry no body ports.
 Every length comes from the rule table, so the check holds no number of its own.
 
 The command prints one `PASS CELL` line, or one `FAIL CELL: ITEM: ...` line for each failure, and a last
@@ -40,6 +41,7 @@ x 0 to W at any y.
 | frontend island | A frontend carries exactly one box of n-well below `nwell_bottom` in the column, its island, and the island reaches up to `nwell_bottom`. Its bottom lies at `island_bottom` or higher. Each side edge keeps `island_side_inset` and half of `island_space` from it, and W is at least the island's width plus `island_space`. At least one diffusion lies within the island's x span, P1's, and all of it lies under psdm and under no hvntm. |
 | pin | Every li1 pin shape has its text and holds a whole mcon of `mcon_size`, centred where a met1 track (y = `m1_offset` + k `m1_pitch`) crosses a vertical track (x = `vtrack_offset` + k `vtrack_pitch`). A fill cell has no li1 pin shape and no text other than VGND, VPWR, VPB and VNB. |
 | V_SENSOR | A frontend must carry a met2 pin text V_SENSOR, and any other cell may. The text's met2 is one box over the full row height, centred on `v_sensor_x` at mid-row, and it spreads no wider inside a rail's band. No other met2 in the cell lies closer than `vtrack_pitch` to it, no via from it lands in a rail's band, and no met1 that it reaches touches a rail. No V_SENSOR text may sit on li1 or met1. |
+| LVPWR | The V_SENSOR item again for LVPWR, with `lvpwr_x` and `lvpwr_layer`. A cell with an LVPWR port, ro_ptat, must carry the text, and any other cell may. |
 
 The frontend island item holds the two findings of the frontend layout review in `doc/design_review.rst`.
 Frontends mirrored about a shared VGND line face their islands across it, so an island that starts under
@@ -56,7 +58,9 @@ beyond it, so the landing is the mcon itself, as the generator's `reach_track` d
 the nearest landing and the part of it that lies off the pin, which shows how far you must widen the pin.
 
 The reason for each value stands beside its key in the rule table. The rule table's loader refuses a
-`v_sensor_x` that lies on no vertical track.
+`v_sensor_x` or an `lvpwr_x` that lies on no vertical track, and the two on one track. Note that a cell
+holding both strips on neighbouring tracks fails the LVPWR and V_SENSOR items, because each strip keeps
+every other met2 of its cell a track away.
 
 ## Inputs that cannot be judged
 
