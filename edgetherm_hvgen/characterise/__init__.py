@@ -8,7 +8,7 @@ from pathlib import Path
 
 from .. import kit_path
 from .decks import (CharacteriseError, arcs, capacitance_runs, characterisation_deck, input_vectors, no_output_deck,
-                    number, subckt_ports, tie_deck)
+                    number, oscillator_deck, subckt_ports, tie_deck)
 from .pool import model_load_seconds as _model_load_seconds
 from .pool import run_ngspice, stamp
 from .tables import (CAP_LOAD_F, THRESHOLDS, cap_point, no_output_tables, parse_log, parse_no_output_log,
@@ -42,6 +42,8 @@ class CellSpec:
     function: str                # Liberty syntax, of the one output, "" with no output
     analog: tuple[str, ...] = ()
     functions: tuple[tuple[str, str], ...] = ()   # (output, function) of a tie cell's outputs
+    kind: str = "logic"          # the registry's kind
+    supplies: tuple[tuple[str, float], ...] = ()  # (port, volts) of each supply other than VPWR, as LVPWR
 
 
 @dataclass(frozen=True)
@@ -78,9 +80,13 @@ def load_corners(limits: Path) -> dict[str, Corner]:
 
 
 def spec_of(circuit, subckt: str) -> CellSpec:
-    """The CellSpec of a registry Circuit."""
+    """The CellSpec of a registry Circuit. LVPWR takes the rule table's lvpwr_v."""
+    supplies = ()
+    if "LVPWR" in circuit.ports:
+        from ..rules import load
+        supplies = (("LVPWR", load().ring("lvpwr_v")),)
     return CellSpec(subckt, tuple(circuit.ports), tuple(circuit.inputs), tuple(circuit.outputs), circuit.function,
-                    tuple(circuit.analog), tuple(circuit.functions))
+                    tuple(circuit.analog), tuple(circuit.functions), circuit.kind, supplies)
 
 
 def cell_stamp(spec: CellSpec, netlist: Path, corner: Corner, slews_ns: list[float], loads_pf: list[float],
@@ -113,7 +119,18 @@ def run_cell(spec: CellSpec, netlist_path: Path, corner: Corner, run_dir: Path, 
     loads_f = [c * 1e-12 for c in loads_pf]
     tie = {}
 
-    if spec.outputs and not inputs:
+    if spec.kind == "ring":
+        # run the oscillator deck at the pin capacitance slew
+        slew_s = slews_s[cap_point(slews_s, [CAP_LOAD_F])[0]]
+        deck = oscillator_deck(spec.subckt, ports, inputs, spec.outputs[0], netlist, models, corner.process,
+                               corner.vdd, corner.temp, slew_s, tuple(spec.supplies))
+        log = run_ngspice(deck, Path(run_dir), "characterise", models)
+
+        # read the enable's capacitance and the disabled leakage
+        leak_a, runs = parse_no_output_log(log, 1, 1)
+        pins, leakage = no_output_tables(inputs, leak_a, runs, corner.vdd)
+        arcs_out = []
+    elif spec.outputs and not inputs:
         # run the tie deck
         deck = tie_deck(spec.subckt, ports, tuple(spec.outputs), netlist, models, corner.process, corner.vdd,
                         corner.temp)
@@ -162,6 +179,7 @@ def run_cell(spec: CellSpec, netlist_path: Path, corner: Corner, run_dir: Path, 
         "arcs": arcs_out,
         "leakage": leakage,
         **tie,
+        **({"supplies": dict(spec.supplies)} if spec.supplies else {}),
         "run": {"ngspice_processes": 1, "wall_s": round(time.perf_counter() - start, 2)},
     }
 

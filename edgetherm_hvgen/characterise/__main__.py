@@ -3,8 +3,9 @@
     python -m edgetherm_hvgen.characterise [--build build] [--config signoff/central.toml] [--corner NAME ...]
                                            [--workers N] [CELL ...]
 
-CELL is a short name such as inv_1 (default: every logic and frontend cell of the registry). A frontend gets
-its input capacitances and leakage only, a tie cell its leakage only, and a tap is left out. The corners default to
+CELL is a short name such as inv_1 (default: every logic, frontend and ring cell of the registry). A frontend
+gets its input capacitances and leakage only, a tie cell its leakage only, a ring its enable's capacitance and
+its leakage while disabled, and a tap is left out. The corners default to
 those of the configuration's [[corner]] tables, and their process, vdd and temp come from the limits
 file that the configuration includes. Each job reads build/extracted/CELL.spice and writes
 build/char/CORNER/CELL.json, and build/char/summary.json holds the run's figures.
@@ -26,7 +27,7 @@ from .pool import cores, run_pool
 from .tables import read_result, write_json
 
 # Cell kinds the characteriser takes
-KINDS = ("logic", "frontend")
+KINDS = ("logic", "frontend", "ring")
 
 
 def config_corners(config: Path, names: list[str] | None) -> list[Corner]:
@@ -138,6 +139,8 @@ def main(argv=None) -> int:
         states = sum(len(a["side_states"]) for a in result["arcs"])
         if result["arcs"]:
             what = f"{states} arc state(s) x {len(SLEWS_NS)} slews x {len(LOADS_PF)} loads"
+        elif job.spec.kind == "ring":
+            what = f"an oscillator, {len(result['pins'])} input and {len(result['leakage'])} leakage state"
         elif "output_levels_v" in result:
             what = (f"tie, {len(result['output_levels_v'])} output(s) at their rails, "
                     f"{result['vpwr_current_a']:.3g} A from VPWR")

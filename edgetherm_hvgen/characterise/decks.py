@@ -418,6 +418,92 @@ def tie_deck(subckt: str, ports: tuple[str, ...], outputs: tuple[str, ...], netl
     return "\n".join(lines) + "\n"
 
 
+# An oscillator's input draws charge for as long as the ring runs, through the gate-drain capacitance of its
+# devices. Its capacitance is the charge averaged over the second half of a window of OSCILLATOR_WINDOW_S
+# after the edge, over many of the ring's periods, against the charge before the edge. The fall reads the
+# charge OSCILLATOR_WINDOW_S / 4 after the falling edge, once the ring has stopped. The window holds over 100
+# periods of both rings at tt and ss, and the tail checks fail a ring too slow for it.
+OSCILLATOR_WINDOW_S = 2e-6
+OSCILLATOR_STEPS = 20000
+INTEGRATOR_F = 1e-12
+
+
+def oscillator_timing(slew_s: float) -> dict[str, float]:
+    """Edge times of an oscillator deck's tran: the rise at t0, the fall at t1 and the end at tstop."""
+    ramp = slew_s / 0.6
+    t0 = EDGE_START_S
+    t1 = t0 + OSCILLATOR_WINDOW_S
+    stop = t1 + OSCILLATOR_WINDOW_S / 4
+    return {"ramp": ramp, "t0": t0, "t1": t1, "tstop": stop, "tmax": OSCILLATOR_WINDOW_S / OSCILLATOR_STEPS}
+
+
+def oscillator_deck(subckt: str, ports: tuple[str, ...], inputs: tuple[str, ...], output: str, netlist: Path,
+                    models: str, process: str, vdd: float, temp: float, slew_s: float,
+                    supplies: tuple[tuple[str, float], ...] = ()) -> str:
+    """One ngspice deck for a ring oscillator with one enable input: the leakage with the input low, then one
+    tran of the input's rise, which starts the ring, and its fall, which stops it. SUPPLIES gives the
+    level of each supply port other than VPWR, such as ro_ptat's LVPWR.
+
+    The leakage line carries the current from VPWR that draws the power of all supplies together. An
+    integrator holds the charge drawn through the input, and its CAP line gives the charges in the sign
+    of the input source's own current, as a no-output deck's does.
+
+    Result lines:
+        LEAK 0 i=<A>
+        CAP 0 cr=... zr=... cf=... zf=...
+        DONE
+    """
+    if len(inputs) != 1:
+        raise DeckError(f"{subckt}: an oscillator has one enable input, not {len(inputs)}")
+    extra = dict(supplies)
+    for port in ports:
+        if port.upper() not in SUPPLY_PORTS and port not in inputs and port != output and port not in extra:
+            raise DeckError(f"{subckt}: port {port} is neither the input, the output nor a supply")
+    for pin in inputs + (output,) + tuple(extra):
+        if pin not in ports:
+            raise DeckError(f"{subckt}: pin {pin} is not a port of the netlist")
+    (pin,) = inputs
+    src, t = source(pin), oscillator_timing(slew_s)
+    width = OSCILLATOR_WINDOW_S - t["ramp"]
+
+    lines = _header(f"{subckt}: characterisation deck, oscillator", models, process, temp)
+    lines += [f".include {netlist}", f"vpwr vpwr 0 dc {number(vdd)}", "vgnd vgnd 0 dc 0"]
+    lines += [f"{source(p)} {node(p)} 0 dc {number(v)}" for p, v in extra.items()]
+    lines += [f"{src} {node(pin)} 0 pulse(0 {number(vdd)} {number(t['t0'])} {number(t['ramp'])} "
+              f"{number(t['ramp'])} {number(width)} {number(4 * OSCILLATOR_WINDOW_S)})"]
+    lines += [f"xdut {' '.join(node(p) for p in ports)} {subckt}"]
+    # A current-controlled source feeds the integrator, because a behavioural one makes the operating point
+    # at the leakage gmin fail its gmin steps at ss
+    lines += ["* the charge drawn through the input, on an integrator of 1 V a pC whose time constant of 1 s",
+              "* gives it an operating point and leaks nothing over the run",
+              f"fcharge n_charge 0 {src} 1", f"ccharge n_charge 0 {number(INTEGRATOR_F)}",
+              f"rcharge n_charge 0 {number(1 / INTEGRATOR_F)}"]
+    lines += [".control", "set num_threads=1", "set rndseed=1", "set numdgt=7"]
+    saved = " ".join(["v(n_charge)", "i(vpwr)"] + [f"i({source(p)})" for p in extra])
+    lines += [f"save {saved}"]
+
+    # solve the leakage with the input low, every supply's power as VPWR's current
+    share = "".join(f" + {number(v / vdd)} * i({source(p)})" for p, v in extra.items())
+    lines += [f"option gmin={number(LEAKAGE_GMIN)}", "op", f"let current = i(vpwr){share}",
+              'echo "LEAK 0 i=$&current"', f"option gmin={number(DEFAULT_GMIN)}"]
+
+    # start the ring, stop it, and read the charge before, during and after
+    t0, t1, w = t["t0"], t["t1"], OSCILLATOR_WINDOW_S
+    lines += [f"tran {number(t['tmax'])} {number(t['tstop'])} 0 {number(t['tmax'])}",
+              f"meas tran q_before find v(n_charge) at={number(t0)}",
+              f"meas tran q_early avg v(n_charge) from={number(t0 + w / 2)} to={number(t0 + 3 * w / 4)}",
+              f"meas tran q_late avg v(n_charge) from={number(t0 + 3 * w / 4)} to={number(t1)}",
+              f"meas tran q_tail find v(n_charge) at={number(t1 + 0.9 * w / 4)}",
+              f"meas tran q_after find v(n_charge) at={number(t['tstop'])}",
+              f"let cr = (q_before - (q_early + q_late) / 2) * {number(INTEGRATOR_F)}",
+              f"let zr = (q_early - q_late) * {number(INTEGRATOR_F)}",
+              f"let cf = ((q_early + q_late) / 2 - q_after) * {number(INTEGRATOR_F)}",
+              f"let zf = (q_tail - q_after) * {number(INTEGRATOR_F)}"]
+    values = " ".join(f"{key}=$&{key}" for key in CAP_KEYS)
+    lines += [f'echo "CAP 0 {values}"', 'echo "DONE"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def window_s(slew_s: float, load_f: float) -> float:
     """The window of one input edge: its ramp and the time the output takes to settle."""
     return slew_s / 0.6 + SETTLE_BASE_S + load_f * SETTLE_S_PER_F

@@ -726,6 +726,98 @@ def frontend_sheet(cell: str, release: Release, src: Sources, r: Rules, out_dir:
     return "\n".join(lines), Summary(function)
 
 
+# ---------------------------------------------------------------- ring oscillators
+
+# the bench figures of a ring sheet: key, name and unit, as the ring bench prints them
+RING_FIGURES = (("f_n40_mhz", "frequency at -40 C", "MHz"), ("f_27_mhz", "frequency at 27 C", "MHz"),
+                ("f_100_mhz", "frequency at 100 C", "MHz"), ("f_low_mhz", "lowest frequency", "MHz"),
+                ("f_high_mhz", "highest frequency", "MHz"), ("ratio_100_n40", "F(100 C) / F(-40 C)", ""),
+                ("least_step_pct", "least 10 C step", "%"), ("swing_share", "swing of OUT over VPWR", ""))
+RING_DOC = "../ring-pair.md"
+
+
+def ring_log(src: Sources, release: Release, bench: str, corner: str) -> Path:
+    """The log of a ring bench, which runs at each corner's own VPWR."""
+    return src.build / "signoff" / release.name / "spec" / bench / corner / BENCH_LOG
+
+
+def ring_bench_rows(cell: str, release: Release, src: Sources, values: dict) -> list[list[str]]:
+    """The ring bench's figures of CELL at each corner, with their sources and limits."""
+    bench = release.benches.get(cell)
+    if bench is None:
+        raise DatasheetError(f"{src.config}: no bench of {full_name(cell)}")
+    binding = [s for s in release.specs if s.get("figure", "").startswith(f"{bench}.") and not s.get("stretch")]
+    if any("at" in s for s in binding):
+        raise DatasheetError(f"{full_name(cell)}: a row of bench {bench} sets its own point, the bench runs at "
+                             "each corner's VPWR")
+    rows = []
+    for key, name, unit in RING_FIGURES:
+        bound = [s for s in binding if s["figure"] == f"{bench}.{key}"]
+        if len(bound) > 1:
+            raise DatasheetError(f"{full_name(cell)}: {len(bound)} binding rows of {bench}.{key}")
+        cells = []
+        for corner in release.corners:
+            if bound:
+                if (bound[0]["name"], corner) not in values:
+                    raise DatasheetError(f"{values_path(src, release)}: no row {bound[0]['name']} at {corner}")
+                value, got = values[(bound[0]["name"], corner)]
+                if got != unit:
+                    raise DatasheetError(f"{values_path(src, release)}: {bound[0]['name']} in {got!r}, not {unit!r}")
+                cells.append(value)
+            else:
+                cells.append(read_log(ring_log(src, release, bench, corner), key))
+        source = f"values.csv row {bound[0]['name']}" if bound else f"{BENCH_LOG} {key}"
+        rows.append([name, unit, source, *cells, _limit(bound[0]) if bound else NONE])
+    return rows
+
+
+def ring_sheet(cell: str, circ: Circuit, release: Release, src: Sources, r: Rules, out_dir: Path,
+               values: dict) -> tuple[str, Summary]:
+    """The sheet of a ring oscillator, with its bench figures from signoff's run."""
+    macro = read_lef(src.view("lef", cell), cell)
+    _, devices = read_cdl(src.view("cdl", cell), cell)
+    (enable,), (out,) = circ.inputs, circ.outputs
+    stages = sum(1 for d in devices if d.model.endswith("nfet_g5v0d10v5") and d.terminals[0].startswith("ring"))
+    low = "LVPWR" in circ.ports
+    supply = (f"LVPWR, {num(r.ring('lvpwr_v'))} V (`lvpwr_v` in [ring] of {in_code(src.rules)}), and a level "
+              f"shifter brings its output up to VPWR" if low else "VPWR")
+    function = f"ring oscillator of {stages} stages on {'LVPWR' if low else 'VPWR'}, {out} toggles while {enable} is high"
+    lines = head(cell)
+    lines += [f"{full_name(cell)} is a ring oscillator of {sites(macro, r, cell)} sites. An enable NAND2 and "
+              f"{stages - 1} inverters make a ring of {stages} stages on {supply}. {out} is low while {enable} is "
+              f"low, and toggles between VGND and VPWR while it is high. The cell is tapless, so you tie its VPB "
+              f"and VNB with tap_1 as a logic cell's. [ring-pair.md]({RING_DOC}) describes its circuit, layout and "
+              "bench.", ""]
+    lines += picture(cell, src, r, out_dir)
+    lines += ["## Pins", "",
+              f"The capacitance of {enable} is the charge it draws, averaged over the running ring, over its swing. "
+              f"{out} has no function and no timing in the Liberty.", ""]
+    lines += pins_table(release, cell, macro, {enable}) + [""]
+    lines += no_liberty_note(release)
+    lines += ["## Size", "", *size_table(cell, macro, r, release), ""]
+    lines += ["## Devices", "", *devices_table(devices), ""]
+    lines += ["## Oscillator figures", "",
+              "The bench runs every corner at its own VPWR and process models, sweeps -40 to 100 C in 10 C steps "
+              f"with 27 C between them, and loads {out} with {num(r.ring('out_load_ff'))} fF. The least 10 C "
+              "step keeps its sign, so it is negative where the frequency falls over every step.", "",
+              f"The spec rows are in {in_code(release.limits)}. A figure with no row is read from the bench's "
+              "log.", ""]
+    lines += table(["figure", "unit", "source", *release.corners, "limit"],
+                   ring_bench_rows(cell, release, src, values)) + [""]
+    lines += ["## Power", "", f"The Liberty holds the leakage while {enable} is low, the ring stopped, from every "
+              "supply together.", ""]
+    lines += leakage_table(release, cell) + [""]
+    logs = ring_log(src, release, release.benches[cell], "CORNER")
+    rows = view_sources(src, release, cell) + [
+        ["bench figures with a row", in_code(values_path(src, release)), "`signoff run signoff/edgetherm_hv.toml`"],
+        ["bench figures with no row", in_code(logs), "the same run, bench `benches/ring.py`"],
+        ["limits", in_code(release.limits), "the project's spec rows"]]
+    if low:
+        rows.append(["LVPWR", in_code(src.rules), "the rule table"])
+    lines += sources_table(release, rows)
+    return "\n".join(lines), Summary(function)
+
+
 # ---------------------------------------------------------------- taps and fillers
 
 def physical_sheet(cell: str, circ: Circuit, release: Release, src: Sources, r: Rules,
@@ -801,7 +893,7 @@ def write_all(cells: list[str], circuits: dict[str, Circuit], src: Sources, r: R
         raise DatasheetError(f"no cell {', '.join(unknown)} in the generator")
     kinds = {c: circuits[c].kind for c in cells}
     kit = read_kit_context(src.kit_context) if any(k == "logic" for k in kinds.values()) else ([], [])
-    values = read_values(values_path(src, release)) if "frontend" in kinds.values() else {}
+    values = read_values(values_path(src, release)) if {"frontend", "ring"} & set(kinds.values()) else {}
     # empty the folder, so that no sheet of a cell that is no longer written stays in it
     out_dir.mkdir(parents=True, exist_ok=True)
     for old in [*out_dir.glob("*.md"), *out_dir.glob("*.png")]:
@@ -816,6 +908,8 @@ def write_all(cells: list[str], circuits: dict[str, Circuit], src: Sources, r: R
             text, summary = tie_sheet(cell, release, src, r, out_dir, kit)
         elif circ.kind == "frontend":
             text, summary = frontend_sheet(cell, release, src, r, out_dir, values)
+        elif circ.kind == "ring":
+            text, summary = ring_sheet(cell, circ, release, src, r, out_dir, values)
         else:
             text, summary = physical_sheet(cell, circ, release, src, r, out_dir)
         path = out_dir / f"{full_name(cell)}.md"

@@ -10,7 +10,8 @@ from .liberty import num
 # Table point of every specify delay, counted from 0: row 3 of index_1 (input slew) and column 3 of index_2
 # (output load), the middle of the 7 x 7 grid. The header of each file states the values it stands for.
 SPECIFY_POINT = (3, 3)
-SUPPLY_NETS = (("VGND", "supply0"), ("VNB", "supply0"), ("VPB", "supply1"), ("VPWR", "supply1"))
+SUPPLY_NETS = (("LVPWR", "supply1"), ("VGND", "supply0"), ("VNB", "supply0"), ("VPB", "supply1"),
+               ("VPWR", "supply1"))
 
 
 def verilog_expr(function: str) -> str:
@@ -70,6 +71,8 @@ def verilog_text(circ, lib: Group | None, lib_name: str) -> str:
         body += [f"  assign {out} = {verilog_expr(circ.function_of(out))};" for out in circ.outputs]
         body.append("endmodule")
         return "\n".join(head + ["`timescale 1ns / 1ps", "`celldefine"] + body + ["`endcelldefine"]) + "\n"
+    if circ.kind == "ring":
+        return ring_text(circ, head)
     if circ.kind != "logic":
         head.append("// A cell with no logic: its supplies only.")
         body = ["`ifdef USE_POWER_PINS", f"module {name} ({', '.join(circ.ports)});"]
@@ -94,6 +97,25 @@ def verilog_text(circ, lib: Group | None, lib_name: str) -> str:
             rise, fall = _arc_delays(cell, out, pin)
             body.append(f"    ({pin} => {out}) = ({num(rise)}, {num(fall)});")
     body += ["  endspecify", "endmodule"]
+    return "\n".join(head + ["`timescale 1ns / 1ps", "`celldefine"] + body + ["`endcelldefine"]) + "\n"
+
+
+def ring_text(circ, head: list[str]) -> str:
+    """A ring oscillator's model: OUT low while EN is low, and toggling every half period from EN's rise.
+    The period is the rule table's period of the cell at tt and 27 C."""
+    from ..rules import load
+    name = full_name(circ.cell)
+    (enable,), (out,) = circ.inputs, circ.outputs
+    period = load().ring(f"period_{circ.cell}_ns")
+    head += [f"// A ring oscillator: {out} is low while {enable} is low, and toggles every half period while it "
+             "is high.",
+             f"// PERIOD is the period at tt and 27 C, period_{circ.cell}_ns in rules/sky130_hv.toml, in ns."]
+    body = [f"module {name} ("] + _ports(circ) + [");", "`ifndef USE_POWER_PINS"]
+    body += [f"  {kind} {p};" for p, kind in SUPPLY_NETS if p in circ.ports] + ["`endif"]
+    body += [f"  parameter PERIOD = {num(period)};", "  reg level;", f"  assign {out} = level;", "",
+             "  initial level = 1'b0;", f"  always @({enable})", f"    if ({enable} !== 1'b1) level = 1'b0;",
+             "  always begin", "    #(PERIOD / 2);", f"    level = ({enable} === 1'b1) ? !level : 1'b0;", "  end",
+             "endmodule"]
     return "\n".join(head + ["`timescale 1ns / 1ps", "`celldefine"] + body + ["`endcelldefine"]) + "\n"
 
 

@@ -1,15 +1,15 @@
 # Characterisation, Liberty and Verilog
 
-The project characterises its own logic cells and frontends with ngspice and writes one Liberty file a
-corner and one Verilog model a cell from the results. signoff's liberty, arcs and logic checks then
+The project characterises its own logic cells, frontends and rings with ngspice and writes one Liberty
+file a corner and one Verilog model a cell from the results. signoff's liberty, arcs and logic checks then
 simulate the cells again and compare. This page tells you how the figures are made and where they go.
 
 ## Running it
 
-`make lib verilog` extracts the cells, characterises every logic and frontend cell of the Makefile's CELLS
-at the corners of `signoff/central.toml` and writes the views. The process, vdd and temperature of each corner
-come from `signoff/central.limits.toml`, the limits file that it includes. You can run one cell or one corner
-by hand.
+`make lib verilog` extracts the cells, characterises every logic, frontend and ring cell of the Makefile's
+CELLS at the corners of `signoff/central.toml` and writes the views. The process, vdd and temperature of
+each corner come from `signoff/central.limits.toml`, the limits file that it includes. You can run one cell
+or one corner by hand.
 
 ```sh
 .venv/bin/python -m edgetherm_hvgen.characterise --build build --corner tt_025C_3v30 inv_1
@@ -73,6 +73,24 @@ flows in the last tenth of the window. For frontend_ss16 at tt and ss that share
 The analog port is measured on a second instance of the cell with supplies of its own, so that the first
 instance keeps its analog ports open and VPWR's current is that instance's alone. Note that a selected
 frontend conducts from V_SENSOR to VGND, so the charge in that state is no capacitance.
+
+## Ring oscillators
+
+A ring, ro_ctat or ro_ptat, has an enable input and an output that oscillates while the enable is high, so
+it has no arcs and no function. Its job runs one ngspice process with a deck of its own, which holds each
+supply other than VPWR at its stated level, ro_ptat's LVPWR at `lvpwr_v` of the rule table.
+
+| figure | method |
+|---|---|
+| EN capacitance | EN rises at the slew of 0.253 ns and stays high for 2 us, which starts the ring, and then falls, which stops it. An integrator holds the charge drawn through EN. The rise takes the charge averaged over the second half of the 2 us, against the charge before the edge, and the fall takes the charge 0.5 us after the falling edge against that average. Each is divided by vdd. |
+| leakage | vdd times the current from VPWR at the operating point with EN low, with the power of LVPWR added as a current from VPWR, in nW, solved with gmin 1e-15 S, one state `!EN` |
+
+While the ring runs, EN draws a charge that swings with the ring through the gate-drain capacitance of its
+devices, so the charge at any one moment depends on the ring's phase. The average over the second half of
+the window holds many periods of both rings at tt and ss. The job fails where the averages over the third
+and the last quarter of the window differ by more than 1 % of the rise's charge, or where the charge moves
+by more than 1 % of the fall's over the last tenth of the fall's window. In the `make` run for this
+release, the first share is under 2e-4 for both rings at tt.
 
 ## Tie cells
 
@@ -143,14 +161,19 @@ one timing group and one internal power group for each arc. A frontend ties its 
 `pg_pin` groups are VPWR and VGND only. Its SEL is an input with its capacitance, and V_SENSOR is an
 `inout` pin with `is_analog : true` and its capacitance, with no function and no timing. A tie cell has a
 logic cell's `pg_pin` groups, each output with its function `"1"` or `"0"` and no timing, internal power or
-`max_capacitance`, and one `leakage_power` group with no `when`. tap_1 has no logic and stays out, as the
+`max_capacitance`, and one `leakage_power` group with no `when`. A ring has a logic cell's `pg_pin` groups,
+with LVPWR as a `primary_power` of its own in ro_ptat, EN as an input with its capacitance, OUT as an
+output with no function and no timing, and one `leakage_power` group with `when : "!EN"`. The library's
+header then holds a `voltage_map` of LVPWR at its stated level. tap_1 has no logic and stays out, as the
 kit's tap cells stay out of its Liberty. Numbers carry six significant digits and every list is sorted, so a
 rebuild from the same characterisation gives the same bytes.
 
 Each logic cell's Verilog module has a functional `assign`, its supplies as ports under `USE_POWER_PINS`
 (or as `supply0` and `supply1` nets without it), and a specify block. A tie cell's module assigns its
 constants, such as `assign HI = 1'b1;`, with its supplies as a logic cell's and no specify block. A
-frontend's module has its ports and supplies only. Every specify delay is the tt Liberty's `cell_rise` and `cell_fall` at one table point,
+frontend's module has its ports and supplies only. A ring's module holds OUT low while EN is low and
+toggles it every half period while EN is high, with the period at tt and 27 C that the rule table states
+(`period_ro_ctat_ns`, `period_ro_ptat_ns`). Every specify delay is the tt Liberty's `cell_rise` and `cell_fall` at one table point,
 index_1[3] and index_2[3] counted from 0 (0.253 ns input slew, 0.00866 pF load). The point is
 `SPECIFY_POINT` in `edgetherm_hvgen/write/verilog.py`, and each file's header states it.
 `make specify-check` confirms each delay against its Liberty entry, and it passes a cell such as a frontend
