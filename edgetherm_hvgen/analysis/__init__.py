@@ -1,1 +1,1 @@
-"""Frontend bench analysis."""
+"""Bench analysis."""
