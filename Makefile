@@ -9,10 +9,11 @@
 #   make datasheets      one datasheet and layout picture a cell and their index, into build/datasheets, from
 #                        the views and the results of signoff run signoff/edgetherm_hv.toml
 #   make template-check  the project's own template check on every built GDS
-#   make characterise    characterise the logic and frontend cells at the Liberty corners, into build/char/
+#   make characterise    characterise the logic, frontend and ring cells at the Liberty corners, into build/char/
 #   make specify-check   the project's own check that each Verilog specify delay is its Liberty entry
-#   make hand-check      inv_1's Liberty, frontend_ss16's pin capacitances and leakage, and conb_1's leakage,
-#                        against the hand calculations and second simulations in benches/hand, and the drive check
+#   make hand-check      inv_1's Liberty, frontend_ss16's pin capacitances and leakage, conb_1's leakage and the
+#                        ring bench's frequency of both rings, against the hand calculations and second
+#                        simulations in benches/hand, and the drive check
 #   make frontend-hand   the frontend bench against its second simulations and hand calculation, at every corner,
 #                        and the linear window study at the t_sample fault's point, on the extracted frontend_ss16
 #   make frontend-mc MC_RUN=NAME
@@ -34,7 +35,7 @@ PY       := $(VENV)/bin/python
 BUILD    := build
 LIB      := edgetherm_hv
 # cells drawn so far; the rest of the release stands in signoff/pending
-CELLS    := inv_1 inv_2 inv_4 buf_2 buf_8 a21oi_1 nand2_1 conb_1 tap_1 fill_1 frontend_ss16 frontend_ss4
+CELLS    := inv_1 inv_2 inv_4 buf_2 buf_8 a21oi_1 nand2_1 conb_1 tap_1 fill_1 frontend_ss16 frontend_ss4 ro_ctat ro_ptat
 # the central cells, which signoff/central.toml signs off with a Liberty of their own
 CENTRAL  := inv_1 buf_2 a21oi_1 tap_1 frontend_ss16
 GDS      := $(foreach c,$(CELLS),$(BUILD)/gds/$(LIB)__$(c).gds)
@@ -68,7 +69,7 @@ extract: gds
 	$(STAMP)
 	signoff extract signoff/edgetherm_hv.toml $(foreach c,$(CELLS),$(LIB)__$(c))
 
-# characterise the logic and frontend cells of CELLS at the corners of signoff/central.toml, from the extracted
+# characterise the logic, frontend and ring cells of CELLS at the corners of signoff/central.toml, from the extracted
 # netlists; a cell whose stamp is unchanged is skipped as up to date
 characterise: extract
 	$(STAMP)
@@ -105,13 +106,15 @@ specify-check: verilog
 	$(PY) -m edgetherm_hvgen.checks.specify $(BUILD)/lib/$(LIB)__$(firstword $(CORNERS)).lib \
 	  $(foreach c,$(CELLS),$(BUILD)/verilog/$(LIB)__$(c).v)
 
-# compare inv_1's Liberty, then frontend_ss16's pin capacitances and leakage, then conb_1's leakage, at the
-# first corner with benches/hand, then the stronger cells' input capacitance with inv_1's by their gate area
+# compare inv_1's Liberty, then frontend_ss16's pin capacitances and leakage, then conb_1's leakage, then the
+# ring bench's frequency of both rings at 27 C, at the first corner with benches/hand, then the stronger
+# cells' input capacitance with inv_1's by their gate area
 hand-check: lib extract
 	$(STAMP)
 	$(PY) benches/hand/run.py --build $(BUILD) --corner $(firstword $(CORNERS))
 	$(PY) benches/hand/frontend_liberty_run.py --build $(BUILD) --corner $(firstword $(CORNERS))
 	$(PY) benches/hand/conb_liberty_run.py --build $(BUILD) --corner $(firstword $(CORNERS))
+	$(PY) benches/hand/ring_run.py --build $(BUILD) --corner $(firstword $(CORNERS))
 	$(PY) -m edgetherm_hvgen.checks.drive $(BUILD)/lib/$(LIB)__$(firstword $(CORNERS)).lib $(DRIVE)
 
 # compare the frontend bench with benches/hand at every corner of the limits file, then the linear window

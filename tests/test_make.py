@@ -142,3 +142,9 @@ def test_platform_fills_with_fill_1_and_the_central_block_with_tap_1(tmp_path):
         print(f"filler of {design}: {cell}")
     assert found == {"a design of its own": "edgetherm_hv__fill_1", "central select": "edgetherm_hv__tap_1",
                      "central select, FILL_CELLS given": "edgetherm_hv__fill_1"}
+
+
+def test_make_hand_check_pins_the_ring_frequency_before_signoff():
+    out = dry("test")
+    assert "benches/hand/ring_run.py --build build --corner tt_025C_3v30" in out
+    assert out.index("benches/hand/ring_run.py") < out.index("signoff run signoff/central.toml")

@@ -365,6 +365,52 @@ The hand value stands for 5.55e-17 A out of VPWR, which is 2^-54 A. In the same 
 lines gave HI 6.2e-15 V over vdd and LO at 5.3e-17 V, and the leakage as 1.83187e-7 nW at the default gmin
 and as -1.3739e-7 nW at 1e-21 S.
 
+## Ring frequency
+
+The ring check pins the ring bench's frequency of ro_ctat and ro_ptat at one point, tt and 27 C, with a
+hand-written deck of each extracted cell that measures another way. The bench reads a period from two
+crossings of OUT eight periods apart, with a step of a fixed share of the period. The hand deck counts the
+rising edges of OUT over a fixed window with a fixed step, so no period of the bench enters it. A bench
+that read half a period as a period, or the period of another node, would lie a factor of 2 off.
+
+### Files
+
+| file | what |
+|---|---|
+| `benches/hand/ring_ctat_count.sp`, `benches/hand/ring_ptat_count.sp` | decks: the extracted cell enabled at 1 ns, OUT loaded as in the bench, its rising edges through vdd / 2 counted over the window |
+| `benches/hand/ring_run.py` | runs both decks and the bench's deck at the same point, and prints one line a cell |
+| `edgetherm_hvgen/checks/ring_hand.py` | the bound and the comparison, tested by `tests/test_ring_hand.py` without ngspice |
+
+### Running the check
+
+`make hand-check` runs the check after conb_1's, as
+`.venv/bin/python benches/hand/ring_run.py --build build --corner tt_025C_3v30`. The runner reads
+`build/extracted/`, and it needs `PDK_ROOT` and ngspice. It writes each deck's folder under
+`build/hand/ring/tt_025C_3v30/` as the conb_1 check does, with the window, its start and the step in
+`point.sp`, and then runs the bench's own deck at 27 C alone in the `bench/` folder beside it. Every run is
+one ngspice process with one thread. The exit code is 0 when both cells pass, 1 when one fails and 2 when
+a run, a log or a netlist cannot be read.
+
+| cell | window start | window | step |
+|---|---|---|---|
+| ro_ctat | 20 ns | 100 ns | 5 ps |
+| ro_ptat | 200 ns | 1.3 us | 50 ps |
+
+### What is compared
+
+The hand frequency is the count over the window. A count over a window W misses at most one period at
+either end, so the bound is 1 / W and 1 % of the hand frequency for the two solvers' steps. Both parts
+together are under 3 % at tt, far inside a factor of 2.
+
+### Results
+
+The `make hand-check` run for this release gave these figures at tt and 27 C.
+
+| cell | edges | window | hand | bench | difference | bound | result |
+|---|---|---|---|---|---|---|---|
+| ro_ctat | 61 | 100 ns | 610 MHz | 618.09 MHz | +1.33 % | 16.1 MHz | ok |
+| ro_ptat | 62 | 1.3 us | 47.692 MHz | 47.876 MHz | +0.39 % | 1.246 MHz | ok |
+
 ## Drive ratio
 
 The drive check holds the input capacitance of the stronger cells of the inverter and buffer families to
