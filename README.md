@@ -36,6 +36,7 @@ below that edge.
 | taps | separate, so logic cells and `fill_1` have no taps and keep VPB and VNB as ports, and `tap_1` ties them. A frontend draws its own tap strips as `tap_1` does. | `[policy]` |
 | tap spacing | at most 62 sites (29.76 um) between `tap_1` cells, for LU.2 and LU.3 | `tap_pitch_max` |
 | V_SENSOR | a frontend's full-height met2 strip, centred at x 0.72 um on vertical track 1 | `v_sensor_x` |
+| LVPWR | ro_ptat's full-height met2 strip, centred at x 1.20 um on vertical track 2 | `lvpwr_x` |
 
 `doc/design_review.rst` gives the review findings TR1 to TR5 that set the taps, bands and wells above.
 
@@ -58,6 +59,8 @@ picture of its layout, and `doc/datasheets/README.md` indexes them.
 | `edgetherm_hv__fill_1` | filler with the rails, implant bands, n-well and hvi, ports VGND, VNB, VPB and VPWR | 1 | 1.9536 um2 | none |
 | `edgetherm_hv__frontend_ss16` | thermal-sensor frontend, P1 discharges V_SENSOR while SEL is high (`doc/frontend.md`) | 25 | 48.84 um2 | P1 16 fingers of W 0.84 um by L 0.78 um, folded into an n-well island, inverter as inv_1 |
 | `edgetherm_hv__frontend_ss4` | thermal-sensor frontend of a quarter of frontend_ss16's fingers | 12 | 23.4432 um2 | P1 4 fingers of the same unit, folded, inverter as inv_1 |
+| `edgetherm_hv__ro_ctat` | ring oscillator on VPWR whose frequency falls as it warms, OUT toggles while EN is high (`doc/ring-pair.md`) | 26 | 50.7936 um2 | a ring of an enable NAND2 and 8 inverters of inv_1 devices, OUT buffered by an inv_1 |
+| `edgetherm_hv__ro_ptat` | ring oscillator on LVPWR whose frequency rises as it warms, OUT a VPWR signal | 33 | 64.4688 um2 | the same ring with its pfets' sources on LVPWR, a level shifter of nfets 2 x W 0.975 um and pfets W 0.42 um, OUT buffered by an inv_1 |
 
 `signoff run signoff/central.toml` ends SIGNOFF PASS in the CI run of commit 95cad2e on 2 cores
 (`doc/ci-times.md`), so the five central cells and the central select block are signed off. In that run's
@@ -94,6 +97,14 @@ where V27 is trimmed at 27 C and 3.3 V. With it the worst residual at 3.0 and 3.
 0.72 C for frontend_ss16 and 0.79 C for frontend_ss4. Over 30 mismatch samples at tt the residual reaches
 0.55 C and 0.85 C. `doc/studies/frontend-mc.md` gives the tables of run mc-1, and `make frontend-mc`
 makes it again.
+
+ro_ctat and ro_ptat are the ring-oscillator pair of "All-digital SoC Thermal Sensor using On-chip High
+Order Temperature Curvature Correction" (section II), rings of 9 stages whose frequencies fall and rise as
+they warm. ro_ptat's ring runs on LVPWR at 1.5 V and shifts its output up to VPWR. In
+`signoff run signoff/edgetherm_hv.toml` both pass drc, abutment, lvs, pex, lef, original, liberty and every
+binding spec row of their bench, `benches/ring.py`, which stands in for their logic and arcs.
+`doc/ring-pair.md` gives the circuit, the runs that chose the stage count and LVPWR, and the bench's
+frequencies at each corner.
 
 No logic cell is larger than the kit's own 3.3 V cell of the same function and drive. The goals in
 `signoff/edgetherm_hv.limits.toml` hold each logic cell's area to that bound, and each of the seven logic
@@ -145,7 +156,7 @@ datasheets, reads every figure back from its source and compares the sheets with
 | `make datasheets` | writes one datasheet and layout picture a release cell and their index into `build/datasheets/`, from the views and the results of `signoff run signoff/edgetherm_hv.toml`, which must have run (`doc/datasheets.md`) |
 | `make template-check` | the project's own template check on build/gds (`doc/template-check.md`) |
 | `make specify-check` | the project's own check that every Verilog specify delay is the Liberty entry it names |
-| `make hand-check` | compares inv_1's Liberty, frontend_ss16's capacitances and leakage, and conb_1's leakage with the hand calculations and second simulations in benches/hand, and the stronger cells' input capacitance with inv_1's by gate area (`doc/hand-checks.md`) |
+| `make hand-check` | compares inv_1's Liberty, frontend_ss16's capacitances and leakage, conb_1's leakage and the ring bench's frequency of both rings with the hand calculations and second simulations in benches/hand, and the stronger cells' input capacitance with inv_1's by gate area (`doc/hand-checks.md`) |
 | `make frontend-hand` | compares the frontend bench with its second simulations and hand calculation at every corner, on the extracted frontend_ss16 (`doc/hand-checks.md`) |
 | `make kit-context` | runs the characteriser on the kit's nearest sky130_fd_sc_hd cells and writes `doc/kit-context.md`, for information only |
 | `make block` | places and routes the central select block with the OpenROAD-flow-scripts into `build/block/central` (`doc/central-select.md`) |
@@ -210,10 +221,9 @@ Each row is one item, a key followed by its reason. The keys `NAME:CHECK` and `N
 `central` or `edgetherm_hv`, name signoff's items in the two configurations. For example,
 `edgetherm_hv:routed` stands there because the full block, flow/sensor_select with its shielded routing, is
 not built yet. Keys under `plan:` are the project's own, for parts of the library that no signoff item
-covers yet (the sensor select study with its coupling bench and hand calculation, and the later
-ring-oscillator pair with its cubic two-point fit). A reason that starts
-with `tool:` says what signoff was seen doing wrong, and what of the project's own stands in meanwhile. One
-row has such a reason, the frontend_ss16 area row, because signoff measures a spec row's area on the
+covers yet (the sensor select study with its coupling bench and hand calculation, and the cubic two-point
+fit of the ring-oscillator pair). A reason that starts with `tool:` says what signoff was seen doing wrong,
+and what of the project's own stands in meanwhile. One row has such a reason, the frontend_ss16 area row, because signoff measures a spec row's area on the
 layout's bounding box.
 
 ## Layout
@@ -221,16 +231,18 @@ layout's bounding box.
 | path | what |
 |---|---|
 | `rules/sky130_hv.toml` | the rule table, with every kit rule the drawing uses (and its rule name) and the template decisions |
-| `edgetherm_hvgen/` | the generator, with `rules.py`, `libread.py` (the Liberty reader that the views and the checks share), `markdown.py` (the table reader and writer of the datasheets), `draw/` (template, MOS rows, placement, wiring), `cells/` (CIRCUIT and draw() of a family), `characterise/` (ngspice characterisation), `analysis/` (the frontend's straight fit and one-point calibration), `write/` (CDL, LEF, Liberty, Verilog, datasheets and their layout pictures) and `checks/` (template, specify, hand and datasheet checks, and the comparison of rebuilt files) |
+| `edgetherm_hvgen/` | the generator, with `rules.py`, `libread.py` (the Liberty reader that the views and the checks share), `markdown.py` (the table reader and writer of the datasheets), `draw/` (template, MOS rows, placement, wiring), `cells/` (CIRCUIT and draw() of a family), `characterise/` (ngspice characterisation), `analysis/` (the frontend's straight fit and one-point calibration, and the ring's figures), `write/` (CDL, LEF, Liberty, Verilog, datasheets and their layout pictures) and `checks/` (template, specify, hand and datasheet checks, and the comparison of rebuilt files) |
 | `signoff/` | the sign-off configurations `central.toml` and `edgetherm_hv.toml`, their limits files `central.limits.toml` (corners and frontend_ss16's spec rows) and `edgetherm_hv.limits.toml` (corners, all spec rows of the library and the area goals), and `pending` |
 | `views/cdl`, `views/lef`, `views/lib`, `views/verilog` | committed views, copies of build/ made by `make views` |
 | `doc/datasheets/` | committed datasheets, one a release cell with its layout picture, and their index `README.md`, copies of build/datasheets made by `make views` |
 | `tests/` | pytest, with the inputs written here in `tests/cases/` |
-| `doc/` | `design_review.rst` (review findings and cases, with the test or run that shows each fix holds), `characterisation.md`, `hand-checks.md`, `kit-context.md`, `template-check.md`, `frontend.md` (the frontend cells and their rules), `central-select.md` (the routed block), `datasheets.md` (how the datasheets are made), `ci-times.md`, `studies/` |
+| `doc/` | `design_review.rst` (review findings and cases, with the test or run that shows each fix holds), `characterisation.md`, `hand-checks.md`, `kit-context.md`, `template-check.md`, `frontend.md` (the frontend cells and their rules), `ring-pair.md` (the ring-oscillator pair), `central-select.md` (the routed block), `datasheets.md` (how the datasheets are made), `ci-times.md`, `studies/` |
 | `benches/probes/` | plain ngspice decks of the second review probe |
 | `benches/hand/` | hand-written ngspice decks and hand calculations that pin inv_1's and frontend_ss16's Liberty figures and the frontend bench's figures, and their runners |
 | `benches/kit_context.py` | the script that writes `doc/kit-context.md` |
 | `benches/buf8_first_stage.py` | the sweep that sized buf_8's first stage |
+| `benches/ring.py` | the ring bench that signoff runs on ro_ctat and ro_ptat (`doc/ring-pair.md`) |
+| `benches/ring_stages.py`, `benches/ring_lvpwr.py` | the sweeps that chose the rings' stage count and ro_ptat's LVPWR |
 | `benches/frontend.py` | the frontend bench that signoff runs (`doc/frontend.md`), with `benches/plot_frontend.py` to plot its tables |
 | `flow/platform/edgetherm_hv/` | the OpenROAD-flow-scripts platform for `edgetherm_hv_site` (`doc/central-select.md`) |
 | `flow/central_select/` | the central select block, its hand netlist, testbench, flow set-up and picture script |
