@@ -28,7 +28,7 @@ PROCESS = "ss"
 VDD = 3.0
 TEMPS = (-40, 27, 100)
 STAGES = (5, 7, 9, 11, 13)
-# A counter must toggle at twice the ring's frequency or more. The flip-flop below is a sketch of 1 fF a
+# A counter must toggle at twice the ring's frequency or more. The flip-flop below is a sketch of 0.5 fF a
 # node, so the factor of 2 covers the wiring and fan-out of a drawn counter.
 MARGIN = 2.0
 

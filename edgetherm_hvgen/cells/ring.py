@@ -124,7 +124,8 @@ def _plan(r: Rules, cell: str, width: int, x0: int) -> Plan | None:
 
     EN's pad fills the NAND's first gap, li.3 clear of the VGND strap and the loop input's contact. OUT's
     strap keeps li.3 from the buffer's source strap and half of li.3 from the right edge. ro_ptat's LVPWR
-    strip must stand over the LVPWR bar, which runs from the NAND's supply column to the last pair's.
+    bar runs from the NAND's supply column to the last pair's and on to the strip's via, so the strip must
+    stand left of the last pair's supply column and its via half of m1.2 clear of the left edge.
     """
     half, space, edge = r.nm("li_width") // 2, r.nm("li_space"), r.nm("li_space") // 2
     l = round(RING_SIZES["l"] / r.dbu)
@@ -147,8 +148,8 @@ def _plan(r: Rules, cell: str, width: int, x0: int) -> Plan | None:
 
 
 def draw(r: Rules, cell: str) -> CellLayout:
-    nand, pairs, shifter, buffer, end = _islands(r, cell, 0)
-    sites, x0, plan = fit(r, cell, end, lambda w, x: _plan(r, cell, w, x))
+    end = _islands(r, cell, 0)[-1]
+    sites, _, plan = fit(r, cell, end, lambda w, x: _plan(r, cell, w, x))
     c = CellLayout(r, full_name(cell), sites)
     draw_template(c, "logic")
     low = SIZES[cell]["ring_supply"] == "LVPWR"

@@ -25,10 +25,10 @@ cell's n-well at VPWR, because a second n-well potential does not fit a 4.07 um 
 Note that their bodies then sit 1.8 V above their sources at VPWR 3.3 V, so F_PTAT also follows VPWR.
 
 The level shifter brings the ring's output up to VPWR. ring8 drives an nfet of two fingers of W 0.975 um
-that pulls SHIFTED_B down, and ring7 drives one of the same size that pulls SHIFTED down. A cross-coupled
+that pulls shifted_b down, and ring7 drives one of the same size that pulls shifted down. A cross-coupled
 pair of pfets of W 0.42 um and L 0.5 um pulls the other node up to VPWR. The nfets are as wide as the
 n-row allows in two fingers, and the pfets stay weak, so that the nfets win at the lowest LVPWR. OUT is an
-inv_1 on VPWR from SHIFTED, so OUT is a 3.3 V signal that is low while EN is low.
+inv_1 on VPWR from shifted, so OUT is a 3.3 V signal that is low while EN is low.
 
 | port | direction | LEF use | what |
 |---|---|---|---|
@@ -61,7 +61,7 @@ Each cell is one row of diffusion islands on the row template of the other cells
 
 | met1 track, y in um | what |
 |---|---|
-| 1.295 | the loop from ring8 back to the NAND, and in ro_ptat SHIFTED to OUT's inverter |
+| 1.295 | the loop from ring8 back to the NAND, and in ro_ptat shifted to OUT's inverter |
 | 1.665 | each pair's first drain to its second gate, and EN's landing |
 | 2.035 | the node before each pair into its first gate |
 | 2.775 | the NAND's output columns, and one of the shifter's crossing jumpers |
@@ -89,8 +89,8 @@ A 3.3 V counter must follow OUT at ss. `benches/ring_stages.py` clocks a toggle 
 inv_1 devices, a master and a slave latch with Q fed back, and bisects the highest clock at which it
 toggles every cycle at ss and 3.0 V. It also runs rings of 5 to 13 stages of the same devices, and takes
 the fewest stages whose frequency the flip-flop follows with a factor of 2 to spare at every temperature.
-The factor covers the wiring and fan-out of a drawn counter, because the sketch gives each node 1 fF. Both
-run on plain devices with the junctions of a lone contacted column and 0.5 fF a node.
+The factor covers the wiring and fan-out of a drawn counter, because the sketch gives each node only
+0.5 fF. Both run on plain devices with the junctions of a lone contacted column and 0.5 fF a node.
 
 ```sh
 .venv/bin/python benches/ring_stages.py
@@ -140,12 +140,12 @@ their quotient, and the last column says whether OUT switched at every process.
 
 LVPWR is the highest supply of the sweep at which the ratio is 1.5 or more at every process, so that F_PTAT
 rises by half or more from -40 to 100 C everywhere, well clear of the supply where its TC turns. The ratio
-falls towards 1 at fs first as LVPWR rises, and passes through it near 1.8 V, where the review probe saw
-+5 %. A lower LVPWR gives a steeper PTAT ring but spreads it more over the processes and slows it at sf
-and -40 C. At 1.5 V the spread is 4.95 and the slowest ring runs at 5.9 MHz. OUT switches at every process from 1.35 V up, so
-1.5 V keeps 0.15 V over that bound. Below it the ring at ss and sf and -40 C runs at a few kHz. At 1.25
-and 1.30 V some of those runs ended before they found enough edges of OUT, so the sweep counts them as not
-switching, although OUT swung over 3.3 V in every run that read it.
+falls towards 1 at fs first as LVPWR rises, and reaches it at 1.8 V (1.001). A lower LVPWR gives a steeper
+PTAT ring but spreads it more over the processes and slows it at sf and -40 C. At 1.5 V the spread is 4.95 and
+the slowest ring runs at 5.9 MHz. OUT switches at every process from 1.35 V up, so 1.5 V keeps 0.15 V over
+that bound. Below it the ring at ss and sf and -40 C runs at a few kHz. At 1.25 and 1.30 V some of those runs
+ended before they found enough edges of OUT, so the sweep counts them as not switching, although OUT swung
+over 3.3 V in every run that read it.
 
 ## Bench
 
