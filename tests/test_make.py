@@ -189,3 +189,9 @@ def test_make_block_study_runs_both_routings_at_every_corner():
     for routing in ("shielded", "unshielded"):
         assert (f"signoff sim signoff/sensor_select.toml coupling -D routing={routing} --corner "
                 f"tt_025C_3v30,ss_100C_3v00,ff_n40C_3v60 --out build/study/block_coupling/{routing}") in out
+
+
+def test_make_hand_check_pins_the_ring_frequency_before_signoff():
+    out = dry("test")
+    assert "benches/hand/ring_run.py --build build --corner tt_025C_3v30" in out
+    assert out.index("benches/hand/ring_run.py") < out.index("signoff run signoff/central.toml")
