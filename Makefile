@@ -28,6 +28,9 @@
 #   make block-picture   doc/central-select.png and doc/sensor-select-*.png from the routed blocks
 #   make coupling-hand   the block coupling bench against a hand calculation on one frontend and one known capacitor
 #   make block-study     the block coupling bench of both routings at tt, ss and ff, into build/study/block_coupling
+#   make ring-fit        both ring benches at tt, ss, ff, sf and fs (signoff/ring_pair.toml), then the cubic
+#                        two-point fit judged at the corners it was not fitted on
+#   make ring-study      the fit's choices, its mismatch samples and its plot, for doc/studies/ring-fit.md
 #
 # Everything is written under build/. Python runs in .venv, made from pyproject.toml's pinned versions.
 
@@ -50,8 +53,8 @@ export OMP_NUM_THREADS := 1
 STAMP     = @echo "[$@ start $$(date -u +%T)]"
 
 .PHONY: all gds extract characterise lib verilog views template-check specify-check hand-check kit-context unit \
-        frontend-hand coupling-hand signoff-central signoff-library signoff-block datasheets datasheet-check pending test block block-study \
-        block-picture frontend-mc clean
+        frontend-hand coupling-hand ring-fit ring-study signoff-central signoff-library signoff-block datasheets \
+        datasheet-check pending test block block-study block-picture frontend-mc clean
 
 all: gds extract characterise lib verilog
 
@@ -165,7 +168,7 @@ pending:
 	@cat signoff/pending
 
 test: unit template-check specify-check hand-check frontend-hand coupling-hand block signoff-library signoff-block \
-      datasheet-check pending
+      ring-fit datasheet-check pending
 	@echo "[$@ end $$(date -u +%T)]"
 
 # run the flow on the central select block, with V_SENSOR shielded, then on the sensor select block with
@@ -210,6 +213,23 @@ block-study: block
 	$(STAMP)
 	$(foreach r,$(ROUTINGS),signoff sim signoff/sensor_select.toml coupling -D routing=$(r) \
 	  --corner $(BLOCK_STUDY_CORNERS) --out $(BUILD)/study/block_coupling/$(r) &&) true
+
+# run both ring benches at the five process corners of signoff/ring_pair.toml, then the chosen cubic
+# two-point fit on their tables, which fails over the project's limit at the corners it was not fitted on
+RING_RUN := $(BUILD)/study/ring_pair
+ring-fit: extract
+	$(STAMP)
+	signoff sim signoff/ring_pair.toml ring_ctat ring_ptat --samples 0 --out $(RING_RUN)/corners
+	$(PY) benches/ring_fit.py check $(RING_RUN)/corners
+
+# every choice of the fit, its 30 mismatch samples at tt and its plot, for doc/studies/ring-fit.md
+ring-study: ring-fit
+	$(STAMP)
+	$(PY) benches/ring_fit.py sweep $(RING_RUN)/corners
+	signoff sim signoff/ring_pair.toml ring_ctat ring_ptat --corner tt_025C_3v30 --samples 30 \
+	  --out $(RING_RUN)/mismatch
+	$(PY) benches/ring_fit.py mismatch $(RING_RUN)/mismatch --corners $(RING_RUN)/corners
+	$(PY) benches/ring_fit.py plot $(RING_RUN)/corners doc/studies/ring-fit.png
 
 # pin the coupling bench with a hand calculation on a small fixture of one frontend and one known capacitor
 coupling-hand: extract

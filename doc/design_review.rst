@@ -4,7 +4,7 @@ Design review
 
 This page is the project's review table. It lists every finding of the first design review (DR1 to DR10),
 of the template change (TR1 to TR5), of the second review (cases 1 and 2, with the probe that decided
-each), of the frontend layout review (FL1 and FL2) and of the window review (RW1 to RW3). A run named
+each), of the frontend layout review (FL1 and FL2) and of the window review (RW1 to RW4). A run named
 in a table is ``make test`` in CI on a clean clone, and ``doc/ci-times.md`` gives its times, unless the
 row names a study's run. The sign-off runs named below are ``signoff run signoff/central.toml`` in the
 8-core CI runs of these commits.
@@ -397,7 +397,7 @@ Window review
 
 This review judged the plan for the linear window, the supplies, the coupling study and the ring pair by
 ngspice probes, among them the extracted frontend_ss16 at t_sample 1 us to 3 ms and the same cell with one
-coupling capacitor to an aggressor. Its finding on the ring pair belongs to a part that is not built yet.
+coupling capacitor to an aggressor, and plain rings over the five process corners.
 
 .. list-table::
    :header-rows: 1
@@ -442,3 +442,13 @@ coupling capacitor to an aggressor. Its finding on the ring pair belongs to a pa
      - The hand case puts its edge 0.1 us before the sample, where the bench's own edges come.
      - ``make coupling-hand``: 1 fF from A[0] gives +3.2270 mV and -3.2310 mV against the hand's 3.2876 mV,
        within the bound of 10 % (``doc/studies/block-coupling.md``).
+   * - RW4
+     - At LVPWR the PTAT ring is set by its pfets, so sf and fs, not ss and ff, bound it. A cubic fit whose
+       characterised parts are ss and ff extrapolates at sf and fs and reads several C wrong there.
+     - costs area or margin
+     - The characterised parts are chosen by the ring that spreads most over the processes, the PTAT ring,
+       so sf and fs, and the fit is judged at tt, ss and ff, which it never uses.
+     - ``benches/ring_fit.py`` and ``doc/studies/ring-fit.md``, run ring-fit-sweep: with sf and fs as the
+       parts the cubic reads -1.54 to +1.39 C at tt, ss and ff, and with ss and ff as the parts it reads
+       -1.13 to +3.11 C at sf. ``make ring-fit`` fails the chosen fit over 1.8 C at tt, ss and ff. The
+       corners over the paper's +-1 C stand in ``signoff/pending``.

@@ -106,6 +106,12 @@ binding spec row of their bench, `benches/ring.py`, which stands in for their lo
 `doc/ring-pair.md` gives the circuit, the runs that chose the stage count and LVPWR, and the bench's
 frequencies at each corner.
 
+The pair reads temperature through the paper's cubic two-point fit, with sf and fs as the characterised
+parts, because the PTAT ring spreads most over the processes. At tt, ss and ff, which the fit never uses,
+it reads -1.54 to +1.39 C from -40 to 100 C, and over 30 mismatch samples at tt -1.57 to +0.88 C, against
+the paper's measured -0.95/+0.97 C (`doc/studies/ring-fit.md`). The misses at tt and ss stand in
+`signoff/pending`.
+
 No logic cell is larger than the kit's own 3.3 V cell of the same function and drive. The goals in
 `signoff/edgetherm_hv.limits.toml` hold each logic cell's area to that bound, and each of the seven logic
 cells meets it, inv_2, inv_4, buf_8 and nand2_1 at exactly their bound. buf_8's first stage has three
@@ -168,6 +174,8 @@ datasheets, reads every figure back from its source and compares the sheets with
 | `make block-picture` | writes `doc/central-select.png`, `doc/sensor-select-shielded.png` and `doc/sensor-select-unshielded.png` from the routed blocks |
 | `make coupling-hand` | compares the block coupling bench with a hand calculation on one frontend and one known capacitor (`doc/studies/block-coupling.md`) |
 | `make block-study` | runs the block coupling bench of both routings at tt, ss and ff into `build/study/block_coupling` |
+| `make ring-fit` | runs both ring benches at tt, ss, ff, sf and fs (`signoff/ring_pair.toml`) and the cubic two-point fit, which fails over its limit at the corners it was not fitted on (`doc/studies/ring-fit.md`) |
+| `make ring-study` | every choice of the ring fit, its 30 mismatch samples at tt and its plot |
 
 
 Python runs in `.venv`, which the Makefile makes from the pinned versions in `pyproject.toml`.
@@ -226,8 +234,8 @@ in `signoff/pending`, and it is not a sign-off. The release is cut only when `si
 
 Each row is one item, a key followed by its reason. The keys `NAME:CHECK` and `NAME:CHECK:ITEM`, with NAME
 `central`, `edgetherm_hv` or `sensor_select`, name signoff's items in the configurations. Keys under
-`plan:` are the project's own, for parts of the library that no signoff item covers yet (the cubic
-two-point fit of the ring-oscillator pair). A reason that starts with `tool:` says what signoff was seen
+`plan:` are the project's own, for figures that no signoff item judges (the ring pair's fit at the corners
+where it misses the paper's +-1 C). A reason that starts with `tool:` says what signoff was seen
 doing wrong, and what of the project's own stands in meanwhile. One row has such a reason,
 `edgetherm_hv:spec:frontend_ss16_area`, because signoff measures a spec row's area on the layout's bounding
 box.
@@ -238,7 +246,7 @@ box.
 |---|---|
 | `rules/sky130_hv.toml` | the rule table, with every kit rule the drawing uses (and its rule name) and the template decisions |
 | `edgetherm_hvgen/` | the generator, with `rules.py`, `libread.py` (the Liberty reader that the views and the checks share), `markdown.py` (the table reader and writer of the datasheets), `draw/` (template, MOS rows, placement, wiring), `cells/` (CIRCUIT and draw() of a family), `characterise/` (ngspice characterisation), `analysis/` (the frontend's straight fit, one-point calibration and linear window, the ring's figures, and the coupling comparison), `write/` (CDL, LEF, Liberty, Verilog, datasheets and their layout pictures) and `checks/` (template, specify, hand and datasheet checks, and the comparison of rebuilt files) |
-| `signoff/` | the sign-off configurations `central.toml`, `edgetherm_hv.toml` and `sensor_select.toml`, their limits files `central.limits.toml` (corners and frontend_ss16's spec rows), `edgetherm_hv.limits.toml` (corners, all spec rows of the library and the area goals) and `sensor_select.limits.toml` (the block's coupling rows), and `pending` |
+| `signoff/` | the sign-off configurations `central.toml`, `edgetherm_hv.toml` and `sensor_select.toml`, `ring_pair.toml` and its `ring_pair.limits.toml` (the ring benches at five process corners for the fit), the limits files `central.limits.toml` (corners and frontend_ss16's spec rows), `edgetherm_hv.limits.toml` (corners, all spec rows of the library and the area goals) and `sensor_select.limits.toml` (the block's coupling rows), and `pending` |
 | `views/cdl`, `views/lef`, `views/lib`, `views/verilog` | committed views, copies of build/ made by `make views` |
 | `doc/datasheets/` | committed datasheets, one a release cell with its layout picture, and their index `README.md`, copies of build/datasheets made by `make views` |
 | `tests/` | pytest, with the inputs written here in `tests/cases/` |

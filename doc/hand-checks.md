@@ -455,3 +455,10 @@ The edge comes 0.1 us before the sample, as in the bench's own runs, so P1 pulls
 of the step. A step twice as large, half as large or of the other sign fails.
 `edgetherm_hvgen/checks/coupling_hand.py` holds the bound, tested by `tests/test_block_coupling.py` without
 ngspice.
+
+## Ring fit
+
+The ring fit of `edgetherm_hvgen/analysis/ring_fit.py` is pinned by a linear pair solved by hand in
+`tests/test_ring_fit.py`. F_CTAT = 100 MHz - 0.2 MHz/C T and F_PTAT = 5 MHz + 0.05 MHz/C T give the ratio
+12 at 50 C, and T = (a_0 - r b_0) / (r b_1 - a_1) on the quantised code must agree with the analysis's
+Newton-Raphson within 1e-4 C, far inside a factor of 2 or a swapped sign.
