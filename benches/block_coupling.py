@@ -24,10 +24,10 @@ spec.loader.exec_module(frontend)
 
 BLOCK = "sensor_select"
 SCHEMATIC = Path("build/block/sensor_select.spice")
-SUPPLIES = ("VPWR", "VGND")
+SUPPLIES = ("VPWR", "VGND", "LVPWR")
 # fixture node of each port of the block
-PORT_NODES = {"A[2]": "a2", "A[1]": "a1", "A[0]": "a0", "EN": "en", "V_SENSOR": "vsensor", "VPWR": "vpwr",
-              "VGND": "vgnd"}
+PORT_NODES = {"A[2]": "a2", "A[1]": "a1", "A[0]": "a0", "EN": "en", "V_SENSOR": "vsensor", "RING_EN": "ring_en",
+              "F_CTAT": "f_ctat", "F_PTAT": "f_ptat", "VPWR": "vpwr", "VGND": "vgnd", "LVPWR": "lvpwr"}
 ADDRESS = ("A[2]", "A[1]", "A[0]")
 T0_US = 1.0
 EDGE_NS = 1.0
@@ -63,14 +63,15 @@ class Setup:
     p2_w_um: float
     p2_l_um: float
     tc_v_per_c: float
+    lvpwr_v: float
 
 
 def setup_of(vdd: float, rules_path: Path | None = None) -> Setup:
     """The fixture's constants from the rule table, with frontend_ss16's stated TC, the type of both
-    frontends between which the selection moves."""
+    frontends between which the selection moves, and ro_ptat's LVPWR."""
     r = load(rules_path)
     return Setup(vdd, r.frontend("t_sample_us") * 1e-6, r.frontend("c_sample_pf") * 1e-12, r.frontend("p2_w_um"),
-                 r.frontend("p2_l_um"), r.frontend("tc_frontend_ss16_mv_per_c") * 1e-3)
+                 r.frontend("p2_l_um"), r.frontend("tc_frontend_ss16_mv_per_c") * 1e-3, r.ring("lvpwr_v"))
 
 
 # netlists
@@ -167,7 +168,12 @@ def bits(code: int) -> dict[str, int]:
 
 
 def deck(s: Setup, header: Path, netlist: Path, ports: list[str], runs: tuple[str, ...]) -> str:
-    """One ngspice session that runs RUNS in turn, each address bit a parameter of its start and end."""
+    """One ngspice session that runs RUNS in turn, each address bit a parameter of its start and end.
+
+    RING_EN is held low, so the ring pair stays off and F_CTAT and F_PTAT stay low. A running ring would
+    switch at tens to hundreds of MHz with no relation to the address edges, its phase at the sample would
+    differ between the runs, and a step of t_sample / STEPS could not follow it. LVPWR stands at lvpwr_v.
+    """
     t = timing(s)
     g = lambda x: f"{x:.9g}"  # noqa: E731
     lines = []
@@ -191,9 +197,15 @@ def deck(s: Setup, header: Path, netlist: Path, ports: list[str], runs: tuple[st
 .option {OPTIONS}
 .param {params}
 
-* pre-charge until t0, then P2 off and EN high, and the address edges at the toggle time
+* supplies, LVPWR for ro_ptat
 vpwr vpwr 0 dc {g(s.vdd)}
 vgnd vgnd 0 dc 0
+vlvpwr lvpwr 0 dc {g(s.lvpwr_v)}
+
+* ring pair off
+vring_en ring_en 0 dc 0
+
+* pre-charge until t0, then P2 off and EN high, and the address edges at the toggle time
 ven en 0 pwl(0 0 {g(t['t0'])} 0 {g(t['t0'] + t['edge'])} {g(s.vdd)})
 vg2 g2 0 pwl(0 0 {g(t['t0'])} 0 {g(t['t0'] + t['edge'])} {g(s.vdd)})
 {newline.join(lines)}

@@ -15,7 +15,8 @@ bench = importlib.util.module_from_spec(spec)
 sys.modules[spec.name] = bench
 spec.loader.exec_module(bench)
 
-SETUP = bench.Setup(3.3, 10e-6, 1e-12, 0.84, 0.5, -2.0283e-3)
+SETUP = bench.Setup(3.3, 10e-6, 1e-12, 0.84, 0.5, -2.0283e-3, 1.5)
+PORTS = ["A[2]", "A[1]", "A[0]", "EN", "V_SENSOR", "RING_EN", "F_CTAT", "F_PTAT", "VPWR", "VGND", "LVPWR"]
 
 
 # nets and capacitors
@@ -23,13 +24,14 @@ SETUP = bench.Setup(3.3, 10e-6, 1e-12, 0.84, 0.5, -2.0283e-3)
 def test_the_block_nets_are_those_between_its_instances():
     nets = bench.block_nets(CASES / "schematic.spice")
     print(sorted(nets))
-    assert {"a0_buf", "sel[3]", "sel[0]", "A[0]", "V_SENSOR"} <= nets and "VPWR" not in nets and "VGND" not in nets
+    assert {"a0_buf", "sel[3]", "sel[0]", "A[0]", "V_SENSOR", "RING_EN", "F_PTAT"} <= nets
+    assert not {"VPWR", "VGND", "LVPWR"} & nets
 
 
 def test_only_the_routing_nets_count_and_a_net_inside_a_cell_does_not():
     own, total = bench.couplings(CASES / "extracted.spice", bench.block_nets(CASES / "schematic.spice"))
     assert own == {"a0_buf": pytest.approx(2.5e-16), "sel[3]": pytest.approx(0.5e-15)}
-    assert total == pytest.approx(12e-15 + 5e-15 + 2.5e-16 + 0.5e-15 + 8.7e-16)
+    assert total == pytest.approx(12e-15 + 5e-15 + 2.5e-16 + 0.5e-15 + 8.7e-16 + 0.3e-15)
 
 
 def test_grounding_moves_the_routing_couplings_alone(tmp_path):
@@ -40,8 +42,9 @@ def test_grounding_moves_the_routing_couplings_alone(tmp_path):
     assert moved == 2
     assert "Cw3 V_SENSOR VGND 2.5e-16" in text and "Cw4 V_SENSOR VGND 0.5f" in text
     assert "Cw5 V_SENSOR xfrontend0_g 8.7e-16" in text and "Cw6 a0_buf VGND 1e-15" in text
+    assert "Cw7 LVPWR V_SENSOR 0.3f" in text
     own, total = bench.couplings(out, bench.block_nets(CASES / "schematic.spice"))
-    assert own == {} and total == pytest.approx(12e-15 + 5e-15 + 2.5e-16 + 0.5e-15 + 8.7e-16)
+    assert own == {} and total == pytest.approx(12e-15 + 5e-15 + 2.5e-16 + 0.5e-15 + 8.7e-16 + 0.3e-15)
 
 
 @pytest.mark.parametrize("text, value", [("1f", 1e-15), ("2.5e-16", 2.5e-16), ("0.3fF", 0.3e-15), ("1p", 1e-12)])
@@ -68,17 +71,25 @@ def test_a_netlist_with_no_parasitics_or_no_file_fails(tmp_path):
 
 
 def test_the_fixture_connects_exactly_the_block_ports():
-    assert bench.instance(["A[2]", "A[1]", "A[0]", "EN", "V_SENSOR", "VPWR", "VGND"]) == \
-        "xblock a2 a1 a0 en vsensor vpwr vgnd sensor_select"
+    assert bench.instance(PORTS) == \
+        "xblock a2 a1 a0 en vsensor ring_en f_ctat f_ptat vpwr vgnd lvpwr sensor_select"
     with pytest.raises(bench.BenchError, match="connects exactly"):
-        bench.instance(["A[1]", "A[0]", "EN", "V_SENSOR", "VPWR", "VGND"])
+        bench.instance(PORTS[1:])
+    with pytest.raises(bench.BenchError, match="connects exactly"):
+        bench.instance([p for p in PORTS if p != "LVPWR"])
+
+
+def test_the_rings_are_off_and_lvpwr_is_the_rule_tables():
+    text = bench.deck(SETUP, Path("/h.spice"), Path("/n.spice"), PORTS, tuple(bench.RUNS))
+    assert "vring_en ring_en 0 dc 0\n" in text
+    assert "vlvpwr lvpwr 0 dc 1.5\n" in text
+    assert bench.setup_of(3.3).lvpwr_v == pytest.approx(1.5)
 
 
 # the deck
 
 def test_the_edges_come_once_in_one_direction_within_the_last_tenth():
-    text = bench.deck(SETUP, Path("/h.spice"), Path("/n.spice"), ["A[2]", "A[1]", "A[0]", "EN", "V_SENSOR", "VPWR",
-                                                                  "VGND"], tuple(bench.RUNS))
+    text = bench.deck(SETUP, Path("/h.spice"), Path("/n.spice"), PORTS, tuple(bench.RUNS))
     print(text)
     t = bench.timing(SETUP)
     assert 0.9 * SETUP.t_sample_s < t["toggle"] - t["t0"] < SETUP.t_sample_s

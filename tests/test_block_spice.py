@@ -32,6 +32,17 @@ def test_block_ports_add_the_supplies_and_carry_the_cells():
     assert text.count(".subckt edgetherm_hv__inv_1 ") == 1
 
 
+def test_lvpwr_is_a_port_only_where_a_cell_uses_it():
+    print("writing a block with ro_ptat")
+    v = """module ring (EN, F); input EN; output F;
+      edgetherm_hv__ro_ptat u_ring (.EN(EN), .OUT(F)); endmodule"""
+    text = bs.block_spice(v, CDL)
+    assert ".subckt ring EN F VPWR VGND LVPWR\n" in text
+    # CDL order EN LVPWR VGND VNB VPB VPWR OUT, the n-well on VPWR
+    assert x_lines(text)["Xu_ring"] == ["EN", "LVPWR", "VGND", "VGND", "VPWR", "VPWR", "F", "edgetherm_hv__ro_ptat"]
+    assert "LVPWR" not in bs.block_spice(NETLIST, CDL)
+
+
 def test_bus_bits_keep_their_order():
     v = """module bus (A, Y); input [1:0] A; output [1:0] Y;
       edgetherm_hv__inv_1 u0 (.A(A[0]), .Y(Y[0])); edgetherm_hv__inv_1 u1 (.A(A[1]), .Y(Y[1])); endmodule"""

@@ -14,7 +14,8 @@ from edgetherm_hvgen.checks import rebuilt
 from edgetherm_hvgen.libread import read
 from edgetherm_hvgen.markdown import cells, line, tables
 from edgetherm_hvgen.rules import load
-from edgetherm_hvgen.write.datasheet import DatasheetError, Sources, read_release, write_all
+from edgetherm_hvgen.write.datasheet import (DatasheetError, Release, Sources, read_release, read_values,
+                                             ring_bench_rows, write_all)
 from edgetherm_hvgen.write.liberty import num
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -453,3 +454,52 @@ def test_check_of_a_sample_missing_from_the_values_cannot_run(sheets, tmp_path):
     assert str(values) in path.read_text()
     with pytest.raises(check.CheckError, match=f"has no row {MISMATCH_ROW} at {TT} vdd=3.3 sample 30"):
         check.Checker().sheet(path)
+
+
+# the ring bench's figures
+
+RING_ROW = {"name": "ro_ctat_ratio_100_n40", "figure": "ring_ctat.ratio_100_n40", "min": 0.7, "max": 0.85}
+RING_LOG = """f_n40_mhz = 704.41696
+f_27_mhz = 618.3226
+f_100_mhz = 545.62071
+f_low_mhz = 545.62071
+f_high_mhz = 704.41696
+ratio_100_n40 = 0.77457066
+least_step_pct = -1.6034429
+swing_share = 1.0489443
+"""
+
+
+def ring_rows(build: Path, values: str) -> list[list[str]]:
+    """The ring rows of ro_ctat at tt, from a values file with VALUES and a bench log of the other figures."""
+    spec = build / "signoff" / "edgetherm_hv" / "spec"
+    (spec / "ring_ctat" / TT).mkdir(parents=True)
+    (spec / "ring_ctat" / TT / "command.log").write_text(RING_LOG)
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\n" + values)
+    release = Release([TT], {}, {}, Path("signoff/edgetherm_hv.limits.toml"), [RING_ROW], {},
+                      {"ro_ctat": "ring_ctat"}, "edgetherm_hv", [TT])
+    return ring_bench_rows("ro_ctat", release, sources(build), read_values(spec / "values.csv"))
+
+
+def test_a_ring_row_takes_its_one_value_from_the_values_file(tmp_path):
+    rows = ring_rows(tmp_path, f"ro_ctat_ratio_100_n40,{TT},0.77457066,,layout\n")
+    print(rows)
+    ratio = next(row for row in rows if row[0] == "F(100 C) / F(-40 C)")
+    assert ratio == ["F(100 C) / F(-40 C)", "", "values.csv row ro_ctat_ratio_100_n40", "0.77457066", "0.7 to 0.85"]
+    assert ["frequency at 27 C", "MHz", "command.log f_27_mhz", "618.3226", "none"] in rows
+
+
+def test_a_ring_row_with_two_values_at_a_corner_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="2 values of ro_ctat_ratio_100_n40"):
+        ring_rows(tmp_path, f"ro_ctat_ratio_100_n40,{TT},0.77457066,,layout\n"
+                            f"ro_ctat_ratio_100_n40,{TT},0.78,,layout\n")
+
+
+@pytest.mark.parametrize("cell, keys", [("ro_ctat", ["out_load_ff"]), ("ro_ptat", ["lvpwr_v", "out_load_ff"])])
+def test_a_ring_sheet_states_its_rule_table_constants_for_the_check(cell, keys):
+    text = (ROOT / "doc" / "datasheets" / f"{full_name(cell)}.md").read_text()
+    found = check.CONSTANT.findall(text)
+    print(cell, found)
+    assert [key for _, _, key, _, _ in found] == keys
+    for value, unit, key, section, path in found:
+        assert float(value) == check.read_constant(ROOT / path, section, key, unit)

@@ -29,6 +29,9 @@ VDD = 3.3
 # one known capacitor from V_SENSOR to the address input A[0], which an inv_1 reads so that the fixture's
 # schematic wires it as a net of the block
 CC_F = 1e-15
+# The fixture has the block's ports but no ring pair, so a resistor to VGND holds each ring output low
+# where the ring's own output stage would, and the node has a DC path.
+OUTPUT_TIE_OHM = 1e6
 FRONTEND = "edgetherm_hv__frontend_ss16"
 INVERTER = "edgetherm_hv__inv_1"
 
@@ -59,10 +62,11 @@ def fixture(build: Path, folder: Path) -> tuple[Path, Path, float]:
     fe = f"xfe {connect(fe_ports, {'SEL': 'EN', 'V_SENSOR': 'V_SENSOR', 'VPWR': 'VPWR', 'VGND': 'VGND'})} {FRONTEND}"
     inv = (f"xinv {connect(inv_ports, {'A': 'A[0]', 'Y': 'a0_n', 'VPWR': 'VPWR', 'VPB': 'VPWR', 'VGND': 'VGND', 'VNB': 'VGND'})} "
            f"{INVERTER}")
-    top = f".subckt {bench.BLOCK} A[2] A[1] A[0] EN V_SENSOR VPWR VGND\n{fe}\n{inv}\n"
+    top = f".subckt {bench.BLOCK} {' '.join(bench.PORT_NODES)}\n{fe}\n{inv}\n"
+    ties = "".join(f"rtie_{p.lower()} {p} VGND {OUTPUT_TIE_OHM:g}\n" for p in ("F_CTAT", "F_PTAT"))
     netlist = folder / "fixture.spice"
     netlist.write_text(f"* small coupling fixture, written by benches/hand/coupling_run.py\n{fe_text}\n{inv_text}\n"
-                       f"{top}cc V_SENSOR A[0] {CC_F:g}\n.ends\n")
+                       f"{top}{ties}cc V_SENSOR A[0] {CC_F:g}\n.ends\n")
     schematic = folder / "fixture_schematic.spice"
     schematic.write_text(f"* schematic of the small coupling fixture\n{top}.ends\n")
     own, total = bench.couplings(build / "extracted" / f"{FRONTEND}.spice", set())

@@ -979,7 +979,11 @@ def ring_bench_rows(cell: str, release: Release, src: Sources, values: dict) -> 
             if bound:
                 if (bound[0]["name"], corner) not in values:
                     raise DatasheetError(f"{values_path(src, release)}: no row {bound[0]['name']} at {corner}")
-                value, got = values[(bound[0]["name"], corner)]
+                entries = values[(bound[0]["name"], corner)]
+                if len(entries) != 1:
+                    raise DatasheetError(f"{values_path(src, release)}: {len(entries)} values of {bound[0]['name']} "
+                                         f"at {corner}, expected one")
+                [(value, got)] = entries
                 if got != unit:
                     raise DatasheetError(f"{values_path(src, release)}: {bound[0]['name']} in {got!r}, not {unit!r}")
                 cells.append(value)
@@ -998,7 +1002,7 @@ def ring_sheet(cell: str, circ: Circuit, release: Release, src: Sources, r: Rule
     (enable,), (out,) = circ.inputs, circ.outputs
     stages = sum(1 for d in devices if d.model.endswith("nfet_g5v0d10v5") and d.terminals[0].startswith("ring"))
     low = "LVPWR" in circ.ports
-    supply = (f"LVPWR, {num(r.ring('lvpwr_v'))} V (`lvpwr_v` in [ring] of {in_code(src.rules)}), and a level "
+    supply = (f"LVPWR, which is {num(r.ring('lvpwr_v'))} V, `lvpwr_v` in [ring] of {in_code(src.rules)}. A level "
               f"shifter brings its output up to VPWR" if low else "VPWR")
     function = f"ring oscillator of {stages} stages on {'LVPWR' if low else 'VPWR'}, {out} toggles while {enable} is high"
     lines = head(cell)
@@ -1017,7 +1021,8 @@ def ring_sheet(cell: str, circ: Circuit, release: Release, src: Sources, r: Rule
     lines += ["## Devices", "", *devices_table(devices), ""]
     lines += ["## Oscillator figures", "",
               "The bench runs every corner at its own VPWR and process models, sweeps -40 to 100 C in 10 C steps "
-              f"with 27 C between them, and loads {out} with {num(r.ring('out_load_ff'))} fF. The least 10 C "
+              f"with 27 C between them, and loads {out} with a counter's clock input. The load is "
+              f"{num(r.ring('out_load_ff'))} fF, `out_load_ff` in [ring] of {in_code(src.rules)}. The least 10 C "
               "step keeps its sign, so it is negative where the frequency falls over every step.", "",
               f"The spec rows are in {in_code(release.limits)}. A figure with no row is read from the bench's "
               "log.", ""]
@@ -1031,8 +1036,7 @@ def ring_sheet(cell: str, circ: Circuit, release: Release, src: Sources, r: Rule
         ["bench figures with a row", in_code(values_path(src, release)), "`signoff run signoff/edgetherm_hv.toml`"],
         ["bench figures with no row", in_code(logs), "the same run, bench `benches/ring.py`"],
         ["limits", in_code(release.limits), "the project's spec rows"]]
-    if low:
-        rows.append(["LVPWR", in_code(src.rules), "the rule table"])
+    rows.append([f"{out}'s load and LVPWR" if low else f"{out}'s load", in_code(src.rules), "the rule table"])
     lines += sources_table(release, rows)
     return "\n".join(lines), Summary(function)
 

@@ -1,11 +1,11 @@
 # Sensor select block
 #
 # The hand netlist sensor_select.v on the edgetherm_hv platform, run with the flow in $FLOW_HOME by
-# `make block` at the project's root, once with SHIELD=1 and once with SHIELD=0. It shares its hooks
-# with the central select block, in flow/central_select.
+# `make block` at the project's root, once with SHIELD=1 and once with SHIELD=0. Its own hooks run the
+# central select block's, in flow/central_select, and add the ring pair, LVPWR and the top edge's pins.
 
 DESIGN_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
-CENTRAL_DIR := $(abspath $(DESIGN_DIR)/../central_select)
+export CENTRAL_DIR := $(abspath $(DESIGN_DIR)/../central_select)
 
 export DESIGN_NAME = sensor_select
 export DESIGN_NICKNAME = sensor
@@ -18,11 +18,11 @@ export VERILOG_FILES = $(DESIGN_DIR)/sensor_select.v
 export SDC_FILE = $(CENTRAL_DIR)/constraint.sdc
 
 # size the die
-# Twelve rows of 80 sites, the frontend column in the top eight and the decoder below it. The core
-# origin is a multiple of the site (0.48 um) in x and of the met1 pitch (0.37 um) in y, so that the
-# cells' pins lie on the tracks of make_tracks.tcl.
-export DIE_AREA = 0 0 48.00 56.98
-export CORE_AREA = 4.80 4.07 43.20 52.91
+# Thirteen rows of 80 sites, the frontend column in rows 4 to 11 with the decoder below and beside it,
+# and ro_ptat in row 12 at the top. The core origin is a multiple of the site (0.48 um) in x and of the met1 pitch
+# (0.37 um) in y, so that the cells' pins lie on the tracks of make_tracks.tcl.
+export DIE_AREA = 0 0 48.00 61.05
+export CORE_AREA = 4.80 4.07 43.20 56.98
 export PLACE_DENSITY = 0.55
 
 # place the frontend column
@@ -30,6 +30,15 @@ export PLACE_DENSITY = 0.55
 # of pdn.tcl at 22.80 and 34.80 um, and has decoder cells on both sides.
 export FRONTEND_FIRST_ROW = 4
 export FRONTEND_COLUMN_SITE = 50
+
+# place the ring pair
+# ro_ctat stands in row 11 beside frontend7 and ro_ptat in row 12, the top row, both at site 1 beside
+# the row's first tap. They end 8.4 um left of V_SENSOR, and ro_ptat's LVPWR strip ends at the core's
+# top edge. With both rings in rows 10 and 11 of a twelve-row die the unshielded routing's coupling
+# error came out smaller than the shielded one's, and the comparison of doc/studies/block-coupling.md
+# failed, so the die has a thirteenth row.
+export RING_FIRST_ROW = 11
+export RING_COLUMN_SITE = 1
 
 # keep the netlist
 # Buffering ports or repairing the design would change the hand netlist, which must stay as written.
@@ -42,9 +51,10 @@ export SKIP_PIN_SWAP = 1
 export REMOVE_ABC_BUFFERS = 0
 
 # run the hooks
-export PRE_FLOORPLAN_TCL = $(CENTRAL_DIR)/keep_netlist.tcl
-export PRE_TAPCELL_TCL = $(CENTRAL_DIR)/place_frontends.tcl
-export POST_PDN_TCL = $(CENTRAL_DIR)/sensor_line.tcl
+export PRE_FLOORPLAN_TCL = $(DESIGN_DIR)/keep_netlist.tcl
+export PRE_TAPCELL_TCL = $(DESIGN_DIR)/place_rings.tcl
+export POST_PDN_TCL = $(DESIGN_DIR)/lvpwr_lead.tcl
+export PRE_IO_PLACEMENT_TCL = $(DESIGN_DIR)/pin_sides.tcl
 export PRE_FINAL_REPORT_TCL = $(CENTRAL_DIR)/sensor_shield.tcl
 export POST_FINAL_REPORT_TCL = $(DESIGN_DIR)/extract_line.tcl
 
@@ -54,10 +64,11 @@ export POST_FINAL_REPORT_TCL = $(DESIGN_DIR)/extract_line.tcl
 # IR drop analysis.
 export LINE_RCX_RULES = $(FLOW_HOME)/platforms/sky130hd/rcx_patterns.rules
 
-# put the inputs on the bottom edge
+# put the pins on the bottom and top edges
 # The address comes from the remote backend with the sensor line, so its pins lie on the bottom edge,
-# left of V_SENSOR.
-export PLACE_PINS_ARGS = -exclude left:* -exclude right:* -exclude top:* -exclude bottom:24-48
+# left of V_SENSOR. The ring pair's pins lie on the top edge over the rings, right of the LVPWR lead at
+# x 6.48 um. pin_sides.tcl holds each group to its edge.
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:* -exclude bottom:24-48 -exclude top:0-8 -exclude top:22-48
 
 # shield V_SENSOR
 export SHIELD ?= 1

@@ -20,6 +20,9 @@
 // | 1  | 110    | 0100_0000 |
 // | 1  | 111    | 1000_0000 |
 //
+// The ring pair runs apart from the decoder. RING_EN runs both rings while high, and F_CTAT and F_PTAT
+// carry their frequencies, each low while RING_EN is low.
+//
 // | net | function | driver |
 // |-----|----------|--------|
 // | P0_N to P3_N | !P0 to !P3, where P0 to P3 are A[1:0] = 00, 01, 10, 11 | nand2_1 |
@@ -27,13 +30,20 @@
 // | Q0_N | !Q0, to the four lower select gates | inv_2 then inv_4 |
 // | Q1_N | !Q1, to the four upper select gates | buf_8 |
 // | TIE_HI | 1, on the unused A2 input of every select gate | conb_1 |
+// | F_CTAT | ro_ctat's frequency, which falls as the block warms | ro_ctat |
+// | F_PTAT | ro_ptat's frequency, which rises as the block warms | ro_ptat |
 //
 // The ports are declared in the body, because edgetherm_hvgen/write/block_spice.py reads a port list of
-// plain names when it writes the block's schematic.
-module sensor_select (A, EN, V_SENSOR);
+// plain names when it writes the block's schematic. The supplies are not in the netlist. VPWR and VGND
+// reach every cell, and LVPWR reaches ro_ptat alone, through the flow's global connections and through
+// block_spice.py's supply ties.
+module sensor_select (A, EN, V_SENSOR, RING_EN, F_CTAT, F_PTAT);
   input  [2:0] A;
   input        EN;
   inout        V_SENSOR;
+  input        RING_EN;
+  output       F_CTAT;
+  output       F_PTAT;
 
   wire a0_buf, a1_buf, a2_buf, en_buf;
   wire a0_n, a1_n, a2_n;
@@ -91,5 +101,11 @@ module sensor_select (A, EN, V_SENSOR);
   edgetherm_hv__frontend_ss16 frontend5 (.SEL(sel[5]), .V_SENSOR(V_SENSOR));
   edgetherm_hv__frontend_ss4 frontend6 (.SEL(sel[6]), .V_SENSOR(V_SENSOR));
   edgetherm_hv__frontend_ss4 frontend7 (.SEL(sel[7]), .V_SENSOR(V_SENSOR));
+
+  // run the ring pair
+  // RING_EN drives both EN pins without a buffer, because it is held for a whole count window and the
+  // two gates load it with 7 fF only.
+  edgetherm_hv__ro_ctat ring_ctat (.EN(RING_EN), .OUT(F_CTAT));
+  edgetherm_hv__ro_ptat ring_ptat (.EN(RING_EN), .OUT(F_PTAT));
 
 endmodule

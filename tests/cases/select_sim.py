@@ -8,13 +8,16 @@ TESTBENCH = ROOT / "flow" / "select_tb.v"
 MODELS = ROOT / "views" / "verilog"
 
 
-def simulate(block: str, netlist: Path, cells: list[str], tmp_path: Path) -> subprocess.CompletedProcess:
-    """Compile the testbench with BLOCK's NETLIST and the committed models of CELLS, and run it."""
+def simulate(block: str, netlist: Path, cells: list[str], tmp_path: Path,
+             macros: tuple[str, ...] = ()) -> subprocess.CompletedProcess:
+    """Compile the testbench with BLOCK's NETLIST, the committed models of CELLS and MACROS defined, and
+    run it."""
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} is needed and missing"
     binary = tmp_path / f"{block}.vvp"
     sources = [TESTBENCH, netlist, *(MODELS / f"edgetherm_hv__{cell}.v" for cell in cells)]
-    compiled = subprocess.run(["iverilog", "-g2012", f"-DBLOCK={block}", "-o", str(binary), *map(str, sources)],
+    compiled = subprocess.run(["iverilog", "-g2012", f"-DBLOCK={block}", *(f"-D{m}" for m in macros), "-o",
+                               str(binary), *map(str, sources)],
                               capture_output=True, text=True, timeout=60)
     print(compiled.stdout, compiled.stderr)
     if compiled.returncode != 0:

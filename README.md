@@ -131,11 +131,12 @@ this slew its B is faster, and a21oi_1's A2 and A1 behave alike (`edgetherm_hvge
 The central select block places eight frontend_ss16 cells on one shielded V_SENSOR line with a decoder
 of inv_1, buf_2 and a21oi_1 and routes it on the library's own OpenROAD platform
 (`doc/central-select.md`). The sensor select block uses every row cell, with six frontend_ss16 and two
-frontend_ss4 cells, and is routed twice, with V_SENSOR shielded and unshielded (`doc/sensor-select.md`).
-signoff signs off both routings as analog cells in `signoff/sensor_select.toml`. On the extracted blocks
-the decoder's address edges move V_SENSOR by 0.58 mV through the shielded routing's coupling and by
-0.83 mV through the unshielded one's, 0.29 C and 0.41 C of reading, and the shielded routing's exposure
-is half the unshielded one's (`doc/studies/block-coupling.md`).
+frontend_ss4 cells and one ring pair on its own LVPWR pin, and is routed twice, with V_SENSOR shielded and
+unshielded (`doc/sensor-select.md`). signoff signs off both routings as analog cells in
+`signoff/sensor_select.toml`. On the extracted blocks the decoder's address edges move V_SENSOR by 1.93 mV
+through the shielded routing's coupling and by 4.56 mV through the unshielded one's, 0.95 C and 2.25 C of
+reading, and the shielded routing's exposure is 41 % of the unshielded one's
+(`doc/studies/block-coupling.md`).
 `doc/studies/frontend-ss16.md` gives the frontend's slope, linearity and residual at each corner.
 
 ## Commands

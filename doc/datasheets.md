@@ -31,7 +31,7 @@ rebuild from the same files gives the same bytes.
 | logic cell | inv_1, inv_2, inv_4, buf_2, buf_8, a21oi_1, nand2_1 | function, pins with direction, LEF use and capacitance, sites, width, area and its bound, devices, delay and transition of every arc at three load points, max_capacitance, internal energy at the specify point, leakage of each input state, and the kit's nearest sky130_fd_sc_hd cell at 1.8 V |
 | tie cell | conb_1 | HI and LO, pins, size, devices, its one leakage state and the kit's conb_1, and a note that it has no arc |
 | frontend | frontend_ss16, frontend_ss4 | pins with capacitance, size, devices, the stated TC and supply coefficient of its type, its bench figures at every corner at the trim supply, at the other supplies and over the mismatch samples, each with its limit, leakage, and a link to its study plot |
-| ring oscillator | ro_ctat, ro_ptat | pins with EN's capacitance, size, devices, its bench figures at every corner with their limits, its leakage with EN low, and ro_ptat's LVPWR |
+| ring oscillator | ro_ctat, ro_ptat | pins with EN's capacitance, size, devices, the bench's load on OUT, its bench figures at every corner with their limits, its leakage with EN low, and ro_ptat's LVPWR |
 | tap and filler | tap_1, fill_1 | size, LEF class, ports with their LEF layers, the layers of the GDS, and how you place the cell |
 
 A logic cell's timing is read at the specify point, index_1[3] and index_2[3] (0.253 ns and 8.66 fF), at
@@ -79,7 +79,7 @@ of the same figure.
 | R2 and V_SENSOR at 27 C | `build/signoff/edgetherm_hv/spec/BENCH/CORNER_vdd_3.3/command.log` | the same run |
 | a ring's bench figures with no spec row | `build/signoff/edgetherm_hv/spec/BENCH/CORNER/command.log` | the same run, at the corner's own VPWR |
 | limits | `signoff/edgetherm_hv.limits.toml` | the project's spec rows |
-| stated TC, supply coefficient, tap spacing, LVPWR | `rules/sky130_hv.toml` | the rule table |
+| stated TC, supply coefficient, tap spacing, a ring's load on OUT, LVPWR | `rules/sky130_hv.toml` | the rule table |
 | kit context | `doc/kit-context.md` | `make kit-context` |
 
 R2 and V_SENSOR at 27 C have no binding spec row, so signoff writes no row of them to `values.csv`. The
@@ -112,7 +112,7 @@ central select block's picture shares. The pictures are 4 to 33 kB.
 
 | command | what it does | fails on |
 |---|---|---|
-| `python -m edgetherm_hvgen.checks.datasheet build/datasheets/*.md` | reads every figure back from each sheet and the index, and compares it with the entry it names in the Liberty that the sheet's Sources table names, with the `values.csv` point or log line it names, or with the rule table entry that a stated TC or supply coefficient names | a figure that differs from its entry, a slew or load that is not the entry's index value, a figure in a corner with no Liberty, a figure beside an entry of "none" |
+| `python -m edgetherm_hvgen.checks.datasheet build/datasheets/*.md` | reads every figure back from each sheet and the index, and compares it with the entry it names in the Liberty that the sheet's Sources table names, with the `values.csv` point or log line it names, or with the rule table entry that a stated TC, supply coefficient, ring load or LVPWR names | a figure that differs from its entry, a slew or load that is not the entry's index value, a figure in a corner with no Liberty, a figure beside an entry of "none" |
 | `python -m edgetherm_hvgen.checks.rebuilt doc/datasheets build/datasheets` | compares the committed sheets with the fresh ones, file by file | a file that differs, giving its first differing line, a file built but not committed, and a file committed but not built |
 
 An entry that names nothing in the Liberty, an unreadable table or source, a missing Liberty, a `values.csv`

@@ -442,9 +442,10 @@ The coupling hand check pins the coupling error of `benches/block_coupling.py`, 
 simulate again apart from the bench itself. `make coupling-hand` runs
 `.venv/bin/python benches/hand/coupling_run.py --build build`, which writes a small fixture into
 `build/hand/coupling/`. The fixture is a stand-in block with the block's ports, one extracted frontend_ss16
-selected by EN, one extracted inv_1 that reads A[0], and one capacitor of 1 fF from V_SENSOR to A[0]. The
-bench runs it at tt and 25 C, and the rising and the falling edge of A[0] each give the toggling run less
-the run with the capacitor moved to VGND.
+selected by EN, one extracted inv_1 that reads A[0], and one capacitor of 1 fF from V_SENSOR to A[0]. It
+has no ring pair, so a 1 Mohm resistor to VGND holds each of F_CTAT and F_PTAT low. The bench runs it at
+tt and 25 C, and the rising and the falling edge of A[0] each give the toggling run less the run with the
+capacitor moved to VGND.
 
 | figure | hand source | bound |
 |---|---|---|

@@ -245,5 +245,6 @@ frontend_ss16's area row.
 
 The sweep of LVPWR is the only run at sf and fs, because the sign-off corners are tt, ss and ff. The
 bench runs no mismatch samples. The cubic two-point fit of the paper's section III stands in
-`signoff/pending` as `plan:fit:cubic_two_point`, and the routed block with a ring pair belongs to
-`edgetherm_hv:routed`.
+`signoff/pending` as `plan:fit:cubic_two_point`. The sensor select block holds one ring pair with its own
+enable, outputs and LVPWR pin, so the `routed` check judges both cells in a routed block
+(`doc/sensor-select.md`).

@@ -18,6 +18,8 @@ The delay is the slowest cell_rise or cell_fall over the cell's arcs at tt_025C_
 | [edgetherm_hv__fill_1](edgetherm_hv__fill_1.md) | filler with the rails, implant bands, n-well and hvi | 1 | 1.9536 | none | none | none |
 | [edgetherm_hv__frontend_ss16](edgetherm_hv__frontend_ss16.md) | thermal-sensor frontend, P1 of 16 fingers | 25 | 48.84 | none | none | none |
 | [edgetherm_hv__frontend_ss4](edgetherm_hv__frontend_ss4.md) | thermal-sensor frontend, P1 of 4 fingers | 12 | 23.4432 | none | none | none |
+| [edgetherm_hv__ro_ctat](edgetherm_hv__ro_ctat.md) | ring oscillator of 9 stages on VPWR, OUT toggles while EN is high | 26 | 50.7936 | none | none | none |
+| [edgetherm_hv__ro_ptat](edgetherm_hv__ro_ptat.md) | ring oscillator of 9 stages on LVPWR, OUT toggles while EN is high | 33 | 64.4688 | none | none | none |
 
 ## Sources
 

@@ -61,7 +61,7 @@ Note that ff_n40C_3v60 has no Liberty in this release, so its column says "no Li
 
 ## Oscillator figures
 
-The bench runs every corner at its own VPWR and process models, sweeps -40 to 100 C in 10 C steps with 27 C between them, and loads OUT with 8.66 fF. The least 10 C step keeps its sign, so it is negative where the frequency falls over every step.
+The bench runs every corner at its own VPWR and process models, sweeps -40 to 100 C in 10 C steps with 27 C between them, and loads OUT with a counter's clock input. The load is 8.66 fF, `out_load_ff` in [ring] of `rules/sky130_hv.toml`. The least 10 C step keeps its sign, so it is negative where the frequency falls over every step.
 
 The spec rows are in `signoff/edgetherm_hv.limits.toml`. A figure with no row is read from the bench's log.
 
@@ -97,3 +97,4 @@ The Liberty holds the leakage while EN is low, the ring stopped, from every supp
 | bench figures with a row | `build/signoff/edgetherm_hv/spec/values.csv` | `signoff run signoff/edgetherm_hv.toml` |
 | bench figures with no row | `build/signoff/edgetherm_hv/spec/ring_ctat/CORNER/command.log` | the same run, bench `benches/ring.py` |
 | limits | `signoff/edgetherm_hv.limits.toml` | the project's spec rows |
+| OUT's load | `rules/sky130_hv.toml` | the rule table |
