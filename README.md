@@ -62,16 +62,17 @@ picture of its layout, and `doc/datasheets/README.md` indexes them.
 | `edgetherm_hv__ro_ctat` | ring oscillator on VPWR whose frequency falls as it warms, OUT toggles while EN is high (`doc/ring-pair.md`) | 26 | 50.7936 um2 | a ring of an enable NAND2 and 8 inverters of inv_1 devices, OUT buffered by an inv_1 |
 | `edgetherm_hv__ro_ptat` | ring oscillator on LVPWR whose frequency rises as it warms, OUT a VPWR signal | 33 | 64.4688 um2 | the same ring with its pfets' sources on LVPWR, a level shifter of nfets 2 x W 0.975 um and pfets W 0.42 um, OUT buffered by an inv_1 |
 
-`signoff run signoff/central.toml` ends SIGNOFF PASS in the CI run of commit 95cad2e on 2 cores
-(`doc/ci-times.md`), so the five central cells and the central select block are signed off. In that run's
-`signoff run signoff/edgetherm_hv.toml`, every drawn cell passes drc, abutment, lvs, pex and lef. The seven
-logic cells also pass original and logic at tt, ss and ff, liberty at tt and ss, and their area goals, and
-every one but conb_1 passes arcs at tt and ss. conb_1 has no arc, and its leakage is pinned by
-`make hand-check`. frontend_ss16 passes original and every binding spec row of its bench at tt, ss and ff,
-which stands in for its logic and arcs, and its faults are caught. signoff compares no cell without
-devices with the kit's cells, so tap_1 and fill_1 have no original item, and they have no logic to judge.
-frontend_ss16's Liberty cell holds its SEL and V_SENSOR capacitances and its leakage, and no arcs
-(`doc/characterisation.md`). The areas are that run's.
+`signoff run signoff/central.toml` ends SIGNOFF PASS in CI on a clean clone (`doc/ci-times.md` names the
+runs), so the five central cells and the central select block are signed off, with the four frontend faults
+caught. In the same runs `signoff run signoff/edgetherm_hv.toml` passes every check but the frontend_ss16
+area row, which stands in `signoff/pending`. Every drawn cell passes drc, abutment, lvs, pex and lef. The
+seven logic cells also pass original and logic at tt, ss and ff, liberty at tt and ss, and their area goals,
+and every one but conb_1 passes arcs at tt and ss. conb_1 has no arc, and its leakage is pinned by
+`make hand-check`. The frontends and the rings pass original and every binding spec row of their benches,
+which stand in for their logic and arcs. The routed check passes on the shielded sensor select block, which
+uses every row cell. signoff compares no cell without devices with the kit's cells, so tap_1 and fill_1 have
+no original item, and they have no logic to judge. frontend_ss16's Liberty cell holds its SEL and V_SENSOR
+capacitances and its leakage, and no arcs (`doc/characterisation.md`).
 
 frontend_ss16 folds P1 into an n-well island, 25 sites and 48.84 um2, under the 50 um2 of the frontend
 paper's title. Its unit finger of W 0.84 um by L 0.78 um was chosen for the least residual across the
