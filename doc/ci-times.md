@@ -4,6 +4,38 @@ The times below were measured with `bash .ci/run` on a clean clone of the commit
 an empty HOME. They are wall-clock times, taken from the start stamps that each `make` recipe prints
 (`[TARGET start HH:MM:SS]`). The whole CI run must stay within 60 minutes on 2 cores.
 
+## Run of 2026-12-20, 11:31 UTC, 2 cores, commit 3ff7cb3
+
+The run was limited to two cores with `taskset -c 0,1`, with no other build on the machine. The commit
+adds the ring pair, the sensor select block with the ring pair, both routings' sign-off as analog cells
+with their coupling comparison, and the ring fit. `signoff run signoff/central.toml` ended SIGNOFF PASS
+with four faults caught. `signoff run signoff/edgetherm_hv.toml` left only the frontend_ss16 area row
+open, in `signoff/pending`, with the routed check passing. Both `signoff run signoff/sensor_select.toml`
+runs ended SIGNOFF PASS, and the comparison passed.
+
+| step | seconds |
+|---|---|
+| apt-get update and install (already present) | 5 |
+| .venv, python3 -m venv and pip install (empty pip cache) | 21 |
+| unit, pytest with 1450 tests | 74 |
+| gds, fourteen cells | 15 |
+| template-check and extract | 8 |
+| characterise, 24 jobs on 2 workers, 26 ngspice processes | 781 |
+| lib, verilog and specify-check | 3 |
+| hand-check, with the rings' edge counts | 99 |
+| frontend-hand | 32 |
+| coupling-hand | 2 |
+| block, the central block and both routings of the sensor select block | 188 |
+| signoff run signoff/central.toml | 186 |
+| signoff run signoff/edgetherm_hv.toml | 220 |
+| both signoff run signoff/sensor_select.toml and the comparison | 80 |
+| ring-fit, the ring benches at five corners and the fit | 102 |
+| datasheets, their figure check and the comparison | 3 |
+| whole .ci/run | 1819 |
+
+The whole CI takes 30 minutes on 2 cores, inside the 60 minutes. Characterisation is 43 % of it, most of
+the rise being the two ring cells, whose EN capacitance and leakage are read with the ring running.
+
 ## Run of 2026-12-20, 09:24 UTC, 2 cores, commit 75409a9
 
 The run was limited to two cores with `taskset -c 0,1`, while two other worktrees built and simulated on
