@@ -6,7 +6,9 @@ an empty HOME. They are wall-clock times, taken from the start stamps that each 
 
 ## Run of 2026-12-20, 11:31 UTC, 2 cores, commit 3ff7cb3
 
-The run was limited to two cores with `taskset -c 0,1`, with no other build on the machine. The commit
+The run was limited to two cores with `taskset -c 0,1`, while another worktree's `make test` ran on the
+machine until 11:40, through characterisation, whose model loads took 10 s against 6.7 s on an idle
+machine. The commit
 adds the ring pair, the sensor select block with the ring pair, both routings' sign-off as analog cells
 with their coupling comparison, and the ring fit. `signoff run signoff/central.toml` ended SIGNOFF PASS
 with four faults caught. `signoff run signoff/edgetherm_hv.toml` left only the frontend_ss16 area row
@@ -33,8 +35,8 @@ runs ended SIGNOFF PASS, and the comparison passed.
 | datasheets, their figure check and the comparison | 3 |
 | whole .ci/run | 1819 |
 
-The whole CI takes 30 minutes on 2 cores, inside the 60 minutes. Characterisation is 43 % of it, most of
-the rise being the two ring cells, whose EN capacitance and leakage are read with the ring running.
+The whole CI took 30 minutes on 2 cores under that load, inside the 60 minutes. Characterisation is 43 %
+of it. The four jobs of the two ring cells took 69 s of its 1540 s of ngspice time.
 
 ## Run of 2026-12-20, 09:24 UTC, 2 cores, commit 75409a9
 
