@@ -4,7 +4,7 @@ Design review
 
 This page is the project's review table. It lists every finding of the first design review (DR1 to DR10),
 of the template change (TR1 to TR5), of the second review (cases 1 and 2, with the probe that decided
-each), of the frontend layout review (FL1 and FL2) and of the window review (RW1 to RW4). A run named
+each), of the frontend layout review (FL1 and FL2) and of the window review (RW1 to RW5). A run named
 in a table is ``make test`` in CI on a clean clone, and ``doc/ci-times.md`` gives its times, unless the
 row names a study's run. The sign-off runs named below are ``signoff run signoff/central.toml`` in the
 8-core CI runs of these commits.
@@ -452,3 +452,9 @@ coupling capacitor to an aggressor, and plain rings over the five process corner
        parts the cubic reads -1.54 to +1.39 C at tt, ss and ff, and with ss and ff as the parts it reads
        -1.13 to +3.11 C at sf. ``make ring-fit`` fails the chosen fit over 1.8 C at tt, ss and ff. The
        corners over the paper's +-1 C stand in ``signoff/pending``.
+   * - RW5
+     - The documents omitted that the stated TC holds on 1 pF alone, the ring fit at its calibration
+       supplies alone, and that LVPWR must not lead VPWR.
+     - cosmetic
+     - Each condition stands where its figure is given.
+     - none, words only

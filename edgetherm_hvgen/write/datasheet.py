@@ -883,6 +883,7 @@ def frontend_sheet(cell: str, release: Release, src: Sources, r: Rules, out_dir:
     p1 = sensor[0]
     tc_key, sv_key = f"tc_{cell}_mv_per_c", f"sv_{cell}_v_per_v"
     tc, sv = rule_constant(r, src, tc_key), rule_constant(r, src, sv_key)
+    c_sample = rule_constant(r, src, "c_sample_pf")
     rows = bench_spec_rows(cell, release, src)
     vdd = rows.vdd
     sensor_table = sensor_rows(cell, rows, release, src, values)
@@ -905,8 +906,9 @@ def frontend_sheet(cell: str, release: Release, src: Sources, r: Rules, out_dir:
     plot = STUDY_PLOTS.get(cell)
     lines += ["## Sensor figures", "",
               f"The stated TC of {cell} is {num(tc)} mV/C, `{tc_key}` in [frontend] of {in_code(src.rules)}. A "
-              f"readout trims each instance at 27 C and VPWR {vdd:g} V with it. The bench runs at VPWR "
-              f"{vdd:g} V at every corner, with the corner's process models, and sweeps 0 to 100 C itself. The "
+              f"readout trims each instance at 27 C and VPWR {vdd:g} V with it. The figures below hold for one "
+              f"frontend on exactly {c_sample:g} pF. The bench runs at VPWR {vdd:g} V at every corner, with the "
+              "corner's process models, and sweeps 0 to 100 C itself. The "
               "residual is the worst error over 0 to 100 C after the 27 C trim with the stated TC. The "
               "deselected current is signed, positive when it charges V_SENSOR.", "",
               f"The spec rows are in {in_code(release.limits)}. A figure with no row is read from the bench's "

@@ -77,9 +77,9 @@ capacitances and its leakage, and no arcs (`doc/characterisation.md`).
 frontend_ss16 folds P1 into an n-well island, 25 sites and 48.84 um2, under the 50 um2 of the frontend
 paper's title. Its unit finger of W 0.84 um by L 0.78 um was chosen for the least residual across the
 process corners (`doc/studies/frontend-unit.md`). After the 27 C trim with its stated TC of
--2.0283 mV/C, the worst residual over tt, ss and ff is 0.380 C at ss and 100 C, against 1.235 C of the
-first cell (`doc/studies/frontend-ss16.md`). signoff's spec row on its area stays in `signoff/pending`,
-because signoff measures it on the layout's bounding box.
+-2.0283 mV/C, the worst residual over tt, ss and ff is 0.380 C at ss and 100 C for one frontend on 1 pF
+alone, against 1.235 C of the first cell (`doc/studies/frontend-ss16.md`). signoff's spec row on its area
+stays in `signoff/pending`, because signoff measures it on the layout's bounding box.
 
 frontend_ss16 reads linearly from t_sample 0.1 us or less, and frontend_ss4 from 0.4642 us. Both windows
 reach 100 us and end before 215.4 us, where the nonlinearity at ff passes its limit. The stated TC
@@ -110,8 +110,9 @@ frequencies at each corner.
 The pair reads temperature through the paper's cubic two-point fit, with sf and fs as the characterised
 parts, because the PTAT ring spreads most over the processes. At tt, ss and ff, which the fit never uses,
 it reads -1.54 to +1.39 C from -40 to 100 C, and over 30 mismatch samples at tt -1.57 to +0.88 C, against
-the paper's measured -0.95/+0.97 C (`doc/studies/ring-fit.md`). The misses at tt and ss stand in
-`signoff/pending`.
+the paper's measured -0.95/+0.97 C (`doc/studies/ring-fit.md`). The fit's figures hold only with VPWR and
+LVPWR at their values at calibration. F_PTAT follows LVPWR steeply, and this release states no tolerance
+for either supply. The misses at tt and ss stand in `signoff/pending`.
 
 No logic cell is larger than the kit's own 3.3 V cell of the same function and drive. The goals in
 `signoff/edgetherm_hv.limits.toml` hold each logic cell's area to that bound, and each of the seven logic

@@ -155,7 +155,12 @@ V27 at 3.3 V. The mismatch rows run it on 30 samples at the typical corner.
 
 Each type is trimmed with its own stated TC, `tc_frontend_ss16_mv_per_c` or `tc_frontend_ss4_mv_per_c` in
 `[frontend]` of the rule table, because a readout stores one TC per type. The stated TC is the tt slope of
-the type's first recorded run on its extracted cell.
+the type's first recorded run on its extracted cell. It holds for one frontend on exactly the 1 pF
+C_sample. Further capacitance on V_SENSOR, such as the V_SENSOR pins of deselected frontends and the wire
+of a shared line, makes the slope shallower. A frontend that is trimmed with the stated TC on a shared line
+therefore reads a larger residual than the bench gives. No run of this release trims a frontend on a shared
+line, such as the sensor select block's, so the 0.65 C of the residual row is not assured there. A readout
+of a shared line must store a TC that was taken on that line.
 
 | type | stated TC | run |
 |---|---|---|

@@ -28,12 +28,12 @@ The level shifter brings the ring's output up to VPWR. ring8 drives an nfet of t
 that pulls shifted_b down, and ring7 drives one of the same size that pulls shifted down. A cross-coupled
 pair of pfets of W 0.42 um and L 0.5 um pulls the other node up to VPWR. The nfets are as wide as the
 n-row allows in two fingers, and the pfets stay weak, so that the nfets win at the lowest LVPWR. OUT is an
-inv_1 on VPWR from shifted, so OUT is a 3.3 V signal that is low while EN is low.
+inv_1 on VPWR from shifted, so OUT is a 3.3 V signal that is low while EN is low once LVPWR is up.
 
 | port | direction | LEF use | what |
 |---|---|---|---|
 | EN | input | signal | Runs the ring while high. |
-| LVPWR | inout | power | ro_ptat's ring supply, on its own met2 strip. ro_ctat has no LVPWR. |
+| LVPWR | inout | power | ro_ptat's ring supply, on its own met2 strip. Bring LVPWR up with or after VPWR, and never above it, because LVPWR above VPWR forward-biases the ring pfets' sources into the n-well. ro_ctat has no LVPWR. |
 | VGND | inout | ground | The nfets' sources. |
 | VNB | inout | ground | The nfets' bodies, the substrate. |
 | VPB | inout | power | The pfets' bodies, the n-well, tied to VPWR by tap_1. |

@@ -27,8 +27,8 @@ beside frontend7 and ro_ptat alone in the top row, and the short met2 line above
 | `V_SENSOR` | inout | The eight frontends' V_SENSOR, one met2 line to a pin on the bottom edge. |
 | `RING_EN` | input | Runs both rings while high. A pin on the top edge. |
 | `F_CTAT` | output | ro_ctat's OUT, whose frequency falls as the block warms. Low while RING_EN is low. A pin on the top edge. |
-| `F_PTAT` | output | ro_ptat's OUT, a VPWR signal whose frequency rises as the block warms. Low while RING_EN is low. A pin on the top edge. |
-| `LVPWR` | supply | ro_ptat's ring supply, at `lvpwr_v` of `[ring]` in `rules/sky130_hv.toml`. A met2 pin on the top edge. |
+| `F_PTAT` | output | ro_ptat's OUT, a VPWR signal whose frequency rises as the block warms. Low while RING_EN is low once LVPWR is up. A pin on the top edge. |
+| `LVPWR` | supply | ro_ptat's ring supply, at `lvpwr_v` of `[ring]` in `rules/sky130_hv.toml`. Bring LVPWR up with or after VPWR, and never above it, because LVPWR above VPWR forward-biases the ring pfets' sources into the n-well. A met2 pin on the top edge. |
 | `VPWR`, `VGND` | supply | Pins on met5. |
 
 | EN | A[2:0] | selected frontend | type |
@@ -36,6 +36,9 @@ beside frontend7 and ro_ptat alone in the top row, and the short met2 line above
 | 0 | any | none | |
 | 1 | 000 to 101 | frontend0 to frontend5 | frontend_ss16 |
 | 1 | 110, 111 | frontend6, frontend7 | frontend_ss4 |
+
+The frontends and the line add to C_sample, so the stated TC of `doc/frontend.md` does not hold on this
+block's line. A readout of the block must store a TC that was taken on its line.
 
 The ring pair runs apart from the decoder, and a readout counts F_CTAT in a window that F_PTAT sets, as
 `doc/ring-pair.md` describes. The coupling figures of `doc/studies/block-coupling.md` hold for a frontend

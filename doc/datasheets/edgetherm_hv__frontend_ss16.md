@@ -41,7 +41,7 @@ Note that ff_n40C_3v60 has no Liberty in this release, so its column says "no Li
 
 ## Sensor figures
 
-The stated TC of frontend_ss16 is -2.0283 mV/C, `tc_frontend_ss16_mv_per_c` in [frontend] of `rules/sky130_hv.toml`. A readout trims each instance at 27 C and VPWR 3.3 V with it. The bench runs at VPWR 3.3 V at every corner, with the corner's process models, and sweeps 0 to 100 C itself. The residual is the worst error over 0 to 100 C after the 27 C trim with the stated TC. The deselected current is signed, positive when it charges V_SENSOR.
+The stated TC of frontend_ss16 is -2.0283 mV/C, `tc_frontend_ss16_mv_per_c` in [frontend] of `rules/sky130_hv.toml`. A readout trims each instance at 27 C and VPWR 3.3 V with it. The figures below hold for one frontend on exactly 1 pF. The bench runs at VPWR 3.3 V at every corner, with the corner's process models, and sweeps 0 to 100 C itself. The residual is the worst error over 0 to 100 C after the 27 C trim with the stated TC. The deselected current is signed, positive when it charges V_SENSOR.
 
 The spec rows are in `signoff/edgetherm_hv.limits.toml`. A figure with no row is read from the bench's log.
 

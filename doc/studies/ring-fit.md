@@ -95,3 +95,6 @@ The study runs VPWR at 3.3 V and LVPWR at 1.5 V only. It does not try a third ca
 PTAT ring, a fit over both frequencies at once, or another LVPWR, which could bring the held-out corners
 nearer the paper's figure. Global process variation beyond the five corners and mismatch at corners other
 than tt are not run.
+
+The fit's figures hold only with VPWR and LVPWR at their values at calibration. F_PTAT follows LVPWR
+steeply, and this release states no tolerance for either supply.
