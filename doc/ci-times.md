@@ -4,6 +4,37 @@ The times below were measured with `bash .ci/run` on a clean clone of the commit
 an empty HOME. They are wall-clock times, taken from the start stamps that each `make` recipe prints
 (`[TARGET start HH:MM:SS]`). The whole CI run must stay within 60 minutes on 2 cores.
 
+## Run of 2026-12-20, 21:10 UTC, 2 cores, commit cd8e652
+
+The run was limited to two cores with `taskset -c 0,1`, with no other build on the machine. The commit
+changes documents and one sentence of the frontend datasheets alone, so the steps are those of the run of
+3ff7cb3 below. `signoff run signoff/central.toml` ended SIGNOFF PASS with four faults caught.
+`signoff run signoff/edgetherm_hv.toml` left only the frontend_ss16 area row open, in `signoff/pending`,
+with the routed check passing. Both `signoff run signoff/sensor_select.toml` runs ended SIGNOFF PASS, and
+the comparison passed.
+
+| step | seconds |
+|---|---|
+| apt-get update and install (already present) | 5 |
+| .venv, python3 -m venv and pip install (empty pip cache) | 16 |
+| unit, pytest with 1450 tests | 67 |
+| gds, fourteen cells | 12 |
+| template-check and extract | 8 |
+| characterise, 24 jobs on 2 workers, 26 ngspice processes | 665 |
+| lib, verilog and specify-check | 3 |
+| hand-check, with the rings' edge counts | 89 |
+| frontend-hand | 32 |
+| coupling-hand | 3 |
+| block, the central block and both routings of the sensor select block | 185 |
+| signoff run signoff/central.toml | 175 |
+| signoff run signoff/edgetherm_hv.toml | 225 |
+| both signoff run signoff/sensor_select.toml and the comparison | 68 |
+| ring-fit, the ring benches at five corners and the fit | 87 |
+| datasheets, their figure check and the comparison | 2 |
+| whole .ci/run | 1642 |
+
+The whole CI took 27 minutes on 2 cores, inside the 60 minutes. Characterisation is 40 % of it.
+
 ## Run of 2026-12-20, 11:31 UTC, 2 cores, commit 3ff7cb3
 
 The run was limited to two cores with `taskset -c 0,1`, while another worktree's `make test` ran on the
