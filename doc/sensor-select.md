@@ -38,7 +38,7 @@ beside frontend7 and ro_ptat alone in the top row, and the short met2 line above
 | 1 | 110, 111 | frontend6, frontend7 | frontend_ss4 |
 
 The frontends and the line add to C_sample, so the stated TC of `doc/frontend.md` does not hold on this
-block's line. A readout of the block must store a TC that was taken on its line.
+block's line.
 
 The ring pair runs apart from the decoder, and a readout counts F_CTAT in a window that F_PTAT sets, as
 `doc/ring-pair.md` describes. The coupling figures of `doc/studies/block-coupling.md` hold for a frontend
