@@ -241,6 +241,10 @@ the rule it rests on.
    * - tap strips
      - p-tap from y -0.085 to 0.085 um and n-tap from 3.985 to 4.155 um, both across x 0 to 0.48 um.
      - ``[template] ptap_bottom``, ``ptap_top``, ``ntap_bottom``, ``ntap_top``
+   * - hvi bottom
+     - y -0.265 um or lower, so that hvi encloses the p-tap strip by difftap.22 (0.18 um) where no flipped
+       row lies below it, as on the outer rail of a block's first or last row.
+     - ``[template] hvi_bottom``, ``[kit] hvi_enc_difftap``
    * - n-diffusion to p-tap
      - 0.45 um, at least difftap.15b 0.37 um.
      - ``[kit] ndiff_to_ptap_mv`` and the reason of ``[template] ndiff_floor``

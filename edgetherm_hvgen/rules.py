@@ -25,7 +25,7 @@ SCHEMA: dict[str, dict[str, str]] = {
             "poly_to_diff", "diff_width_mv", "tap_width", "diff_space_mv", "diff_to_tap_mv",
             "ndiff_to_ptap_mv", "nwdiff_to_ptap_mv", "ndiff_to_nwell_mv", "ptap_to_nwell",
             "nwell_enc_pdiff_mv", "nwell_enc_ntap_mv", "nwell_width", "nwell_space_hv", "hvi_width",
-            "hvi_space", "hvntm_width", "hvntm_space", "hvntm_enc_ndiff", "implant_width",
+            "hvi_space", "hvi_enc_difftap", "hvntm_width", "hvntm_space", "hvntm_enc_ndiff", "implant_width",
             "implant_space", "implant_enc_diff", "licon_size", "licon_space", "licon_diff_enc",
             "licon_diff_enc_dir", "licon_tap_enc_dir", "licon_to_gate", "licon_poly_enc",
             "licon_poly_enc_dir", "pc_to_diff", "pc_to_pdiff", "pc_to_psdm", "npc_enc_pc", "npc_width",

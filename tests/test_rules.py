@@ -97,7 +97,7 @@ def test_unknown_rule_lookup_fails():
 
 
 def test_negative_template_y_loads():
-    assert load().nm("hvi_bottom") == -85
+    assert load().nm("hvi_bottom") == -265
 
 
 def test_negative_kit_rule_fails(tmp_path):

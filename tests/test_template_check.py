@@ -45,13 +45,18 @@ def test_pin_message_names_pin_and_shortfall(rules, tmp_path):
     assert round(x1 - x0, 3) == round(rules.nm("mcon_size") * rules.dbu, 3)
 
 
-def _island_fails(rules, tmp_path, name):
+def _fails_of(rules, tmp_path, name, prefix):
+    """The failures of the case NAME that start with PREFIX."""
     case = next(c for c in CASES if c.name == name)
-    fails = [f for f in check_cell(rules, case.make(rules, tmp_path)) if f.startswith("frontend island: ")]
+    fails = [f for f in check_cell(rules, case.make(rules, tmp_path)) if f.startswith(prefix)]
     print(f"{name}:")
     for f in fails:
         print(f"  {f}")
     return fails
+
+
+def _island_fails(rules, tmp_path, name):
+    return _fails_of(rules, tmp_path, name, "frontend island: ")
 
 
 def test_island_under_island_bottom_names_its_bottom(rules, tmp_path):
@@ -80,6 +85,41 @@ def test_island_one_step_short_of_island_space_names_the_width(rules, tmp_path):
     assert round(float(width.group(1)) - float(width.group(2)), 3) == round(2.0 - 2 * rules.grid, 3)
     assert any("from the left edge, under half of island_space" in f for f in fails)
     assert any("from the right edge, under half of island_space" in f for f in fails)
+
+
+def _enclosure_fails(rules, tmp_path, name):
+    return _fails_of(rules, tmp_path, name, "hvi: encloses ")
+
+
+def test_tap_one_step_inside_hvi_enc_difftap_names_the_strip(rules, tmp_path):
+    # the p-tap strip's bottom edge at y -0.085 lies 0.175 um inside hvi, one grid step short of difftap.22
+    fails = _enclosure_fails(rules, tmp_path, "tap_1 hvi bottom one step inside hvi_enc_difftap")
+    assert fails == ["hvi: encloses tap by 0.175 um along its edge at x 0.000..0.480, y -0.085..-0.085 um, "
+                     "under hvi_enc_difftap 0.180 um"]
+
+
+def test_tap_at_hvi_enc_difftap_passes_it(rules, tmp_path):
+    assert _enclosure_fails(rules, tmp_path, "tap_1 hvi bottom one step under hvi_bottom") == []
+    assert _enclosure_fails(rules, tmp_path, "clean tap_1") == []
+
+
+def test_frontend_with_hvi_from_the_strip_bottom_fails_enclosure(rules, tmp_path):
+    # hvi drawn from ptap_bottom leaves the strip's bottom edge on hvi's own edge, enclosed by 0
+    fails = _enclosure_fails(rules, tmp_path, "frontend_ss16 drawn with hvi_bottom at ptap_bottom")
+    assert fails == ["hvi: encloses tap by 0.000 um along its edge at x 0.000..12.000, y -0.085..-0.085 um, "
+                     "under hvi_enc_difftap 0.180 um"]
+
+
+def test_diffusion_one_step_inside_hvi_enc_difftap_fails(rules, tmp_path):
+    fails = _enclosure_fails(rules, tmp_path, "inv_1 hvi left edge one step inside hvi_enc_difftap of its "
+                                              "diffusion")
+    assert fails and all(f.startswith("hvi: encloses diff by 0.175 um along its edge at x ") for f in fails)
+    assert _enclosure_fails(rules, tmp_path, "inv_1 hvi left edge at hvi_enc_difftap of its diffusion") == []
+
+
+def test_tap_outside_hvi_fails(rules, tmp_path):
+    fails = _fails_of(rules, tmp_path, "tap_1 hvi bottom above the p-tap strip's bottom", "hvi: tap outside ")
+    assert fails == ["hvi: tap outside hvi at x 0.000..0.480, y -0.085..-0.080 um"]
 
 
 def _clean(rules, tmp_path):

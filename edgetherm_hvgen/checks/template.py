@@ -186,6 +186,20 @@ def _hvi(c: _Cell, out: list[str]) -> None:
     if miss:
         out.append(f"hvi: does not cover every n-well shape, missing {miss}")
 
+    # judge difftap.22 on the cell alone, since a tap strip at a block's outer rail has no flipped row beyond it
+    enc = c.nm("hvi_enc_difftap")
+    for layer in ("diff", "tap"):
+        shapes = c.region(layer)
+        outside = shapes - hvi
+        if not outside.is_empty():
+            out.append(f"hvi: {layer} outside hvi at {c.span(outside.bbox())}")
+            continue
+        pairs = hvi.enclosing_check(shapes, enc, metrics=kdb.Metrics.Euclidian, shielded=False,
+                                    zero_distance_mode=kdb.ZeroDistanceMode.IncludeZeroDistanceWhenTouching)
+        for pair in pairs.each():
+            out.append(f"hvi: encloses {layer} by {c.um(round(pair.distance()))} um along its edge at "
+                       f"{c.span(pair.second.bbox())}, under hvi_enc_difftap {c.um(enc)} um")
+
 
 def _hvntm(c: _Cell, out: list[str]) -> None:
     W = c.W

@@ -277,6 +277,11 @@ def right_less(name: str):
     return lambda c: c.width - nm(c, name)
 
 
+def diff_left_less(name: str):
+    """The leftmost diffusion edge less NAME, in nm."""
+    return lambda c: min(s.box.left for s in boxes(c, "diff")) - nm(c, name)
+
+
 def past_left(name: str):
     return lambda c: -nm(c, name)
 
@@ -605,6 +610,16 @@ CASES = [_edited(*a) for a in [
     *_well_overhangs("hvi"),
     ("nwell one step past the hvi", L, edge("nwell", "left", -1), "hvi"),
 
+    # hvi: hvi_enc_difftap around every tap and diffusion, with no flipped row beyond the cell
+    ("tap_1 hvi bottom one step inside hvi_enc_difftap", T, edge("hvi", "bottom", 1), "hvi"),
+    ("tap_1 hvi bottom one step under hvi_bottom", T, edge("hvi", "bottom", -1), None),
+    ("tap_1 hvi bottom above the p-tap strip's bottom", T, edge_at("hvi", "bottom", key("ptap_bottom"), 1), "hvi"),
+    ("inv_1 hvi left edge one step inside hvi_enc_difftap of its diffusion", L,
+     edge_at("hvi", "left", diff_left_less("hvi_enc_difftap"), 1), "hvi"),
+    # the same edge at hvi_enc_difftap still fails the overhang, well_side_overhang past the side edge
+    ("inv_1 hvi left edge at hvi_enc_difftap of its diffusion", L,
+     edge_at("hvi", "left", diff_left_less("hvi_enc_difftap")), "hvi"),
+
     # hvntm: hvntm_bottom, hvntm_top, every n-diffusion inside
     ("hvntm bottom one step high", L, edge("hvntm", "bottom", 1), "hvntm"),
     ("hvntm bottom one step low", L, edge("hvntm", "bottom", -1), "hvntm"),
@@ -770,6 +785,9 @@ CASES = [_edited(*a) for a in [
          "frontend island"),
     Case("frontend_ss16 drawn with no island_space",
          drawn_with(F, "island_space", lambda r: 0.0), "frontend island"),
+    # a frontend drawn with hvi from the p-tap strip's bottom, where the strip lies on hvi's edge
+    Case("frontend_ss16 drawn with hvi_bottom at ptap_bottom",
+         drawn_with(F, "hvi_bottom", lambda r: r.data["template"]["ptap_bottom"]["um"]), "hvi"),
     Case("frontend_ss16 with its island one step inside half of island_space from both side edges",
          edited(F, island_gaps(1)), "frontend island"),
 

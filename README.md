@@ -29,7 +29,7 @@ below that edge.
 | edge implant bands | psdm at y -0.21 to 0.21 um and nsdm at 3.86 to 4.28 um, full width in every cell, 0.125 um past the side edges in `tap_1` and the frontends | `edge_psdm_bottom`, `edge_psdm_top`, `edge_nsdm_bottom`, `edge_nsdm_top`, `tap_implant_overhang` |
 | body implants | nsdm at y 0.21 to 1.85 um and psdm at 1.85 to 3.86 um, full width | `implant_split` |
 | n-well | y 1.85 to 4.485 um, 0.33 um past both side edges | `nwell_bottom`, `nwell_top`, `well_side_overhang` |
-| hvi | y -0.085 to 4.485 um, 0.33 um past both side edges | `hvi_bottom`, `hvi_top`, `well_side_overhang` |
+| hvi | y -0.265 to 4.485 um, 0.33 um past both side edges, so that it encloses every tap strip by difftap.22 (0.18 um) at a block's outer rows | `hvi_bottom`, `hvi_top`, `well_side_overhang`, `hvi_enc_difftap` |
 | hvntm (MV N+ tip implant) | y 0.35 to 1.695 um, full width | `hvntm_bottom`, `hvntm_top` |
 | n-diffusion | y 0.535 to 1.51 um, at least 0.15 um from the side edges | `ndiff_floor`, `ndiff_top`, `diff_side_inset` |
 | p-diffusion | y 2.18 to 3.715 um, at least 0.15 um from the side edges | `pdiff_bottom`, `pdiff_ceiling`, `diff_side_inset` |

@@ -33,7 +33,7 @@ x 0 to W at any y.
 | outline | prboundary is one box from (0, 0), `row_height` tall and a whole number of `site_width` wide. |
 | rail | `rail_layer` (met1) covers x 0 to W over `rail_width`, centred on y 0 (VGND) and on `row_height` (VPWR). li1 covers the same over `rail_li1_width`, and a met1 pin text VGND or VPWR sits on each. |
 | nwell | n-well covers x -`well_side_overhang` to W + `well_side_overhang`, y `nwell_bottom` to `nwell_top`, and none lies below `nwell_bottom` in the column but a frontend's island, which the frontend island item judges. More n-well above `nwell_top` is allowed. |
-| hvi | hvi covers x -`well_side_overhang` to W + `well_side_overhang`, y `hvi_bottom` to `hvi_top`, and every n-well shape. |
+| hvi | hvi covers x -`well_side_overhang` to W + `well_side_overhang`, y `hvi_bottom` to `hvi_top`, and every n-well shape. It encloses every diffusion and tap shape by `hvi_enc_difftap` (difftap.22), with the cell judged alone. |
 | hvntm | hvntm covers x 0 to W, y `hvntm_bottom` to `hvntm_top`, none lies outside that band in the column, and every n-diffusion (diff under nsdm) lies inside the band. In a frontend the band may leave the island's x span. |
 | implant | psdm is exactly `edge_psdm_bottom` to `edge_psdm_top` and `implant_split` to `edge_nsdm_bottom`, and nsdm is exactly `edge_psdm_top` to `implant_split` and `edge_nsdm_bottom` to `edge_nsdm_top`, all x 0 to W. In a tap cell or a frontend, the two edge bands, and only those, reach `tap_implant_overhang` past both side edges. In a logic or fill cell, none does. Over a frontend's island, from its bottom up to `implant_split`, the body implant is psdm instead of nsdm. |
 | taps | A logic or fill cell has no tap shapes and carries VPB on nwell_pin and VNB on pwell_pin. A tap cell or a frontend has exactly two tap strips, the p-tap at x 0 to W, y `ptap_bottom` to `ptap_top` under psdm, and the n-tap at x 0 to W, y `ntap_bottom` to `ntap_top` under nsdm. Each strip holds a licon, and the cell carries no VPB or VNB text. |
@@ -50,6 +50,10 @@ p-substrate between their islands, which Magic judges by nwell.8 and the KLayout
 is W less the island's width, so W must be at least the island's width plus `island_space`. A frontend
 may be flipped, and two frontends may then meet with the same side, so each side keeps half of
 `island_space` on its own. Note that this half binds before `island_side_inset` does.
+
+The hvi item judges the enclosure of difftap.22 on the cell alone, because a tap strip on the outer rail
+of a block's first or last row has no flipped row beyond it. The kit's KLayout deck measures it as
+Euclidean distance, and an edge of a tap strip that lies on hvi's edge is enclosed by 0 and fails.
 
 The pin item judges each pin after merging its boxes, because a landing may straddle two boxes of one pin.
 Note that a pin with a track on its edge fails, since half of the landing lies off it, and so does a pin
@@ -71,4 +75,6 @@ layer that the check needs with no shapes, and a crash of the check itself.
 The tests in `tests/test_template_check.py` draw the real cells, move one edge a grid step past each limit
 (on both sides where both matter) and expect the named item to fail. The two review cases of the frontend
 island draw frontend_ss16 from a copy of the rule table, once with `island_bottom` one grid step lower and
-once with no `island_space`, which gives 19 sites, one short of the island plus 2.0 um.
+once with no `island_space`, which gives 19 sites, one short of the island plus 2.0 um. The hvi case draws
+frontend_ss16 from a copy with `hvi_bottom` at `ptap_bottom`, so that the p-tap strip's bottom edge lies
+on hvi's edge.
