@@ -4,6 +4,37 @@ The times below were measured with `bash .ci/run` on a clean clone of the commit
 an empty HOME. They are wall-clock times, taken from the start stamps that each `make` recipe prints
 (`[TARGET start HH:MM:SS]`). The whole CI run must stay within 60 minutes on 2 cores.
 
+## Run of 2026-12-24, 16:52 UTC, 2 cores, commit 2fb303c
+
+The run was limited to two cores with `taskset -c 0,1`, with no other build on the machine. The commit
+lowers hvi to y -0.265 um in every cell and adds the template check's difftap.22 cases, so every cell is
+characterised again. `signoff run signoff/central.toml` ended SIGNOFF PASS with four faults caught.
+`signoff run signoff/edgetherm_hv.toml` left only the frontend_ss16 area row open, in `signoff/pending`,
+with the routed check passing. Both `signoff run signoff/sensor_select.toml` runs ended SIGNOFF PASS, and
+the comparison passed.
+
+| step | seconds |
+|---|---|
+| apt-get update and install (already present) | 5 |
+| .venv, python3 -m venv and pip install (empty pip cache) | 16 |
+| unit, pytest with 1461 tests | 53 |
+| gds, fourteen cells | 9 |
+| template-check and extract | 7 |
+| characterise, 24 jobs on 2 workers, 26 ngspice processes | 639 |
+| lib, verilog and specify-check | 3 |
+| hand-check, with the rings' edge counts | 95 |
+| frontend-hand | 25 |
+| coupling-hand | 1 |
+| block, the central block and both routings of the sensor select block | 176 |
+| signoff run signoff/central.toml | 168 |
+| signoff run signoff/edgetherm_hv.toml | 207 |
+| both signoff run signoff/sensor_select.toml and the comparison | 71 |
+| ring-fit, the ring benches at five corners and the fit | 93 |
+| datasheets, their figure check and the comparison | 2 |
+| whole .ci/run | 1570 |
+
+The whole CI took 26 minutes on 2 cores, inside the 60 minutes. Characterisation is 41 % of it.
+
 ## Run of 2026-12-20, 21:10 UTC, 2 cores, commit cd8e652
 
 The run was limited to two cores with `taskset -c 0,1`, with no other build on the machine. The commit
